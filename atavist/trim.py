@@ -1,0 +1,79 @@
+# ------------------------------------------------------------------------------
+# trim.py    offset and gain trim of the I and Q channels
+# ------------------------------------------------------------------------------
+
+from dataclasses import dataclass, field
+
+OFFSET_BITS = 5
+OFFSET_LOW, OFFSET_HIGH = -16, 15
+GAIN_LOW, GAIN_HIGH, GAIN_CENTRE = 0, 15, 8
+GAIN_STEP_DB = 0.12
+CHANNELS = ("i", "q")
+
+
+@dataclass
+class OffsetResult:
+    codes: dict
+    residual_v: dict
+    saturated: dict
+    history: list = field(default_factory=list)
+
+
+def offset_search(measure_offsets):
+    """Successive approximation of both offset codes at once, then the better of the last two.
+
+    measure_offsets(codes) takes {"i": s, "q": s} in two's complement and
+    returns the differential output offset of each channel in volts. A higher
+    code raises the output, so the search works on the offset-binary word
+    s + 16 and keeps a bit while the output is still below zero.
+    """
+    words = {channel: 0 for channel in CHANNELS}
+    history = []
+    for bit in reversed(range(OFFSET_BITS)):
+        trial = {channel: words[channel] | (1 << bit) for channel in CHANNELS}
+        volts = measure_offsets(signed(trial))
+        history.append((signed(trial), dict(volts)))
+        for channel in CHANNELS:
+            if volts[channel] < 0:
+                words[channel] = trial[channel]
+
+    # the search leaves out(word) < 0 <= out(word + 1), or a rail
+    below = signed(words)
+    above = {channel: min(words[channel] + 1, 31) for channel in CHANNELS}
+    volts_below = measure_offsets(below)
+    volts_above = measure_offsets(signed(above))
+    history += [(below, dict(volts_below)), (signed(above), dict(volts_above))]
+    codes, residual, saturated = {}, {}, {}
+    for channel in CHANNELS:
+        if abs(volts_above[channel]) < abs(volts_below[channel]):
+            codes[channel], residual[channel] = signed(above)[channel], volts_above[channel]
+        else:
+            codes[channel], residual[channel] = below[channel], volts_below[channel]
+        saturated[channel] = (codes[channel] == OFFSET_HIGH and residual[channel] < 0) or (
+            codes[channel] == OFFSET_LOW and residual[channel] > 0)
+    return OffsetResult(codes, residual, saturated, history)
+
+
+def signed(words):
+    """Two's complement codes of offset-binary words (word 0 is code -16)."""
+    return {channel: word + OFFSET_LOW for channel, word in words.items()}
+
+
+def gain_codes(imbalance_db, step_db=GAIN_STEP_DB, start=None):
+    """Gain codes that cancel an I/Q imbalance (gain of I over Q, in dB), split between the channels.
+
+    I moves down and Q up by half the imbalance each, from the start codes
+    (both at the centre unless given), and each code is held to 0..15. The
+    part that a clamped channel cannot take is passed to the other one.
+    """
+    if step_db <= 0:
+        raise ValueError("the gain step must be positive")
+    start = start or {channel: GAIN_CENTRE for channel in CHANNELS}
+    total = round(imbalance_db / step_db)
+    down = total // 2 if total >= 0 else -((-total) // 2)
+    codes = {"i": start["i"] - down, "q": start["q"] + (total - down)}
+    for channel, other in (("i", "q"), ("q", "i")):
+        excess = codes[channel] - min(max(codes[channel], GAIN_LOW), GAIN_HIGH)
+        codes[channel] -= excess
+        codes[other] -= excess
+    return {channel: min(max(code, GAIN_LOW), GAIN_HIGH) for channel, code in codes.items()}

@@ -1,0 +1,177 @@
+# ------------------------------------------------------------------------------
+# trim_bench.py    trim one mismatch sample, then judge it at the corner
+# ------------------------------------------------------------------------------
+"""Run by signoff as a command bench, once for each corner and sample.
+
+The codes are found at 27 C and 2.5 V on the corner's process and held for
+the measurement at the corner's own temperature and supply. One ngspice
+process serves the whole sample.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+from . import measure, trim
+from .measure import MeasureError
+from .ngspice import Session, SpiceError
+
+TRIM_VDD, TRIM_TEMP = 2.5, 27.0
+FIF, FRF = 1e9, 241e9
+PRF_DBM = -30.0
+LOAD_OHMS = 100.0
+
+# offset steps run the LO alone; the RF runs settle for one IF period and read the next
+OFFSET_STOP, OFFSET_WINDOW = 0.3e-9, 0.1e-9
+RF_STOP, RF_WINDOW = 2e-9, 1e-9
+
+# devices whose mismatch draw must stay the same through every step of a sample
+MISMATCH_PROBES = ("@q.xdut.xquads.xq_i_pp_a.qnpn13g2[area]", "@q.xdut.xquads.xq_q_nn_b.qnpn13g2[area]")
+
+DECK = """trim: whole macro with mismatch, offset and gain trim
+{header}
+.include {netlist}
+.include {root}/benches/macro_fixture.sp
+
+.param prf_dbm = {prf}
+.param rf_on   = 1
+.param arf     = {{rf_on*0.5*sqrt(8*100*1e-3*pwr(10, prf_dbm/10))}}
+
+vrfp  rfp_s  0  sin(0 {{arf}} {frf} 0 0 0)
+vrfn  rfn_s  0  sin(0 {{arf}} {frf} 0 0 180)
+
+.end
+"""
+
+
+class Sample:
+    """One mismatch sample in one ngspice process."""
+
+    def __init__(self, session, seed, folder):
+        self.session, self.seed, self.folder = session, seed, Path(folder)
+        self.draw = None
+        self.runs = 0
+
+    def apply(self, vdd, temp, **parameters):
+        for name, value in {"vdd": vdd, **parameters}.items():
+            self.session.command(f"alterparam {name} = {value}")
+        # the seed is set again so that the reset keeps this sample's draw
+        self.session.command(f"setseed {self.seed}")
+        self.session.command("reset")
+        self.session.command(f"option temp={temp}")
+        self.check_draw()
+
+    def check_draw(self):
+        found = self.session.values("print " + " ".join(MISMATCH_PROBES))
+        missing = [probe for probe in MISMATCH_PROBES if probe not in found]
+        if missing:
+            raise MeasureError(f"the mismatch probe {missing[0]} is not in the circuit")
+        draw = tuple(found[probe] for probe in MISMATCH_PROBES)
+        if self.draw is None:
+            self.draw = draw
+        elif draw != self.draw:
+            raise MeasureError(f"the mismatch draw changed within the sample: {self.draw} became {draw}")
+
+    def transient(self, stop):
+        self.session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
+        self.session.command(f"tran 0.1p {stop:g} 0 0.1p")
+        self.session.command("let vi = v(if_ip) - v(if_in)")
+        self.session.command("let vq = v(if_qp) - v(if_qn)")
+        self.session.command("set wr_singlescale")
+        path = self.folder / f"trim_run_{self.runs}.txt"
+        self.runs += 1
+        self.session.command(f"wrdata {path} vi vq")
+        data = measure.read_columns(path, 3)
+        path.unlink()
+        return data
+
+    def offsets(self, codes, vdd, temp, gains):
+        self.apply(vdd, temp, offs_i=codes["i"], offs_q=codes["q"], gain_i=gains["i"], gain_q=gains["q"], rf_on=0)
+        data = self.transient(OFFSET_STOP)
+        return {channel: measure.average(data[:, 0], data[:, column], OFFSET_WINDOW)
+                for column, channel in ((1, "i"), (2, "q"))}
+
+    def conversion(self, offsets, gains, vdd, temp):
+        """Gain of each channel in dB and the output offset in volts, from one RF run."""
+        self.apply(vdd, temp, offs_i=offsets["i"], offs_q=offsets["q"], gain_i=gains["i"], gain_q=gains["q"], rf_on=1)
+        data = self.transient(RF_STOP)
+        gains_db, offsets_v = {}, {}
+        for column, channel in ((1, "i"), (2, "q")):
+            amplitude = abs(measure.tone(data[:, 0], data[:, column], FIF, RF_WINDOW))
+            gains_db[channel] = measure.dbm(amplitude, LOAD_OHMS) - PRF_DBM
+            offsets_v[channel] = measure.average(data[:, 0], data[:, column], RF_WINDOW)
+        return gains_db, offsets_v
+
+
+def run_sample(sample, corner_vdd, corner_temp):
+    centre = {"i": trim.GAIN_CENTRE, "q": trim.GAIN_CENTRE}
+    zero = {"i": 0, "q": 0}
+
+    # offset codes, RF off and LO on
+    found = trim.offset_search(lambda codes: sample.offsets(codes, TRIM_VDD, TRIM_TEMP, centre))
+    untrimmed = found.history[0][1]
+
+    # gain codes from one I/Q ratio, checked once
+    gains_db, _ = sample.conversion(found.codes, centre, TRIM_VDD, TRIM_TEMP)
+    ratio = gains_db["i"] - gains_db["q"]
+    gains = trim.gain_codes(ratio)
+    checked_db, _ = sample.conversion(found.codes, gains, TRIM_VDD, TRIM_TEMP)
+    residual = checked_db["i"] - checked_db["q"]
+    if abs(residual) > 0.6 * trim.GAIN_STEP_DB:
+        gains = trim.gain_codes(residual, start=gains)
+
+    # held codes at the corner
+    before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp)
+    after_db, after_v = sample.conversion(found.codes, gains, corner_vdd, corner_temp)
+    return {
+        "untrimmed_mv": {channel: value * 1e3 for channel, value in untrimmed.items()},
+        "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": ratio, "checked_db": residual,
+        "gain_codes": gains, "before_db": before_db, "before_mv": {c: v * 1e3 for c, v in before_v.items()},
+        "after_db": after_db, "after_mv": {c: v * 1e3 for c, v in after_v.items()},
+    }
+
+
+def report(result, seed):
+    codes, saturated = result["offset_codes"], result["saturated"]
+    for channel in trim.CHANNELS:
+        note = " (saturated)" if saturated[channel] else ""
+        print(f"# sample {seed} {channel.upper()}: untrimmed offset {result['untrimmed_mv'][channel]:+.2f} mV at 27 C, "
+              f"offset code {codes[channel]:+d}{note}, gain code {result['gain_codes'][channel]}")
+    print(f"# sample {seed}: I/Q ratio {result['ratio_db']:+.3f} dB at codes 8/8, {result['checked_db']:+.3f} dB after the gain codes")
+    print(f"# sample {seed}: at the corner, offsets before trim {result['before_mv']['i']:+.2f}/{result['before_mv']['q']:+.2f} mV, "
+          f"after {result['after_mv']['i']:+.2f}/{result['after_mv']['q']:+.2f} mV")
+    before, after = result["before_db"], result["after_db"]
+    print(f"imbalance_before_db = {abs(before['i'] - before['q']):.4f}")
+    print(f"imbalance_after_db = {abs(after['i'] - after['q']):.4f}")
+    channel, worst = measure.greatest({channel: abs(value) for channel, value in result["after_mv"].items()})
+    print(f"offset_after_mv = {worst:.4f}    # larger is {channel.upper()}")
+    print(f"gain_after_db = {min(after.values()):.4f}")
+
+
+def main():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    except (KeyError, ValueError) as missing:
+        sys.exit(f"trim bench: the signoff environment is incomplete ({missing})")
+    deck = folder / "trim.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FRF))
+    started = time.process_time()
+    session = Session(deck, folder, os.environ)
+    try:
+        result = run_sample(Sample(session, seed, folder), corner_vdd, corner_temp)
+    except (SpiceError, MeasureError) as failure:
+        sys.exit(f"trim bench failed: {failure}")
+    finally:
+        session.close()
+        (folder / "trim_session.log").write_text("\n".join(session.log))
+    report(result, seed)
+    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice CPU is in trim_session.log")
+
+
+if __name__ == "__main__":
+    main()

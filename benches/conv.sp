@@ -1,0 +1,40 @@
+conv: whole macro, SSB conversion at 241 GHz RF and 240 GHz LO
+* ------------------------------------------------------------------------------
+* conv.sp    conversion gain, I/Q phase and supply power
+* ------------------------------------------------------------------------------
+
+.include benches/macro_fixture.sp
+
+.param prf_dbm = -30
+.param frf     = 241e9
+.param arf     = {0.5*sqrt(8*100*1e-3*pwr(10, prf_dbm/10))}
+
+vrfp  rfp_s  0  sin(0 {arf} {frf} 0 0 0)
+vrfn  rfn_s  0  sin(0 {arf} {frf} 0 0 180)
+
+.control
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vdd) i(vsup)
+let prf = -30
+alterparam prf_dbm = $&prf
+reset
+
+* one IF period to settle, one to measure
+let settle = 1e-9
+let window = 1e-9
+let stop = settle + window
+tran 0.1p $&stop 0 0.1p
+meas tran isup avg i(vsup) from=$&settle to=$&stop
+meas tran vsupply avg v(vdd) from=$&settle to=$&stop
+let power_mw = -isup * vsupply * 1000
+print power_mw
+
+let vi = v(if_ip) - v(if_in)
+let vq = v(if_qp) - v(if_qn)
+set wr_singlescale
+wrdata conv.txt vi vq
+echo "prf_dbm $&prf" > conditions.txt
+echo "fif_hz 1e9" >> conditions.txt
+echo "window_s $&window" >> conditions.txt
+.endc
+
+.end
