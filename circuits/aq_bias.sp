@@ -1,0 +1,133 @@
+* ------------------------------------------------------------------------------
+* aq_bias.sp    bias mirrors, quad tails and DAC unit reference
+* ------------------------------------------------------------------------------
+* rppd values below follow 258 ohm per square plus 35 ohm um at each end,
+* measured at typical. Every tail resistor keeps l = 1.18 um and scales w with
+* Nx, so its end resistance scales with the body and the density holds.
+
+.subckt aq_bias iref vb_tail vb_dac vb_lo tail_ip tail_in tail_qp tail_qn vdd vss
+
+* ------------------------------------------------------------------------------
+* Reference input and x10 current gain
+* ------------------------------------------------------------------------------
+* hv NMOS at gm/ID near 8.5 (2.5 uA/um at L = 1 um, tables/hv_nmos.csv)
+xmni  iref iref vss vss sg13_hv_nmos w=80u l=2u ng=8 as=21.6p ad=21.6p ps=161u pd=161u
+xmnm  pg   iref vss vss sg13_hv_nmos w=80u l=2u ng=8 as=21.6p ad=21.6p ps=161u pd=161u
+
+* hv PMOS at gm/ID near 8 (0.77 uA/um at L = 1 um, tables/hv_pmos.csv), so the
+* outputs keep saturation with 0.4 V at slow_cold. The diode is 2.3 % wider
+* than each output, which brings the tails to 4.0 mA at typical after the
+* output resistance of both mirrors.
+xmpd  pg   pg   vdd vdd sg13_hv_pmos w=133u l=1u ng=8 as=35.9p ad=35.9p ps=267u pd=267u
+xmp1  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp2  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp3  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp4  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp5  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp6  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp7  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp8  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp9  col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+xmp10 col_ref pg vdd vdd sg13_hv_pmos w=130u l=1u ng=8 as=35.1p ad=35.1p ps=261u pd=261u
+
+* ------------------------------------------------------------------------------
+* vb_tail reference branch and beta helper
+* ------------------------------------------------------------------------------
+* reference: 1 mA in Nx = 1 over 150 ohm, the density of every tail
+xqref cref vb_tail eref vss npn13G2 Nx=1
+xrref eref vss vss rppd w=2.5u l=1.18u b=0
+
+* cascode on vb_lo: holds the reference under 1.6 V V_CE at slow_cold and
+* while vb_tail lags col_ref at power-up, and puts its V_CE near the tails'
+xqcas col_ref vb_lo cref vss npn13G2 Nx=1
+
+* helper: carries the 75 uA base current of 50 mA of tails. 4 k to vss sets
+* 250 uA of standing current and ties the line down without iref, and 1.2 k
+* drops 0.4 V to keep the helper under 1.6 V V_CE.
+xqhlp chlp col_ref vb_tail vss npn13G2 Nx=1
+xrchlp vdd chlp vss rppd w=1u l=4.37u b=0
+xrpd  vb_tail vss vss rppd w=1u l=15.2u b=0
+
+* dominant pole of the helper loop, 2 pF against about 1 pF of tail bases on
+* the line pole
+xccomp col_ref vss cap_cmim w=36.5u l=36.5u
+
+* col_ref to vss: the helper base never floats without iref
+xrst  col_ref vss vss rppd w=0.5u l=193u b=0
+
+* ------------------------------------------------------------------------------
+* Quad emitter tails, 4 mA each
+* ------------------------------------------------------------------------------
+xqtip tail_ip vb_tail etip vss npn13G2 Nx=4
+xrtip etip vss vss rppd w=10u l=1.18u b=0
+xqtin tail_in vb_tail etin vss npn13G2 Nx=4
+xrtin etin vss vss rppd w=10u l=1.18u b=0
+xqtqp tail_qp vb_tail etqp vss npn13G2 Nx=4
+xrtqp etqp vss vss rppd w=10u l=1.18u b=0
+xqtqn tail_qn vb_tail etqn vss npn13G2 Nx=4
+xrtqn etqn vss vss rppd w=10u l=1.18u b=0
+
+* 20 k bleeds hold each emitter node one V_BE under vb_lo while the tails are
+* off, which keeps the tails under 1.6 V V_CE before iref. They add 47 uA.
+xrbip tail_ip vss vss rppd w=0.5u l=38.5u b=0
+xrbin tail_in vss vss rppd w=0.5u l=38.5u b=0
+xrbqp tail_qp vss vss rppd w=0.5u l=38.5u b=0
+xrbqn tail_qn vss vss rppd w=0.5u l=38.5u b=0
+
+* ------------------------------------------------------------------------------
+* Switch base level vb_lo
+* ------------------------------------------------------------------------------
+* A plain rppd divider at 0.727 of vdd, 360 ohm Thevenin. It needs no iref, so
+* it holds vb_lo near vdd - 0.7 V through power-up, and it sources the 26 uA
+* of switch base current with 10 mV of droop.
+xrlot vdd vb_lo vss rppd w=4u l=7.39u b=0
+xrlob vb_lo vss vss rppd w=4u l=20.15u b=0
+
+* ------------------------------------------------------------------------------
+* PTAT unit reference for vb_dac
+* ------------------------------------------------------------------------------
+* Delta V_BE over rppd, 8:1 emitter ratio. The diode npn in the x8 branch drops
+* one V_BE so the x8 devices stay under 1.6 V V_CE at fast corners.
+xqp1  pb  pb  vss  vss npn13G2 Nx=1
+xqp2a pc  pb  pe   vss npn13G2 Nx=1
+xqp2b pc  pb  pe   vss npn13G2 Nx=1
+xqp2c pc  pb  pe   vss npn13G2 Nx=1
+xqp2d pc  pb  pe   vss npn13G2 Nx=1
+xqp2e pc  pb  pe   vss npn13G2 Nx=1
+xqp2f pc  pb  pe   vss npn13G2 Nx=1
+xqp2g pc  pb  pe   vss npn13G2 Nx=1
+xqp2h pc  pb  pe   vss npn13G2 Nx=1
+xqls  pg2 pg2 pc   vss npn13G2 Nx=1
+
+* 7.3 k sets 7.4 uA, a 3.7 uA unit and a 3.3 mV output step at typical
+xrptat pe vss vss rppd w=1u l=27.9u b=0
+
+* L = 2 um for output resistance, beyond the tables
+xmpa  pg2    pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
+xmpb  pb     pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
+xmpc  vb_dac pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
+
+* start-up: a weak pull-up holds sg high until the core runs and its own unit
+* copy pulls sg low. A gate on vb_tail proved too weak at slow_cold, where
+* the core stalled near 1 nA.
+xmsu  pg2 sg  pb  vss sg13_hv_nmos w=1u l=1u ng=1 as=0.27p ad=0.27p ps=2.54u pd=2.54u
+xmspu sg  vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.135p ad=0.135p ps=1.54u pd=1.54u
+xmsof sg  vb_dac vss vss sg13_hv_nmos w=12u l=1u ng=2 as=3.24p ad=3.24p ps=24.5u pd=24.5u
+
+* vb_dac diode, two DAC unit devices: unit = I_PTAT / 2
+xmda  vb_dac vb_dac vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=6.54u
+xmdb  vb_dac vb_dac vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=6.54u
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cwtail vb_tail vss 50f
+cwlo   vb_lo   vss 20f
+cwdac  vb_dac  vss 20f
+cwtip  tail_ip vss 5f
+cwtin  tail_in vss 5f
+cwtqp  tail_qp vss 5f
+cwtqn  tail_qn vss 5f
+cwref  col_ref vss 5f
+
+.ends aq_bias

@@ -1,0 +1,57 @@
+* ------------------------------------------------------------------------------
+* aq_tia.sp    shunt-feedback TIA of one channel
+* ------------------------------------------------------------------------------
+* aq_tia_core brings the far end of each feedback network out (fb_p, fb_n) so
+* that the loop testbench can break the loop there. aq_tia ties them back to
+* the inputs and is the cell that the macro uses.
+
+.subckt aq_tia in_p in_n out_p out_n g3 g2 g1 g0 vb_tail vdd vss
+xcore in_p in_n out_p out_n in_p in_n g3 g2 g1 g0 vb_tail vdd vss aq_tia_core
+.ends aq_tia
+
+.subckt aq_tia_core in_p in_n out_p out_n fb_p fb_n g3 g2 g1 g0 vb_tail vdd vss
+
+* ------------------------------------------------------------------------------
+* Input bleeds
+* ------------------------------------------------------------------------------
+* 137 ohm carries the quads' 4 mA in 0.55 V. An hv PMOS source would need
+* about 1000 um and put 0.5 pF on each input, a pole near 5 GHz.
+xrbp vdd in_p vss rppd w=10u l=5u b=0
+xrbn vdd in_n vss rppd w=10u l=5u b=0
+
+* ------------------------------------------------------------------------------
+* Core
+* ------------------------------------------------------------------------------
+* collector loads, 277 ohm for 0.55 V at 2 mA
+xrcp vdd out_p vss rppd w=4u l=4u b=0
+xrcn vdd out_n vss rppd w=4u l=4u b=0
+
+xpair in_p in_n out_p out_n tail vss aq_tia_pair
+
+* tail, 4 mA: Nx=4 at 1 mA per Nx over 37.5 ohm
+xqt tail vb_tail te vss npn13G2 Nx=4
+xrt te   vss     vss rppd w=10u l=1.18u b=0
+
+* ------------------------------------------------------------------------------
+* Feedback
+* ------------------------------------------------------------------------------
+* Rf, 1.04 kohm, sets Z_T near 480 ohm at code 8 against the bleed's division
+xrfp out_p fb_p vss rppd w=2u l=7.8u b=0
+xrfn out_n fb_n vss rppd w=2u l=7.8u b=0
+
+xladder fb_p out_p fb_n out_n g3 g2 g1 g0 vdd vss aq_gain_ladder
+
+* No capacitor is placed across Rf. The loop gain is near 1.3, the differential
+* margin is above 130 degrees at every corner without one, and any capacitance
+* across Rf takes bandwidth directly.
+
+* ------------------------------------------------------------------------------
+* Wire estimates
+* ------------------------------------------------------------------------------
+cwip in_p  vss 5f
+cwin in_n  vss 5f
+cwop out_p vss 5f
+cwon out_n vss 5f
+cwt  tail  vss 3f
+
+.ends aq_tia_core

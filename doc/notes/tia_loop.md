@@ -1,0 +1,55 @@
+# TIA loop, transimpedance and bandwidth
+
+## 1 Design
+
+Each channel's TIA is one differential pair with resistive collector loads and shunt feedback. The quads sink 4 mA from each input, and an rppd bleed supplies it (see the bleed note). The sizes are given in the following table.
+
+| Element | Size | Reason |
+|---|---|---|
+| Bleed, a side | rppd 10 x 5 um, 137 ohm | 4 mA in 0.55 V |
+| Collector load, a side | rppd 4 x 4 um, 277 ohm | 0.55 V at 2 mA, output level with the input |
+| Pair, a side | 4 x npn13G2 Nx = 1 | 0.5 mA per Nx, C_bc 7 fF a side |
+| Tail | npn13G2 Nx = 4, rppd 37.5 ohm | 4 mA at 1 mA per Nx |
+| Rf, a side | rppd 2 x 7.8 um, 1.04 kohm | Z_T 484 ohm at code 8 |
+| Gain ladder | 15 units of 43.7 kohm a side | see the gain ladder note |
+| Capacitor across Rf | none | see section 4 |
+
+aq_tia is aq_tia_core with fb_p and fb_n tied to the inputs. tia_loop breaks the loop at those two nets with Middlebrook's voltage and current injection and combines them as T = (Tv Ti - 1)/(Tv + Ti + 2). The combination was checked on a one-transconductor loop whose return ratio is known (1.818), and it gave that value. The quad side is a bench stand-in of 4 mA, 50 fF and 20 kohm at each input, and aq_buffer drives 100 ohm. vb_tail comes from a bench replica (1 mA in an Nx = 1 npn13G2 over 150 ohm).
+
+## 2 Results
+
+The figures of tia_loop at code 8 on the schematic are given below. Z_T and Z_in are per side at 1 GHz. The bandwidth is the -3 dB point of the buffer output against its 1 GHz value, with the 50 fF quad capacitance at each input. The margin was read from loop_dm.txt, and the common-mode loop never reaches unity gain (peak 0.009).
+
+| Corner | Z_T | Z_T at buffer output | Z_in | DC loop gain | Core gain | Bandwidth | DM margin |
+|---|---|---|---|---|---|---|---|
+| typical | 484 ohm | 404 ohm | 54 ohm | 1.22 | 8.8 | 11.7 GHz | 143 deg |
+| slow_cold | 548 ohm | 455 ohm | 57 ohm | 1.31 | 9.5 | 10.7 GHz | 138 deg |
+| slow_hot | 511 ohm | 412 ohm | 63 ohm | 1.09 | 8.0 | 9.6 GHz | 156 deg |
+| fast_cold | 456 ohm | 392 ohm | 45 ohm | 1.37 | 9.7 | 14.2 GHz | 134 deg |
+| fast_hot | 418 ohm | 348 ohm | 52 ohm | 1.10 | 7.8 | 12.6 GHz | 154 deg |
+
+The loop gain is highest at code 0, where the ladder lowers the feedback resistance. At fast_cold code 0 gives a DC loop gain of 1.52 and 124 degrees, and code 15 gives 1.22 and 142 degrees. The response rises by at most 0.73 dB above its 1 GHz value (fast_cold, code 0), because the ladder's conductance falls with frequency.
+
+The DC levels and currents at typical are given below (tia_loop, typical, schematic).
+
+| Quantity | Value |
+|---|---|
+| TIA input | 1.951 V (1.778 V slow_cold, 2.129 V fast_cold) |
+| TIA output | 1.942 V |
+| Buffer output | 1.089 V |
+| Pair V_CE | 0.84 V (0.77 V fast_hot to 0.89 V slow_cold) |
+| TIA tail V_CE | 0.95 V (0.72 V slow_cold) |
+| Supply current of one channel | 22.1 mA, of which 8 mA is the quads' current through the bleeds |
+| Buffer gain into 100 ohm | 0.83 |
+
+## 3 Pair size and tail current
+
+The pair was first built from Nx = 2 instances with a 10 fF capacitor across Rf (800 ohm). It gave 8.7 GHz at typical and 7.1 GHz at slow_hot (bandwidth taken against the 10 MHz value in these early runs). Without the capacitor the same pair gave 12.3 and 9.8 GHz, and with Nx = 1 instances 16.8 and 13.4 GHz at Z_T 409 ohm. The pair's C_bc sits across Rf, so it sets the bandwidth together with any capacitor there. A 6 mA tail with 183 ohm loads lowered the core gain from 8.2 to 7.6, because the heavily degenerated Nx = 1 devices (about 31 ohm each, from the table's gm at 0.5 mA) gain little from more current. The pair stays at Nx = 1 and 4 mA, and Rf was raised to 1.04 kohm for Z_T.
+
+## 4 Open points
+
+The core gain with Rf loading is 8.0 at slow_hot, short of the 10 that the plan budgets. With the rppd bleed the loop gain is near 1.2 whatever the core gain, so Z_T follows the rppd corner instead (418 to 548 ohm). More core gain needs more drop in the collector loads, which the buffer's V_CE and the pair's V_BC at full swing do not leave.
+
+No capacitor is placed across Rf, although the plan has one. The margin is above 120 degrees at every corner and code without it, and a capacitor would cost bandwidth directly.
+
+The bandwidth at slow_hot is 9.6 GHz against the 8 GHz row, with the worst-case 50 fF quad capacitance. The ladder takes about a quarter of it (15.7 GHz at typical with Rf alone at 1.0 kohm, 11.7 GHz with the ladder at code 8).
