@@ -18,8 +18,8 @@ let prf = -30
 alterparam prf_dbm = $&prf
 reset
 
-* one IF period to settle, one to measure
-let settle = 1e-9
+* settle for 0.2 ns (the IF tone is steady within 0.1 ns), then one IF period
+let settle = 0.2e-9
 let window = 1e-9
 let stop = settle + window
 tran 0.1p $&stop 0 0.1p

@@ -55,31 +55,29 @@ bd0 d0 0 v = {vdd} * (floor(v(word)) - 2 * floor(v(word) / 2))
 
 .control
 save ifp ifn vmp#branch vmn#branch
-shell rm -f dac.txt
-set outputs = ( )
-set sinks = ( )
 
-* one operating point a code; a swept source failed to converge at fast_cold
-foreach code -16 -15 -14 -13 -12 -11 -10 -9 -8 -7 -6 -5 -4 -3 -2 -1 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  alter vcode dc = $code
-  op
-  let out = v(ifp) - v(ifn)
-  let sink = i(vmp) - i(vmn)
-  echo "$code $&out" >> dac.txt
-  set outputs = ( $outputs $&out )
-  set sinks = ( $sinks $&sink )
-end
+* two sweeps out from code 0, whose operating point converges at every corner;
+* a single sweep from -16 failed at its first point at fast_cold
+dc vcode 0 15 1
+dc vcode 0 -16 -1
 
 let vdiff = vector(32)
 let idiff = vector(32)
 let index = 0
-foreach value $outputs
-  let vdiff[index] = $value
+while index lt 16
+  let vdiff[16 + index] = dc1.ifp[index] - dc1.ifn[index]
+  let idiff[16 + index] = dc1.vmp#branch[index] - dc1.vmn#branch[index]
+  let vdiff[15 - index] = dc2.ifp[index + 1] - dc2.ifn[index + 1]
+  let idiff[15 - index] = dc2.vmp#branch[index + 1] - dc2.vmn#branch[index + 1]
   let index = index + 1
 end
+
+shell rm -f dac.txt
 let index = 0
-foreach value $sinks
-  let idiff[index] = $value
+while index lt 32
+  let code = index - 16
+  let out = vdiff[index]
+  echo "$&code $&out" >> dac.txt
   let index = index + 1
 end
 

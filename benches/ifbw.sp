@@ -72,7 +72,7 @@ let prf = -40
 alterparam prf_dbm = $&prf
 reset
 
-let settle = 1e-9
+let settle = 0.2e-9
 let window = 1e-9
 let stop = settle + window
 tran 0.1p $&stop 0 0.1p
