@@ -134,12 +134,34 @@ def post_p1db(folder):
         say(f"p1db_{channel}_dbm", points[channel])
     say("p1db_dbm", point, f"lesser of I and Q is {worst.upper()}")
 
-    # judge headroom and stress at the last step at or below the compression point
-    last = max(index for index, power in enumerate(powers) if power <= float(point) + 1e-9)
-    side, ratio = measure.least(ratios[last])
-    say("emitter_ratio", ratio, f"least side {side} at {powers[last]:g} dBm")
-    say("vce_max_v", max(vce for vce, _ in stress[:last + 1]))
-    say("mos_vmax_v", max(mos for _, mos in stress[:last + 1]))
+    # headroom at the compression point itself, stress up to the first step past it
+    side, ratio = measure.least(headroom_at(powers, ratios, float(point)))
+    say("emitter_ratio", ratio, f"least side {side}, at {float(point):.2f} dBm")
+    past = next((index for index, power in enumerate(powers) if power >= float(point)), len(powers) - 1)
+    say("vce_max_v", max(vce for vce, _ in stress[:past + 1]))
+    say("mos_vmax_v", max(mos for _, mos in stress[:past + 1]))
+
+
+def headroom_at(powers, ratios, power):
+    """Each side's ratio at one input power, interpolated in dB between the stepped runs.
+
+    The RF current rises 1 dB for each dB of input, so the ratio is taken as
+    linear in dB over power, which holds into mild compression.
+    """
+    if not powers or len(powers) != len(ratios):
+        raise MeasureError("headroom needs one set of ratios for each power")
+    if power <= powers[0]:
+        return dict(ratios[0])
+    if power >= powers[-1]:
+        return dict(ratios[-1])
+    upper = next(index for index, step in enumerate(powers) if step >= power)
+    lower = upper - 1
+    share = (power - powers[lower]) / (powers[upper] - powers[lower])
+    found = {}
+    for side in ratios[lower]:
+        low, high = 20 * math.log10(ratios[lower][side]), 20 * math.log10(ratios[upper][side])
+        found[side] = 10 ** ((low + share * (high - low)) / 20)
+    return found
 
 
 # ------------------------------------------------------------------------------

@@ -51,6 +51,7 @@ class Sample:
     def __init__(self, session, seed, folder):
         self.session, self.seed, self.folder = session, seed, Path(folder)
         self.draw = None
+        self.checks = 0
         self.runs = 0
 
     def apply(self, vdd, temp, **parameters):
@@ -72,6 +73,7 @@ class Sample:
             self.draw = draw
         elif draw != self.draw:
             raise MeasureError(f"the mismatch draw changed within the sample: {self.draw} became {draw}")
+        self.checks += 1
 
     def transient(self, stop):
         self.session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
@@ -125,6 +127,7 @@ def run_sample(sample, corner_vdd, corner_temp):
     before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp)
     after_db, after_v = sample.conversion(found.codes, gains, corner_vdd, corner_temp)
     return {
+        "draw_checks": sample.checks,
         "untrimmed_mv": {channel: value * 1e3 for channel, value in untrimmed.items()},
         "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": ratio, "checked_db": residual,
         "gain_codes": gains, "before_db": before_db, "before_mv": {c: v * 1e3 for c, v in before_v.items()},
@@ -147,6 +150,7 @@ def report(result, seed):
     channel, worst = measure.greatest({channel: abs(value) for channel, value in result["after_mv"].items()})
     print(f"offset_after_mv = {worst:.4f}    # larger is {channel.upper()}")
     print(f"gain_after_db = {min(after.values()):.4f}")
+    print(f"draw_steady = 1    # the mismatch draw was the same at all {result['draw_checks']} steps")
 
 
 def main():

@@ -13,10 +13,11 @@ vrfp  rfp_s  0  sin(0 {arf} {frf} 0 0 0)
 vrfn  rfn_s  0  sin(0 {arf} {frf} 0 0 180)
 
 .control
-save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vdd) i(vsup)
 let prf = -30
 alterparam prf_dbm = $&prf
 reset
+* a reset drops the save list, so it is given after
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vdd) i(vsup)
 
 * settle for 0.2 ns (the IF tone is steady within 0.1 ns), then one IF period
 let settle = 0.2e-9

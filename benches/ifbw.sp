@@ -67,10 +67,11 @@ erfp  rfp_s  0  t48  0   1
 erfn  rfn_s  0  t48  0  -1
 
 .control
-save v(if_ip) v(if_in) v(if_qp) v(if_qn)
 let prf = -40
 alterparam prf_dbm = $&prf
 reset
+* a reset drops the save list, so it is given after
+save v(if_ip) v(if_in) v(if_qp) v(if_qn)
 
 let settle = 0.2e-9
 let window = 1e-9

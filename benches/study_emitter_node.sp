@@ -83,10 +83,10 @@ save @q.xquads.xq_i_np_a.qnpn13g2[vbe] @q.xquads.xq_i_nn_a.qnpn13g2[vbe]
 save @q.xquads.xq_q_pp_a.qnpn13g2[vbe] @q.xquads.xq_q_pn_a.qnpn13g2[vbe]
 save @q.xquads.xq_q_np_a.qnpn13g2[vbe] @q.xquads.xq_q_nn_a.qnpn13g2[vbe]
 save @q.xquads.xq_i_pp_a.qnpn13g2[temp] v(xquads.xq_i_pp_a.t)
-save @q.xquads.xq_i_pp_a.qnpn13g2[ie] @q.xquads.xq_i_pp_b.qnpn13g2[ie]
-save @q.xquads.xq_i_pn_a.qnpn13g2[ie] @q.xquads.xq_i_pn_b.qnpn13g2[ie]
-save @q.xquads.xq_i_np_a.qnpn13g2[ie] @q.xquads.xq_i_np_b.qnpn13g2[ie]
-save @q.xquads.xq_i_nn_a.qnpn13g2[ie] @q.xquads.xq_i_nn_b.qnpn13g2[ie]
+save @q.xquads.xq_i_pp_a.qnpn13g2[ie] @q.xquads.xq_i_pp_b.qnpn13g2[ie] @q.xquads.xq_i_pp_c.qnpn13g2[ie] @q.xquads.xq_i_pp_d.qnpn13g2[ie]
+save @q.xquads.xq_i_pn_a.qnpn13g2[ie] @q.xquads.xq_i_pn_b.qnpn13g2[ie] @q.xquads.xq_i_pn_c.qnpn13g2[ie] @q.xquads.xq_i_pn_d.qnpn13g2[ie]
+save @q.xquads.xq_i_np_a.qnpn13g2[ie] @q.xquads.xq_i_np_b.qnpn13g2[ie] @q.xquads.xq_i_np_c.qnpn13g2[ie] @q.xquads.xq_i_np_d.qnpn13g2[ie]
+save @q.xquads.xq_i_nn_a.qnpn13g2[ie] @q.xquads.xq_i_nn_b.qnpn13g2[ie] @q.xquads.xq_i_nn_c.qnpn13g2[ie] @q.xquads.xq_i_nn_d.qnpn13g2[ie]
 
 * A switch counts as off when its transport current, read from its internal
 * V_BE, is below 10 % of the tail. The terminal currents hold the LO's
@@ -187,8 +187,8 @@ let port_rl_db = -10*log10(gam_re^2 + gam_im^2)
 
 * current into each quad I emitter node from its series capacitor, by KCL:
 * tail, the 2.5 fF of wire estimates on the node, and the switch emitters
-let ie_ip = i(vt_ip) + 2.5f*deriv(v(e_ip)) + @q.xquads.xq_i_pp_a.qnpn13g2[ie] + @q.xquads.xq_i_pp_b.qnpn13g2[ie] + @q.xquads.xq_i_pn_a.qnpn13g2[ie] + @q.xquads.xq_i_pn_b.qnpn13g2[ie]
-let ie_in = i(vt_in) + 2.5f*deriv(v(e_in)) + @q.xquads.xq_i_np_a.qnpn13g2[ie] + @q.xquads.xq_i_np_b.qnpn13g2[ie] + @q.xquads.xq_i_nn_a.qnpn13g2[ie] + @q.xquads.xq_i_nn_b.qnpn13g2[ie]
+let ie_ip = i(vt_ip) + 2.5f*deriv(v(e_ip)) + @q.xquads.xq_i_pp_a.qnpn13g2[ie] + @q.xquads.xq_i_pp_b.qnpn13g2[ie] + @q.xquads.xq_i_pp_c.qnpn13g2[ie] + @q.xquads.xq_i_pp_d.qnpn13g2[ie] + @q.xquads.xq_i_pn_a.qnpn13g2[ie] + @q.xquads.xq_i_pn_b.qnpn13g2[ie] + @q.xquads.xq_i_pn_c.qnpn13g2[ie] + @q.xquads.xq_i_pn_d.qnpn13g2[ie]
+let ie_in = i(vt_in) + 2.5f*deriv(v(e_in)) + @q.xquads.xq_i_np_a.qnpn13g2[ie] + @q.xquads.xq_i_np_b.qnpn13g2[ie] + @q.xquads.xq_i_np_c.qnpn13g2[ie] + @q.xquads.xq_i_np_d.qnpn13g2[ie] + @q.xquads.xq_i_nn_a.qnpn13g2[ie] + @q.xquads.xq_i_nn_b.qnpn13g2[ie] + @q.xquads.xq_i_nn_c.qnpn13g2[ie] + @q.xquads.xq_i_nn_d.qnpn13g2[ie]
 let ied = ie_ip - ie_in
 let ve_d = v(e_ip) - v(e_in)
 let ie_re = dft_re(ied, w_rf)

@@ -212,3 +212,15 @@ def test_average_over_whole_periods_rejects_the_tone():
     assert measure.average(time, -signal, 0.1e-9) == pytest.approx(4.5e-3, abs=2e-5)
     with pytest.raises(MeasureError):
         measure.average(time, signal, 1e-9)
+
+
+def test_headroom_interpolates_in_db_and_keeps_sides():
+    from atavist.post import headroom_at
+    powers = [-12.0, -10.0, -8.0]
+    ratios = [{"e_ip": 4.0, "e_in": 5.0}, {"e_ip": 3.17, "e_in": 4.0}, {"e_ip": 2.52, "e_in": 3.2}]
+    found = headroom_at(powers, ratios, -9.0)
+    assert found["e_ip"] == pytest.approx(math.sqrt(3.17 * 2.52), rel=1e-6)
+    assert measure.least(found)[0] == "e_ip"
+    assert headroom_at(powers, ratios, -20.0) == ratios[0]
+    with pytest.raises(MeasureError):
+        headroom_at(powers, ratios[:2], -9.0)

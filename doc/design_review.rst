@@ -1,0 +1,112 @@
+.. ------------------------------------------------------------------------------
+.. design_review.rst    review findings and the runs that answer them
+.. ------------------------------------------------------------------------------
+
+=========================
+atavist-quad design review
+=========================
+
+1 Findings on the plan
+======================
+
+The plan was reviewed before design work by reviewers who had no part in it,
+working from the specification and the plan alone. Their nine findings are
+listed below with the fix that was made and the test or run that covers each
+one. Every figure names its bench, corner and netlist. All runs so far are on
+the schematic; no block is drawn yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run, and result
+   * - R1
+     - Emitter input resistance of 25 to 33 ohm, not 12 ohm, costs the typical gain row.
+     - blocking
+     - Switch size and tail chosen from a quad-cell study; the RF network matches the measured Z_e.
+     - ``study_quad_cell`` (studies/front.toml) at typical and slow_hot for Nx = 2 and 4 and 3.5 and 5 mA: Re Z_e 14 to 23 ohm, below the feared range (doc/notes/quad_cell_study.md). Then ``conv``: 9.9 dB at typical and at the other corners in the datasheet, against 7 dB.
+   * - R2
+     - A resistor bleed divides the feedback, so the TIA loop gain is about 4 and Z_T is low.
+     - major
+     - The degenerated PMOS bleed of the fix was tried and dropped (its drain capacitance puts a pole near 5 GHz, second review case S1). The rppd bleed stays, and Z_T is set with Rf against the bleed's division; the loop gain is low by design and the margin is large.
+     - ``tia_loop`` prints dc_loop_gain, zt_ohm and zin_ohm beside the phase margin: 1.67, 326 ohm and 43 ohm at typical (doc/notes/tia_loop.md, tia_bleed.md). The tia_stability row holds at every corner.
+   * - R3
+     - A collector resistor per follower lets the buffer pass 1.6 V V_CE as a follower cuts off.
+     - blocking
+     - One shared rppd feeds both followers. A 30 ohm rppd in each tail collector was added after the swing bench showed the tails at 1.60 V at fast_hot.
+     - ``study_buffer_swing`` (studies/baseband.toml): 1.18 V at slow_cold, 1.46 V at fast_hot on the tails (doc/notes/buffer_swing.md). ``p1db`` prints vce_max_v over every npn13G2 of the macro at every corner (vce_max row).
+   * - R4
+     - The emitter node cannot follow the LO, so both switches are off for part of each period.
+     - major
+     - Small series capacitors, base swing held near 0.17 V peak, 4 mA tails.
+     - ``study_emitter_node`` (studies/front.toml): both-off share 0 % at typical and slow_hot, ripple 48 and 31 mV, base swing 0.171 and 0.165 V (doc/notes/emitter_node.md). The fallback return is not needed.
+   * - R5
+     - The IF bench stops below the corner and the CM loop has no crossing, so both rows fail on a good design.
+     - blocking
+     - ``ifbw`` runs 48 tones up to 48 GHz IF and prints a bound where no corner is found. ``tia_loop`` counts a loop without a crossing as 180 degrees and prints its peak gain.
+     - tests/test_measure.py: one-pole corner, a corner beyond the data (bound), a two-pole loop of known margin, a loop without crossing, undecided and positive-feedback loops, garbled input.
+   * - R6
+     - With iref late, tails see about 2.1 V V_CE with an open base during power-up.
+     - major
+     - Every npn base line is tied to vss through a resistor, vb_lo comes from an rppd divider that needs no iref, each quad emitter node has a 20 kohm bleed. The datasheet requires iref before vdd passes 1.6 V.
+     - ``study_power_up`` (studies/bias.toml) at fast_hot and slow_cold with iref 200 ns after vdd: once iref is present every npn13G2 stays under 1.6 V. Before iref the beta helper and the TIA and buffer tails reach 2.25 to 2.36 V with their bases resistor-tied (doc/notes/bias_power_up.md). Open: listed in signoff/pending as power_up_stress.
+   * - R7
+     - Headroom judged at -12 dBm, or from the raw emitter peak, reads wrongly.
+     - major
+     - ``p1db`` takes the ratio at the last step below the measured P1dB, from the 241 GHz component of the emitter current over whole IF periods.
+     - tests/test_measure.py (two-tone current with 480 GHz ripple, known 241 GHz amplitude). ``p1db`` at every corner (emitter_headroom row).
+   * - R8
+     - The kit's 10 % area sigma makes the untrimmed offset about 3 times the plan's.
+     - blocking
+     - Quad switches from four instances, TIA pair from four a side, followers from two; Z_T lowered so that the quads' offset shrinks against the DAC range; PTAT DAC unit (doc/notes/quad_offset.md, dac_first_cut.md).
+     - ``trim`` prints each sample's untrimmed offset, codes and saturation. At typical, 4 samples: untrimmed -5.8 to +47.4 mV, after trim 1.8 mV at most. The other corners are in the datasheet.
+   * - R9
+     - The CI time of the plan is about 41 minutes on 8 cores.
+     - minor
+     - One ngspice process per trim sample with alterparam and reset, 0.3 ns LO-only SAR steps, 1.2 ns RF runs, a gain ladder and DAC with one switch or sink per bit.
+     - CPU time of each bench from its logs, and the CI wall time, in README.md.
+
+2 Cases of a second review
+==========================
+
+A second reading of the plan and the specification gave five more cases. Each
+was checked with the shortest run that shows it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - S1
+     - An hv PMOS bleed of about 1000 um puts 0.5 to 0.7 pF on each TIA input and a pole near 4 to 5 GHz.
+     - blocking
+     - Held. The bleed is a 137 ohm rppd.
+     - Run in doc/notes/tia_bleed.md (0.50 pF and 1.14 mS for a 1000 um PMOS at 3.76 mA). The if_bandwidth row runs the whole macro at every corner.
+   * - S2
+     - Three separately drawn cells leave the nets between quads and TIA pairs without capacitance or coupling, and LVS would not see a swap between cells.
+     - major
+     - Not built yet. The core is to be drawn as one cell, aq_core (both quads, both TIA pairs, both ladders, wired), with DRC, LVS and extraction on it and estimated loads kept only on nets that leave it.
+     - Listed in signoff/pending as aq_core_layout.
+   * - S3
+     - At 5 mA and 0.15 V of base swing the quads' offset doubles, and with a constant DAC unit the held code drifts past 10 mV when hot.
+     - major
+     - Held, worse than the case: one switch instance at +10 % area moved the output by 16.5 mV. Switches from four instances, Z_T lowered, PTAT unit (doc/notes/quad_offset.md).
+     - ``trim`` at every corner with the codes held from 27 C and 2.5 V (offset_after_trim row).
+   * - S4
+     - A reset in the trim bench redraws the mismatch, so each trial code is tried on another chip.
+     - major
+     - The bench sets the sample's seed before every reset and reads the area of two quad instances after it; a changed draw stops the bench.
+     - tests/test_trim_bench.py, and the own row trim_draw_steady at every corner and sample.
+   * - S5
+     - A return inductor resonant at 480 GHz shunts the emitter nodes at 240 GHz and loses about 10 dB.
+     - minor
+     - Not built: the emitter-node run shows no both-off time, so no return is used. A return, if ever needed, must act on common mode only.
+     - ``study_emitter_node``: both-off share 0 % at typical and slow_hot.

@@ -6,7 +6,7 @@ The RF network is an L section from the 100 ohm port down to the quads, and each
 
 | Element | Value | Reason |
 |---|---|---|
-| Switch | two npn13G2 Nx = 2 | quad cell study, section 3 |
+| Switch | four npn13G2 Nx = 1 (two Nx = 2 in sections 2 to 4) | quad cell study, section 3, and doc/notes/quad_offset.md |
 | Tail | 4 mA, Nx = 4 over 37.5 ohm | quad cell study, section 3 |
 | xl_rf, across rfp and rfn | 27 pH | port match at 241 GHz |
 | xc_rf, four | cap_cmim 3.5 × 3.5 um, 19 fF | port match at 241 GHz |
@@ -74,3 +74,18 @@ The run holds one operating point and one transient of 1.2 ns. The times below a
 |---|---|---|
 | typical | 4.18 s | about 5 s |
 | slow_hot | 4.45 s | about 6 s |
+
+## 7 Rerun with four instances a switch
+
+The switches were later rebuilt from four npn13G2 Nx = 1 each, for the offset (doc/notes/quad_offset.md), and the same bench was run again on the schematic. The figures moved by less than the reading's resolution.
+
+| Figure | typical | slow_hot |
+|---|---|---|
+| Both-off share, worst node | 0 % | 0 % |
+| Least current of the stronger switch over the tail | 12.8 % | 24.7 % |
+| Emitter ripple, peak to peak | 47.6 mV | 30.6 mV |
+| Base swing, peak | 0.171 V | 0.165 V |
+| Port impedance | 107.1 − j0.6 ohm | 95.8 − j9.1 ohm |
+| Input return loss | 29.3 dB | 25.8 dB |
+| Z_e, one emitter node, LO on | 14.6 − j5.5 ohm | 15.0 − j6.2 ohm |
+| Transfer from the emitter current, quad I | 0.495 | 0.366 |

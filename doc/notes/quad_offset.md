@@ -1,0 +1,32 @@
+# Quad offset against the DAC range
+
+## 1 Failure
+
+The first trim run (bench `trim`, typical, 2 samples, schematic, switches of two npn13G2 Nx = 2, Rf of 1.04 kohm) left 28 mV and 31 mV of output offset after trim, against the 10 mV limit. In each sample one channel had an untrimmed offset near −75 mV, beyond the DAC's ±51 mV, so its code saturated at +15.
+
+## 2 Cause
+
+The offset of sample 1 was taken apart by setting the area of one group of npn13G2 back to 1 at a time and rereading the output offset with the LO on and the RF off (0.3 ns transient, typical, the sample's own draw otherwise). The quads carry almost all of it.
+
+| Area mismatch removed from | I offset | Q offset |
+|---|---|---|
+| none (the sample) | −75.3 mV | +28.7 mV |
+| aq_bias, 17 devices | −75.3 mV | +28.2 mV |
+| aq_quads, 16 devices | −11.5 mV | −5.3 mV |
+| I TIA pair, 8 devices | −72.5 mV | +28.7 mV |
+| I buffer, 6 devices | −72.1 mV | +28.7 mV |
+
+On the nominal circuit, +10 % of area on one switch instance of quad I moved the I offset by +16.5 mV and the Q offset by +8.7 mV. This is about twice what the shift of the LO crossing alone predicts (2·I·ΔV_BE/(π·V_pk)), because the instance's emitter resistance and junction capacitances scale with its area too and the switch is asymmetric at 240 GHz. The kit draws every instance's area with a 10 % sigma whatever its Nx, so with eight instances a quad the offset sigma was about √8 × 16.5 ≈ 47 mV.
+
+## 3 Fix
+
+Two changes, each checked on the nominal circuit at typical:
+
+| Change | Effect |
+|---|---|
+| Each switch from four npn13G2 Nx = 1 instead of two Nx = 2 | one instance at +10 % moves the I offset by 8.4 mV, so the sigma falls to about √16 × 8.4 ≈ 34 mV; conversion gain unchanged (conv, typical, 13.35 dB) |
+| Rf from 1.04 kohm to 620 ohm, ladder and DAC unit rescaled | Z_T from 483 to 326 ohm (tia_loop, typical), so the offset in mV falls by the same 0.67 while the DAC step stays at 3.3 mV (dac, typical); the gain falls to 9.9 dB (conv, typical) |
+
+The second change works because the quads' offset is a current, whose size at the output scales with Z_T, while the DAC range is fixed in mV by its 4 mV step. The sigma expected at the output is therefore about 23 mV against a DAC range of ±53 mV at typical.
+
+The figures after the fix are in the trim runs of the datasheet.
