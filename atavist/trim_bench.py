@@ -168,13 +168,14 @@ def main():
     session = Session(deck, folder, os.environ)
     try:
         result = run_sample(Sample(session, seed, folder), corner_vdd, corner_temp)
+        analysis = [line.strip() for line in session.command("rusage time") if "analysis time" in line]
     except (SpiceError, MeasureError) as failure:
         sys.exit(f"trim bench failed: {failure}")
     finally:
         session.close()
         (folder / "trim_session.log").write_text("\n".join(session.log))
     report(result, seed)
-    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice CPU is in trim_session.log")
+    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {analysis[0] if analysis else 'no analysis time reported'}")
 
 
 if __name__ == "__main__":

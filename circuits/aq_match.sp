@@ -30,20 +30,21 @@ xc_rf_qn rfn   e_qn  cap_cmim     w=3.5u  l=3.5u
 * LO networks
 * ------------------------------------------------------------------------------
 * The base is deliberately left below a match. With +3 dBm available the
-* 25 fF series capacitors give about 0.17 V peak at each base, within the
-* 0.15 to 0.2 V that the emitter nodes can follow. A larger capacitor raises
-* the swing (0.16 V at 19 fF).
+* 16 pH shunt inductors give about 0.22 V peak at each base (0.17 V at 30 pH).
+* The larger swing halves the quads' offset per unit of switch mismatch
+* (doc/notes/quad_offset.md) and costs a both-off share of about 5 % of each
+* LO period, against the 20 % at which the emitter nodes stop following.
 
 xc_lo_ip lo_ip b_ip  cap_cmim     w=4u  l=4u
 xc_lo_in lo_in b_in  cap_cmim     w=4u  l=4u
 xc_lo_qp lo_qp b_qp  cap_cmim     w=4u  l=4u
 xc_lo_qn lo_qn b_qn  cap_cmim     w=4u  l=4u
 
-* shunt 30 pH to vb_lo, which also carries the switch base current
-xl_lo_ip b_ip  vb_lo aq_inductor  l=30p
-xl_lo_in b_in  vb_lo aq_inductor  l=30p
-xl_lo_qp b_qp  vb_lo aq_inductor  l=30p
-xl_lo_qn b_qn  vb_lo aq_inductor  l=30p
+* shunt 16 pH to vb_lo, which also carries the switch base current
+xl_lo_ip b_ip  vb_lo aq_inductor  l=16p
+xl_lo_in b_in  vb_lo aq_inductor  l=16p
+xl_lo_qp b_qp  vb_lo aq_inductor  l=16p
+xl_lo_qn b_qn  vb_lo aq_inductor  l=16p
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -35,12 +35,12 @@ xrt te   vss     vss rppd w=10u l=1.18u b=0
 * ------------------------------------------------------------------------------
 * Feedback
 * ------------------------------------------------------------------------------
-* Rf, 620 ohm, sets Z_T near 350 ohm at code 8 against the bleed's division.
+* Rf, 530 ohm, sets Z_T near 290 ohm at code 8 against the bleed's division.
 * Z_T is held below the gain that the quads could carry because the quads'
 * offset at the output scales with it, while the DAC range is fixed in mV by
 * its 4 mV step (doc/notes/quad_offset.md).
-xrfp out_p fb_p vss rppd w=2u l=4.55u b=0
-xrfn out_n fb_n vss rppd w=2u l=4.55u b=0
+xrfp out_p fb_p vss rppd w=2u l=3.85u b=0
+xrfn out_n fb_n vss rppd w=2u l=3.85u b=0
 
 xladder fb_p out_p fb_n out_n g3 g2 g1 g0 vdd vss aq_gain_ladder
 

@@ -29,4 +29,14 @@ Two changes, each checked on the nominal circuit at typical:
 
 The second change works because the quads' offset is a current, whose size at the output scales with Z_T, while the DAC range is fixed in mV by its 4 mV step. The sigma expected at the output is therefore about 23 mV against a DAC range of ±53 mV at typical.
 
-The figures after the fix are in the trim runs of the datasheet.
+## 4 Second failure and fix
+
+The whole sign-off run after the first fix met offset_after_trim at every corner but one: sample 4 at slow_cold kept 11.2 mV (trim, slow_cold, sample 4, schematic). Its I channel had an untrimmed offset of +62.8 mV at 27 C on the ss process, where the DAC step is 3.0 mV, so its code saturated at −16 and about 9 mV stayed uncorrected. The offset at ss is larger than at typical (+47.4 mV for the same sample) because Z_T is higher there.
+
+The quads' offset also falls with the LO swing at the bases. On the nominal circuit, one switch instance at +10 % area moved the I offset by 7.3, 5.8 and 4.1 mV with the LO at +1, +3 and +5 dBm. The LO shunt inductors were therefore cut from 30 to 16 pH, which raises the base swing from 0.171 to 0.216 V at +3 dBm (study_emitter_node, typical), and Rf was cut again from 620 to 530 ohm (Z_T 291 ohm, tia_loop, typical). The both-off share of the LO period rises to 4.7 % at typical and 18.9 % at fast_cold (study_emitter_node, schematic), under the 20 % at which the plan adds a return at the emitter nodes. The conversion gain is 9.2 dB at typical and 6.9 dB at slow_hot (conv, schematic).
+
+With these changes sample 4 has +50.0 mV at 27 C on the ss process, its code is −15, and the offset after trim is 3.3 mV at slow_cold and 5.0 mV at slow_hot (trim, schematic). The remaining corners are in the results table of README.md.
+
+## 5 Margin
+
+The range of the DAC is about ±51 mV at typical and ±46 mV on the ss process at 27 C, while the largest untrimmed offset of the twenty samples is about 50 mV, so the margin is about one code. A longer mismatch run is needed to give a yield, and is not part of CI.
