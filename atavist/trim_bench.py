@@ -22,9 +22,9 @@ FIF, FRF = 1e9, 241e9
 PRF_DBM = -30.0
 LOAD_OHMS = 100.0
 
-# offset steps run the LO alone; the RF runs settle for one IF period and read the next
+# offset steps run the LO alone; the RF runs settle for 0.2 ns and read one IF period
 OFFSET_STOP, OFFSET_WINDOW = 0.3e-9, 0.1e-9
-RF_STOP, RF_WINDOW = 2e-9, 1e-9
+RF_STOP, RF_WINDOW = 1.2e-9, 1e-9
 
 # devices whose mismatch draw must stay the same through every step of a sample
 MISMATCH_PROBES = ("@q.xdut.xquads.xq_i_pp_a.qnpn13g2[area]", "@q.xdut.xquads.xq_q_nn_d.qnpn13g2[area]")
@@ -168,7 +168,7 @@ def main():
     session = Session(deck, folder, os.environ)
     try:
         result = run_sample(Sample(session, seed, folder), corner_vdd, corner_temp)
-        analysis = [line.strip() for line in session.command("rusage time") if "analysis time" in line]
+        analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
     except (SpiceError, MeasureError) as failure:
         sys.exit(f"trim bench failed: {failure}")
     finally:

@@ -36,7 +36,7 @@ wrdata conv.txt vi vq
 echo "prf_dbm $&prf" > conditions.txt
 echo "fif_hz 1e9" >> conditions.txt
 echo "window_s $&window" >> conditions.txt
-rusage time
+rusage totalcputime
 .endc
 
 .end

@@ -89,6 +89,6 @@ let step_min_mv = vecmin(steps)
 let i_unit_ua = (idiff[31] - idiff[0]) / 62 * 1e6
 let offset_code0_mv = vdiff[16] * 1e3
 print step_mean_mv step_max_mv step_min_mv i_unit_ua offset_code0_mv
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -61,6 +61,6 @@ while k < 16
   destroy
   let k = k + 1
 end
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -86,7 +86,7 @@ echo "prf_dbm $&prf" > conditions.txt
 echo "spacing_hz 1e9" >> conditions.txt
 echo "tones 48" >> conditions.txt
 echo "window_s $&window" >> conditions.txt
-rusage time
+rusage totalcputime
 .endc
 
 .end

@@ -214,6 +214,6 @@ print swing_b_ip swing_b_in swing_b_qp swing_b_qn
 print port_re_ohm port_im_ohm port_rl_db
 print ze_re_ohm ze_im_ohm
 print transfer_port_i transfer_port_q transfer_emitter_i
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -143,6 +143,6 @@ foreach nx 2 4
     rusage trantime
   end
 end
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -136,6 +136,6 @@ else
 end
 let zbuf_lf_ohm = zbuf[0]
 print tia_bw_ghz peaking_db zbuf_lf_ohm
-rusage time
+rusage totalcputime
 .endc
 .end

@@ -28,12 +28,12 @@ the schematic; no block is drawn yet.
      - Emitter input resistance of 25 to 33 ohm, not 12 ohm, costs the typical gain row.
      - blocking
      - Switch size and tail chosen from a quad-cell study; the RF network matches the measured Z_e.
-     - ``study_quad_cell`` (studies/front.toml) at typical and slow_hot for Nx = 2 and 4 and 3.5 and 5 mA: Re Z_e 14 to 23 ohm, below the feared range (doc/notes/quad_cell_study.md). Then ``conv``: 9.9 dB at typical and at the other corners in the datasheet, against 7 dB.
+     - ``study_quad_cell`` (studies/front.toml) at typical and slow_hot for Nx = 2 and 4 and 3.5 and 5 mA: Re Z_e 14 to 23 ohm, below the feared range (doc/notes/quad_cell_study.md). Then ``conv`` over the corners: 9.2 dB at typical against 7 dB, and 6.9 dB at slow_hot, the least, against 4 dB.
    * - R2
      - A resistor bleed divides the feedback, so the TIA loop gain is about 4 and Z_T is low.
      - major
      - The degenerated PMOS bleed of the fix was tried and dropped (its drain capacitance puts a pole near 5 GHz, second review case S1). The rppd bleed stays, and Z_T is set with Rf against the bleed's division; the loop gain is low by design and the margin is large.
-     - ``tia_loop`` prints dc_loop_gain, zt_ohm and zin_ohm beside the phase margin: 1.67, 326 ohm and 43 ohm at typical (doc/notes/tia_loop.md, tia_bleed.md). The tia_stability row holds at every corner.
+     - ``tia_loop`` prints dc_loop_gain, zt_ohm and zin_ohm beside the phase margin: 1.80, 291 ohm and 40 ohm at typical, 1.62, 308 ohm and 47 ohm at slow_hot (doc/notes/tia_loop.md, tia_bleed.md). The least margin is 106.5 degrees at fast_cold.
    * - R3
      - A collector resistor per follower lets the buffer pass 1.6 V V_CE as a follower cuts off.
      - blocking
@@ -42,8 +42,8 @@ the schematic; no block is drawn yet.
    * - R4
      - The emitter node cannot follow the LO, so both switches are off for part of each period.
      - major
-     - Small series capacitors, base swing held near 0.17 V peak, 4 mA tails.
-     - ``study_emitter_node`` (studies/front.toml): both-off share 0 % at typical and slow_hot, ripple 48 and 31 mV, base swing 0.171 and 0.165 V (doc/notes/emitter_node.md). The fallback return is not needed.
+     - Small series capacitors, 4 mA tails, and a base swing of 0.22 V peak, chosen above the plan's 0.2 V for the offset (S3).
+     - ``study_emitter_node`` (studies/front.toml): with the final 16 pH LO inductors the both-off share is 4.7 % at typical, 2.0 % at slow_cold, 0 % at slow_hot and 18.9 % at fast_cold, under the 20 % at which a return is added (doc/notes/emitter_node.md, quad_offset.md). The fallback return is not needed, with little margin at fast_cold.
    * - R5
      - The IF bench stops below the corner and the CM loop has no crossing, so both rows fail on a good design.
      - blocking
@@ -63,7 +63,7 @@ the schematic; no block is drawn yet.
      - The kit's 10 % area sigma makes the untrimmed offset about 3 times the plan's.
      - blocking
      - Quad switches from four instances, TIA pair from four a side, followers from two; Z_T lowered so that the quads' offset shrinks against the DAC range; PTAT DAC unit (doc/notes/quad_offset.md, dac_first_cut.md).
-     - ``trim`` prints each sample's untrimmed offset, codes and saturation. At typical, 4 samples: untrimmed -5.8 to +47.4 mV, after trim 1.8 mV at most. The other corners are in the datasheet.
+     - ``trim`` prints each sample's untrimmed offset, codes and saturation. Over the five corners and four samples the untrimmed offset at 27 C reaches +50 mV (code −15, one code from the end) and the offset after trim is 5.6 mV at most (fast_cold, sample 4).
    * - R9
      - The CI time of the plan is about 41 minutes on 8 cores.
      - minor
@@ -98,8 +98,8 @@ was checked with the shortest run that shows it.
    * - S3
      - At 5 mA and 0.15 V of base swing the quads' offset doubles, and with a constant DAC unit the held code drifts past 10 mV when hot.
      - major
-     - Held, worse than the case: one switch instance at +10 % area moved the output by 16.5 mV. Switches from four instances, Z_T lowered, PTAT unit (doc/notes/quad_offset.md).
-     - ``trim`` at every corner with the codes held from 27 C and 2.5 V (offset_after_trim row).
+     - Held, worse than the case: one switch instance at +10 % area moved the output by 16.5 mV, and one sample kept 11.2 mV at slow_cold. Switches from four instances, Z_T lowered twice, base swing raised to 0.22 V, PTAT unit (doc/notes/quad_offset.md).
+     - ``trim`` at every corner with the codes held from 27 C and 2.5 V: 5.6 mV at most after trim (offset_after_trim row).
    * - S4
      - A reset in the trim bench redraws the mismatch, so each trial code is tried on another chip.
      - major
@@ -109,4 +109,4 @@ was checked with the shortest run that shows it.
      - A return inductor resonant at 480 GHz shunts the emitter nodes at 240 GHz and loses about 10 dB.
      - minor
      - Not built: the emitter-node run shows no both-off time, so no return is used. A return, if ever needed, must act on common mode only.
-     - ``study_emitter_node``: both-off share 0 % at typical and slow_hot.
+     - ``study_emitter_node``: both-off share 18.9 % at fast_cold at most, under the 20 % trigger.

@@ -35,3 +35,7 @@ The unit rises by 18.8 % from 27 C to 85 C, against 19.3 % for V_T. The step ris
 ## 4 CPU time
 
 Two DC sweeps outward from code 0 take 1.7 to 4.8 s of CPU a run, measured as the user time of the whole run. One operating point a code took up to 43 s at fast_hot, and a single sweep starting at code −16 failed to converge at fast_cold.
+
+## Later changes
+
+Each cell's sink became one sg13_hv_nmos of 2^k fingers of the 3 um unit, since the kit scales MOS mismatch with 1/sqrt(W L). A first try with one wide finger per cell gave the MSB cell 3 % more current per um and a step of 0.08 mV at code −1 to 0 (dac, typical, schematic); unit-width fingers removed it. The PTAT resistor was then resized with the TIA's Z_T to w = 1 um, l = 16.25 um. The figures of the dac bench from the whole sign-off run on the schematic are 3.31 mV at typical, 2.78 mV at slow_cold, 3.57 mV at slow_hot, 3.10 mV at fast_cold and 3.86 mV at fast_hot.

@@ -29,3 +29,15 @@ Open units hang as RC stubs on the net beside them. With the switch in the middl
 ## 5 Operating point at fast_hot
 
 At fast_hot the operating point starts from a singular matrix at the open units' internal nets, and ngspice's gmin stepping then takes 44 s for the 16 codes. The benches add `.option rshunt=1e12`, which leaves every figure unchanged and brings the run to 5 s. The macro benches will meet the same start.
+
+## 6 Later changes
+
+Two changes followed. Each bit now joins its 2^k units through one PMOS of 2^k times the unit width, and each unit is one rppd rather than four series segments, which cut the run time of the whole macro by about 40 % (conv, typical, 0.3 ns test runs: 29 s against 17 s of CPU). Every unit still sees the same switch resistance and has its own resistor, so the binary ratio at 1 GHz holds. Then the units were rescaled with Rf (530 ohm): a unit is 24 kohm of rppd (w = 0.5 um, l = 46.9 um) and 3.4 kohm of switch, and the switch of bit k is 2 x 2^k um wide. The figures of gain_step from the whole sign-off run on the schematic are given below.
+
+| Corner | Largest step | Range, code 0 to 15 |
+|---|---|---|
+| typical | 0.129 dB | 1.77 dB |
+| slow_cold | 0.125 dB | 1.72 dB |
+| slow_hot | 0.117 dB | 1.62 dB |
+| fast_cold | 0.139 dB | 1.89 dB |
+| fast_hot | 0.130 dB | 1.79 dB |

@@ -53,3 +53,17 @@ The core gain with Rf loading is 8.0 at slow_hot, short of the 10 that the plan 
 No capacitor is placed across Rf, although the plan has one. The margin is above 120 degrees at every corner and code without it, and a capacitor would cost bandwidth directly.
 
 The bandwidth at slow_hot is 9.6 GHz against the 8 GHz row, with the worst-case 50 fF quad capacitance. The ladder takes about a quarter of it (15.7 GHz at typical with Rf alone at 1.0 kohm, 11.7 GHz with the ladder at code 8).
+
+## 6 Later change of Rf
+
+Rf was later cut from 1.04 kohm to 620 ohm and then to 530 ohm (rppd 2 x 3.85 um), because the quads' offset at the output scales with Z_T while the DAC range is fixed in mV (doc/notes/quad_offset.md). The ladder was rescaled with it. The figures of tia_loop at code 8 from the whole sign-off run on the schematic are given below.
+
+| Corner | Z_T | Z_T at buffer output | Z_in | DC loop gain | Core gain | Bandwidth | Margin |
+|---|---|---|---|---|---|---|---|
+| typical | 291 ohm | 243 ohm | 40 ohm | 1.80 | 7.1 | 15.9 GHz | 112 deg |
+| slow_cold | 327 ohm | 271 ohm | 42 ohm | 1.93 | 7.6 | 15.1 GHz | 109 deg |
+| slow_hot | 308 ohm | 249 ohm | 47 ohm | 1.62 | 6.4 | 13.4 GHz | 119 deg |
+| fast_cold | 274 ohm | 235 ohm | 34 ohm | 2.00 | 7.8 | 19.0 GHz | 106 deg |
+| fast_hot | 254 ohm | 211 ohm | 39 ohm | 1.62 | 6.3 | 16.7 GHz | 118 deg |
+
+The core gain with Rf loading stays under the plan's 10 at slow_hot. The loop gain is low by choice, since the rppd bleed divides the feedback, and Z_T then follows the rppd corner.
