@@ -94,13 +94,10 @@ def post_ifbw(folder):
                  for frequency in frequencies]
         corner = measure.corner_frequency(frequencies, gains)
         say(f"gain_{channel}_1ghz_db", gains[0])
-        say(f"bw_{channel}_ghz", corner.value / 1e9 if isinstance(corner, Bound) else corner / 1e9)
-        corners[channel] = corner
+        corners[channel] = Bound(corner.value / 1e9, corner.sense, corner.reason) if isinstance(corner, Bound) else corner / 1e9
+        say(f"bw_{channel}_ghz", corners[channel])
     worst, corner = min(corners.items(), key=lambda pair: float(pair[1]))
-    if isinstance(corner, Bound):
-        say("bw_ghz", Bound(corner.value / 1e9, corner.sense, corner.reason))
-    else:
-        say("bw_ghz", corner / 1e9, f"lesser of I and Q is {worst.upper()}")
+    say("bw_ghz", corner, f"lesser of I and Q is {worst.upper()}")
 
 
 # ------------------------------------------------------------------------------
@@ -108,7 +105,7 @@ def post_ifbw(folder):
 # ------------------------------------------------------------------------------
 
 def post_p1db(folder):
-    """P1dB from the stepped runs p1db_K.txt, with the emitter headroom and stress at the last run below it."""
+    """P1dB from the stepped runs p1db_K, with the emitter headroom at it and the stress up to it."""
     table = conditions(folder)
     fif, frf, window, count = need(table, "fif_hz", "frf_hz", "window_s", "steps")
     powers, outputs, ratios, stress = [], {"i": [], "q": []}, [], []

@@ -104,7 +104,7 @@ def macro_nets(fixture):
 
 def block(root=ROOT):
     cells = subcircuits(sorted((root / "circuits").glob("*.sp")))
-    nets = ["0" if net == "0" else net for net in macro_nets(root / "benches/macro_fixture.sp")]
+    nets = macro_nets(root / "benches/macro_fixture.sp")
     return [BEGIN] + probe_lines(cells, "atavist_quad", nets) + [END]
 
 
