@@ -44,8 +44,8 @@ xrfn out_n fb_n vss rppd w=2u l=3.85u b=0
 
 xladder fb_p out_p fb_n out_n g3 g2 g1 g0 vdd vss aq_gain_ladder
 
-* No capacitor is placed across Rf. The loop gain is near 1.3, the differential
-* margin is above 130 degrees at every corner without one, and any capacitance
+* No capacitor is placed across Rf. The loop gain is below 2, the differential
+* margin is above 100 degrees at every corner without one, and any capacitance
 * across Rf takes bandwidth directly.
 
 * ------------------------------------------------------------------------------

@@ -63,7 +63,7 @@ the schematic; no block is drawn yet.
      - The kit's 10 % area sigma makes the untrimmed offset about 3 times the plan's.
      - blocking
      - Quad switches from four instances, TIA pair from four a side, followers from two; Z_T lowered so that the quads' offset shrinks against the DAC range; PTAT DAC unit (doc/notes/quad_offset.md, dac_first_cut.md).
-     - ``trim`` prints each sample's untrimmed offset, codes and saturation. Over the five corners and four samples the untrimmed offset at 27 C reaches +50 mV (code −15, one code from the end) and the offset after trim is 5.6 mV at most (fast_cold, sample 4).
+     - ``trim`` prints each sample's untrimmed offset, codes and saturation. Over the five corners and four samples the untrimmed offset at 27 C reaches +50 mV (code −15, one code from the end) and the offset after trim is 5.2 mV at most (fast_cold, sample 4).
    * - R9
      - The CI time of the plan is about 41 minutes on 8 cores.
      - minor
@@ -99,7 +99,7 @@ was checked with the shortest run that shows it.
      - At 5 mA and 0.15 V of base swing the quads' offset doubles, and with a constant DAC unit the held code drifts past 10 mV when hot.
      - major
      - Held, worse than the case: one switch instance at +10 % area moved the output by 16.5 mV, and one sample kept 11.2 mV at slow_cold. Switches from four instances, Z_T lowered twice, base swing raised to 0.22 V, PTAT unit (doc/notes/quad_offset.md).
-     - ``trim`` at every corner with the codes held from 27 C and 2.5 V: 5.6 mV at most after trim (offset_after_trim row).
+     - ``trim`` at every corner with the codes held from 27 C and 2.5 V: 5.2 mV at most after trim (offset_after_trim row).
    * - S4
      - A reset in the trim bench redraws the mismatch, so each trial code is tried on another chip.
      - major

@@ -26,7 +26,7 @@ The Q channel is the same as the I channel and shares the RF network.
 
 ## 2 Results
 
-The table gives every row of the specification with its limit and the worst figure of the last whole sign-off run (`signoff run signoff/atavist_quad.toml`), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. All figures are on the schematic. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm.
+The table gives every row of the specification with its limit and the worst figure of the last whole sign-off run (`signoff run signoff/atavist_quad.toml`, called by `.ci/run` on a fresh clone), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. All figures are on the schematic. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm.
 
 The rows and their worst figures are listed below.
 
@@ -38,8 +38,8 @@ The rows and their worst figures are listed below.
 | gain, SSB conversion gain | ≥ 4 dB | 6.88 dB | slow_hot | met |
 | if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 12.4 GHz | slow_hot | met |
 | p1db, input 1 dB compression | ≥ −12 dBm | −9.60 dBm | fast_cold | met |
-| imbalance_after_trim | ≤ 0.3 dB | 0.101 dB | slow_hot, sample 2 | met |
-| offset_after_trim | ≤ 10 mV | 5.64 mV | fast_cold, sample 4 | met |
+| imbalance_after_trim | ≤ 0.3 dB | 0.097 dB | slow_hot, sample 2 | met |
+| offset_after_trim | ≤ 10 mV | 5.24 mV | fast_cold, sample 4 | met |
 | power, supply power with LO on | ≤ 200 mW | 118.1 mW | typical | met |
 | emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.88 | slow_hot | met |
 | vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.38 V | fast_hot | met |
@@ -48,7 +48,7 @@ The rows and their worst figures are listed below.
 | dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.86 mV | fast_hot | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.139 dB | fast_cold | met |
 | model_agreement, model against transistors | ≤ 0.5 dB | not measured | | pending, the model is not built |
-| imbalance_before_trim (printed) | none | 0.0003 to 0.315 dB | all corners and samples | printed |
+| imbalance_before_trim (printed) | none | 0.001 to 0.312 dB | all corners and samples | printed |
 | noise_figure (stretch, model) | ≤ 14 dB | not measured | | pending, the model is not built |
 | phase_error (stretch) | ≤ 3° | 0.011° | fast_cold | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
@@ -101,7 +101,7 @@ Other targets are `make tables` (the device tables of `tables/`, swept in ngspic
 
 ## 6 CPU time
 
-The CPU time of each bench is given below beside the plan's budget. The figures for one run are the user time of `signoff sim` at typical (p1db and trim) or the ngspice time in the run's log of the whole sign-off run (the others). One ngspice thread serves each run.
+The CPU time of each bench is given below beside the plan's budget. The figures for one run are the user time of `signoff sim` at typical (p1db and trim) or the ngspice analysis time in the run's log of a whole sign-off run (the others). One ngspice thread serves each run.
 
 | Bench | Runs | CPU-min each | CPU-min | Plan, CPU-min |
 |---|---|---|---|---|
@@ -113,4 +113,4 @@ The CPU time of each bench is given below beside the plan's budget. The figures 
 | faults (conv and dac at every corner) | 10 | 1.2 and under 0.1 | 7 | 10 |
 | model | | | not built | 20 |
 
-The last whole sign-off run took 34.3 minutes on 8 cores and 214 CPU-minutes (`time signoff run signoff/atavist_quad.toml`), against the plan's estimate of 27 minutes and the 30 minute aim. In that run each trim sample still settled for 1 ns before its RF reading. The settling was then cut to 0.2 ns, as in conv, which took a trim sample from 6.6 to 5.2 CPU-minutes (four samples at typical, `signoff sim`) and left the trim rows at typical met (1.6 mV and 0.05 dB at most). The trim samples set the wall time, since the twenty of them fill the cores for most of the run. A machine with 2 cores would take well over an hour and a half.
+The last whole run of `.ci/run`, on a fresh clone with an empty HOME and 8 cores, took 25.6 minutes and 171 CPU-minutes, of which the sign-off run took about 24 minutes. This is against the plan's estimate of 27 minutes and the 30 minute aim. The trim samples set the wall time, since the twenty of them fill the cores for most of the run. A machine with 2 cores would take about an hour and a half.
