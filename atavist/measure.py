@@ -169,8 +169,7 @@ def phase_margin(frequency, loop):
     crossings = [index for index in range(1, len(loop)) if magnitude[index - 1] >= 1 > magnitude[index]]
     margins = []
     for index in crossings:
-        low, high = np.log10(frequency[index - 1]), np.log10(frequency[index])
-        share = (np.log10(magnitude[index - 1])) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
+        share = np.log10(magnitude[index - 1]) / (np.log10(magnitude[index - 1]) - np.log10(magnitude[index]))
         phase_at = phase[index - 1] + share * (phase[index] - phase[index - 1])
         margins.append(180.0 + phase_at)
     return float(min(margins)), peak

@@ -18,7 +18,6 @@ from . import measure
 from .measure import Bound, MeasureError
 
 LOAD_OHMS = 100.0
-SOURCE_OHMS = 100.0
 
 
 def conditions(folder):
@@ -58,6 +57,11 @@ def say(name, value, note=""):
 # Conversion
 # ------------------------------------------------------------------------------
 
+def ssb_gain_db(tone, prf_dbm):
+    """SSB gain of an IF tone into the 100 ohm load over the available RF power."""
+    return measure.dbm(abs(tone), LOAD_OHMS) - prf_dbm
+
+
 def channel_tones(data, frequency, window):
     time = data[:, 0]
     return [measure.tone(time, data[:, column], frequency, window) for column in (1, 2)]
@@ -68,7 +72,7 @@ def conversion(folder, name="conv"):
     prf_dbm, fif, window = need(conditions(folder), "prf_dbm", "fif_hz", "window_s")
     data = measure.read_columns(Path(folder) / f"{name}.txt", 3)
     tone_i, tone_q = channel_tones(data, fif, window)
-    gains = {"i": measure.dbm(abs(tone_i), LOAD_OHMS) - prf_dbm, "q": measure.dbm(abs(tone_q), LOAD_OHMS) - prf_dbm}
+    gains = {"i": ssb_gain_db(tone_i, prf_dbm), "q": ssb_gain_db(tone_q, prf_dbm)}
     return gains, measure.phase_difference_deg(tone_i, tone_q)
 
 
@@ -90,7 +94,7 @@ def post_ifbw(folder):
     frequencies = spacing * np.arange(1, int(count) + 1)
     corners = {}
     for column, channel in ((1, "i"), (2, "q")):
-        gains = [measure.dbm(abs(measure.tone(data[:, 0], data[:, column], frequency, window)), LOAD_OHMS) - prf_dbm
+        gains = [ssb_gain_db(measure.tone(data[:, 0], data[:, column], frequency, window), prf_dbm)
                  for frequency in frequencies]
         corner = measure.corner_frequency(frequencies, gains)
         say(f"gain_{channel}_1ghz_db", gains[0])

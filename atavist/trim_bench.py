@@ -16,11 +16,11 @@ from pathlib import Path
 from . import measure, trim
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
+from .post import ssb_gain_db
 
 TRIM_VDD, TRIM_TEMP = 2.5, 27.0
 FIF, FRF = 1e9, 241e9
 PRF_DBM = -30.0
-LOAD_OHMS = 100.0
 
 # offset steps run the LO alone; the RF runs settle for 0.2 ns and read one IF period
 OFFSET_STOP, OFFSET_WINDOW = 0.3e-9, 0.1e-9
@@ -100,8 +100,7 @@ class Sample:
         data = self.transient(RF_STOP)
         gains_db, offsets_v = {}, {}
         for column, channel in ((1, "i"), (2, "q")):
-            amplitude = abs(measure.tone(data[:, 0], data[:, column], FIF, RF_WINDOW))
-            gains_db[channel] = measure.dbm(amplitude, LOAD_OHMS) - PRF_DBM
+            gains_db[channel] = ssb_gain_db(measure.tone(data[:, 0], data[:, column], FIF, RF_WINDOW), PRF_DBM)
             offsets_v[channel] = measure.average(data[:, 0], data[:, column], RF_WINDOW)
         return gains_db, offsets_v
 
