@@ -27,7 +27,7 @@ OFFSET_STOP, OFFSET_WINDOW = 0.3e-9, 0.1e-9
 RF_STOP, RF_WINDOW = 1.2e-9, 1e-9
 
 # devices whose mismatch draw must stay the same through every step of a sample
-MISMATCH_PROBES = ("@q.xdut.xquads.xq_i_pp_a.qnpn13g2[area]", "@q.xdut.xquads.xq_q_nn_d.qnpn13g2[area]")
+MISMATCH_PROBES = ("@q.xdut.xcore.xq_i_pp_a.qnpn13g2[area]", "@q.xdut.xcore.xq_q_nn_d.qnpn13g2[area]")
 
 DECK = """trim: whole macro with mismatch, offset and gain trim
 {header}

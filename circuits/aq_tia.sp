@@ -1,15 +1,16 @@
 * ------------------------------------------------------------------------------
-* aq_tia.sp    shunt-feedback TIA of one channel
+* aq_tia.sp    shunt-feedback TIA of one channel, outside the core
 * ------------------------------------------------------------------------------
-* aq_tia_core brings the far end of each feedback network out (fb_p, fb_n) so
-* that the loop testbench can break the loop there. aq_tia ties them back to
-* the inputs and is the cell that the macro uses.
+* The input pair and the gain ladder are drawn in aq_core. aq_tia_core brings
+* the far end of Rf out (fb_p, fb_n) so that the loop testbench can break the
+* loop there, with the ladder's input side (lad_* of aq_core) on the same
+* nets. aq_tia ties them back to the inputs and is the cell that the macro uses.
 
-.subckt aq_tia in_p in_n out_p out_n g3 g2 g1 g0 vb_tail vdd vss
-xcore in_p in_n out_p out_n in_p in_n g3 g2 g1 g0 vb_tail vdd vss aq_tia_core
+.subckt aq_tia in_p in_n out_p out_n tail vb_tail vdd vss
+xcore in_p in_n out_p out_n tail in_p in_n vb_tail vdd vss aq_tia_core
 .ends aq_tia
 
-.subckt aq_tia_core in_p in_n out_p out_n fb_p fb_n g3 g2 g1 g0 vb_tail vdd vss
+.subckt aq_tia_core in_p in_n out_p out_n tail fb_p fb_n vb_tail vdd vss
 
 * ------------------------------------------------------------------------------
 * Input bleeds
@@ -20,13 +21,11 @@ xrbp vdd in_p vss rppd w=10u l=5u b=0
 xrbn vdd in_n vss rppd w=10u l=5u b=0
 
 * ------------------------------------------------------------------------------
-* Core
+* Loads and tail of the pair in aq_core
 * ------------------------------------------------------------------------------
 * collector loads, 277 ohm for 0.55 V at 2 mA
 xrcp vdd out_p vss rppd w=4u l=4u b=0
 xrcn vdd out_n vss rppd w=4u l=4u b=0
-
-xpair in_p in_n out_p out_n tail vss aq_tia_pair
 
 * tail, 4 mA: Nx=4 at 1 mA per Nx over 37.5 ohm
 xqt tail vb_tail te vss npn13G2 Nx=4
@@ -42,14 +41,12 @@ xrt te   vss     vss rppd w=10u l=1.18u b=0
 xrfp out_p fb_p vss rppd w=2u l=3.85u b=0
 xrfn out_n fb_n vss rppd w=2u l=3.85u b=0
 
-xladder fb_p out_p fb_n out_n g3 g2 g1 g0 vdd vss aq_gain_ladder
-
 * No capacitor is placed across Rf. The loop gain is below 2, the differential
 * margin is above 100 degrees at every corner without one, and any capacitance
 * across Rf takes bandwidth directly.
 
 * ------------------------------------------------------------------------------
-* Wire estimates
+* Wire estimates on the nets that leave the core
 * ------------------------------------------------------------------------------
 cwip in_p  vss 5f
 cwin in_n  vss 5f

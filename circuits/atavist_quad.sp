@@ -12,16 +12,18 @@ xbias  iref vb_tail vb_dac vb_lo e_ip e_in e_qp e_qn vdd vss aq_bias
 * rf and lo networks
 xmatch rfp rfn lo_ip lo_in lo_qp lo_qn vb_lo e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn vss aq_match
 
-* switching quads
-xquads e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn c_ip c_in c_qp c_qn vss aq_quads
+* drawn core: quads, TIA input pairs, gain ladders; each ladder joins its TIA input
+xcore  e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn c_ip c_in c_qp c_qn
++      t_ip t_in t_qp t_qn tail_i tail_q c_ip c_in c_qp c_qn
++      gain_i3 gain_i2 gain_i1 gain_i0 gain_q3 gain_q2 gain_q1 gain_q0 vdd vss aq_core
 
 * i channel
-xtia_i c_ip c_in t_ip t_in gain_i3 gain_i2 gain_i1 gain_i0 vb_tail vdd vss aq_tia
+xtia_i c_ip c_in t_ip t_in tail_i vb_tail vdd vss aq_tia
 xdac_i c_ip c_in offs_i4 offs_i3 offs_i2 offs_i1 offs_i0 vb_dac vdd vss aq_offset_dac
 xbuf_i t_ip t_in if_ip if_in vb_tail vdd vss aq_buffer
 
 * q channel
-xtia_q c_qp c_qn t_qp t_qn gain_q3 gain_q2 gain_q1 gain_q0 vb_tail vdd vss aq_tia
+xtia_q c_qp c_qn t_qp t_qn tail_q vb_tail vdd vss aq_tia
 xdac_q c_qp c_qn offs_q4 offs_q3 offs_q2 offs_q1 offs_q0 vb_dac vdd vss aq_offset_dac
 xbuf_q t_qp t_qn if_qp if_qn vb_tail vdd vss aq_buffer
 
