@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/atavist_quad.toml
 SIM     := build/signoff/atavist_quad.sim
 
-.PHONY: setup tools typical test signoff check tables stress studies clean
+.PHONY: setup tools typical test signoff check tables stress studies offset-coverage clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -56,12 +56,36 @@ tables:
 stress:
 	$(PYTHON) -m atavist.stress
 
+# 40 mismatch samples at 27 C and 2.5 V on each process, one process at a time
+offset-coverage: tools
+	@for corner in typical slow_cold fast_cold; do \
+	  $(SIGNOFF) sim studies/offset.toml offset_coverage --corner $$corner || exit 1; \
+	done
+
 studies: tools
 	@for config in studies/*.toml; do \
 	  for bench in $$(sed -n 's/^name *= *"\(.*\)"/\1/p' $$config); do \
 	    $(SIGNOFF) sim $$config $$bench --corner typical || exit 1; \
 	  done; \
 	done
+
+# ------------------------------------------------------------------------------
+# Drawn core
+# ------------------------------------------------------------------------------
+
+.PHONY: layout layout-png
+
+KLAYOUT      ?= klayout
+KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
+export KLAYOUT_PATH
+
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT) -zz -r layout/pcells.py
+	$(PYTHON) layout/aq_core.py
+
+layout-png: layout
+	$(KLAYOUT) -zz -r layout/png.py
 
 clean:
 	rm -rf build

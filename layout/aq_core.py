@@ -1,0 +1,356 @@
+# ------------------------------------------------------------------------------
+# aq_core.py    drawn core of both quads, TIA pairs, ladders
+# ------------------------------------------------------------------------------
+# Placement (um, origin at the RF feed, I above and Q below):
+#
+#   part            where                     reason
+#   TIA pair I      2 x 4 at y 22.0 .. 29.1   collector verticals rise from cluster e_ip
+#   cluster e_ip    2 x 4, upper left         I on the falling diagonal
+#   cluster e_qp    2 x 4, upper right        Q on the rising diagonal
+#   cluster e_qn    2 x 4, lower left         mirror of e_ip across y = 0
+#   cluster e_in    2 x 4, lower right        mirror of e_qp across y = 0
+#   TIA pair Q      2 x 4 at y -22.0 .. -29.1 mirror of TIA pair I
+#   ladders         beside each TIA pair      p side left, n side right
+#
+# Each cluster holds one emitter node: its two switches alternate ABAB over
+# BABA, so they share one centroid, and the four clusters share the feed's.
+# Collectors run in the channel between a cluster's rows, bases in the two
+# outer channels; the TIA pairs turn this round, so that their bases (the
+# quads' collectors) take the single middle channel. The nets that join a quad's two clusters cross in a channel
+# of eight Metal3 tracks along y = 0, reached by Metal4 verticals over the
+# inner cells. Every base and collector track has the same vertical and
+# horizontal length, because the verticals' offsets pair up to a constant sum.
+
+import os
+import sys
+
+import gdstk
+
+KIT_GDS = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
+                       "ihp-sg13g2/libs.ref/sg13g2_pr/gds/sg13g2_pr.gds")
+PCELL_GDS = "build/gds/aq_pcells.gds"
+OUTPUT = "build/gds/aq_core.gds"
+
+# ------------------------------------------------------------------------------
+# Layers and rules
+# ------------------------------------------------------------------------------
+
+LAYER = {
+    "activ":  (1, 0),
+    "poly":   (5, 0),
+    "cont":   (6, 0),
+    "psd":    (14, 0),
+    "salblk": (28, 0),
+    "nwell":  (31, 0),
+    "tgo":    (44, 0),
+    "extblk": (111, 0),
+    "m1": (8, 0),  "v1": (19, 0),
+    "m2": (10, 0), "v2": (29, 0),
+    "m3": (30, 0), "v3": (49, 0),
+    "m4": (50, 0), "v4": (66, 0),
+    "m5": (67, 0),
+}
+PIN_DATATYPE = 2
+METALS = ["m1", "m2", "m3", "m4", "m5"]
+
+VIA = 0.19
+PAD = 0.40
+BUS = 0.20
+STUB = 0.30
+
+PX = 6.70                          # npn13G2 cell pitch, abutted
+PY = 7.11
+X0 = 5.35                          # inner cell centre, |x|
+Y0 = 7.40                          # inner row centre, |y|
+YT = 22.00                         # TIA inner row centre, |y|
+
+VERTICAL = [2.55 + 0.8 * j for j in range(8)]
+TRACK = {"b_p": 3.5, "b_n": 2.5, "c_p": 1.5, "c_n": 0.5}
+
+PMOS_X = [32.0, 35.0, 40.5, 43.5]  # bit 0 .. 3, outward
+NTAP_X = 37.75
+RES_X = 48.0
+RES_PITCH = 0.90
+VDD_X = 46.0
+GATE_Y = [5.0 - 0.8 * bit for bit in range(4)]
+
+# ------------------------------------------------------------------------------
+# Frames
+# ------------------------------------------------------------------------------
+# A frame maps local coordinates into the top cell by mirroring (sx, sy) and
+# moving (dx, dy). References are composed with it so a mirrored half keeps
+# its devices' shapes exact.
+
+ORIENTATIONS = [(rotation, reflect) for rotation in range(4) for reflect in (False, True)]
+
+
+def matrix(rotation, reflect):
+    c, s = [(1, 0), (0, 1), (-1, 0), (0, -1)][rotation]
+    r = -1 if reflect else 1
+    return (c, -s * r, s, c * r)
+
+
+class Frame:
+    def __init__(self, top, sx=1, sy=1, dx=0.0, dy=0.0):
+        self.top, self.sx, self.sy, self.dx, self.dy = top, sx, sy, dx, dy
+
+    def point(self, x, y):
+        return (round(self.sx * x + self.dx, 4), round(self.sy * y + self.dy, 4))
+
+    def rect(self, layer, x0, y0, x1, y1):
+        layer_number, datatype = LAYER[layer]
+        self.top.add(gdstk.rectangle(self.point(x0, y0), self.point(x1, y1),
+                                     layer=layer_number, datatype=datatype))
+
+    def wire(self, layer, x0, y0, x1, y1, width=BUS):
+        h = width / 2
+        self.rect(layer, min(x0, x1) - h, min(y0, y1) - h, max(x0, x1) + h, max(y0, y1) + h)
+
+    def stack(self, x, y, low, high, across=None, along=None):
+        h = PAD / 2
+        for metal in METALS[METALS.index(low):METALS.index(high) + 1]:
+            b = (STUB if metal == "m1" else BUS) / 2
+            if metal == across:
+                self.rect(metal, x - h, y - b, x + h, y + b)
+            elif metal == along:
+                self.rect(metal, x - b, y - h, x + b, y + h)
+            else:
+                self.rect(metal, x - h, y - h, x + h, y + h)
+        for level in range(METALS.index(low), METALS.index(high)):
+            self.rect(f"v{level + 1}", x - VIA / 2, y - VIA / 2, x + VIA / 2, y + VIA / 2)
+
+    def place(self, cell, x, y, rotation=0, reflect=False):
+        a, b, c, d = matrix(rotation, reflect)
+        wanted = (self.sx * a, self.sx * b, self.sy * c, self.sy * d)
+        for turn, flip in ORIENTATIONS:
+            if matrix(turn, flip) == wanted:
+                self.top.add(gdstk.Reference(cell, self.point(x, y), rotation=turn * 1.5707963267948966,
+                                             x_reflection=flip))
+                return
+        raise ValueError("no orientation")
+
+    def label(self, metal, name, x, y):
+        layer_number = LAYER[metal][0]
+        h = PAD / 2
+        self.rect(metal, x - h, y - h, x + h, y + h)
+        self.top.add(gdstk.rectangle(self.point(x - h, y - h), self.point(x + h, y + h),
+                                     layer=layer_number, datatype=PIN_DATATYPE))
+        self.top.add(gdstk.Label(name, self.point(x, y), layer=layer_number, texttype=PIN_DATATYPE))
+
+
+# ------------------------------------------------------------------------------
+# Switch cluster
+# ------------------------------------------------------------------------------
+# Local frame: x outward from the block's centre line, y outward from the row
+# nearest y = 0 (the inner row). Inner row upright, outer row flipped, so both
+# collectors face the middle channel and both bases face outward.
+
+C_STRIP = 1.14
+B_STRIP = 1.13
+
+
+def cluster(frame, npn, nets, emitter, middle="c", bus_from=-3.0, emitter_x=-3.95):
+    pattern = [["A", "B", "A", "B"], ["B", "A", "B", "A"]]
+    rows = [0.0, PY]
+    terminal = 0 if middle == "c" else 1
+    middle_bus = {"A": PY - 2.4, "B": 2.4}
+    outer_bus = [{"A": -2.2, "B": -3.4}, {"B": PY + 2.2, "A": PY + 3.4}]
+    buses = {net: [] for pair in nets.values() for net in pair}
+    bus_to = 3 * PX + 0.7
+
+    for row, y in enumerate(rows):
+        flipped = (row == 1) == (middle == "c")
+        for column in range(4):
+            x = column * PX
+            side = pattern[row][column]
+            frame.place(npn, x, y, reflect=flipped)
+            stub = x - 0.5 if side == "A" else x + 0.5
+            collector = y - C_STRIP if flipped else y + C_STRIP
+            base = y + B_STRIP if flipped else y - B_STRIP
+            inward, outward = (collector, base) if middle == "c" else (base, collector)
+
+            frame.wire("m1", stub, inward, stub, middle_bus[side], width=STUB)
+            frame.stack(stub, middle_bus[side], "m1", "m3", across="m3", along="m1")
+            frame.wire("m1", stub, outward, stub, outer_bus[row][side], width=STUB)
+            frame.stack(stub, outer_bus[row][side], "m1", "m3", across="m3", along="m1")
+
+    for side in "AB":
+        inner_net, outer_net = nets[side][terminal], nets[side][1 - terminal]
+        frame.wire("m3", bus_from, middle_bus[side], bus_to, middle_bus[side])
+        buses[inner_net].append(frame.point(0, middle_bus[side])[1])
+        for row in range(2):
+            frame.wire("m3", bus_from, outer_bus[row][side], bus_to, outer_bus[row][side])
+            buses[outer_net].append(frame.point(0, outer_bus[row][side])[1])
+
+    # emitter comb
+    for y in rows:
+        frame.rect("m2", emitter_x, y - 0.77, 3 * PX + 0.925, y + 0.77)
+    frame.rect("m2", emitter_x - 0.4, -0.77, emitter_x + 0.4, PY + 0.77)
+    frame.label("m2", emitter, emitter_x, PY / 2)
+    return buses
+
+
+def vertical(top, x, stops):
+    frame = Frame(top)
+    frame.wire("m4", x, min(stops), x, max(stops))
+    for y in stops:
+        frame.stack(x, y, "m3", "m4", across="m3", along="m4")
+
+
+# ------------------------------------------------------------------------------
+# Gain ladder
+# ------------------------------------------------------------------------------
+# Local frame: x outward from the block, y outward from y = 0. Bit 3 sits next
+# to the resistors so that every li line crosses only larger switches, whose
+# sources are tapped higher up.
+
+GROUPS = [(0, [0]), (1, [1, 2]), (2, [3, 4, 5, 6]), (3, list(range(7, 15)))]
+WIDTHS = [2.0, 4.0, 8.0, 16.0]
+
+
+def ladder(frame, cells, y_drain, lad, inner):
+    yb = y_drain - 16.6
+
+    # resistor array
+    for unit in range(15):
+        frame.place(cells["rppd_unit"], RES_X, yb + RES_PITCH * unit + 0.5, rotation=3)
+    top = yb + RES_PITCH * 14 + 0.5
+    frame.rect("psd", RES_X - 0.61, yb - 0.18, RES_X + 47.51, top + 0.18)
+    frame.rect("salblk", RES_X, yb - 0.2, RES_X + 46.9, top + 0.2)
+    frame.rect("extblk", RES_X - 0.61, yb - 0.2, RES_X + 47.51, top + 0.2)
+    frame.rect("m1", RES_X + 47.03, yb + 0.02, RES_X + 47.33, top - 0.02)
+    frame.label("m1", lad, RES_X + 47.18, yb + 7 * RES_PITCH + 0.25)
+
+    # switches and well
+    for bit, x in enumerate(PMOS_X):
+        frame.place(cells[f"pmos_w{int(WIDTHS[bit])}"], x, yb)
+    frame.rect("nwell", PMOS_X[0] - 0.62, yb - 1.0, PMOS_X[3] + 1.75, yb + 16.62)
+    frame.rect("tgo", PMOS_X[0] - 0.62, yb - 1.0, PMOS_X[3] + 1.75, yb + 16.62)
+    frame.place(cells["ntap"], NTAP_X, yb + 3.0)
+
+    # li nets, resistor heads to sources
+    for bit, units in GROUPS:
+        y_low = yb + RES_PITCH * units[0] + 0.02
+        y_high = yb + RES_PITCH * units[-1] + 0.48
+        y = yb + RES_PITCH * (units[0] + units[-1]) / 2 + 0.25
+        frame.rect("m1", RES_X - 0.43, y_low, RES_X - 0.13, y_high)
+        frame.stack(RES_X - 0.28, y, "m1", "m2")
+        frame.wire("m2", RES_X - 0.28, y, PMOS_X[bit] + 0.15, y)
+        frame.stack(PMOS_X[bit] + 0.15, y, "m1", "m2")
+        frame.label("m2", inner[bit], (RES_X + PMOS_X[bit]) / 2, y)
+
+    # drains to the TIA output
+    for bit, x in enumerate(PMOS_X):
+        frame.rect("m1", x + 0.88, yb + WIDTHS[bit] - 0.1, x + 1.08, y_drain + 0.15)
+    frame.rect("m1", PMOS_X[0] + 0.88, y_drain - 0.15, PMOS_X[3] + 1.08, y_drain + 0.15)
+    frame.stack(PMOS_X[0] + 0.98, y_drain, "m1", "m3")
+
+    # gates down to their Metal5 lines
+    for bit, x in enumerate(PMOS_X):
+        xg = x + 0.565
+        frame.rect("poly", x + 0.34, yb - 0.75, x + 0.79, yb - 0.1)
+        frame.rect("cont", xg - 0.08, yb - 0.63, xg + 0.08, yb - 0.47)
+        frame.rect("m1", xg - 0.18, yb - 0.73, xg + 0.18, yb - 0.37)
+        frame.wire("m1", xg, yb - 0.55, xg, GATE_Y[bit])
+        frame.stack(xg, GATE_Y[bit], "m1", "m5")
+
+    # well tie to the vdd spine
+    frame.stack(NTAP_X + 0.5, yb + 3.5, "m1", "m5")
+    frame.wire("m5", NTAP_X + 0.5, yb + 3.5, VDD_X, yb + 3.5, width=0.6)
+    frame.wire("m5", VDD_X, 0.0, VDD_X, yb + 3.5, width=0.6)
+    return [frame.point(x + 0.565, GATE_Y[bit]) for bit, x in enumerate(PMOS_X)]
+
+
+# ------------------------------------------------------------------------------
+# Core
+# ------------------------------------------------------------------------------
+
+def build():
+    kit = gdstk.read_gds(KIT_GDS)
+    npn = next(cell for cell in kit.cells if cell.name == "npn13G2")
+    shapes = gdstk.read_gds(PCELL_GDS)
+    cells = {cell.name: cell for cell in shapes.cells}
+    for cell in cells.values():
+        cell.remove(*cell.labels)
+
+    library = gdstk.Library("aq_core", unit=1e-6, precision=1e-9)
+    top = gdstk.Cell("aq_core")
+    buses = {}
+
+    # quads
+    quads = [
+        (-1, +1, {"A": ("c_ip", "b_ip"), "B": ("c_in", "b_in")}, "e_ip"),
+        (+1, -1, {"A": ("c_ip", "b_in"), "B": ("c_in", "b_ip")}, "e_in"),
+        (+1, +1, {"A": ("c_qp", "b_qp"), "B": ("c_qn", "b_qn")}, "e_qp"),
+        (-1, -1, {"A": ("c_qp", "b_qn"), "B": ("c_qn", "b_qp")}, "e_qn"),
+    ]
+    for sx, sy, nets, emitter in quads:
+        found = cluster(Frame(top, sx, sy, sx * X0, sy * Y0), npn, nets, emitter)
+        for net, ys in found.items():
+            buses.setdefault(net, []).extend(ys)
+
+    # TIA pairs
+    tia = {}
+    for sy, channel in ((+1, "i"), (-1, "q")):
+        nets = {"A": (f"t_{channel}p", f"c_{channel}p"), "B": (f"t_{channel}n", f"c_{channel}n")}
+        frame = Frame(top, 1, sy, -1.5 * PX, sy * YT)
+        found = cluster(frame, npn, nets, f"tail_{channel}", middle="b", bus_from=-0.7, emitter_x=-4.05)
+        for net, ys in found.items():
+            tia.setdefault(net, []).extend(ys)
+        for side, x in (("p", -1.5 * PX - 0.5), ("n", 1.5 * PX + 0.5)):
+            vertical(top, x, tia[f"t_{channel}{side}"])
+
+    # crossing channel and verticals
+    slots = {
+        "i": {"left": {"b": 7, "bn": 5, "c": 3, "cn": 1}, "right": {"b": 0, "bn": 2, "c": 4, "cn": 6}},
+        "q": {"left": {"b": 0, "bn": 2, "c": 4, "cn": 6}, "right": {"b": 7, "bn": 5, "c": 3, "cn": 1}},
+    }
+    for channel, sy in (("i", +1), ("q", -1)):
+        for kind, polarity, key in (("b", "p", "b"), ("b", "n", "bn"), ("c", "p", "c"), ("c", "n", "cn")):
+            net = f"{kind}_{channel}{polarity}"
+            track = sy * TRACK[f"{kind}_{polarity}"]
+            left = -VERTICAL[slots[channel]["left"][key]]
+            right = VERTICAL[slots[channel]["right"][key]]
+            Frame(top).wire("m3", left, track, right, track)
+            for x in (left, right):
+                own = [y for y in buses[net] if (y > 0) == ((x < 0) == (channel == "i"))]
+                stops = own + [track]
+                if kind == "c" and x < 0:
+                    stops += tia[net]
+                vertical(top, x, stops)
+            Frame(top).label("m3", net, 0.0, track)
+
+    # ladders
+    gate_ends = {}
+    for sy, channel in ((+1, "i"), (-1, "q")):
+        t_ys = {side: tia[f"t_{channel}{side}"][-1] for side in "pn"}
+        for sx, side in ((-1, "p"), (+1, "n")):
+            frame = Frame(top, sx, sy)
+            y_drain = abs(t_ys[side])
+            prefix = f"l{channel}_s{side}"
+            gate_ends[(channel, side)] = ladder(
+                frame, cells, y_drain, f"lad_{channel}{side}",
+                [f"{prefix}{bit}" for bit in range(4)])
+            bus_end = -0.7 if side == "p" else 3 * PX + 0.7
+            x_tia = -1.5 * PX + bus_end
+            Frame(top).wire("m3", sx * (PMOS_X[0] + 0.98), t_ys[side], x_tia, t_ys[side])
+            Frame(top).label("m3", f"t_{channel}{side}", sx * (PMOS_X[0] - 2.0), t_ys[side])
+        for bit in range(4):
+            (x0, y0), (x1, _) = gate_ends[(channel, "p")][bit], gate_ends[(channel, "n")][bit]
+            Frame(top).wire("m5", x0, y0, x1, y0)
+            Frame(top).label("m5", f"g{channel}{bit}", 0.0, y0)
+
+    # supplies
+    Frame(top).wire("m5", -VDD_X, 0.0, VDD_X, 0.0, width=0.6)
+    Frame(top).label("m5", "vdd", VDD_X, 0.0)
+    Frame(top).place(cells["ptap"], -0.5, -0.5)
+    Frame(top).label("m1", "vss", 0.0, 0.0)
+
+    library.add(top, *top.dependencies(True))
+    return library
+
+
+if __name__ == "__main__":
+    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
+    build().write_gds(OUTPUT)
+    print(f"aq_core.py: wrote {OUTPUT}", file=sys.stderr)
