@@ -16,10 +16,11 @@
 # BABA, so they share one centroid, and the four clusters share the feed's.
 # Collectors run in the channel between a cluster's rows, bases in the two
 # outer channels; the TIA pairs turn this round, so that their bases (the
-# quads' collectors) take the single middle channel. The nets that join a quad's two clusters cross in a channel
-# of eight Metal3 tracks along y = 0, reached by Metal4 verticals over the
-# inner cells. Every base and collector track has the same vertical and
-# horizontal length, because the verticals' offsets pair up to a constant sum.
+# quads' collectors) take the single middle channel. The nets that join a
+# quad's two clusters cross on Metal3 tracks along y = 0, reached by Metal4
+# verticals over the inner cells. The Q routing is the I routing mirrored
+# across y = 0, which swaps b_p for b_n, except that the right-hand Q
+# verticals sit 0.8 um further out to pass the I verticals there.
 
 import os
 import sys
@@ -64,8 +65,16 @@ X0 = 5.35                          # inner cell centre, |x|
 Y0 = 7.40                          # inner row centre, |y|
 YT = 22.00                         # TIA inner row centre, |y|
 
-VERTICAL = [2.55 + 0.8 * j for j in range(8)]
+# crossing tracks (|y|) and verticals (|x|) by role, Q mirrored
 TRACK = {"b_p": 3.5, "b_n": 2.5, "c_p": 1.5, "c_n": 0.5}
+SLOT_LEFT = {
+    "i": {"b_p": 8.95, "b_n": 7.35, "c_p": 4.95, "c_n": 2.55},
+    "q": {"b_p": 8.95, "b_n": 7.35, "c_p": 4.95, "c_n": 2.55},
+}
+SLOT_RIGHT = {
+    "i": {"b_p": 2.55, "b_n": 4.15, "c_p": 5.75, "c_n": 7.35},
+    "q": {"b_p": 3.35, "b_n": 4.95, "c_p": 6.55, "c_n": 8.15},
+}
 
 PMOS_X = [32.0, 35.0, 40.5, 43.5]  # bit 0 .. 3, outward
 NTAP_X = 37.75
@@ -149,14 +158,34 @@ C_STRIP = 1.14
 B_STRIP = 1.13
 
 
-def cluster(frame, npn, nets, emitter, middle="c", bus_from=-3.0, emitter_x=-3.95):
+class Bus:
+    def __init__(self, frame, net, y):
+        self.frame, self.net, self.y = frame, net, y
+        self.stops = []
+
+    @property
+    def level(self):
+        return self.frame.point(0, self.y)[1]
+
+    def reach(self, x):
+        self.stops.append((x - self.frame.dx) / self.frame.sx)
+
+    def draw(self):
+        self.frame.wire("m3", min(self.stops), self.y, max(self.stops), self.y)
+
+
+def cluster(frame, npn, nets, emitter, middle="c", emitter_x=-3.95):
     pattern = [["A", "B", "A", "B"], ["B", "A", "B", "A"]]
     rows = [0.0, PY]
     terminal = 0 if middle == "c" else 1
     middle_bus = {"A": PY - 2.4, "B": 2.4}
     outer_bus = [{"A": -2.2, "B": -3.4}, {"B": PY + 2.2, "A": PY + 3.4}]
-    buses = {net: [] for pair in nets.values() for net in pair}
-    bus_to = 3 * PX + 0.7
+    buses = {}
+    for side in "AB":
+        inner_net, outer_net = nets[side][terminal], nets[side][1 - terminal]
+        buses[("middle", side)] = Bus(frame, inner_net, middle_bus[side])
+        for row in range(2):
+            buses[(row, side)] = Bus(frame, outer_net, outer_bus[row][side])
 
     for row, y in enumerate(rows):
         flipped = (row == 1) == (middle == "c")
@@ -169,32 +198,29 @@ def cluster(frame, npn, nets, emitter, middle="c", bus_from=-3.0, emitter_x=-3.9
             base = y + B_STRIP if flipped else y - B_STRIP
             inward, outward = (collector, base) if middle == "c" else (base, collector)
 
-            frame.wire("m1", stub, inward, stub, middle_bus[side], width=STUB)
+            frame.wire("m1", stub, inward, stub, middle_bus[side], width=BUS)
             frame.stack(stub, middle_bus[side], "m1", "m3", across="m3", along="m1")
             frame.wire("m1", stub, outward, stub, outer_bus[row][side], width=STUB)
             frame.stack(stub, outer_bus[row][side], "m1", "m3", across="m3", along="m1")
-
-    for side in "AB":
-        inner_net, outer_net = nets[side][terminal], nets[side][1 - terminal]
-        frame.wire("m3", bus_from, middle_bus[side], bus_to, middle_bus[side])
-        buses[inner_net].append(frame.point(0, middle_bus[side])[1])
-        for row in range(2):
-            frame.wire("m3", bus_from, outer_bus[row][side], bus_to, outer_bus[row][side])
-            buses[outer_net].append(frame.point(0, outer_bus[row][side])[1])
+            buses[("middle", side)].stops.append(stub)
+            buses[(row, side)].stops.append(stub)
 
     # emitter comb
     for y in rows:
         frame.rect("m2", emitter_x, y - 0.77, 3 * PX + 0.925, y + 0.77)
     frame.rect("m2", emitter_x - 0.4, -0.77, emitter_x + 0.4, PY + 0.77)
     frame.label("m2", emitter, emitter_x, PY / 2)
-    return buses
+    return list(buses.values())
 
 
-def vertical(top, x, stops):
+def connect(top, x, buses, track=None):
+    stops = [bus.level for bus in buses] + ([] if track is None else [track])
     frame = Frame(top)
     frame.wire("m4", x, min(stops), x, max(stops))
     for y in stops:
         frame.stack(x, y, "m3", "m4", across="m3", along="m4")
+    for bus in buses:
+        bus.reach(x)
 
 
 # ------------------------------------------------------------------------------
@@ -275,7 +301,7 @@ def build():
 
     library = gdstk.Library("aq_core", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("aq_core")
-    buses = {}
+    buses = []
 
     # quads
     quads = [
@@ -285,60 +311,60 @@ def build():
         (-1, -1, {"A": ("c_qp", "b_qn"), "B": ("c_qn", "b_qp")}, "e_qn"),
     ]
     for sx, sy, nets, emitter in quads:
-        found = cluster(Frame(top, sx, sy, sx * X0, sy * Y0), npn, nets, emitter)
-        for net, ys in found.items():
-            buses.setdefault(net, []).extend(ys)
+        buses += cluster(Frame(top, sx, sy, sx * X0, sy * Y0), npn, nets, emitter)
 
     # TIA pairs
-    tia = {}
+    tia = []
     for sy, channel in ((+1, "i"), (-1, "q")):
         nets = {"A": (f"t_{channel}p", f"c_{channel}p"), "B": (f"t_{channel}n", f"c_{channel}n")}
         frame = Frame(top, 1, sy, -1.5 * PX, sy * YT)
-        found = cluster(frame, npn, nets, f"tail_{channel}", middle="b", bus_from=-0.7, emitter_x=-4.05)
-        for net, ys in found.items():
-            tia.setdefault(net, []).extend(ys)
+        tia += cluster(frame, npn, nets, f"tail_{channel}", middle="b", emitter_x=-4.05)
         for side, x in (("p", -1.5 * PX - 0.5), ("n", 1.5 * PX + 0.5)):
-            vertical(top, x, tia[f"t_{channel}{side}"])
+            connect(top, x, [bus for bus in tia if bus.net == f"t_{channel}{side}"])
 
     # crossing channel and verticals
-    slots = {
-        "i": {"left": {"b": 7, "bn": 5, "c": 3, "cn": 1}, "right": {"b": 0, "bn": 2, "c": 4, "cn": 6}},
-        "q": {"left": {"b": 0, "bn": 2, "c": 4, "cn": 6}, "right": {"b": 7, "bn": 5, "c": 3, "cn": 1}},
-    }
     for channel, sy in (("i", +1), ("q", -1)):
-        for kind, polarity, key in (("b", "p", "b"), ("b", "n", "bn"), ("c", "p", "c"), ("c", "n", "cn")):
-            net = f"{kind}_{channel}{polarity}"
-            track = sy * TRACK[f"{kind}_{polarity}"]
-            left = -VERTICAL[slots[channel]["left"][key]]
-            right = VERTICAL[slots[channel]["right"][key]]
-            Frame(top).wire("m3", left, track, right, track)
-            for x in (left, right):
-                own = [y for y in buses[net] if (y > 0) == ((x < 0) == (channel == "i"))]
-                stops = own + [track]
-                if kind == "c" and x < 0:
-                    stops += tia[net]
-                vertical(top, x, stops)
-            Frame(top).label("m3", net, 0.0, track)
+        mirror = {"p": "p", "n": "n"} if channel == "i" else {"p": "n", "n": "p"}
+        for kind in "bc":
+            for polarity in "pn":
+                net = f"{kind}_{channel}{polarity}"
+                role = f"{kind}_{mirror[polarity] if kind == 'b' else polarity}"
+                track = sy * TRACK[role]
+                left = -SLOT_LEFT[channel][role]
+                right = SLOT_RIGHT[channel][role]
+                Frame(top).wire("m3", left, track, right, track)
+                for x in (left, right):
+                    upper = (x < 0) == (channel == "i")
+                    own = [bus for bus in buses if bus.net == net and (bus.level > 0) == upper]
+                    if kind == "c" and x < 0:
+                        own += [bus for bus in tia if bus.net == net]
+                    connect(top, x, own, track)
+                Frame(top).label("m3", net, 0.0, track)
 
     # ladders
     gate_ends = {}
     for sy, channel in ((+1, "i"), (-1, "q")):
-        t_ys = {side: tia[f"t_{channel}{side}"][-1] for side in "pn"}
+        outermost = {}
+        for bus in tia:
+            if bus.net[2] == channel and abs(bus.level) > abs(outermost.get(bus.net, bus).level) - 1e-6:
+                outermost[bus.net] = bus
         for sx, side in ((-1, "p"), (+1, "n")):
             frame = Frame(top, sx, sy)
-            y_drain = abs(t_ys[side])
+            t_bus = outermost[f"t_{channel}{side}"]
+            y_drain = abs(t_bus.level)
             prefix = f"l{channel}_s{side}"
             gate_ends[(channel, side)] = ladder(
                 frame, cells, y_drain, f"lad_{channel}{side}",
                 [f"{prefix}{bit}" for bit in range(4)])
-            bus_end = -0.7 if side == "p" else 3 * PX + 0.7
-            x_tia = -1.5 * PX + bus_end
-            Frame(top).wire("m3", sx * (PMOS_X[0] + 0.98), t_ys[side], x_tia, t_ys[side])
-            Frame(top).label("m3", f"t_{channel}{side}", sx * (PMOS_X[0] - 2.0), t_ys[side])
+            t_bus.reach(sx * (PMOS_X[0] + 0.98))
+            Frame(top).label("m3", f"t_{channel}{side}", sx * (PMOS_X[0] - 2.0), t_bus.level)
         for bit in range(4):
             (x0, y0), (x1, _) = gate_ends[(channel, "p")][bit], gate_ends[(channel, "n")][bit]
             Frame(top).wire("m5", x0, y0, x1, y0)
             Frame(top).label("m5", f"g{channel}{bit}", 0.0, y0)
+
+    for bus in buses + tia:
+        bus.draw()
 
     # supplies
     Frame(top).wire("m5", -VDD_X, 0.0, VDD_X, 0.0, width=0.6)

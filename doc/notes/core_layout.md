@@ -4,7 +4,7 @@
 
 aq_core is one flat cell drawn by layout/aq_core.py with gdstk. It places the kit's npn13G2 cell from sg13g2_pr.gds, and rppd and sg13_hv_pmos shapes that the kit's KLayout PCells draw once (layout/pcells.py). `make layout` writes build/gds/aq_core.gds, and `make layout-png` writes doc/aq_core_layout.png.
 
-Each emitter node's eight switches form a cluster of two rows by four, in which the two switches that share the node alternate. The four clusters sit round the RF feed, the I clusters on one diagonal and the Q clusters on the other. Collectors run in the channel between a cluster's rows and bases in its two outer channels, on Metal3. The nets that join a quad's two clusters cross in eight Metal3 tracks along the centre line, reached by Metal4 verticals whose offsets add up to the same length for every net. The TIA pairs sit above (I) and below (Q) the block, with the ladders beside them. The Q half is the I half mirrored across the centre line, except for the verticals on the right, which are interleaved.
+Each emitter node's eight switches form a cluster of two rows by four, in which the two switches that share the node alternate. The four clusters sit round the RF feed, the I clusters on one diagonal and the Q clusters on the other. Collectors run in the channel between a cluster's rows and bases in its two outer channels, on Metal3, and every bus ends at its last stub or vertical. The nets that join a quad's two clusters cross on Metal3 tracks along the centre line, reached by Metal4 verticals. The TIA pairs sit above (I) and below (Q) the block, with the ladders beside them. The Q routing is the I routing mirrored across the centre line, which maps b_ip to b_qn and b_in to b_qp, except that the right-hand Q verticals sit 0.8 um further out, where they pass the I verticals.
 
 ## 2 Results
 
@@ -12,23 +12,31 @@ The extracted capacitance of each net is given below (signoff extract, Magic, ca
 
 | Net | Capacitance |
 |---|---|
-| e_ip, e_in, e_qp, e_qn | 9.55, 9.46, 9.46, 9.56 fF |
-| b_ip, b_in | 18.47, 18.45 fF |
-| b_qp, b_qn | 17.62, 17.70 fF |
-| c_ip, c_in | 16.99, 16.44 fF |
-| c_qp, c_qn | 16.93, 16.33 fF |
+| e_ip, e_in, e_qp, e_qn | 9.43, 9.28, 9.27, 9.43 fF |
+| b_ip, b_in | 14.52, 15.28 fF |
+| b_qp, b_qn | 15.13, 14.82 fF |
+| c_ip, c_in | 15.75, 15.38 fF |
+| c_qp, c_qn | 15.80, 15.34 fF |
 
-The collector_wiring row of signoff/aq_core.toml holds the largest collector net to 15 fF, and it is not met. About 1.9 fF of each base net and 1.5 fF of each collector net is coupling between the two nets of a pair.
+The collector_wiring row of signoff/aq_core.toml holds the largest collector net to 15 fF, and it is not met. About 4.2 fF of each base net and 3.8 fF of each collector net is coupling between the two nets of a pair.
 
 The conversion bench on the macro with this extraction gives the figures below (conv, typical, extracted aq_core, the other blocks on their schematics).
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
-| gain_db | 9.24 dB | 8.31 dB |
-| gain_q_db | | 8.36 dB |
-| iq_phase_deg | 90.00° | 87.82° |
+| gain_i_db | 9.24 dB | 8.54 dB |
+| gain_q_db | | 8.55 dB |
+| iq_phase_deg | 90.00° | 90.62° |
 | power_mw | 118.2 mW | 118.2 mW |
 
 ## 3 Collector load
 
-The first drawing put the TIA pairs' bases in their two outer channels, and each collector net extracted 21 fF. Putting those bases in the pairs' middle channel, which is one bus in place of two, brought it to 18.5 fF. Metal3 and Metal4 wires of 0.2 um and 1 um track pitch in the crossing channel brought it to 17.0 fF. Most of the rest sits in the three clusters that each collector net touches, about 3.9 fF each with its stubs and buses.
+The first drawing put the TIA pairs' bases in their two outer channels, and each collector net extracted 21 fF. Putting those bases in the pairs' middle channel, which is one bus in place of two, brought it to 18.5 fF. Metal3 and Metal4 wires of 0.2 um and 1 um track pitch in the crossing channel brought it to 17.0 fF. Ending every bus at its last stub or vertical, in place of a common span of 23.8 um, brought it to 16.3 fF. Moving the c_n verticals on the left to 2.4 um from the c_p verticals, and the base verticals there 0.8 um further out, brought it to 15.8 fF, with Metal1 collector stubs of 0.2 um in place of 0.3 um.
+
+About 5.7 fF of the rest is to the substrate, 3.7 fF to the other collector of the pair and 1.9 fF to the two emitter nodes. Two changes made it worse and were dropped. Collector buses on Metal5 gave 17.2 fF, because their via stacks keep the verticals off the inner cells' stubs and lengthen every track. Collector buses 3.3 um apart in the middle channel gave 16.3 fF, because they moved nearer the emitter combs.
+
+## 4 I and Q balance
+
+The first drawing was not mirror-symmetric in its crossing channel. The Q base tracks took the I slots in reverse, so the outermost Q track (b_qp) ran 5.8 um beside the b_ip bus of cluster e_in at 0.3 um. The extraction gave b_ip and b_in 18.47 and 18.45 fF against 17.62 and 17.70 fF for b_qp and b_qn, 1.06 fF from b_ip to b_qp, and an I/Q phase of 87.82° on the macro (conv, typical, extracted aq_core). The Q tracks and left verticals are now the mirror image of the I ones, and only the right-hand Q verticals are offset. The base pairs now carry 29.80 fF (I) and 29.95 fF (Q), and the phase is 90.62°.
+
+The remaining phase error comes mostly from the right-hand verticals, where the I and Q verticals run side by side at 0.8 um pitch between the two track groups. That leaves 0.91 fF from b_ip to b_qn and 0.58 fF from b_in to b_qp against 0.07 and 0.59 fF for the other two I-to-Q base pairs, and the sign of the phase error follows this imbalance. Placing the base tracks innermost balanced the four base nets to within 0.2 fF but raised the largest collector net to 16.4 fF and left the imbalance, so it was not kept.
