@@ -9,7 +9,7 @@ iref  vdd  ref 100u
 * ------------------------------------------------------------------------------
 * Device under test
 * ------------------------------------------------------------------------------
-xbias ref vb_tail vb_dac vb_lo tip tin tqp tqn vddb 0 aq_bias
+xbias ref vb_tail vb_tail vb_dac vb_lo tip tin tqp tqn vddb 0 aq_bias
 
 * ------------------------------------------------------------------------------
 * Bench elements

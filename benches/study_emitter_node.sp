@@ -51,7 +51,13 @@ rrf_n   srf_n  rfn  50
 
 xmatch  rfp rfn lo_ip lo_in lo_qp lo_qn vb_lo e_ip e_in e_qp e_qn
 +       b_ip b_in b_qp b_qn 0  aq_match
-xquads  e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn c_ip c_in c_qp c_qn 0  aq_quads
+xcore   e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn c_ip c_in c_qp c_qn
++       vdd vdd vdd vdd pair_i pair_q c_ip c_in c_qp c_qn
++       vdd vdd vdd vdd vdd vdd vdd vdd vdd 0  aq_core
+
+* TIA pairs of the core on bench tails, ladders off
+ipair_i pair_i 0  4m
+ipair_q pair_q 0  4m
 
 * collectors held at the TIA input level (bench)
 vc_ip   vcol c_ip  0
@@ -78,15 +84,15 @@ vt_qn   e_qn t_qn  0
 save v(rfp) v(rfn) i(vrf_p) i(vrf_n)
 save v(e_ip) v(e_in) v(e_qp) v(e_qn) v(b_ip) v(b_in) v(b_qp) v(b_qn)
 save i(vc_ip) i(vc_in) i(vc_qp) i(vc_qn) i(vt_ip) i(vt_in) i(vt_qp) i(vt_qn)
-save @q.xquads.xq_i_pp_a.qnpn13g2[vbe] @q.xquads.xq_i_pn_a.qnpn13g2[vbe]
-save @q.xquads.xq_i_np_a.qnpn13g2[vbe] @q.xquads.xq_i_nn_a.qnpn13g2[vbe]
-save @q.xquads.xq_q_pp_a.qnpn13g2[vbe] @q.xquads.xq_q_pn_a.qnpn13g2[vbe]
-save @q.xquads.xq_q_np_a.qnpn13g2[vbe] @q.xquads.xq_q_nn_a.qnpn13g2[vbe]
-save @q.xquads.xq_i_pp_a.qnpn13g2[temp] v(xquads.xq_i_pp_a.t)
-save @q.xquads.xq_i_pp_a.qnpn13g2[ie] @q.xquads.xq_i_pp_b.qnpn13g2[ie] @q.xquads.xq_i_pp_c.qnpn13g2[ie] @q.xquads.xq_i_pp_d.qnpn13g2[ie]
-save @q.xquads.xq_i_pn_a.qnpn13g2[ie] @q.xquads.xq_i_pn_b.qnpn13g2[ie] @q.xquads.xq_i_pn_c.qnpn13g2[ie] @q.xquads.xq_i_pn_d.qnpn13g2[ie]
-save @q.xquads.xq_i_np_a.qnpn13g2[ie] @q.xquads.xq_i_np_b.qnpn13g2[ie] @q.xquads.xq_i_np_c.qnpn13g2[ie] @q.xquads.xq_i_np_d.qnpn13g2[ie]
-save @q.xquads.xq_i_nn_a.qnpn13g2[ie] @q.xquads.xq_i_nn_b.qnpn13g2[ie] @q.xquads.xq_i_nn_c.qnpn13g2[ie] @q.xquads.xq_i_nn_d.qnpn13g2[ie]
+save @q.xcore.xq_i_pp_a.qnpn13g2[vbe] @q.xcore.xq_i_pn_a.qnpn13g2[vbe]
+save @q.xcore.xq_i_np_a.qnpn13g2[vbe] @q.xcore.xq_i_nn_a.qnpn13g2[vbe]
+save @q.xcore.xq_q_pp_a.qnpn13g2[vbe] @q.xcore.xq_q_pn_a.qnpn13g2[vbe]
+save @q.xcore.xq_q_np_a.qnpn13g2[vbe] @q.xcore.xq_q_nn_a.qnpn13g2[vbe]
+save @q.xcore.xq_i_pp_a.qnpn13g2[temp] v(xcore.xq_i_pp_a.t)
+save @q.xcore.xq_i_pp_a.qnpn13g2[ie] @q.xcore.xq_i_pp_b.qnpn13g2[ie] @q.xcore.xq_i_pp_c.qnpn13g2[ie] @q.xcore.xq_i_pp_d.qnpn13g2[ie]
+save @q.xcore.xq_i_pn_a.qnpn13g2[ie] @q.xcore.xq_i_pn_b.qnpn13g2[ie] @q.xcore.xq_i_pn_c.qnpn13g2[ie] @q.xcore.xq_i_pn_d.qnpn13g2[ie]
+save @q.xcore.xq_i_np_a.qnpn13g2[ie] @q.xcore.xq_i_np_b.qnpn13g2[ie] @q.xcore.xq_i_np_c.qnpn13g2[ie] @q.xcore.xq_i_np_d.qnpn13g2[ie]
+save @q.xcore.xq_i_nn_a.qnpn13g2[ie] @q.xcore.xq_i_nn_b.qnpn13g2[ie] @q.xcore.xq_i_nn_c.qnpn13g2[ie] @q.xcore.xq_i_nn_d.qnpn13g2[ie]
 
 * A switch counts as off when its transport current, read from its internal
 * V_BE, is below 10 % of the tail. The terminal currents hold the LO's
@@ -94,10 +100,10 @@ save @q.xquads.xq_i_nn_a.qnpn13g2[ie] @q.xquads.xq_i_nn_b.qnpn13g2[ie] @q.xquads
 * At the operating point both switches of a node carry half the tail, so the
 * limit is ln(5) thermal voltages below that V_BE, at the device temperature.
 op
-let v_thermal = 1.018*1.380649e-23*(@q.xquads.xq_i_pp_a.qnpn13g2[temp] + v(xquads.xq_i_pp_a.t) + 273.15)/1.602177e-19
-let vbe_off = @q.xquads.xq_i_pp_a.qnpn13g2[vbe] - v_thermal*ln(5)
+let v_thermal = 1.018*1.380649e-23*(@q.xcore.xq_i_pp_a.qnpn13g2[temp] + v(xcore.xq_i_pp_a.t) + 273.15)/1.602177e-19
+let vbe_off = @q.xcore.xq_i_pp_a.qnpn13g2[vbe] - v_thermal*ln(5)
 set vbe_off = "$&vbe_off"
-let vbe_half = @q.xquads.xq_i_pp_a.qnpn13g2[vbe]
+let vbe_half = @q.xcore.xq_i_pp_a.qnpn13g2[vbe]
 set vbe_half = "$&vbe_half"
 set v_thermal = "$&v_thermal"
 
@@ -114,14 +120,14 @@ let f_if = 1e9
 * Switch currents and the both-off share
 * ------------------------------------------------------------------------------
 
-let on_i_pp = @q.xquads.xq_i_pp_a.qnpn13g2[vbe] gt $vbe_off
-let on_i_pn = @q.xquads.xq_i_pn_a.qnpn13g2[vbe] gt $vbe_off
-let on_i_np = @q.xquads.xq_i_np_a.qnpn13g2[vbe] gt $vbe_off
-let on_i_nn = @q.xquads.xq_i_nn_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_pp = @q.xquads.xq_q_pp_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_pn = @q.xquads.xq_q_pn_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_np = @q.xquads.xq_q_np_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_nn = @q.xquads.xq_q_nn_a.qnpn13g2[vbe] gt $vbe_off
+let on_i_pp = @q.xcore.xq_i_pp_a.qnpn13g2[vbe] gt $vbe_off
+let on_i_pn = @q.xcore.xq_i_pn_a.qnpn13g2[vbe] gt $vbe_off
+let on_i_np = @q.xcore.xq_i_np_a.qnpn13g2[vbe] gt $vbe_off
+let on_i_nn = @q.xcore.xq_i_nn_a.qnpn13g2[vbe] gt $vbe_off
+let on_q_pp = @q.xcore.xq_q_pp_a.qnpn13g2[vbe] gt $vbe_off
+let on_q_pn = @q.xcore.xq_q_pn_a.qnpn13g2[vbe] gt $vbe_off
+let on_q_np = @q.xcore.xq_q_np_a.qnpn13g2[vbe] gt $vbe_off
+let on_q_nn = @q.xcore.xq_q_nn_a.qnpn13g2[vbe] gt $vbe_off
 
 let tail_ip = mean(i(vt_ip))
 let tail_in = mean(i(vt_in))
@@ -137,10 +143,10 @@ let both_off_share = vecmax(off_all)
 
 * least transport current of the stronger switch over one node's tail
 define stronger(a, b) (a gt b)*a + (a le b)*b
-let low_ip = vecmin(stronger(@q.xquads.xq_i_pp_a.qnpn13g2[vbe], @q.xquads.xq_i_pn_a.qnpn13g2[vbe]))
-let low_in = vecmin(stronger(@q.xquads.xq_i_np_a.qnpn13g2[vbe], @q.xquads.xq_i_nn_a.qnpn13g2[vbe]))
-let low_qp = vecmin(stronger(@q.xquads.xq_q_pp_a.qnpn13g2[vbe], @q.xquads.xq_q_pn_a.qnpn13g2[vbe]))
-let low_qn = vecmin(stronger(@q.xquads.xq_q_np_a.qnpn13g2[vbe], @q.xquads.xq_q_nn_a.qnpn13g2[vbe]))
+let low_ip = vecmin(stronger(@q.xcore.xq_i_pp_a.qnpn13g2[vbe], @q.xcore.xq_i_pn_a.qnpn13g2[vbe]))
+let low_in = vecmin(stronger(@q.xcore.xq_i_np_a.qnpn13g2[vbe], @q.xcore.xq_i_nn_a.qnpn13g2[vbe]))
+let low_qp = vecmin(stronger(@q.xcore.xq_q_pp_a.qnpn13g2[vbe], @q.xcore.xq_q_pn_a.qnpn13g2[vbe]))
+let low_qn = vecmin(stronger(@q.xcore.xq_q_np_a.qnpn13g2[vbe], @q.xcore.xq_q_nn_a.qnpn13g2[vbe]))
 compose low_all values low_ip low_in low_qp low_qn
 let least_on_share = 0.5*exp((vecmin(low_all) - $vbe_half)/$v_thermal)
 
@@ -186,9 +192,9 @@ let gam_im = 200*port_im_ohm/den
 let port_rl_db = -10*log10(gam_re^2 + gam_im^2)
 
 * current into each quad I emitter node from its series capacitor, by KCL:
-* tail, the 2.5 fF of wire estimates on the node, and the switch emitters
-let ie_ip = i(vt_ip) + 2.5f*deriv(v(e_ip)) + @q.xquads.xq_i_pp_a.qnpn13g2[ie] + @q.xquads.xq_i_pp_b.qnpn13g2[ie] + @q.xquads.xq_i_pp_c.qnpn13g2[ie] + @q.xquads.xq_i_pp_d.qnpn13g2[ie] + @q.xquads.xq_i_pn_a.qnpn13g2[ie] + @q.xquads.xq_i_pn_b.qnpn13g2[ie] + @q.xquads.xq_i_pn_c.qnpn13g2[ie] + @q.xquads.xq_i_pn_d.qnpn13g2[ie]
-let ie_in = i(vt_in) + 2.5f*deriv(v(e_in)) + @q.xquads.xq_i_np_a.qnpn13g2[ie] + @q.xquads.xq_i_np_b.qnpn13g2[ie] + @q.xquads.xq_i_np_c.qnpn13g2[ie] + @q.xquads.xq_i_np_d.qnpn13g2[ie] + @q.xquads.xq_i_nn_a.qnpn13g2[ie] + @q.xquads.xq_i_nn_b.qnpn13g2[ie] + @q.xquads.xq_i_nn_c.qnpn13g2[ie] + @q.xquads.xq_i_nn_d.qnpn13g2[ie]
+* tail, the 1 fF wire estimate of aq_match on the node, and the switch emitters
+let ie_ip = i(vt_ip) + 1f*deriv(v(e_ip)) + @q.xcore.xq_i_pp_a.qnpn13g2[ie] + @q.xcore.xq_i_pp_b.qnpn13g2[ie] + @q.xcore.xq_i_pp_c.qnpn13g2[ie] + @q.xcore.xq_i_pp_d.qnpn13g2[ie] + @q.xcore.xq_i_pn_a.qnpn13g2[ie] + @q.xcore.xq_i_pn_b.qnpn13g2[ie] + @q.xcore.xq_i_pn_c.qnpn13g2[ie] + @q.xcore.xq_i_pn_d.qnpn13g2[ie]
+let ie_in = i(vt_in) + 1f*deriv(v(e_in)) + @q.xcore.xq_i_np_a.qnpn13g2[ie] + @q.xcore.xq_i_np_b.qnpn13g2[ie] + @q.xcore.xq_i_np_c.qnpn13g2[ie] + @q.xcore.xq_i_np_d.qnpn13g2[ie] + @q.xcore.xq_i_nn_a.qnpn13g2[ie] + @q.xcore.xq_i_nn_b.qnpn13g2[ie] + @q.xcore.xq_i_nn_c.qnpn13g2[ie] + @q.xcore.xq_i_nn_d.qnpn13g2[ie]
 let ied = ie_ip - ie_in
 let ve_d = v(e_ip) - v(e_in)
 let ie_re = dft_re(ied, w_rf)

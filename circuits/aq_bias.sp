@@ -5,7 +5,7 @@
 * measured at typical. Every tail resistor keeps l = 1.18 um and scales w with
 * Nx, so its end resistance scales with the body and the density holds.
 
-.subckt aq_bias iref vb_tail vb_dac vb_lo tail_ip tail_in tail_qp tail_qn vdd vss
+.subckt aq_bias iref vb_tail vb_tail_drive vb_dac vb_lo tail_ip tail_in tail_qp tail_qn vdd vss
 
 * ------------------------------------------------------------------------------
 * Reference input and x10 current gain
@@ -43,8 +43,10 @@ xqcas col_ref vb_lo cref vss npn13G2 Nx=1
 
 * helper: carries the 75 uA base current of 50 mA of tails. 4 k to vss sets
 * 250 uA of standing current and ties the line down without iref, and 1.2 k
-* drops 0.4 V to keep the helper under 1.6 V V_CE.
-xqhlp chlp col_ref vb_tail vss npn13G2 Nx=1
+* drops 0.4 V to keep the helper under 1.6 V V_CE. Its emitter leaves the cell
+* as vb_tail_drive, which the level above joins to vb_tail, so that the loop
+* testbench can open the helper loop there.
+xqhlp chlp col_ref vb_tail_drive vss npn13G2 Nx=1
 xrchlp vdd chlp vss rppd w=1u l=4.37u b=0
 xrpd  vb_tail vss vss rppd w=1u l=15.2u b=0
 

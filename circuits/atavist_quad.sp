@@ -7,7 +7,7 @@
 + gain_i3 gain_i2 gain_i1 gain_i0 gain_q3 gain_q2 gain_q1 gain_q0
 
 * bias and quad tails
-xbias  iref vb_tail vb_dac vb_lo e_ip e_in e_qp e_qn vdd vss aq_bias
+xbias  iref vb_tail vb_tail vb_dac vb_lo e_ip e_in e_qp e_qn vdd vss aq_bias
 
 * rf and lo networks
 xmatch rfp rfn lo_ip lo_in lo_qp lo_qn vb_lo e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn vss aq_match

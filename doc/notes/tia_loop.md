@@ -67,3 +67,35 @@ Rf was later cut from 1.04 kohm to 620 ohm and then to 530 ohm (rppd 2 x 3.85 um
 | fast_hot | 254 ohm | 211 ohm | 39 ohm | 1.62 | 6.3 | 16.7 GHz | 118 deg |
 
 The core gain with Rf loading stays under the plan's 10 at slow_hot. The loop gain is low by choice, since the rppd bleed divides the feedback, and Z_T then follows the rppd corner.
+
+## 7 Bench on the macro's own blocks
+
+tia_loop now runs on the blocks of the macro itself: aq_bias fed with 100 µA from vdd, aq_match with the RF and LO ports idle through their 50 ohm source resistors, aq_core, both offset DACs at code 0, both TIAs and both buffers into 100 ohm. The I channel uses aq_tia_core, and the ladder's input side (lad_ip, lad_in of aq_core) sits on the same broken nets as fb_p and fb_n, so the break opens both feedback paths. The loop is checked at gain codes 0, 8 and 15 in one run by altering the code sources. With the voltage and current injection at 0 V, the current injection is also the closed-loop test current at the TIA inputs, so Z_T and Z_in come from that analysis. Z_in now includes the quads' collectors, which the earlier stand-in subtracted.
+
+The figures below are from the sign-off configuration on the schematic. Z_T and Z_in are per side at 1 GHz.
+
+| Corner | Code | DC loop gain | DM margin | Z_T | Z_in | Z_T at buffer output |
+|---|---|---|---|---|---|---|
+| typical | 0 | 1.97 | 112.4 deg | 262 ohm | 39.0 ohm | 218 ohm |
+| typical | 8 | 1.85 | 114.0 deg | 291 ohm | 40.5 ohm | 242 ohm |
+| typical | 15 | 1.73 | 114.3 deg | 321 ohm | 42.3 ohm | 268 ohm |
+| fast_cold | 0 | 2.19 | 107.6 deg | 244 ohm | 32.4 ohm | 210 ohm |
+| fast_cold | 8 | 2.06 | 108.7 deg | 273 ohm | 34.0 ohm | 235 ohm |
+| fast_cold | 15 | 1.92 | 108.3 deg | 304 ohm | 35.7 ohm | 261 ohm |
+
+The common-mode loop never reaches unity gain (peak 0.011 to 0.017 at typical and fast_cold), so it counts as 180 degrees. The least margin over codes and loops is the differential loop at code 0 at every corner: 112.4 deg at typical, 109.4 deg at slow_cold, 118.0 deg at slow_hot, 107.6 deg at fast_cold and 118.1 deg at fast_hot. The loop gain now falls as the code rises, as it must when the ladder's conductance leaves the feedback.
+
+The figures that moved against the bench with stand-ins are listed below.
+
+| Figure | Stand-in bench | Bench on the blocks |
+|---|---|---|
+| tia_stability, least margin (fast_cold) | 106.5 deg | 107.6 deg, code 0 |
+| DC loop gain at code 8 (typical) | 1.80 | 1.85 |
+| Z_T at code 8 (typical) | 291 ohm | 291 ohm |
+| Z_in at code 8 (typical) | 40 ohm | 40.5 ohm, with the quads |
+| gain_trim_step (fast_cold) | 0.139 dB | 0.139 dB |
+| dac_lsb (fast_hot) | 3.86 mV | 3.79 mV |
+
+The quads' collectors add little to the TIA input beside the pair, the bleeds and the DAC, so the margin moved by about one degree. The DAC step fell by 2 % at fast_hot, and its cause was not isolated. The other corners of gain_trim_step are 0.129 dB (typical), 0.126 dB (slow_cold), 0.118 dB (slow_hot) and 0.130 dB (fast_hot), and of dac_lsb 3.25, 2.73, 3.51 and 3.04 mV (typical, slow_cold, slow_hot, fast_cold).
+
+Each analysis of these benches recomputes the operating point, and at the slow and hot corners Newton did not converge from zero, so each one fell back to gmin stepping (about 2.5 s each, 40 to 56 s a run). The cause is the self-heating node of the kit's npn13G2, whose temperature rise of 4 to 11 K starts at 0 K. benches/block_nodesets.inc gives every block bench its node levels and a rise of 5 K on every self-heating node, and Newton then converges directly at every corner. One run of tia_loop, gain_step, dac and bias_loop now takes 3.5 to 16 s of CPU (user time of `signoff sim`), 119 s over the five corners for all four.
