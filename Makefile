@@ -25,7 +25,7 @@ tools:
 # Main job at typical
 # ------------------------------------------------------------------------------
 
-typical: tools
+typical: tools layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner typical
 	$(PYTHON) -m atavist.plot $(SIM).conv/spec/conv/typical doc/if_outputs_typical.png
 
@@ -36,7 +36,7 @@ typical: tools
 test:
 	$(PYTHON) -m pytest -q tests
 
-signoff: tools
+signoff: tools probes
 	@for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue;; esac; \
 	  echo "== $(SIGNOFF) run $$config"; \
@@ -56,10 +56,11 @@ tables:
 stress:
 	$(PYTHON) -m atavist.stress
 
-# 40 mismatch samples at 27 C and 2.5 V on each process, one process at a time
+# 40 mismatch samples at 27 C and 2.5 V on each process; the bench fixes both
 offset-coverage: tools
 	@for corner in typical slow_cold fast_cold; do \
-	  $(SIGNOFF) sim studies/offset.toml offset_coverage --corner $$corner || exit 1; \
+	  $(SIGNOFF) sim studies/offset.toml offset_coverage --corner $$corner --samples 40 || exit 1; \
+	  $(PYTHON) -m atavist.offset_coverage --summary build/signoff/offset.sim.offset_coverage/spec/offset_coverage $$corner || exit 1; \
 	done
 
 studies: tools
@@ -73,7 +74,7 @@ studies: tools
 # Drawn core
 # ------------------------------------------------------------------------------
 
-.PHONY: layout layout-png
+.PHONY: layout layout-png probes
 
 KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
@@ -83,6 +84,12 @@ layout:
 	mkdir -p build/gds
 	$(KLAYOUT) -zz -r layout/pcells.py
 	$(PYTHON) layout/aq_core.py
+
+# Extraction renames the core's switches, so their probes are written from the
+# netlist that the benches simulate.
+probes: layout
+	$(SIGNOFF) extract signoff/aq_core.toml aq_core
+	$(PYTHON) -m atavist.core_devices build/extracted/aq_core.spice build/probes
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/png.py

@@ -86,6 +86,60 @@ def tone(time, signal, frequency, window=None):
     return complex(2.0 * np.trapezoid(kernel, grid) / window)
 
 
+class Fit:
+    """DC level, complex tone amplitudes by frequency and RMS residual of a least-squares fit."""
+
+    def __init__(self, dc, tones, residual):
+        self.dc, self.tones, self.residual = dc, tones, residual
+
+    def __repr__(self):
+        return f"Fit(dc={self.dc:g}, tones={self.tones}, residual={self.residual:g})"
+
+
+def fit_tones(time, signal, frequencies, start, stop, condition_limit=1e4):
+    """Least-squares fit of a DC level and the given tones to a waveform from `start` to `stop`.
+
+    Tones are returned as A*exp(j*phi) for A*cos(2*pi*f*t + phi), as tone()
+    gives them. The stretch need not hold whole periods, but every component
+    that is present must be in the model, since the fit is exact only for a
+    noiseless signal made of the listed tones. Each point is weighted by its
+    share of the time grid, so an uneven transient grid does not bias the fit.
+    A model that the stretch cannot separate (too short, or tones too close)
+    is refused by its condition number.
+    """
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    frequencies = [float(frequency) for frequency in frequencies]
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 8:
+        raise MeasureError("a fit needs matching time and signal arrays of at least 8 points")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(signal))):
+        raise MeasureError("a fit needs finite time and signal values")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise at every point")
+    if any(frequency <= 0 for frequency in frequencies) or len(set(frequencies)) != len(frequencies):
+        raise MeasureError("fit frequencies must be positive and distinct")
+    if not time[0] - 1e-18 <= start < stop <= time[-1] + 1e-18:
+        raise MeasureError(f"the stretch {start:g} to {stop:g} s is not inside {time[0]:g} to {time[-1]:g} s of data")
+    inside = (time > start) & (time < stop)
+    grid = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(grid, time, signal)
+    if len(grid) < 4 * (2 * len(frequencies) + 1):
+        raise MeasureError(f"{len(grid)} points are too few for a fit of {len(frequencies)} tones")
+    edges = np.concatenate(([grid[0]], (grid[1:] + grid[:-1]) / 2, [grid[-1]]))
+    weights = np.sqrt(np.diff(edges) / (stop - start))
+    columns = [np.ones_like(grid)]
+    for frequency in frequencies:
+        columns += [np.cos(2 * np.pi * frequency * grid), np.sin(2 * np.pi * frequency * grid)]
+    basis = np.stack(columns, axis=1)
+    weighted = basis * weights[:, None]
+    if np.linalg.cond(weighted) > condition_limit:
+        raise MeasureError(f"a stretch of {stop - start:g} s cannot separate DC and tones at {frequencies}")
+    solution, *_ = np.linalg.lstsq(weighted, values * weights, rcond=None)
+    tones = {frequency: complex(solution[1 + 2 * index], -solution[2 + 2 * index])
+             for index, frequency in enumerate(frequencies)}
+    residual = float(np.sqrt(np.sum((weights * (values - basis @ solution)) ** 2)))
+    return Fit(float(solution[0]), tones, residual)
+
+
 def phase_difference_deg(lagging, leading):
     """Phase of `leading` relative to `lagging`, in degrees from -180 to 180."""
     if lagging == 0 or leading == 0:
@@ -124,11 +178,13 @@ def corner_frequency(frequency, gain_db, drop_db=3.0):
     return Bound(float(frequency[-1]), "above", f"the gain stays within {drop_db:g} dB up to the last point")
 
 
-def compression_point(input_dbm, output_dbm, drop_db=1.0):
+def compression_point(input_dbm, output_dbm, drop_db=1.0, linear=False):
     """Input power where the gain has fallen `drop_db` from its small-signal value at the first point.
 
-    Interpolated linearly in dB. Where the gain never falls that far, a Bound at
-    the highest input power is returned.
+    Interpolated linearly in dB, or with `linear` linearly in input power in
+    mW, which follows a cubic compression closely across widely spaced steps.
+    Where the gain never falls that far, a Bound at the highest input power is
+    returned.
     """
     input_dbm, output_dbm = np.asarray(input_dbm, float), np.asarray(output_dbm, float)
     if len(input_dbm) < 2 or input_dbm.shape != output_dbm.shape:
@@ -140,6 +196,9 @@ def compression_point(input_dbm, output_dbm, drop_db=1.0):
     for index in range(1, len(gain)):
         if gain[index] <= target:
             share = (gain[index - 1] - target) / (gain[index - 1] - gain[index])
+            if linear:
+                low, high = 10 ** (input_dbm[index - 1] / 10), 10 ** (input_dbm[index] / 10)
+                return float(10 * np.log10(low + share * (high - low)))
             return float(input_dbm[index - 1] + share * (input_dbm[index] - input_dbm[index - 1]))
     return Bound(float(input_dbm[-1]), "above", f"the gain has not fallen {drop_db:g} dB at the last power")
 

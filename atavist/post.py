@@ -108,39 +108,73 @@ def post_ifbw(folder):
 # Compression and device stress
 # ------------------------------------------------------------------------------
 
+def if_tones(fif, flo):
+    """Components of an IF output with RF on: the IF tone, LO leakage and RF feedthrough."""
+    frf = flo + fif
+    return (fif, flo, 2 * flo, frf, 2 * flo - frf, 2 * flo + fif)
+
+
+def emitter_tones(fif, flo, harmonics=4):
+    """Components of an emitter current: the RF tone and the LO harmonics with their IF sidebands."""
+    tones = [flo + fif]
+    for order in range(1, harmonics + 1):
+        tones += [order * flo, order * flo - fif] + ([order * flo + fif] if order > 1 else [])
+    return tuple(tones)
+
+
+def component(data, column, frequency, tones, stop, window):
+    """DC and one tone of a column over the `window` before `stop`.
+
+    A window of whole periods of the tone is read by the DFT, a shorter one by
+    a least-squares fit of the given tones.
+    """
+    cycles = window * tones[0]
+    if cycles >= 1 - 1e-9 and abs(cycles - round(cycles)) < 1e-6:
+        inside = data[:, 0] <= stop * (1 + 1e-9)
+        time, signal = data[inside, 0], data[inside, column]
+        if time[-1] < stop * (1 - 1e-6):
+            raise MeasureError(f"the data end at {time[-1]:g} s, before the step's end at {stop:g} s")
+        return measure.average(time, signal, window), measure.tone(time, signal, frequency, window)
+    fit = measure.fit_tones(data[:, 0], data[:, column], tones, stop - window, stop)
+    return fit.dc, fit.tones[frequency]
+
+
 def post_p1db(folder):
-    """P1dB from the stepped runs p1db_K, with the emitter headroom at it and the stress up to it."""
+    """P1dB from the power steps of one transient, with the emitter headroom at it and the stress up to it."""
     table = conditions(folder)
-    fif, frf, window, count = need(table, "fif_hz", "frf_hz", "window_s", "steps")
+    fif, flo, frf, count = need(table, "fif_hz", "flo_hz", "frf_hz", "steps")
+    if frf != flo + fif:
+        raise MeasureError(f"the RF at {frf:g} Hz is not the LO plus the IF")
+    data = measure.read_columns(Path(folder) / "p1db.txt", 3)
+    emitter = measure.read_columns(Path(folder) / "emitter.txt", 5)
     powers, outputs, ratios, stress = [], {"i": [], "q": []}, [], []
     for step in range(int(count)):
-        prf_dbm, = need(table, f"prf_{step}")
-        data = measure.read_columns(Path(folder) / f"p1db_{step}", 3)
-        tone_i, tone_q = channel_tones(data, fif, window)
-        outputs["i"].append(measure.dbm(abs(tone_i), LOAD_OHMS))
-        outputs["q"].append(measure.dbm(abs(tone_q), LOAD_OHMS))
+        prf_dbm, stop, window = need(table, f"prf_{step}", f"stop_{step}", f"window_{step}")
         powers.append(prf_dbm)
-        emitter = measure.read_columns(Path(folder) / f"emitter_{step}", 5)
+        for column, channel in ((1, "i"), (2, "q")):
+            _, tone = component(data, column, fif, if_tones(fif, flo), stop, window)
+            outputs[channel].append(measure.dbm(abs(tone), LOAD_OHMS))
         sides = {}
         for column, side in enumerate(("e_ip", "e_in", "e_qp", "e_qn"), 1):
-            standing = measure.average(emitter[:, 0], emitter[:, column], window)
-            peak = abs(measure.tone(emitter[:, 0], emitter[:, column], frf, window))
-            sides[side] = abs(standing) / peak if peak > 0 else math.inf
+            standing, tone = component(emitter, column, frf, emitter_tones(fif, flo), stop, window)
+            if abs(tone) < 1e-6 * abs(standing):
+                raise MeasureError(f"the emitter current of {side} carries no RF at step {step}; were its devices saved?")
+            sides[side] = abs(standing) / abs(tone)
         ratios.append(sides)
         vce, mos = need(table, f"vce_max_{step}", f"mos_vmax_{step}")
         stress.append((vce, mos))
-    points = {channel: measure.compression_point(powers, outputs[channel]) for channel in ("i", "q")}
+    points = {channel: measure.compression_point(powers, outputs[channel], linear=True) for channel in ("i", "q")}
     worst, point = min(points.items(), key=lambda pair: float(pair[1]))
     for channel in ("i", "q"):
         say(f"p1db_{channel}_dbm", points[channel])
     say("p1db_dbm", point, f"lesser of I and Q is {worst.upper()}")
 
-    # headroom at the compression point itself, stress up to the first step past it
+    # headroom at the compression point itself; the stress of each step runs from the start of the transient
     side, ratio = measure.least(headroom_at(powers, ratios, float(point)))
     say("emitter_ratio", ratio, f"least side {side}, at {float(point):.2f} dBm")
     past = next((index for index, power in enumerate(powers) if power >= float(point)), len(powers) - 1)
-    say("vce_max_v", max(vce for vce, _ in stress[:past + 1]))
-    say("mos_vmax_v", max(mos for _, mos in stress[:past + 1]))
+    say("vce_max_v", stress[past][0])
+    say("mos_vmax_v", stress[past][1])
 
 
 def headroom_at(powers, ratios, power):
@@ -169,16 +203,43 @@ def headroom_at(powers, ratios, power):
 # Baseband blocks
 # ------------------------------------------------------------------------------
 
+LOOP_CODES = (0, 8, 15)
+
+
+def loop_margin(folder, name):
+    """Margin, peak gain and DC gain of one return ratio written as (frequency, Re T, Im T)."""
+    data = measure.read_columns(Path(folder) / name, 3)
+    loop = data[:, 1] + 1j * data[:, 2]
+    margin, peak = measure.phase_margin(data[:, 0], loop)
+    return margin, peak, float(loop[0].real)
+
+
 def post_tia_loop(folder):
+    """Both TIA loops at each gain code, from loop_dm_K, loop_cm_K and codes.txt.
+
+    codes.txt holds one row a code: code, Z_T, Z_in, Z_T at the buffer output
+    (ohm a side at 1 GHz) and the peaking of the buffer output in dB.
+    """
+    table = measure.read_columns(Path(folder) / "codes.txt", 5)
+    codes = [int(code) for code in table[:, 0]]
+    if sorted(codes) != sorted(LOOP_CODES) or np.any(table[:, 0] != np.round(table[:, 0])):
+        raise MeasureError(f"codes.txt must hold each of the codes {LOOP_CODES} once")
     margins = {}
-    for loop in ("dm", "cm"):
-        data = measure.read_columns(Path(folder) / f"loop_{loop}.txt", 3)
-        margin, peak = measure.phase_margin(data[:, 0], data[:, 1] + 1j * data[:, 2])
-        margins[loop] = margin
-        say(f"{loop}_margin_deg", margin, "no unity-gain crossing, counted as 180" if peak < 1 else "")
-        say(f"{loop}_peak_gain", peak)
-    loop, margin = measure.least(margins)
-    say("phase_margin_deg", margin, f"lesser is the {loop.upper()} loop")
+    for row in table[np.argsort(table[:, 0])]:
+        code = int(row[0])
+        for loop in ("dm", "cm"):
+            margin, peak, dc_gain = loop_margin(folder, f"loop_{loop}_{code}")
+            margins[(loop, code)] = margin
+            say(f"{loop}_margin_deg_code{code}", margin, "no unity-gain crossing, counted as 180" if peak < 1 else "")
+            say(f"{loop}_peak_gain_code{code}", peak)
+            if loop == "dm":
+                say(f"dc_loop_gain_code{code}", dc_gain)
+        say(f"zt_ohm_code{code}", row[1])
+        say(f"zin_ohm_code{code}", row[2], "with the quads' collectors")
+        say(f"zbuf_ohm_code{code}", row[3])
+        say(f"peaking_db_code{code}", row[4])
+    (loop, code), margin = measure.least(margins)
+    say("phase_margin_deg", margin, f"least is the {loop.upper()} loop at code {code}")
 
 
 def post_gain_step(folder):
@@ -201,8 +262,40 @@ def post_dac(folder):
     say("min_step_mv", smallest * 1e3)
 
 
+# ------------------------------------------------------------------------------
+# Bias
+# ------------------------------------------------------------------------------
+
+def post_bias_loop(folder):
+    """The beta-helper loop on the tail base line, from loop_bias (frequency, Re T, Im T)."""
+    margin, peak, dc_gain = loop_margin(folder, "loop_bias")
+    say("dc_loop_gain", dc_gain)
+    say("peak_gain", peak)
+    say("phase_margin_deg", margin, "no unity-gain crossing, counted as 180" if peak < 1 else "")
+
+
+def post_startup(folder):
+    """PTAT restart, supply current and device stress of the power-on ramp, from conditions.txt.
+
+    The PTAT current is V(pe) over one rppd at one temperature in both states,
+    so its ratio is the ratio of V(pe).
+    """
+    names = ("pe_op_v", "pe_end_v", "isup_op_ma", "isup_end_ma", "iref_end_ua", "vce_max_v", "mos_vmax_v")
+    pe_op, pe_end, isup_op, isup_end, iref, vce, mos = need(conditions(folder), *names)
+    if pe_op <= 0 or isup_op <= 0:
+        raise MeasureError("the biased operating point carries no PTAT or supply current")
+    if vce <= 0 or mos <= 0:
+        raise MeasureError("the stress probes found no device voltage")
+    say("ptat_ratio", pe_end / pe_op, "end of the ramp over the biased operating point")
+    say("supply_ratio", isup_end / isup_op)
+    say("iref_ua", iref, "at the end of the ramp")
+    say("vce_max_v", vce)
+    say("mos_vmax_v", mos)
+
+
 BENCHES = {"conv": post_conv, "ifbw": post_ifbw, "p1db": post_p1db, "tia_loop": post_tia_loop,
-           "gain_step": post_gain_step, "dac": post_dac}
+           "gain_step": post_gain_step, "dac": post_dac, "bias_loop": post_bias_loop,
+           "startup": post_startup}
 
 
 def main(arguments):

@@ -16,15 +16,33 @@ from pathlib import Path
 from . import measure, trim
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
-from .post import ssb_gain_db
+from .post import if_tones, ssb_gain_db
 
 TRIM_VDD, TRIM_TEMP = 2.5, 27.0
-FIF, FRF = 1e9, 241e9
+FIF, FLO = 1e9, 240e9
 PRF_DBM = -30.0
 
-# offset steps run the LO alone; the RF runs settle for 0.2 ns and read one IF period
-OFFSET_STOP, OFFSET_WINDOW = 0.3e-9, 0.1e-9
-RF_STOP, RF_WINDOW = 1.2e-9, 1e-9
+# ------------------------------------------------------------------------------
+# Timing of each transient, in seconds of simulated time
+# ------------------------------------------------------------------------------
+# Every step starts from its own operating point. A code altered in a running
+# transient kicks the DAC bias through the switch gates, and the output takes
+# well over 0.5 ns to recover, so codes are never changed mid-run. Offsets are
+# read with the LO alone, averaged over six LO periods. The I/Q ratio at 27 C
+# is read on a 4 GHz IF, so that a fit over 0.4 of its period will do. The
+# corner runs keep the 1 GHz IF of the rows and fit over 0.25 ns. The gain
+# of a channel drifts by up to 0.07 dB for 0.4 ns after the LO starts, which a
+# fit over part of a period cannot average out, so the run after trim settles
+# for 0.4 ns. The run before trim only prints its figures and settles for 0.2 ns.
+
+OFFSET_SETTLE  = 0.09e-9
+OFFSET_WINDOW  = 6 / FLO
+RATIO_IF       = 4e9
+RATIO_SETTLE   = 0.15e-9
+RATIO_WINDOW   = 0.1e-9
+BEFORE_SETTLE  = 0.2e-9
+AFTER_SETTLE   = 0.4e-9
+CORNER_WINDOW  = 0.25e-9
 
 # devices whose mismatch draw must stay the same through every step of a sample
 MISMATCH_PROBES = ("@q.xdut.xcore.xq_i_pp_a.qnpn13g2[area]", "@q.xdut.xcore.xq_q_nn_d.qnpn13g2[area]")
@@ -35,11 +53,12 @@ DECK = """trim: whole macro with mismatch, offset and gain trim
 .include {root}/benches/macro_fixture.sp
 
 .param prf_dbm = {prf}
+.param frf     = {frf}
 .param rf_on   = 1
 .param arf     = {{rf_on*0.5*sqrt(8*100*1e-3*pwr(10, prf_dbm/10))}}
 
-vrfp  rfp_s  0  sin(0 {{arf}} {frf} 0 0 0)
-vrfn  rfn_s  0  sin(0 {{arf}} {frf} 0 0 180)
+vrfp  rfp_s  0  sin(0 {{arf}} {{frf}} 0 0 0)
+vrfn  rfn_s  0  sin(0 {{arf}} {{frf}} 0 0 180)
 
 .end
 """
@@ -53,6 +72,8 @@ class Sample:
         self.draw = None
         self.checks = 0
         self.runs = 0
+        self.simulated = 0.0
+        self.known = {}
 
     def apply(self, vdd, temp, **parameters):
         for name, value in {"vdd": vdd, **parameters}.items():
@@ -78,6 +99,7 @@ class Sample:
     def transient(self, stop):
         self.session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
         self.session.command(f"tran 0.1p {stop:g} 0 0.1p")
+        self.simulated += stop
         self.session.command("let vi = v(if_ip) - v(if_in)")
         self.session.command("let vq = v(if_qp) - v(if_qn)")
         self.session.command("set wr_singlescale")
@@ -89,19 +111,31 @@ class Sample:
         return data
 
     def offsets(self, codes, vdd, temp, gains):
-        self.apply(vdd, temp, offs_i=codes["i"], offs_q=codes["q"], gain_i=gains["i"], gain_q=gains["q"], rf_on=0)
-        data = self.transient(OFFSET_STOP)
-        return {channel: measure.average(data[:, 0], data[:, column], OFFSET_WINDOW)
-                for column, channel in ((1, "i"), (2, "q"))}
+        """Output offset of each channel in volts, LO on and RF off.
 
-    def conversion(self, offsets, gains, vdd, temp):
-        """Gain of each channel in dB and the output offset in volts, from one RF run."""
-        self.apply(vdd, temp, offs_i=offsets["i"], offs_q=offsets["q"], gain_i=gains["i"], gain_q=gains["q"], rf_on=1)
-        data = self.transient(RF_STOP)
+        A step that the search repeats is answered from the first run, since
+        the simulation is free of noise.
+        """
+        key = (codes["i"], codes["q"], gains["i"], gains["q"], vdd, temp)
+        if key not in self.known:
+            self.apply(vdd, temp, offs_i=codes["i"], offs_q=codes["q"], gain_i=gains["i"], gain_q=gains["q"], rf_on=0)
+            data = self.transient(OFFSET_SETTLE + OFFSET_WINDOW)
+            self.known[key] = {channel: measure.average(data[:, 0], data[:, column], OFFSET_WINDOW)
+                               for column, channel in ((1, "i"), (2, "q"))}
+        return dict(self.known[key])
+
+    def conversion(self, offsets, gains, vdd, temp, fif=FIF, settle=AFTER_SETTLE):
+        """Gain of each channel in dB and the output offset in volts, from one RF run fitted over its end."""
+        window = CORNER_WINDOW if fif == FIF else RATIO_WINDOW
+        self.apply(vdd, temp, offs_i=offsets["i"], offs_q=offsets["q"], gain_i=gains["i"], gain_q=gains["q"],
+                   rf_on=1, frf=f"{FLO + fif:g}")
+        data = self.transient(settle + window)
+        stop = data[-1, 0]
         gains_db, offsets_v = {}, {}
         for column, channel in ((1, "i"), (2, "q")):
-            gains_db[channel] = ssb_gain_db(measure.tone(data[:, 0], data[:, column], FIF, RF_WINDOW), PRF_DBM)
-            offsets_v[channel] = measure.average(data[:, 0], data[:, column], RF_WINDOW)
+            fit = measure.fit_tones(data[:, 0], data[:, column], if_tones(fif, FLO), stop - window, stop)
+            gains_db[channel] = ssb_gain_db(fit.tones[fif], PRF_DBM)
+            offsets_v[channel] = fit.dc
         return gains_db, offsets_v
 
 
@@ -114,19 +148,19 @@ def run_sample(sample, corner_vdd, corner_temp):
     untrimmed = found.history[0][1]
 
     # gain codes from one I/Q ratio, checked once
-    gains_db, _ = sample.conversion(found.codes, centre, TRIM_VDD, TRIM_TEMP)
+    gains_db, _ = sample.conversion(found.codes, centre, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE)
     ratio = gains_db["i"] - gains_db["q"]
     gains = trim.gain_codes(ratio)
-    checked_db, _ = sample.conversion(found.codes, gains, TRIM_VDD, TRIM_TEMP)
+    checked_db, _ = sample.conversion(found.codes, gains, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE)
     residual = checked_db["i"] - checked_db["q"]
     if abs(residual) > 0.6 * trim.GAIN_STEP_DB:
         gains = trim.gain_codes(residual, start=gains)
 
     # held codes at the corner
-    before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp)
+    before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp, settle=BEFORE_SETTLE)
     after_db, after_v = sample.conversion(found.codes, gains, corner_vdd, corner_temp)
     return {
-        "draw_checks": sample.checks,
+        "draw_checks": sample.checks, "simulated_ns": sample.simulated * 1e9, "runs": sample.runs,
         "untrimmed_mv": {channel: value * 1e3 for channel, value in untrimmed.items()},
         "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": ratio, "checked_db": residual,
         "gain_codes": gains, "before_db": before_db, "before_mv": {c: v * 1e3 for c, v in before_v.items()},
@@ -140,7 +174,7 @@ def report(result, seed):
         note = " (saturated)" if saturated[channel] else ""
         print(f"# sample {seed} {channel.upper()}: untrimmed offset {result['untrimmed_mv'][channel]:+.2f} mV at 27 C, "
               f"offset code {codes[channel]:+d}{note}, gain code {result['gain_codes'][channel]}")
-    print(f"# sample {seed}: I/Q ratio {result['ratio_db']:+.3f} dB at codes 8/8, {result['checked_db']:+.3f} dB after the gain codes")
+    print(f"# sample {seed}: I/Q ratio {result['ratio_db']:+.3f} dB at codes 8/8 ({RATIO_IF / 1e9:g} GHz IF), {result['checked_db']:+.3f} dB after the gain codes")
     print(f"# sample {seed}: at the corner, offsets before trim {result['before_mv']['i']:+.2f}/{result['before_mv']['q']:+.2f} mV, "
           f"after {result['after_mv']['i']:+.2f}/{result['after_mv']['q']:+.2f} mV")
     before, after = result["before_db"], result["after_db"]
@@ -150,6 +184,7 @@ def report(result, seed):
     print(f"offset_after_mv = {worst:.4f}    # larger is {channel.upper()}")
     print(f"gain_after_db = {min(after.values()):.4f}")
     print(f"draw_steady = 1    # the mismatch draw was the same at all {result['draw_checks']} steps")
+    print(f"# sample {seed}: {result['runs']} transients, {result['simulated_ns']:.3f} ns simulated")
 
 
 def main():
@@ -162,7 +197,7 @@ def main():
     except (KeyError, ValueError) as missing:
         sys.exit(f"trim bench: the signoff environment is incomplete ({missing})")
     deck = folder / "trim.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FRF))
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
     started = time.process_time()
     session = Session(deck, folder, os.environ)
     try:

@@ -84,15 +84,9 @@ vt_qn   e_qn t_qn  0
 save v(rfp) v(rfn) i(vrf_p) i(vrf_n)
 save v(e_ip) v(e_in) v(e_qp) v(e_qn) v(b_ip) v(b_in) v(b_qp) v(b_qn)
 save i(vc_ip) i(vc_in) i(vc_qp) i(vc_qn) i(vt_ip) i(vt_in) i(vt_qp) i(vt_qn)
-save @q.xcore.xq_i_pp_a.qnpn13g2[vbe] @q.xcore.xq_i_pn_a.qnpn13g2[vbe]
-save @q.xcore.xq_i_np_a.qnpn13g2[vbe] @q.xcore.xq_i_nn_a.qnpn13g2[vbe]
-save @q.xcore.xq_q_pp_a.qnpn13g2[vbe] @q.xcore.xq_q_pn_a.qnpn13g2[vbe]
-save @q.xcore.xq_q_np_a.qnpn13g2[vbe] @q.xcore.xq_q_nn_a.qnpn13g2[vbe]
-save @q.xcore.xq_i_pp_a.qnpn13g2[temp] v(xcore.xq_i_pp_a.t)
-save @q.xcore.xq_i_pp_a.qnpn13g2[ie] @q.xcore.xq_i_pp_b.qnpn13g2[ie] @q.xcore.xq_i_pp_c.qnpn13g2[ie] @q.xcore.xq_i_pp_d.qnpn13g2[ie]
-save @q.xcore.xq_i_pn_a.qnpn13g2[ie] @q.xcore.xq_i_pn_b.qnpn13g2[ie] @q.xcore.xq_i_pn_c.qnpn13g2[ie] @q.xcore.xq_i_pn_d.qnpn13g2[ie]
-save @q.xcore.xq_i_np_a.qnpn13g2[ie] @q.xcore.xq_i_np_b.qnpn13g2[ie] @q.xcore.xq_i_np_c.qnpn13g2[ie] @q.xcore.xq_i_np_d.qnpn13g2[ie]
-save @q.xcore.xq_i_nn_a.qnpn13g2[ie] @q.xcore.xq_i_nn_b.qnpn13g2[ie] @q.xcore.xq_i_nn_c.qnpn13g2[ie] @q.xcore.xq_i_nn_d.qnpn13g2[ie]
+* switch probes by the names of the netlist that is simulated (make probes)
+.include build/probes/core_vbe_save.inc
+.include build/probes/core_ie_save.inc
 
 * A switch counts as off when its transport current, read from its internal
 * V_BE, is below 10 % of the tail. The terminal currents hold the LO's
@@ -100,10 +94,11 @@ save @q.xcore.xq_i_nn_a.qnpn13g2[ie] @q.xcore.xq_i_nn_b.qnpn13g2[ie] @q.xcore.xq
 * At the operating point both switches of a node carry half the tail, so the
 * limit is ln(5) thermal voltages below that V_BE, at the device temperature.
 op
-let v_thermal = 1.018*1.380649e-23*(@q.xcore.xq_i_pp_a.qnpn13g2[temp] + v(xcore.xq_i_pp_a.t) + 273.15)/1.602177e-19
-let vbe_off = @q.xcore.xq_i_pp_a.qnpn13g2[vbe] - v_thermal*ln(5)
+.include build/probes/core_vbe_let.inc
+let v_thermal = 1.018*1.380649e-23*(switch_celsius + 273.15)/1.602177e-19
+let vbe_off = vbe_i_pp - v_thermal*ln(5)
 set vbe_off = "$&vbe_off"
-let vbe_half = @q.xcore.xq_i_pp_a.qnpn13g2[vbe]
+let vbe_half = vbe_i_pp
 set vbe_half = "$&vbe_half"
 set v_thermal = "$&v_thermal"
 
@@ -111,6 +106,8 @@ set v_thermal = "$&v_thermal"
 tran 0.1p 1.2n 0.2n 0.1p
 rusage trantime
 linearize
+.include build/probes/core_vbe_let.inc
+.include build/probes/core_ie_let.inc
 
 let f_lo = 240e9
 let f_rf = 241e9
@@ -120,14 +117,14 @@ let f_if = 1e9
 * Switch currents and the both-off share
 * ------------------------------------------------------------------------------
 
-let on_i_pp = @q.xcore.xq_i_pp_a.qnpn13g2[vbe] gt $vbe_off
-let on_i_pn = @q.xcore.xq_i_pn_a.qnpn13g2[vbe] gt $vbe_off
-let on_i_np = @q.xcore.xq_i_np_a.qnpn13g2[vbe] gt $vbe_off
-let on_i_nn = @q.xcore.xq_i_nn_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_pp = @q.xcore.xq_q_pp_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_pn = @q.xcore.xq_q_pn_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_np = @q.xcore.xq_q_np_a.qnpn13g2[vbe] gt $vbe_off
-let on_q_nn = @q.xcore.xq_q_nn_a.qnpn13g2[vbe] gt $vbe_off
+let on_i_pp = vbe_i_pp gt $vbe_off
+let on_i_pn = vbe_i_pn gt $vbe_off
+let on_i_np = vbe_i_np gt $vbe_off
+let on_i_nn = vbe_i_nn gt $vbe_off
+let on_q_pp = vbe_q_pp gt $vbe_off
+let on_q_pn = vbe_q_pn gt $vbe_off
+let on_q_np = vbe_q_np gt $vbe_off
+let on_q_nn = vbe_q_nn gt $vbe_off
 
 let tail_ip = mean(i(vt_ip))
 let tail_in = mean(i(vt_in))
@@ -143,10 +140,10 @@ let both_off_share = vecmax(off_all)
 
 * least transport current of the stronger switch over one node's tail
 define stronger(a, b) (a gt b)*a + (a le b)*b
-let low_ip = vecmin(stronger(@q.xcore.xq_i_pp_a.qnpn13g2[vbe], @q.xcore.xq_i_pn_a.qnpn13g2[vbe]))
-let low_in = vecmin(stronger(@q.xcore.xq_i_np_a.qnpn13g2[vbe], @q.xcore.xq_i_nn_a.qnpn13g2[vbe]))
-let low_qp = vecmin(stronger(@q.xcore.xq_q_pp_a.qnpn13g2[vbe], @q.xcore.xq_q_pn_a.qnpn13g2[vbe]))
-let low_qn = vecmin(stronger(@q.xcore.xq_q_np_a.qnpn13g2[vbe], @q.xcore.xq_q_nn_a.qnpn13g2[vbe]))
+let low_ip = vecmin(stronger(vbe_i_pp, vbe_i_pn))
+let low_in = vecmin(stronger(vbe_i_np, vbe_i_nn))
+let low_qp = vecmin(stronger(vbe_q_pp, vbe_q_pn))
+let low_qn = vecmin(stronger(vbe_q_np, vbe_q_nn))
 compose low_all values low_ip low_in low_qp low_qn
 let least_on_share = 0.5*exp((vecmin(low_all) - $vbe_half)/$v_thermal)
 
@@ -193,9 +190,9 @@ let port_rl_db = -10*log10(gam_re^2 + gam_im^2)
 
 * current into each quad I emitter node from its series capacitor, by KCL:
 * tail, the 1 fF wire estimate of aq_match on the node, and the switch emitters
-let ie_ip = i(vt_ip) + 1f*deriv(v(e_ip)) + @q.xcore.xq_i_pp_a.qnpn13g2[ie] + @q.xcore.xq_i_pp_b.qnpn13g2[ie] + @q.xcore.xq_i_pp_c.qnpn13g2[ie] + @q.xcore.xq_i_pp_d.qnpn13g2[ie] + @q.xcore.xq_i_pn_a.qnpn13g2[ie] + @q.xcore.xq_i_pn_b.qnpn13g2[ie] + @q.xcore.xq_i_pn_c.qnpn13g2[ie] + @q.xcore.xq_i_pn_d.qnpn13g2[ie]
-let ie_in = i(vt_in) + 1f*deriv(v(e_in)) + @q.xcore.xq_i_np_a.qnpn13g2[ie] + @q.xcore.xq_i_np_b.qnpn13g2[ie] + @q.xcore.xq_i_np_c.qnpn13g2[ie] + @q.xcore.xq_i_np_d.qnpn13g2[ie] + @q.xcore.xq_i_nn_a.qnpn13g2[ie] + @q.xcore.xq_i_nn_b.qnpn13g2[ie] + @q.xcore.xq_i_nn_c.qnpn13g2[ie] + @q.xcore.xq_i_nn_d.qnpn13g2[ie]
-let ied = ie_ip - ie_in
+let node_ip = i(vt_ip) + 1f*deriv(v(e_ip)) - ie_ip
+let node_in = i(vt_in) + 1f*deriv(v(e_in)) - ie_in
+let ied = node_ip - node_in
 let ve_d = v(e_ip) - v(e_in)
 let ie_re = dft_re(ied, w_rf)
 let ie_im = dft_im(ied, w_rf)

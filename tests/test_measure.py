@@ -108,6 +108,17 @@ def test_compression_of_cubic_nonlinearity():
     assert measure.compression_point(powers, outputs) == pytest.approx(expected, abs=0.1)
 
 
+def test_compression_on_sparse_steps_interpolates_in_milliwatts():
+    # the cubic of the test above, read at -30 dBm and two steps 5 dB apart around its P1dB
+    a1, a3 = 10.0, 400.0
+    expected = measure.dbm(np.sqrt((1 - 10 ** (-1 / 20)) * 4 / 3 * a1 / a3), 50)
+    for powers in ([-30.0, expected - 3, expected + 2], [-30.0, expected - 1, expected + 4]):
+        amplitudes = np.sqrt(2 * 50 * 1e-3 * 10 ** (np.array(powers) / 10))
+        outputs = [measure.dbm(a1 * a - 0.75 * a3 * a ** 3, 50) for a in amplitudes]
+        assert measure.compression_point(powers, outputs, linear=True) == pytest.approx(expected, abs=0.1)
+        assert abs(measure.compression_point(powers, outputs) - expected) > 0.1
+
+
 def test_compression_not_reached_is_a_bound():
     powers = np.arange(-30, -10, 1.0)
     result = measure.compression_point(powers, powers + 8)
@@ -212,6 +223,66 @@ def test_average_over_whole_periods_rejects_the_tone():
     assert measure.average(time, -signal, 0.1e-9) == pytest.approx(4.5e-3, abs=2e-5)
     with pytest.raises(MeasureError):
         measure.average(time, signal, 1e-9)
+
+
+# ------------------------------------------------------------------------------
+# Least-squares fit over part of a period
+# ------------------------------------------------------------------------------
+
+LO_HARMONICS = (240e9, 480e9)
+
+
+def if_output(time, dc=-6.5e-3, amplitude=28e-3, phase=40.0):
+    """An IF pair's voltage: offset, the 1 GHz tone and LO leakage at 240 and 480 GHz."""
+    return (dc + amplitude * np.cos(2 * np.pi * 1e9 * time + math.radians(phase))
+            + 4e-3 * np.cos(2 * np.pi * 240e9 * time + 0.3) + 9e-3 * np.cos(2 * np.pi * 480e9 * time - 1.1))
+
+
+def test_fit_reads_dc_and_tone_from_less_than_half_a_period():
+    time = uneven_grid(1.2e-9, 0.1e-12)
+    found = measure.fit_tones(time, if_output(time), (1e9,) + LO_HARMONICS, 0.75e-9, 1.15e-9)
+    assert found.dc == pytest.approx(-6.5e-3, abs=1e-7)
+    assert abs(found.tones[1e9]) == pytest.approx(28e-3, rel=1e-5)
+    assert math.degrees(cmath.phase(found.tones[1e9])) == pytest.approx(40, abs=0.01)
+    assert abs(found.tones[480e9]) == pytest.approx(9e-3, rel=1e-4)
+    assert found.residual < 1e-5
+
+
+def test_fit_sign_and_phase_agree_with_the_whole_period_tone():
+    time = uneven_grid(2e-9, 0.1e-12)
+    signal = -if_output(time, dc=3e-3, phase=-75)
+    found = measure.fit_tones(time, signal, (1e9,) + LO_HARMONICS, 1.3e-9, 1.7e-9)
+    whole = measure.tone(time, signal, 1e9, window=1e-9)
+    assert found.dc == pytest.approx(-3e-3, abs=1e-7)
+    assert found.tones[1e9] == pytest.approx(whole, abs=2e-5)
+    assert math.degrees(cmath.phase(found.tones[1e9])) == pytest.approx(105, abs=0.01)
+
+
+def test_fit_shows_a_component_left_out_in_its_residual():
+    time = uneven_grid(1e-9, 0.1e-12)
+    found = measure.fit_tones(time, if_output(time), (1e9,), 0.5e-9, 0.9e-9)
+    assert found.residual > 1e-3
+
+
+def test_fit_refuses_bad_stretch_and_input():
+    time = uneven_grid(1e-9, 0.1e-12)
+    signal = if_output(time)
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time, signal, (1e9,), 0.8e-9, 1.4e-9)
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time, signal, (1e9,), 0.6e-9, 0.5e-9)
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time, signal, (1e9, 1.001e9), 0.5e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time[::-1], signal, (1e9,), 0.5e-9, 0.9e-9)
+    garbled = signal.copy()
+    garbled[100] = np.nan
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time, garbled, (1e9,), 0.5e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time, signal[:-1], (1e9,), 0.5e-9, 0.9e-9)
+    with pytest.raises(MeasureError):
+        measure.fit_tones(time, signal, (1e9,), 0.5e-9, 0.5005e-9)
 
 
 def test_headroom_interpolates_in_db_and_keeps_sides():

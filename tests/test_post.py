@@ -63,3 +63,67 @@ def test_missing_and_garbled_conditions_fail(tmp_path):
     (tmp_path / "conditions.txt").write_text("prf_dbm minus-thirty\n")
     with pytest.raises(MeasureError):
         post.conditions(tmp_path)
+
+
+def p1db_run(folder, drops_i, drops_q, saved=True):
+    """A stepped transient: gains that drop by the given dB at each power, 4 mA standing emitter current."""
+    powers, windows = [-30, -9.5, -4.5], [0.3e-9, 1e-9, 1e-9]
+    stops = list(np.cumsum([0.5e-9, 1.05e-9, 1.05e-9]))
+    time = np.arange(0, stops[-1] + 0.05e-12, 0.1e-12)
+    step = np.searchsorted(stops, time - 1e-18).clip(max=len(powers) - 1)
+    prf = np.array(powers, float)[step]
+    peak_in = np.sqrt(2 * 100 * 1e-3 * 10 ** (prf / 10))
+
+    def output(drops, phase):
+        gain = 10 ** ((6 - np.array(drops, float)[step]) / 20)
+        fundamental = gain * peak_in * np.cos(2 * np.pi * 1e9 * time + phase)
+        third = np.where(step > 0, 0.1, 0) * gain * peak_in * np.cos(3 * (2 * np.pi * 1e9 * time + phase))
+        lo = 3e-3 * np.cos(2 * np.pi * 240e9 * time) + 1e-3 * np.cos(2 * np.pi * 241e9 * time)
+        return 2e-3 + fundamental + third + lo
+
+    def emitter(scale):
+        rf = scale * 0.5e-3 * 10 ** ((prf + 12) / 20)
+        ripple = 2.5e-3 * np.cos(2 * np.pi * 480e9 * time) + 0.8e-3 * np.cos(2 * np.pi * 960e9 * time + 0.4)
+        return 4e-3 + (rf * np.cos(2 * np.pi * 241e9 * time + 0.2) + ripple) * (1 if saved else 0)
+
+    np.savetxt(folder / "p1db.txt", np.column_stack([time, output(drops_i, 0.3), output(drops_q, 1.9)]))
+    np.savetxt(folder / "emitter.txt", np.column_stack([time, emitter(1.0), emitter(1.2), emitter(1.0), emitter(1.1)]))
+    table = {"fif_hz": 1e9, "flo_hz": 240e9, "frf_hz": 241e9, "steps": len(powers)}
+    for index, (power, stop, window, vce) in enumerate(zip(powers, stops, windows, [1.0, 1.2, 1.4])):
+        table.update({f"prf_{index}": power, f"stop_{index}": stop, f"window_{index}": window,
+                      f"vce_max_{index}": vce, f"mos_vmax_{index}": vce + 1})
+    (folder / "conditions.txt").write_text("".join(f"{key} {value}\n" for key, value in table.items()))
+
+
+@pytest.mark.parametrize("swapped", [False, True])
+def test_p1db_headroom_and_stress_at_the_compression_point(tmp_path, capsys, swapped):
+    # I drops 1 dB at -7.142 dBm and Q at -5.887 dBm, interpolated in mW; the least headroom is on e_in
+    drops_i, drops_q = [0, 0.6, 1.8], [0, 0.4, 1.4]
+    if swapped:
+        drops_i, drops_q = drops_q, drops_i
+    p1db_run(tmp_path, drops_i, drops_q)
+    post.post_p1db(tmp_path)
+    text = capsys.readouterr().out
+    found = figures(text)
+    assert found["p1db_dbm"] == pytest.approx(-7.142, abs=0.01)
+    assert found["p1db_q_dbm" if swapped else "p1db_i_dbm"] == pytest.approx(-7.142, abs=0.01)
+    assert found["p1db_i_dbm" if swapped else "p1db_q_dbm"] == pytest.approx(-5.887, abs=0.01)
+    assert ("lesser of I and Q is " + ("Q" if swapped else "I")) in text
+    assert found["emitter_ratio"] == pytest.approx(4e-3 / (1.2 * 0.5e-3 * 10 ** (4.858 / 20)), rel=2e-3)
+    assert "least side e_in" in text
+    assert found["vce_max_v"] == 1.4 and found["mos_vmax_v"] == 2.4
+
+
+def test_p1db_missing_step_or_unsaved_emitter_fails(tmp_path):
+    p1db_run(tmp_path, [0, 0.6, 1.8], [0, 0.4, 1.4])
+    text = (tmp_path / "conditions.txt").read_text()
+    (tmp_path / "conditions.txt").write_text(text.replace("stop_1", "stopped_1"))
+    with pytest.raises(MeasureError):
+        post.post_p1db(tmp_path)
+    (tmp_path / "conditions.txt").write_text(text)
+    (tmp_path / "emitter.txt").unlink()
+    with pytest.raises(MeasureError):
+        post.post_p1db(tmp_path)
+    p1db_run(tmp_path, [0, 0.6, 1.8], [0, 0.4, 1.4], saved=False)
+    with pytest.raises(MeasureError, match="no RF"):
+        post.post_p1db(tmp_path)

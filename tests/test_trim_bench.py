@@ -2,6 +2,8 @@
 # test_trim_bench.py    the trim bench's own checks, on a stand-in session
 # ------------------------------------------------------------------------------
 
+import math
+import numpy as np
 import pytest
 
 from atavist import trim_bench
@@ -9,13 +11,20 @@ from atavist.measure import MeasureError
 
 
 class StandIn:
-    """Answers the probes of the mismatch draw from a list, one reply per print."""
+    """Answers the probes of the mismatch draw from a list and writes a waveform for each transient."""
 
-    def __init__(self, replies):
+    def __init__(self, replies, waveform=None):
         self.replies, self.lines = list(replies), []
+        self.waveform, self.stop = waveform, None
 
     def command(self, line):
         self.lines.append(line)
+        if line.startswith("tran"):
+            self.stop = float(line.split()[2])
+        if line.startswith("wrdata"):
+            time = np.arange(0, self.stop + 0.05e-12, 0.1e-12)
+            vi, vq = self.waveform(time)
+            np.savetxt(line.split()[1], np.column_stack((time, vi, vq)))
         return []
 
     def values(self, line):
@@ -25,6 +34,9 @@ class StandIn:
 
 def draw(first, second):
     return dict(zip(trim_bench.MISMATCH_PROBES, (first, second)))
+
+
+CENTRE = {"i": 8, "q": 8}
 
 
 def test_steady_draw_is_counted_and_seed_set_before_every_reset(tmp_path):
@@ -50,3 +62,82 @@ def test_missing_probe_fails(tmp_path):
     session = StandIn([{trim_bench.MISMATCH_PROBES[0]: 1.0}])
     with pytest.raises(MeasureError, match="not in the circuit"):
         trim_bench.Sample(session, 7, tmp_path).apply(2.5, 27)
+
+
+def lo_only(time):
+    """Offsets of +4 mV on I and -7 mV on Q under LO ripple, after a start-up step."""
+    ripple = 3e-3 * np.cos(2 * np.pi * 480e9 * time)
+    start = np.where(time < 0.05e-9, 0.05, 0.0)
+    return 4e-3 + ripple + start, -7e-3 + ripple + start
+
+
+def test_offsets_read_the_end_of_the_run_and_repeats_are_not_rerun(tmp_path):
+    session = StandIn([draw(1.0, 1.0)] * 2, lo_only)
+    sample = trim_bench.Sample(session, 7, tmp_path)
+    first = sample.offsets({"i": 0, "q": 0}, 2.5, 27, CENTRE)
+    assert first["i"] == pytest.approx(4e-3, abs=1e-5)
+    assert first["q"] == pytest.approx(-7e-3, abs=1e-5)
+    assert sample.offsets({"i": 0, "q": 0}, 2.5, 27, CENTRE) == first
+    sample.offsets({"i": 3, "q": -2}, 2.5, 27, CENTRE)
+    assert sum(line.startswith("tran") for line in session.lines) == 2
+    assert "alterparam offs_q = -2" in session.lines
+    assert sample.simulated == pytest.approx(2 * (trim_bench.OFFSET_SETTLE + trim_bench.OFFSET_WINDOW))
+
+
+@pytest.mark.parametrize("fif", [trim_bench.FIF, trim_bench.RATIO_IF])
+def test_conversion_gain_and_offset_from_the_fit(tmp_path, fif):
+    # -30 dBm in, 9 dB of SSB gain on I and 8.5 dB on Q, into 100 ohm
+    peaks = {channel: math.sqrt(2 * 100 * 1e-3 * 10 ** ((gain - 30) / 10)) for channel, gain in (("i", 9), ("q", 8.5))}
+
+    def rf_on(time):
+        leak = 2e-3 * np.cos(2 * np.pi * 240e9 * time) + 1e-3 * np.cos(2 * np.pi * (240e9 + fif) * time)
+        return (5e-3 + peaks["i"] * np.cos(2 * np.pi * fif * time) + leak,
+                -2e-3 + peaks["q"] * np.sin(2 * np.pi * fif * time) + leak)
+
+    session = StandIn([draw(1.0, 1.0)], rf_on)
+    sample = trim_bench.Sample(session, 7, tmp_path)
+    gains, offsets = sample.conversion({"i": 0, "q": 0}, CENTRE, 2.5, 27, fif=fif)
+    assert f"alterparam frf = {240e9 + fif:g}" in session.lines
+    assert gains["i"] == pytest.approx(9, abs=1e-3)
+    assert gains["q"] == pytest.approx(8.5, abs=1e-3)
+    assert offsets["i"] == pytest.approx(5e-3, abs=1e-6)
+    assert offsets["q"] == pytest.approx(-2e-3, abs=1e-6)
+
+
+def test_coverage_sigma_and_smaller_reach_in_both_orders():
+    from atavist.offset_coverage import coverage
+    offsets = [3.0, -4.0, 5.0, -5.0, 0.0, 0.0]
+    sigma, span = coverage(offsets, [(60.0, -48.0), (55.0, -58.0)])
+    assert sigma == pytest.approx(math.sqrt(75 / 6))
+    assert span == 48.0
+    assert coverage(offsets, [(55.0, -58.0), (60.0, -48.0)])[1] == 48.0
+    assert coverage(offsets, [(45.0, -58.0)])[1] == 45.0
+
+
+def test_coverage_refuses_a_dac_that_moves_the_wrong_way():
+    from atavist.offset_coverage import coverage
+    with pytest.raises(MeasureError):
+        coverage([3.0, -4.0], [(-50.0, 48.0)])
+    with pytest.raises(MeasureError):
+        coverage([3.0], [(50.0, -48.0)])
+    with pytest.raises(MeasureError):
+        coverage([3.0, -4.0], [])
+
+
+def test_coverage_summary_reads_every_sample(tmp_path, capsys):
+    from atavist import offset_coverage
+    for seed, (i, q) in enumerate([(12.0, -3.0), (-6.0, 9.0), (0.5, -0.5)], 1):
+        folder = tmp_path / f"typical_sample_{seed}"
+        folder.mkdir()
+        extra = "up_i_mv 50.0\ndown_i_mv -47.0\nup_q_mv 52.0\ndown_q_mv -49.5\n" if seed == 1 else ""
+        (folder / "offset.txt").write_text(f"offset_i_mv {i}\noffset_q_mv {q}\n" + extra)
+    offset_coverage.summary(tmp_path, "typical", 3)
+    text = capsys.readouterr().out
+    sigma = math.sqrt((144 + 9 + 36 + 81 + 0.25 + 0.25) / 6)
+    assert f"sigma {sigma:.2f} mV" in text and "largest +12.00 mV" in text
+    assert f"reach over sigma {47 / sigma:.2f}" in text
+    with pytest.raises(MeasureError, match="missing"):
+        offset_coverage.summary(tmp_path, "typical", 4)
+    (tmp_path / "typical_sample_2" / "offset.txt").write_text("offset_i_mv minus-six\n")
+    with pytest.raises(MeasureError):
+        offset_coverage.summary(tmp_path, "typical", 3)

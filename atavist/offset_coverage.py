@@ -1,0 +1,150 @@
+# ------------------------------------------------------------------------------
+# offset_coverage.py    untrimmed offset spread against the DAC range
+# ------------------------------------------------------------------------------
+"""Run by signoff as a command bench, once for each mismatch sample, and then
+as `python3 -m atavist.offset_coverage --summary FOLDER CORNER` over the runs.
+
+Each sample is read at 27 C and 2.5 V whatever the corner's own temperature
+and supply, with the LO on and the RF off, as the trim bench reads its
+offsets. The DAC's reach at codes -16 and +15 is read on the first samples.
+"""
+
+import os
+import sys
+import time
+from pathlib import Path
+
+import numpy as np
+
+from . import trim
+from .measure import MeasureError
+from .ngspice import Session, SpiceError
+from .trim_bench import DECK, FIF, FLO, PRF_DBM, TRIM_TEMP, TRIM_VDD, Sample
+
+RANGE_SAMPLES = 4
+RESULT = "offset.txt"
+
+
+def reach(sample, untrimmed, centre):
+    """Change of each channel's output from code 0 to codes +15 and -16, in volts."""
+    high = sample.offsets({channel: trim.OFFSET_HIGH for channel in trim.CHANNELS}, TRIM_VDD, TRIM_TEMP, centre)
+    low = sample.offsets({channel: trim.OFFSET_LOW for channel in trim.CHANNELS}, TRIM_VDD, TRIM_TEMP, centre)
+    return {channel: (high[channel] - untrimmed[channel], low[channel] - untrimmed[channel])
+            for channel in trim.CHANNELS}
+
+
+def coverage(offsets_mv, reaches_mv):
+    """Sigma of the offsets about zero and the smaller one-sided reach of the DAC, in mV."""
+    values = np.asarray(offsets_mv, float)
+    if values.size < 2:
+        raise MeasureError("a spread needs at least two offsets")
+    if not reaches_mv:
+        raise MeasureError("no DAC reach was measured")
+    for up, down in reaches_mv:
+        if up <= 0 or down >= 0:
+            raise MeasureError(f"the DAC moves the output by {up:+.2f} and {down:+.2f} mV, not up and down")
+    sigma = float(np.sqrt(np.mean(values ** 2)))
+    span = min(min(up, -down) for up, down in reaches_mv)
+    return sigma, span
+
+
+# ------------------------------------------------------------------------------
+# One sample
+# ------------------------------------------------------------------------------
+
+def run():
+    try:
+        folder = Path(os.environ["SIGNOFF_DIR"])
+        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
+        netlist = Path(os.environ["SIGNOFF_NETLIST"])
+        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
+    except (KeyError, ValueError) as missing:
+        sys.exit(f"offset coverage: the signoff environment is incomplete ({missing})")
+    deck = folder / "offset.sp"
+    deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
+    zero = {channel: 0 for channel in trim.CHANNELS}
+    centre = {channel: trim.GAIN_CENTRE for channel in trim.CHANNELS}
+    started = time.process_time()
+    session = Session(deck, folder, os.environ)
+    lines = []
+    try:
+        sample = Sample(session, seed, folder)
+        untrimmed = sample.offsets(zero, TRIM_VDD, TRIM_TEMP, centre)
+        for channel in trim.CHANNELS:
+            lines.append(f"offset_{channel}_mv {untrimmed[channel] * 1e3:.4f}")
+        if seed <= RANGE_SAMPLES:
+            for channel, (up, down) in reach(sample, untrimmed, centre).items():
+                lines += [f"up_{channel}_mv {up * 1e3:.4f}", f"down_{channel}_mv {down * 1e3:.4f}"]
+        analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
+    except (SpiceError, MeasureError) as failure:
+        sys.exit(f"offset coverage failed: {failure}")
+    finally:
+        session.close()
+        (folder / "offset_session.log").write_text("\n".join(session.log))
+    (folder / RESULT).write_text("".join(line + "\n" for line in lines))
+    for line in lines:
+        name, value = line.split()
+        print(f"{name} = {value}")
+    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {analysis[0] if analysis else 'no analysis time reported'}")
+
+
+# ------------------------------------------------------------------------------
+# Summary over the samples of one corner
+# ------------------------------------------------------------------------------
+
+def read_result(path):
+    found = {}
+    for line in Path(path).read_text().splitlines():
+        words = line.split()
+        if len(words) != 2:
+            raise MeasureError(f"{path}: {line!r} is not a name and a value")
+        try:
+            found[words[0]] = float(words[1])
+        except ValueError:
+            raise MeasureError(f"{path}: {words[1]!r} is not a number") from None
+    return found
+
+
+def summary(folder, corner, count):
+    samples = {}
+    for seed in range(1, count + 1):
+        path = Path(folder) / f"{corner}_sample_{seed}" / RESULT
+        if not path.is_file():
+            raise MeasureError(f"{path} is missing")
+        samples[seed] = read_result(path)
+    offsets, reaches = [], []
+    print(f"{corner}: untrimmed output offset at 27 C and 2.5 V, LO on, RF off, code 0")
+    print("sample    I, mV    Q, mV")
+    for seed, found in samples.items():
+        missing = [name for name in ("offset_i_mv", "offset_q_mv") if name not in found]
+        if missing:
+            raise MeasureError(f"sample {seed} lacks {', '.join(missing)}")
+        offsets += [found["offset_i_mv"], found["offset_q_mv"]]
+        print(f"{seed:6d} {found['offset_i_mv']:+8.2f} {found['offset_q_mv']:+8.2f}")
+        for channel in trim.CHANNELS:
+            if f"up_{channel}_mv" in found:
+                reaches.append((found[f"up_{channel}_mv"], found[f"down_{channel}_mv"]))
+                print(f"{'':6} {channel.upper()}: code +15 moves the output {reaches[-1][0]:+.2f} mV, "
+                      f"code -16 {reaches[-1][1]:+.2f} mV")
+    sigma, span = coverage(offsets, reaches)
+    largest = max(offsets, key=abs)
+    print(f"{corner}: {count} samples, both channels: mean {np.mean(offsets):+.2f} mV, sigma {sigma:.2f} mV, "
+          f"largest {largest:+.2f} mV")
+    print(f"{corner}: DAC reach from code 0 at least {span:.2f} mV ({len(reaches)} channels), "
+          f"reach over sigma {span / sigma:.2f}")
+
+
+def main(arguments):
+    if not arguments:
+        run()
+        return
+    if len(arguments) not in (3, 4) or arguments[0] != "--summary":
+        sys.exit("usage: python3 -m atavist.offset_coverage [--summary FOLDER CORNER [SAMPLES]]")
+    try:
+        summary(arguments[1], arguments[2], int(arguments[3]) if len(arguments) == 4 else 40)
+    except (MeasureError, ValueError) as failure:
+        sys.exit(f"offset coverage: {failure}")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

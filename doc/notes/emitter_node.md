@@ -89,3 +89,17 @@ The switches were later rebuilt from four npn13G2 Nx = 1 each, for the offset (d
 | Input return loss | 29.3 dB | 25.8 dB |
 | Z_e, one emitter node, LO on | 14.6 − j5.5 ohm | 15.0 − j6.2 ohm |
 | Transfer from the emitter current, quad I | 0.495 | 0.366 |
+
+## 8 Retune on the extracted core
+
+With the core drawn, each base net carries 14.5 to 15.3 fF of extracted wiring against the 2 fF estimate of the schematic, and the base swing at ss, 27 C and 2.375 V fell to 0.152 V. The LO shunt inductors were swept on the extracted core (bench `study_emitter_node` through a copy of the front-end configuration with aq_core's layout and aq_match's inductor changed, slow_cold at 27 C and fast_cold). The both-off share is that of the worst node at fast_cold.
+
+| LO shunt inductor | Base swing, ss, 27 C, 2.375 V (least and most of the four bases) | Both-off share, fast_cold | Transfer from the port current, ss, 27 C |
+|---|---|---|---|
+| 16 pH | 0.152 to 0.155 V | 6.2 % | 0.981 |
+| 14 pH | 0.160 to 0.165 V | 9.5 % | 1.004 |
+| 12 pH | 0.170 to 0.177 V | 13.3 % | 1.031 |
+| 10 pH | 0.184 to 0.193 V | 18.8 % | 1.059 |
+| 9 pH | 0.191 to 0.203 V | 21.3 % | 1.072 |
+
+The two bounds of the plan cannot both be held on this drawing. A swing of at least 0.19 V on every base needs 9 pH, where the both-off share at fast_cold passes the 20 % at which the emitter nodes stop following the LO. b_ip is the lowest base in every run, because it extracts 0.76 fF less than b_in and sits further from resonance (doc/notes/core_layout.md). The inductors are set to 10 pH, which keeps the share at 18.8 % and leaves b_ip 6 mV short of 0.19 V while the other three bases reach it. The shortfall is listed in signoff/pending as base_swing. The self-heating rise of the switches is left out of the thermal voltage of this reading, because an inner node of a drawn cell cannot be probed by name. That moves the off threshold by 0.6 to 1.5 mV.

@@ -1,0 +1,33 @@
+# Offset coverage of the DAC over mismatch
+
+## 1 Method
+
+The offset DAC must cancel the untrimmed output offset of nearly every channel, so its reach from code 0 is compared with the spread of that offset over mismatch. `make offset-coverage` runs the bench offset_coverage of studies/offset.toml with 40 fixed-seed samples on the typical, slow_cold and fast_cold corners, which carry the tt, ss and ff processes. Each sample is read at 27 C and 2.5 V whatever the corner's own temperature and supply, with the LO on, the RF off, codes 0 and gains 8, as the trim bench reads its offsets (0.09 ns from the operating point, then six LO periods). The first four samples also read the output at codes +15 and −16. The sigma is taken about zero over both channels, because an offset of either sign must be trimmed from code 0.
+
+## 2 Results
+
+The results on the schematic are given in the following table (make offset-coverage, schematic, 40 samples a process, 80 channels).
+
+| Process | Sigma | Mean | Largest | Reach, code +15 | Reach, code −16 | Smaller reach over sigma | Channels past the mean reach |
+|---|---|---|---|---|---|---|---|
+| tt | 20.0 mV | +4.3 mV | +57.6 mV | at least 42.9 mV | at least 42.9 mV | 2.14 | 2 past 42.9 mV |
+| ss | 27.5 mV | +5.4 mV | +82.5 mV | 41.1 to 51.7 mV | 44.4 to 54.9 mV | 1.50 | 6 |
+| ff | 13.8 mV | +2.9 mV | +33.1 mV | 44.6 to 55.4 mV | 48.1 to 58.8 mV | 3.23 | 0 |
+
+The reach at tt was recorded as its smallest value only. Samples 1 and 2 of each process agree with the untrimmed offsets that the trim bench prints for the same seeds.
+
+The reach covers less than 3 sigma on tt and ss. On ss about one channel in thirteen lies past the DAC's reach, and a channel more than about 8 mV past it also misses offset_after_trim (10 mV), since the offset grows further with V_T at the hot corners when the code is held from 27 C. The four seeds that CI runs all lie inside the reach on every process, so CI alone would not show this.
+
+## 3 Design options
+
+The options seen are listed below with their cost. None is applied here.
+
+| Option | Effect on the coverage | Cost |
+|---|---|---|
+| Larger LO swing at the switch bases | the quad offset fell from 5.8 to 4.1 mV per 10 % of instance area from +3 to +5 dBm LO (doc/notes/quad_offset.md) | LO drive above the +3 dBm port figure, or less shunt inductance, where the both-off share at fast_cold is already 18.9 % of 20 % |
+| Eight instances a switch in place of four | the quads carry most of the offset, so about 1/√2 of the sigma | twice the quad capacitance at the emitter and collector nodes, lower current density per instance, less gain at 240 GHz |
+| Larger DAC unit | range grows with the unit | dac_lsb must stay at most 4 mV and is 3.86 mV at fast_hot, so the unit can grow by less than 4 % |
+| One more DAC bit (signed 6 bits) | twice the range at the same step | a sixth offset code port on each channel and twice the DAC units |
+| Lower Z_T | the offset is a current, so it falls with Z_T while the DAC step stays fixed in mV | gain falls with Z_T; slow_hot is at 6.9 dB against 4 dB |
+
+The target must be rerun once the core is drawn, because the extraction redraws each sample's mismatch.
