@@ -57,13 +57,13 @@ stress:
 	$(PYTHON) -m atavist.stress
 
 # 40 mismatch samples at 27 C and 2.5 V on each process; the bench fixes both
-offset-coverage: tools
+offset-coverage: tools probes
 	@for corner in typical slow_cold fast_cold; do \
 	  $(SIGNOFF) sim studies/offset.toml offset_coverage --corner $$corner --samples 40 || exit 1; \
 	  $(PYTHON) -m atavist.offset_coverage --summary build/signoff/offset.sim.offset_coverage/spec/offset_coverage $$corner || exit 1; \
 	done
 
-studies: tools
+studies: tools probes
 	@for config in studies/*.toml; do \
 	  for bench in $$(sed -n 's/^name *= *"\(.*\)"/\1/p' $$config); do \
 	    $(SIGNOFF) sim $$config $$bench --corner typical || exit 1; \

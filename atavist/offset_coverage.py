@@ -19,7 +19,7 @@ import numpy as np
 from . import trim
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
-from .trim_bench import DECK, FIF, FLO, PRF_DBM, TRIM_TEMP, TRIM_VDD, Sample
+from .trim_bench import DECK, FIF, FLO, PRF_DBM, TRIM_TEMP, TRIM_VDD, Sample, mismatch_probes
 
 RANGE_SAMPLES = 4
 RESULT = "offset.txt"
@@ -64,11 +64,15 @@ def run():
     deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
     zero = {channel: 0 for channel in trim.CHANNELS}
     centre = {channel: trim.GAIN_CENTRE for channel in trim.CHANNELS}
+    try:
+        probes = mismatch_probes(netlist)
+    except MeasureError as failure:
+        sys.exit(f"offset coverage: {failure}")
     started = time.process_time()
     session = Session(deck, folder, os.environ)
     lines = []
     try:
-        sample = Sample(session, seed, folder)
+        sample = Sample(session, seed, folder, probes)
         untrimmed = sample.offsets(zero, TRIM_VDD, TRIM_TEMP, centre)
         for channel in trim.CHANNELS:
             lines.append(f"offset_{channel}_mv {untrimmed[channel] * 1e3:.4f}")

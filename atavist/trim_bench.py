@@ -13,7 +13,7 @@ import sys
 import time
 from pathlib import Path
 
-from . import measure, trim
+from . import core_devices, measure, trim
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
 from .post import if_tones, ssb_gain_db
@@ -44,8 +44,16 @@ BEFORE_SETTLE  = 0.2e-9
 AFTER_SETTLE   = 0.4e-9
 CORNER_WINDOW  = 0.25e-9
 
-# devices whose mismatch draw must stay the same through every step of a sample
+# devices whose mismatch draw must stay the same through every step of a sample,
+# by their schematic names; an extracted core numbers them (mismatch_probes)
 MISMATCH_PROBES = ("@q.xdut.xcore.xq_i_pp_a.qnpn13g2[area]", "@q.xdut.xcore.xq_q_nn_d.qnpn13g2[area]")
+
+
+def mismatch_probes(netlist):
+    """The area of the first I switch and the last Q switch of aq_core, named as in the simulated netlist."""
+    table = core_devices.switches(netlist)
+    return (core_devices.probe("xdut.xcore", table[("i", "pp")][0], "area"),
+            core_devices.probe("xdut.xcore", table[("q", "nn")][-1], "area"))
 
 DECK = """trim: whole macro with mismatch, offset and gain trim
 {header}
@@ -67,8 +75,9 @@ vrfn  rfn_s  0  sin(0 {{arf}} {{frf}} 0 0 180)
 class Sample:
     """One mismatch sample in one ngspice process."""
 
-    def __init__(self, session, seed, folder):
+    def __init__(self, session, seed, folder, probes):
         self.session, self.seed, self.folder = session, seed, Path(folder)
+        self.probes = probes
         self.draw = None
         self.checks = 0
         self.runs = 0
@@ -85,11 +94,11 @@ class Sample:
         self.check_draw()
 
     def check_draw(self):
-        found = self.session.values("print " + " ".join(MISMATCH_PROBES))
-        missing = [probe for probe in MISMATCH_PROBES if probe not in found]
+        found = self.session.values("print " + " ".join(self.probes))
+        missing = [probe for probe in self.probes if probe not in found]
         if missing:
             raise MeasureError(f"the mismatch probe {missing[0]} is not in the circuit")
-        draw = tuple(found[probe] for probe in MISMATCH_PROBES)
+        draw = tuple(found[probe] for probe in self.probes)
         if self.draw is None:
             self.draw = draw
         elif draw != self.draw:
@@ -198,10 +207,14 @@ def main():
         sys.exit(f"trim bench: the signoff environment is incomplete ({missing})")
     deck = folder / "trim.sp"
     deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
+    try:
+        probes = mismatch_probes(netlist)
+    except MeasureError as failure:
+        sys.exit(f"trim bench: {failure}")
     started = time.process_time()
     session = Session(deck, folder, os.environ)
     try:
-        result = run_sample(Sample(session, seed, folder), corner_vdd, corner_temp)
+        result = run_sample(Sample(session, seed, folder, probes), corner_vdd, corner_temp)
         analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
     except (SpiceError, MeasureError) as failure:
         sys.exit(f"trim bench failed: {failure}")

@@ -13,8 +13,10 @@ vrfp  rfp_s  0  sin(0 {arf} {frf} 0 0 0)
 vrfn  rfn_s  0  sin(0 {arf} {frf} 0 0 180)
 
 .control
-* every node for the stress probes, and the emitter current of each switch
-save all @q.xdut.xcore.xq_i_pp_a.qnpn13g2[ie] @q.xdut.xcore.xq_i_pp_b.qnpn13g2[ie] @q.xdut.xcore.xq_i_pp_c.qnpn13g2[ie] @q.xdut.xcore.xq_i_pp_d.qnpn13g2[ie] @q.xdut.xcore.xq_i_pn_a.qnpn13g2[ie] @q.xdut.xcore.xq_i_pn_b.qnpn13g2[ie] @q.xdut.xcore.xq_i_pn_c.qnpn13g2[ie] @q.xdut.xcore.xq_i_pn_d.qnpn13g2[ie] @q.xdut.xcore.xq_i_np_a.qnpn13g2[ie] @q.xdut.xcore.xq_i_np_b.qnpn13g2[ie] @q.xdut.xcore.xq_i_np_c.qnpn13g2[ie] @q.xdut.xcore.xq_i_np_d.qnpn13g2[ie] @q.xdut.xcore.xq_i_nn_a.qnpn13g2[ie] @q.xdut.xcore.xq_i_nn_b.qnpn13g2[ie] @q.xdut.xcore.xq_i_nn_c.qnpn13g2[ie] @q.xdut.xcore.xq_i_nn_d.qnpn13g2[ie] @q.xdut.xcore.xq_q_pp_a.qnpn13g2[ie] @q.xdut.xcore.xq_q_pp_b.qnpn13g2[ie] @q.xdut.xcore.xq_q_pp_c.qnpn13g2[ie] @q.xdut.xcore.xq_q_pp_d.qnpn13g2[ie] @q.xdut.xcore.xq_q_pn_a.qnpn13g2[ie] @q.xdut.xcore.xq_q_pn_b.qnpn13g2[ie] @q.xdut.xcore.xq_q_pn_c.qnpn13g2[ie] @q.xdut.xcore.xq_q_pn_d.qnpn13g2[ie] @q.xdut.xcore.xq_q_np_a.qnpn13g2[ie] @q.xdut.xcore.xq_q_np_b.qnpn13g2[ie] @q.xdut.xcore.xq_q_np_c.qnpn13g2[ie] @q.xdut.xcore.xq_q_np_d.qnpn13g2[ie] @q.xdut.xcore.xq_q_nn_a.qnpn13g2[ie] @q.xdut.xcore.xq_q_nn_b.qnpn13g2[ie] @q.xdut.xcore.xq_q_nn_c.qnpn13g2[ie] @q.xdut.xcore.xq_q_nn_d.qnpn13g2[ie]
+* every node for the stress probes, and the emitter current of each switch,
+* named as in the simulated netlist (make probes)
+save all
+.include build/probes/macro_ie_save.inc
 
 * One transient, with the RF power stepped at a stop and the run resumed. The
 * small-signal step settles for 0.35 ns from the operating point, since the
@@ -69,10 +71,7 @@ set wr_singlescale
 wrdata p1db.txt vi vq
 
 * emitter current of each quad side, out of the node into its switches
-let ie_ip = -(@q.xdut.xcore.xq_i_pp_a.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pp_b.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pp_c.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pp_d.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pn_a.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pn_b.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pn_c.qnpn13g2[ie] + @q.xdut.xcore.xq_i_pn_d.qnpn13g2[ie])
-let ie_in = -(@q.xdut.xcore.xq_i_np_a.qnpn13g2[ie] + @q.xdut.xcore.xq_i_np_b.qnpn13g2[ie] + @q.xdut.xcore.xq_i_np_c.qnpn13g2[ie] + @q.xdut.xcore.xq_i_np_d.qnpn13g2[ie] + @q.xdut.xcore.xq_i_nn_a.qnpn13g2[ie] + @q.xdut.xcore.xq_i_nn_b.qnpn13g2[ie] + @q.xdut.xcore.xq_i_nn_c.qnpn13g2[ie] + @q.xdut.xcore.xq_i_nn_d.qnpn13g2[ie])
-let ie_qp = -(@q.xdut.xcore.xq_q_pp_a.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pp_b.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pp_c.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pp_d.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pn_a.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pn_b.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pn_c.qnpn13g2[ie] + @q.xdut.xcore.xq_q_pn_d.qnpn13g2[ie])
-let ie_qn = -(@q.xdut.xcore.xq_q_np_a.qnpn13g2[ie] + @q.xdut.xcore.xq_q_np_b.qnpn13g2[ie] + @q.xdut.xcore.xq_q_np_c.qnpn13g2[ie] + @q.xdut.xcore.xq_q_np_d.qnpn13g2[ie] + @q.xdut.xcore.xq_q_nn_a.qnpn13g2[ie] + @q.xdut.xcore.xq_q_nn_b.qnpn13g2[ie] + @q.xdut.xcore.xq_q_nn_c.qnpn13g2[ie] + @q.xdut.xcore.xq_q_nn_d.qnpn13g2[ie])
+.include build/probes/macro_ie_let.inc
 wrdata emitter.txt ie_ip ie_in ie_qp ie_qn
 rusage totalcputime
 .endc

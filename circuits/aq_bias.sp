@@ -101,8 +101,8 @@ xqp2g pc  pb  pe   vss npn13G2 Nx=1
 xqp2h pc  pb  pe   vss npn13G2 Nx=1
 xqls  pg2 pg2 pc   vss npn13G2 Nx=1
 
-* 4.9 k sets 11.6 uA, a 5.8 uA unit and a 3.3 mV output step at typical
-xrptat pe vss vss rppd w=1u l=16.25u b=0
+* 4.5 k sets 12.6 uA, a 6.3 uA unit and a 3.25 mV output step at typical
+xrptat pe vss vss rppd w=1u l=14.96u b=0
 
 * L = 2 um for output resistance, beyond the tables
 xmpa  pg2    pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u

@@ -30,21 +30,22 @@ xc_rf_qn rfn   e_qn  cap_cmim     w=3.5u  l=3.5u
 * LO networks
 * ------------------------------------------------------------------------------
 * The base is deliberately left below a match. With +3 dBm available the
-* 16 pH shunt inductors give about 0.22 V peak at each base (0.17 V at 30 pH).
-* The larger swing halves the quads' offset per unit of switch mismatch
-* (doc/notes/quad_offset.md) and costs a both-off share of about 5 % of each
-* LO period, against the 20 % at which the emitter nodes stop following.
+* 10 pH shunt inductors give 0.18 to 0.19 V peak at each base of the drawn core
+* at ss, 27 C and 2.375 V, where its 15 fF of base wiring would leave 0.15 V
+* at the first cut's 16 pH. The larger swing halves the quads' offset per unit
+* of switch mismatch (doc/notes/quad_offset.md). Below 10 pH the both-off
+* share passes 20 % of each LO period at fast_cold (doc/notes/emitter_node.md).
 
 xc_lo_ip lo_ip b_ip  cap_cmim     w=4u  l=4u
 xc_lo_in lo_in b_in  cap_cmim     w=4u  l=4u
 xc_lo_qp lo_qp b_qp  cap_cmim     w=4u  l=4u
 xc_lo_qn lo_qn b_qn  cap_cmim     w=4u  l=4u
 
-* shunt 16 pH to vb_lo, which also carries the switch base current
-xl_lo_ip b_ip  vb_lo aq_inductor  l=16p
-xl_lo_in b_in  vb_lo aq_inductor  l=16p
-xl_lo_qp b_qp  vb_lo aq_inductor  l=16p
-xl_lo_qn b_qn  vb_lo aq_inductor  l=16p
+* shunt 10 pH to vb_lo, which also carries the switch base current
+xl_lo_ip b_ip  vb_lo aq_inductor  l=10p
+xl_lo_in b_in  vb_lo aq_inductor  l=10p
+xl_lo_qp b_qp  vb_lo aq_inductor  l=10p
+xl_lo_qn b_qn  vb_lo aq_inductor  l=10p
 
 * ------------------------------------------------------------------------------
 * Wire estimates

@@ -34,12 +34,12 @@ xrt te   vss     vss rppd w=10u l=1.18u b=0
 * ------------------------------------------------------------------------------
 * Feedback
 * ------------------------------------------------------------------------------
-* Rf, 530 ohm, sets Z_T near 290 ohm at code 8 against the bleed's division.
+* Rf, 478 ohm, sets Z_T near 267 ohm at code 8 against the bleed's division.
 * Z_T is held below the gain that the quads could carry because the quads'
 * offset at the output scales with it, while the DAC range is fixed in mV by
-* its 4 mV step (doc/notes/quad_offset.md).
-xrfp out_p fb_p vss rppd w=2u l=3.85u b=0
-xrfn out_n fb_n vss rppd w=2u l=3.85u b=0
+* its 4 mV step (doc/notes/quad_offset.md, attempt 3).
+xrfp out_p fb_p vss rppd w=2u l=3.43u b=0
+xrfn out_n fb_n vss rppd w=2u l=3.43u b=0
 
 * No capacitor is placed across Rf. The loop gain is below 2, the differential
 * margin is above 100 degrees at every corner without one, and any capacitance

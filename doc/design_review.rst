@@ -12,8 +12,9 @@ atavist-quad design review
 The plan was reviewed before design work by reviewers who had no part in it,
 working from the specification and the plan alone. Their nine findings are
 listed below with the fix that was made and the test or run that covers each
-one. Every figure names its bench, corner and netlist. All runs so far are on
-the schematic; no block is drawn yet.
+one. Every figure names its bench, corner and netlist. The runs of sections 1
+and 2 were made on the schematic before the core was drawn; sections 3 to 5
+give the runs on the drawn core.
 
 .. list-table::
    :header-rows: 1
@@ -43,7 +44,7 @@ the schematic; no block is drawn yet.
      - The emitter node cannot follow the LO, so both switches are off for part of each period.
      - major
      - Small series capacitors, 4 mA tails, and a base swing of 0.22 V peak, chosen above the plan's 0.2 V for the offset (S3).
-     - ``study_emitter_node`` (studies/front.toml): with the final 16 pH LO inductors the both-off share is 4.7 % at typical, 2.0 % at slow_cold, 0 % at slow_hot and 18.9 % at fast_cold, under the 20 % at which a return is added (doc/notes/emitter_node.md, quad_offset.md). The fallback return is not needed, with little margin at fast_cold.
+     - ``study_emitter_node`` (studies/front.toml): with the final 16 pH LO inductors the both-off share is 4.7 % at typical, 2.0 % at slow_cold, 0 % at slow_hot and 18.9 % at fast_cold, under the 20 % at which a return is added (doc/notes/emitter_node.md, quad_offset.md). The fallback return is not needed, with little margin at fast_cold. On the drawn core the LO inductors are 10 pH and the share is 18.8 % at fast_cold (D4).
    * - R5
      - The IF bench stops below the corner and the CM loop has no crossing, so both rows fail on a good design.
      - blocking
@@ -53,7 +54,7 @@ the schematic; no block is drawn yet.
      - With iref late, tails see about 2.1 V V_CE with an open base during power-up.
      - major
      - Every npn base line is tied to vss through a resistor, vb_lo comes from an rppd divider that needs no iref, each quad emitter node has a 20 kohm bleed. The datasheet requires iref before vdd passes 1.6 V.
-     - ``study_power_up`` (studies/bias.toml) at fast_hot and slow_cold with iref 200 ns after vdd: once iref is present every npn13G2 stays under 1.6 V. Before iref the beta helper and the TIA and buffer tails reach 2.25 to 2.36 V with their bases resistor-tied (doc/notes/bias_power_up.md). Open: listed in signoff/pending as power_up_stress.
+     - ``study_power_up`` (studies/bias.toml) at fast_hot and slow_cold with iref 200 ns after vdd: once iref is present every npn13G2 stays under 1.6 V. Before iref the beta helper and the TIA and buffer tails reach 2.25 to 2.36 V with their bases resistor-tied (doc/notes/bias_power_up.md). Open: listed in signoff/pending as power_up_stress. The bench ``startup`` (V3) shows every npn13G2 under 1.35 V at every corner while iref rises with vdd.
    * - R7
      - Headroom judged at -12 dBm, or from the raw emitter peak, reads wrongly.
      - major
@@ -63,12 +64,13 @@ the schematic; no block is drawn yet.
      - The kit's 10 % area sigma makes the untrimmed offset about 3 times the plan's.
      - blocking
      - Quad switches from four instances, TIA pair from four a side, followers from two; Z_T lowered so that the quads' offset shrinks against the DAC range; PTAT DAC unit (doc/notes/quad_offset.md, dac_first_cut.md).
-     - ``trim`` prints each sample's untrimmed offset, codes and saturation. Over the five corners and four samples the untrimmed offset at 27 C reaches +50 mV (code −15, one code from the end) and the offset after trim is 5.2 mV at most (fast_cold, sample 4).
+     - ``trim`` prints each sample's untrimmed offset, codes and saturation. Over the five corners and four samples the untrimmed offset at 27 C reaches +50 mV (code −15, one code from the end) and the offset after trim is 5.2 mV at most (fast_cold, sample 4). The DAC still covers less than 3 sigma on tt and ss (V4).
    * - R9
      - The CI time of the plan is about 41 minutes on 8 cores.
      - minor
      - One ngspice process per trim sample with alterparam and reset, 0.3 ns LO-only SAR steps, 1.2 ns RF runs, a gain ladder and DAC with one switch or sink per bit.
-     - CPU time of each bench from its logs, and the CI wall time, in README.md.
+     - CPU time of each bench from its logs, and the CI wall time, in README.md. Superseded by V5.
+
 
 2 Cases of a second review
 ==========================
@@ -93,8 +95,8 @@ was checked with the shortest run that shows it.
    * - S2
      - Three separately drawn cells leave the nets between quads and TIA pairs without capacitance or coupling, and LVS would not see a swap between cells.
      - major
-     - Not built yet. The core is to be drawn as one cell, aq_core (both quads, both TIA pairs, both ladders, wired), with DRC, LVS and extraction on it and estimated loads kept only on nets that leave it.
-     - Listed in signoff/pending as aq_core_layout.
+     - Held. The core is drawn as one cell, aq_core (both quads, both TIA pairs, both ladders, wired), and estimated loads stay only on the nets that leave it.
+     - ``signoff run signoff/aq_core.toml``: zero DRC errors, LVS match, the planted missing ladder via caught by LVS. Every bench of signoff/atavist_quad.toml simulates the extraction (section 4).
    * - S3
      - At 5 mA and 0.15 V of base swing the quads' offset doubles, and with a constant DAC unit the held code drifts past 10 mV when hot.
      - major

@@ -3,6 +3,7 @@
 # ------------------------------------------------------------------------------
 
 import math
+from pathlib import Path
 import numpy as np
 import pytest
 
@@ -41,7 +42,7 @@ CENTRE = {"i": 8, "q": 8}
 
 def test_steady_draw_is_counted_and_seed_set_before_every_reset(tmp_path):
     session = StandIn([draw(0.93, 1.04)] * 3)
-    sample = trim_bench.Sample(session, 7, tmp_path)
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
     for _ in range(3):
         sample.apply(2.5, 27, offs_i=1)
     assert sample.checks == 3
@@ -52,7 +53,7 @@ def test_steady_draw_is_counted_and_seed_set_before_every_reset(tmp_path):
 
 def test_changed_draw_fails(tmp_path):
     session = StandIn([draw(0.93, 1.04), draw(0.93, 1.05)])
-    sample = trim_bench.Sample(session, 7, tmp_path)
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
     sample.apply(2.5, 27)
     with pytest.raises(MeasureError, match="changed"):
         sample.apply(2.5, 27)
@@ -61,7 +62,7 @@ def test_changed_draw_fails(tmp_path):
 def test_missing_probe_fails(tmp_path):
     session = StandIn([{trim_bench.MISMATCH_PROBES[0]: 1.0}])
     with pytest.raises(MeasureError, match="not in the circuit"):
-        trim_bench.Sample(session, 7, tmp_path).apply(2.5, 27)
+        trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES).apply(2.5, 27)
 
 
 def lo_only(time):
@@ -73,7 +74,7 @@ def lo_only(time):
 
 def test_offsets_read_the_end_of_the_run_and_repeats_are_not_rerun(tmp_path):
     session = StandIn([draw(1.0, 1.0)] * 2, lo_only)
-    sample = trim_bench.Sample(session, 7, tmp_path)
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
     first = sample.offsets({"i": 0, "q": 0}, 2.5, 27, CENTRE)
     assert first["i"] == pytest.approx(4e-3, abs=1e-5)
     assert first["q"] == pytest.approx(-7e-3, abs=1e-5)
@@ -95,7 +96,7 @@ def test_conversion_gain_and_offset_from_the_fit(tmp_path, fif):
                 -2e-3 + peaks["q"] * np.sin(2 * np.pi * fif * time) + leak)
 
     session = StandIn([draw(1.0, 1.0)], rf_on)
-    sample = trim_bench.Sample(session, 7, tmp_path)
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
     gains, offsets = sample.conversion({"i": 0, "q": 0}, CENTRE, 2.5, 27, fif=fif)
     assert f"alterparam frf = {240e9 + fif:g}" in session.lines
     assert gains["i"] == pytest.approx(9, abs=1e-3)
@@ -141,3 +142,10 @@ def test_coverage_summary_reads_every_sample(tmp_path, capsys):
     (tmp_path / "typical_sample_2" / "offset.txt").write_text("offset_i_mv minus-six\n")
     with pytest.raises(MeasureError):
         offset_coverage.summary(tmp_path, "typical", 3)
+
+
+def test_mismatch_probes_follow_the_netlist():
+    root = Path(__file__).resolve().parent.parent
+    assert trim_bench.mismatch_probes(root / "circuits" / "aq_core.sp") == trim_bench.MISMATCH_PROBES
+    extracted = trim_bench.mismatch_probes(Path(__file__).parent / "cases" / "core_devices" / "extracted.spice")
+    assert extracted == ("@q.xdut.xcore.x28.qnpn13g2[area]", "@q.xdut.xcore.x3.qnpn13g2[area]")

@@ -31,3 +31,27 @@ The options seen are listed below with their cost. None is applied here.
 | Lower Z_T | the offset is a current, so it falls with Z_T while the DAC step stays fixed in mV | gain falls with Z_T; slow_hot is at 6.9 dB against 4 dB |
 
 The target must be rerun once the core is drawn, because the extraction redraws each sample's mismatch.
+
+## 4 Rerun on the extracted core
+
+The target was rerun with aq_core's layout in every studies configuration, so each sample simulates the capacitance extraction of the drawn core, with the LO shunt inductors at 10 pH (doc/notes/emitter_node.md, section 8). Extraction numbers the switches in another order, so every sample draws its mismatch anew and the samples are not those of section 2. The results are given in the following table (make offset-coverage, extracted aq_core, 40 samples a process, 80 channels, 31 CPU-minutes on 8 cores).
+
+| Process | Sigma | Mean | Largest | Reach, code +15 | Reach, code −16 | Smaller reach over sigma | Channels past the mean reach |
+|---|---|---|---|---|---|---|---|
+| tt | 25.6 mV | +4.7 mV | −67.4 mV | 42.9 to 53.4 mV | 46.4 to 56.3 mV | 1.68 | 4 |
+| ss | 33.7 mV | +4.9 mV | −81.1 mV | 41.2 to 51.5 mV | 44.6 to 54.2 mV | 1.22 | 12 |
+| ff | 17.5 mV | +4.2 mV | −49.8 mV | 44.6 to 55.2 mV | 48.2 to 58.3 mV | 2.56 | 0 |
+
+The spread grew by about a quarter on every process against the schematic. The drawn base nets carry 15 fF each where the schematic estimated 2 fF, so the LO swing at the bases is lower (0.18 to 0.19 V at ss and 27 C, against 0.20 V), and the quads' offset per unit of switch mismatch rises as the swing falls. On ss sample 4 of the four that CI runs lies past the reach (+57.2 mV on I against −51.8 mV at code −16).
+
+## 5 Trade
+
+The coverage stays below 3 sigma on every process. The ways to widen it, and the row that each would cost, are listed below. None was applied, and the shortfall is listed in signoff/pending as offset_coverage.
+
+| Way | Row it costs |
+|---|---|
+| More LO swing (less shunt inductance) | below 10 pH the both-off share at fast_cold passes 20 %, where the emitter nodes stop following the LO and the gain rows at every corner are at risk |
+| Eight switch instances in place of four | about 1/√2 of the quads' part of the sigma, but twice the emitter and collector capacitance, a redrawn core, and about 2 dB of gain at slow_hot by the quad-cell study; collector_wiring is already missed |
+| Larger DAC unit | dac_lsb (4 mV) is 3.79 mV at fast_hot |
+| A sixth DAC bit | the specification's signed 5-bit DAC |
+| Lower Z_T | the gain row, already missed at the crossed corner of ss devices with bcs passives (doc/notes/crossed_corners.md) |

@@ -37,6 +37,14 @@ The quads' offset also falls with the LO swing at the bases. On the nominal circ
 
 With these changes sample 4 has +50.0 mV at 27 C on the ss process, its code is −15, and the offset after trim is 3.3 mV at slow_cold and 5.0 mV at slow_hot (trim, schematic). The remaining corners are in the results table of README.md.
 
-## 5 Margin
+## 5 Third failure and fix
 
-The range of the DAC is about ±51 mV at typical and ±46 mV on the ss process at 27 C, while the largest untrimmed offset of the twenty samples is about 50 mV, so the margin is about one code. A longer mismatch run is needed to give a yield, and is not part of CI.
+With the core drawn and every bench on its extraction, the LO shunt inductors had to come down to 10 pH for the base swing (doc/notes/emitter_node.md, section 8), and each mismatch sample draws anew because extraction numbers the switches. The trim then missed at slow_cold, sample 4: 10.94 mV after trim (trim, slow_cold, 4 samples, extracted aq_core). Its I channel has +57.2 mV of untrimmed offset at 27 C on the ss process, past the −51.8 mV that code −16 reaches, so the code saturated and 5.4 mV stayed at 27 C. At −20 C the PTAT unit is 16 % smaller while this offset is not, and the residual grew to 10.9 mV.
+
+Rf was cut from 530 to 478 ohm (Z_T from 291 to 267 ohm at code 8, tia_loop, typical, extracted core), and the PTAT resistor from l = 16.25 to 14.96 um, which raises the DAC unit by the same 8.5 % and holds its step at the output (dac: 3.24 mV at typical, 3.78 mV at fast_hot). The quads' offset at the output falls by the ratio of Z_T while the reach in mV stays. The gain falls by 0.7 dB (conv, typical, extracted core: 8.94 to 8.22 dB).
+
+With this change the four samples at slow_cold keep 2.3 to 7.4 mV after trim, the worst being sample 4 (trim, slow_cold, extracted core). This is the third recorded attempt on offset_after_trim. The coverage over mismatch is still short of 3 sigma (doc/notes/offset_coverage.md), so a seed other than the four of CI can still saturate.
+
+## 6 Margin
+
+The range of the DAC was about ±51 mV at typical and ±46 mV on the ss process at 27 C on the schematic, while the largest untrimmed offset of the twenty samples of the first whole run was about 50 mV, a margin of about one code. The longer mismatch run is the make target offset-coverage, whose figures are in doc/notes/offset_coverage.md.
