@@ -14,6 +14,7 @@ import sys
 from pathlib import Path
 
 from .measure import MeasureError
+from .stress import statements
 
 CELL = "aq_core"
 CHANNELS = ("i", "q")
@@ -26,20 +27,6 @@ INSTANCES = 4
 # ------------------------------------------------------------------------------
 # Reading
 # ------------------------------------------------------------------------------
-
-def statements(text):
-    """Lines with continuations joined and comments dropped, in lower case."""
-    lines = []
-    for raw in text.lower().splitlines():
-        line = raw.split(";")[0].rstrip()
-        if not line.strip() or line.lstrip().startswith("*"):
-            continue
-        if line.lstrip().startswith("+") and lines:
-            lines[-1] += " " + line.lstrip()[1:]
-        else:
-            lines.append(line.strip())
-    return lines
-
 
 def npn_devices(path, cell=CELL):
     """[(instance, collector, base, emitter)] of every npn13G2 in the subcircuit `cell`."""

@@ -9,7 +9,6 @@ and supply, with the LO on and the RF off, as the trim bench reads its
 offsets. The DAC's reach at codes -16 and +15 is read on the first samples.
 """
 
-import os
 import sys
 import time
 from pathlib import Path
@@ -18,8 +17,9 @@ import numpy as np
 
 from . import trim
 from .measure import MeasureError
-from .ngspice import Session, SpiceError
-from .trim_bench import DECK, FIF, FLO, PRF_DBM, TRIM_TEMP, TRIM_VDD, Sample, mismatch_probes
+from .ngspice import SpiceError
+from .post import read_pairs
+from .trim_bench import TRIM_TEMP, TRIM_VDD, start_sample
 
 RANGE_SAMPLES = 4
 RESULT = "offset.txt"
@@ -53,26 +53,13 @@ def coverage(offsets_mv, reaches_mv):
 # ------------------------------------------------------------------------------
 
 def run():
-    try:
-        folder = Path(os.environ["SIGNOFF_DIR"])
-        header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
-        netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        seed = int(os.environ.get("SIGNOFF_SEED") or 1)
-    except (KeyError, ValueError) as missing:
-        sys.exit(f"offset coverage: the signoff environment is incomplete ({missing})")
-    deck = folder / "offset.sp"
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
     zero = {channel: 0 for channel in trim.CHANNELS}
     centre = {channel: trim.GAIN_CENTRE for channel in trim.CHANNELS}
-    try:
-        probes = mismatch_probes(netlist)
-    except MeasureError as failure:
-        sys.exit(f"offset coverage: {failure}")
     started = time.process_time()
-    session = Session(deck, folder, os.environ)
+    folder, sample = start_sample("offset coverage", "offset.sp")
+    session, seed = sample.session, sample.seed
     lines = []
     try:
-        sample = Sample(session, seed, folder, probes)
         untrimmed = sample.offsets(zero, TRIM_VDD, TRIM_TEMP, centre)
         for channel in trim.CHANNELS:
             lines.append(f"offset_{channel}_mv {untrimmed[channel] * 1e3:.4f}")
@@ -96,26 +83,13 @@ def run():
 # Summary over the samples of one corner
 # ------------------------------------------------------------------------------
 
-def read_result(path):
-    found = {}
-    for line in Path(path).read_text().splitlines():
-        words = line.split()
-        if len(words) != 2:
-            raise MeasureError(f"{path}: {line!r} is not a name and a value")
-        try:
-            found[words[0]] = float(words[1])
-        except ValueError:
-            raise MeasureError(f"{path}: {words[1]!r} is not a number") from None
-    return found
-
-
 def summary(folder, corner, count):
     samples = {}
     for seed in range(1, count + 1):
         path = Path(folder) / f"{corner}_sample_{seed}" / RESULT
         if not path.is_file():
             raise MeasureError(f"{path} is missing")
-        samples[seed] = read_result(path)
+        samples[seed] = read_pairs(path)
     offsets, reaches = [], []
     print(f"{corner}: untrimmed output offset at 27 C and 2.5 V, LO on, RF off, code 0")
     print("sample    I, mV    Q, mV")

@@ -22,7 +22,12 @@ LOAD_OHMS = 100.0
 
 def conditions(folder):
     """The key-value lines that a deck echoes into conditions.txt."""
-    path = Path(folder) / "conditions.txt"
+    return read_pairs(Path(folder) / "conditions.txt")
+
+
+def read_pairs(path):
+    """{name: number} of a file of name and value lines."""
+    path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     found = {}

@@ -196,32 +196,42 @@ def report(result, seed):
     print(f"# sample {seed}: {result['runs']} transients, {result['simulated_ns']:.3f} ns simulated")
 
 
-def main():
+def start_sample(bench, deck_name):
+    """The run folder and the sample in a new ngspice process, from signoff's environment."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
         netlist = Path(os.environ["SIGNOFF_NETLIST"])
-        corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     except (KeyError, ValueError) as missing:
-        sys.exit(f"trim bench: the signoff environment is incomplete ({missing})")
-    deck = folder / "trim.sp"
+        sys.exit(f"{bench}: the signoff environment is incomplete ({missing})")
+    deck = folder / deck_name
     deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
     try:
         probes = mismatch_probes(netlist)
     except MeasureError as failure:
-        sys.exit(f"trim bench: {failure}")
-    started = time.process_time()
+        sys.exit(f"{bench}: {failure}")
     session = Session(deck, folder, os.environ)
+    return folder, Sample(session, seed, folder, probes)
+
+
+def main():
     try:
-        result = run_sample(Sample(session, seed, folder, probes), corner_vdd, corner_temp)
+        corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+    except (KeyError, ValueError) as missing:
+        sys.exit(f"trim bench: the signoff environment is incomplete ({missing})")
+    started = time.process_time()
+    folder, sample = start_sample("trim bench", "trim.sp")
+    session = sample.session
+    try:
+        result = run_sample(sample, corner_vdd, corner_temp)
         analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
     except (SpiceError, MeasureError) as failure:
         sys.exit(f"trim bench failed: {failure}")
     finally:
         session.close()
         (folder / "trim_session.log").write_text("\n".join(session.log))
-    report(result, seed)
+    report(result, sample.seed)
     print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {analysis[0] if analysis else 'no analysis time reported'}")
 
 

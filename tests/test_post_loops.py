@@ -7,17 +7,9 @@ import pytest
 
 from atavist import post
 from atavist.measure import MeasureError
+from test_post import figures
 
 FREQUENCY = np.logspace(7, 12, 251)
-
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = line.split("=", 1)
-            found[name.strip()] = float(value.split()[0])
-    return found
 
 
 def two_pole(gain, pole=1e9):

@@ -18,7 +18,7 @@ The last two cross both device and passive corners against each other, at the su
 
 ## 2 Results
 
-Each block's shortest bench was run once at each crossed corner with `signoff sim studies/crossed.toml BENCH --corner X`, on the schematic of every block: conv for the front end, the quads and the buffers, tia_loop and gain_step for the TIA and its ladder, dac for the offset DAC, bias_loop and startup for aq_bias. The worst figure of each row is given below.
+Each block's shortest bench was run once at each crossed corner with `signoff sim studies/crossed.toml BENCH --corner X`, on the schematic of every block, before the core was drawn and before the LO inductors and Rf were changed (doc/notes/emitter_node.md, section 8, and doc/notes/quad_offset.md, section 5): conv for the front end, the quads and the buffers, tia_loop and gain_step for the TIA and its ladder, dac for the offset DAC, bias_loop and startup for aq_bias. The worst figure of each row is given below.
 
 | Corner | conv gain | tia_loop margin | gain_step | dac step | bias_loop margin | startup ratio, V_CE |
 |---|---|---|---|---|---|---|
@@ -34,6 +34,6 @@ Every block works at every crossing, and every row other than the conversion gai
 
 ## 3 Failure
 
-Slow devices with fast passives (slow_rc_bcs) cost the conversion gain. The schematic gives 4.12 dB, and the same corner with the extracted core gives 2.81 dB against the 4 dB of the gain row. Z_T, the TIA loads and the buffer's collector resistor are all rppd, so the gain follows the sheet resistance squared: typical devices move from 10.48 dB with wcs resistors to 7.74 dB with bcs ones. The slow devices take another 3.6 dB at 85 C and 2.375 V.
+Slow devices with fast passives (slow_rc_bcs) cost the conversion gain. The schematic gives 4.12 dB, and the same corner with the extracted core, the 10 pH LO inductors and Rf at 478 ohm gives 2.84 dB against the 4 dB of the gain row (conv, slow_rc_bcs, extracted aq_core). Z_T, the TIA loads and the buffer's collector resistor are all rppd, so the gain follows the sheet resistance squared: typical devices move from 10.48 dB with wcs resistors to 7.74 dB with bcs ones. The slow devices take another 3.6 dB at 85 C and 2.375 V.
 
-No fix was made. Raising Z_T by the 1.2 dB that the corner needs raises the quads' offset at the output by the same ratio, and the offset DAC range already covers the untrimmed offset with little margin (doc/notes/offset_coverage.md). The case is listed in signoff/pending as crossed_slow_rc_bcs_gain with its figure. The locked corners stay as they are.
+No fix was made. Raising Z_T by the 1.2 dB that the corner needs on the extraction raises the quads' offset at the output by the same ratio, and the offset DAC range already covers the untrimmed offset with little margin (doc/notes/offset_coverage.md). The case is listed in signoff/pending as crossed_slow_rc_bcs_gain with its figure. The locked corners stay as they are.

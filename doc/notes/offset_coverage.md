@@ -34,15 +34,15 @@ The target must be rerun once the core is drawn, because the extraction redraws 
 
 ## 4 Rerun on the extracted core
 
-The target was rerun with aq_core's layout in every studies configuration, so each sample simulates the capacitance extraction of the drawn core, with the LO shunt inductors at 10 pH (doc/notes/emitter_node.md, section 8). Extraction numbers the switches in another order, so every sample draws its mismatch anew and the samples are not those of section 2. The results are given in the following table (make offset-coverage, extracted aq_core, 40 samples a process, 80 channels, 31 CPU-minutes on 8 cores).
+The target was rerun with aq_core's layout in every studies configuration, so each sample simulates the capacitance extraction of the drawn core, with the LO shunt inductors at 10 pH (doc/notes/emitter_node.md, section 8). Extraction numbers the switches in another order, so every sample draws its mismatch anew and the samples are not those of section 2. The first rerun, with Rf still at 530 ohm, gave a sigma of 25.6, 33.7 and 17.5 mV and a reach over sigma of 1.68, 1.22 and 2.56 on tt, ss and ff. Rf was then cut to 478 ohm with the DAC unit raised to hold its step (doc/notes/quad_offset.md, section 5), and the results of the target after that change are given in the following table (make offset-coverage, extracted aq_core, 40 samples a process, 80 channels, 35 CPU-minutes on 8 cores).
 
 | Process | Sigma | Mean | Largest | Reach, code +15 | Reach, code −16 | Smaller reach over sigma | Channels past the mean reach |
 |---|---|---|---|---|---|---|---|
-| tt | 25.6 mV | +4.7 mV | −67.4 mV | 42.9 to 53.4 mV | 46.4 to 56.3 mV | 1.68 | 4 |
-| ss | 33.7 mV | +4.9 mV | −81.1 mV | 41.2 to 51.5 mV | 44.6 to 54.2 mV | 1.22 | 12 |
-| ff | 17.5 mV | +4.2 mV | −49.8 mV | 44.6 to 55.2 mV | 48.2 to 58.3 mV | 2.56 | 0 |
+| tt | 23.7 mV | +4.4 mV | −62.2 mV | 42.8 to 53.1 mV | 46.3 to 56.0 mV | 1.81 | 2 |
+| ss | 31.1 mV | +4.6 mV | −74.9 mV | 41.1 to 51.2 mV | 44.5 to 54.0 mV | 1.32 | 11 |
+| ff | 16.2 mV | +4.0 mV | −46.1 mV | 44.5 to 54.9 mV | 48.1 to 58.0 mV | 2.74 | 0 |
 
-The spread grew by about a quarter on every process against the schematic. The drawn base nets carry 15 fF each where the schematic estimated 2 fF, so the LO swing at the bases is lower (0.18 to 0.19 V at ss and 27 C, against 0.20 V), and the quads' offset per unit of switch mismatch rises as the swing falls. On ss sample 4 of the four that CI runs lies past the reach (+57.2 mV on I against −51.8 mV at code −16).
+The spread is about a fifth larger than on the schematic. The drawn base nets carry 15 fF each where the schematic estimated 2 fF, so the LO swing at the bases is lower (0.18 to 0.19 V at ss and 27 C, against 0.20 V), and the quads' offset per unit of switch mismatch rises as the swing falls. On ss, sample 4 of the four that CI runs lies just past the reach (+53.6 mV on I against −51.6 mV at code −16), and the trim bench keeps 7.4 mV after trim there at slow_cold.
 
 ## 5 Trade
 
@@ -52,6 +52,6 @@ The coverage stays below 3 sigma on every process. The ways to widen it, and the
 |---|---|
 | More LO swing (less shunt inductance) | below 10 pH the both-off share at fast_cold passes 20 %, where the emitter nodes stop following the LO and the gain rows at every corner are at risk |
 | Eight switch instances in place of four | about 1/√2 of the quads' part of the sigma, but twice the emitter and collector capacitance, a redrawn core, and about 2 dB of gain at slow_hot by the quad-cell study; collector_wiring is already missed |
-| Larger DAC unit | dac_lsb (4 mV) is 3.79 mV at fast_hot |
+| Larger DAC unit | dac_lsb (4 mV) is 3.78 mV at fast_hot |
 | A sixth DAC bit | the specification's signed 5-bit DAC |
 | Lower Z_T | the gain row, already missed at the crossed corner of ss devices with bcs passives (doc/notes/crossed_corners.md) |
