@@ -133,27 +133,27 @@ listed below with the fix and the run that covers each one.
      - tia_loop, gain_step and dac replaced aq_bias with a VCVS replica, the quads with ideal sinks and the quad tails with an ideal source.
      - major
      - The three benches instantiate the real aq_bias fed from a bench iref, aq_match and aq_core with the LO and RF ports idle through 50 ohm, both DACs, both TIAs and both buffers. tia_loop opens Rf and the ladder's input side together and runs codes 0, 8 and 15. A shared nodeset file lets Newton converge at every corner.
-     - ``tia_loop``, ``gain_step`` and ``dac`` at every corner (rows tia_stability, gain_trim_step, dac_lsb). @@V1@@ The moved figures are in doc/notes/tia_loop.md, section 7.
+     - ``tia_loop``, ``gain_step`` and ``dac`` at every corner (rows tia_stability, gain_trim_step, dac_lsb). The whole sign-off run on the extracted core gave 102.4 degrees (fast_cold, differential loop, code 0), 0.130 dB (fast_cold) and 3.78 mV (fast_hot), all met. The moved figures are in doc/notes/tia_loop.md, section 7.
    * - V2
      - p1db.sp held about 1,900 generated probe lines, and probes by schematic name would not survive extraction.
      - minor
      - The node-voltage stress probes are the generated include benches/stress_probes.inc (``make stress``), which fails on a node that is not found. The switch emitter-current probes are written by ``make probes`` from the netlist that is simulated (atavist/core_devices.py), because extraction renames the parallel switches.
-     - tests/test_stress.py and tests/test_core_devices.py. @@V2@@
+     - tests/test_stress.py and tests/test_core_devices.py. ``p1db`` at every corner of the whole sign-off run found every probe on the extracted core (emitter_headroom 1.76 at slow_hot, vce_max 1.37 V, mos_rating 2.63 V).
    * - V3
      - Start-up of the PTAT reference and the stability of the beta-helper loop were not shown.
      - major
      - Benches ``startup`` (vdd ramp over 10 us, iref from a resistor on the ramping supply) and ``bias_loop`` (Middlebrook break between the helper's emitter, now its own port vb_tail_drive, and vb_tail).
-     - Rows startup, startup_vce and bias_stability at every corner. @@V3@@ The late-iref case stays open as power_up_stress (doc/notes/startup.md).
+     - Rows startup, startup_vce and bias_stability at every corner. Whole sign-off run, extracted core: startup 1.000 and startup_vce 1.35 V at most (slow_cold), bias_stability 89.6 degrees at least (fast_hot), all met. The late-iref case stays open as power_up_stress (doc/notes/startup.md).
    * - V4
      - The offset DAC covers about 2 sigma of the untrimmed offset.
      - major
-     - @@V4FIX@@
-     - ``make offset-coverage`` (40 samples a process at 27 C and 2.5 V). @@V4@@
+     - The target was built and run on the schematic and on the extracted core. Rf was cut from 530 to 478 ohm with the DAC unit raised to hold its step, which moves the reach over sigma up by 8 %. Coverage of 3 sigma was not reached, because each further way costs a locked row or the 5-bit DAC of the specification (doc/notes/offset_coverage.md, section 5).
+     - ``make offset-coverage`` (40 samples a process at 27 C and 2.5 V). Extracted core: reach over sigma 1.81 (tt), 1.32 (ss) and 2.74 (ff), with 2, 11 and 0 of 80 channels past the mean reach. Listed in signoff/pending as offset_coverage. offset_after_trim is met on the four CI samples at every corner, 7.45 mV at most (slow_cold, sample 4).
    * - V5
      - CI cost 340 CPU-minutes, twice the budget.
      - blocking
-     - @@V5FIX@@
-     - @@V5@@
+     - Trim steps from their own operating point over short windows (0.115 ns offset steps, a 4 GHz IF for the 27 C ratio, fits over 0.1 to 0.25 ns), p1db as one resumed transient of three power steps, and the long benches listed first (doc/notes/ci_cost.md).
+     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes, against 200 (README.md, section 6).
 
 4 Findings on the drawn-core plan
 =================================
@@ -174,22 +174,22 @@ netlists. Its four findings are listed below.
      - Extraction renames the core's devices and redraws the mismatch, so probes by schematic name miss.
      - blocking
      - circuits/aq_core.sp is flat. Four parallel switch instances share all their nets, so signoff cannot keep their names and extraction numbers them. Every switch probe is therefore written from the simulated netlist: ``make probes`` for the plain decks, and the trim bench reads $SIGNOFF_NETLIST itself. A switch that is not found stops the run.
-     - tests/test_core_devices.py (names by nets, a missing switch and a garbled line fail). @@D1@@
+     - tests/test_core_devices.py (names by nets, a missing switch and a garbled line fail). Whole sign-off run on the extracted core: trim_draw_steady 1 at all 20 samples, and every p1db probe found at every corner.
    * - D2
      - The CPU budget left out the overhead outside the benches.
      - major
      - A least-squares fit of DC and the tones over part of an IF period, with stop and resume in place of resets where the operating point allows (doc/notes/ci_cost.md).
-     - @@D2@@
+     - README.md, section 6: the fresh-clone total of 151.6 CPU-minutes, measured by ``time``, and each bench's time from its logs.
    * - D3
      - Inside the drawn core the ladder would close part of the feedback, so tia_loop would read a loop gain of 1.17 at code 0.
      - major
      - Each ladder's input side leaves aq_core as lad_ip, lad_in, lad_qp, lad_qn and is joined to the TIA input at the top level.
-     - ``tia_loop`` at codes 0, 8 and 15: at typical on the schematic the DC loop gain falls from 1.97 (code 0) to 1.73 (code 15), as it must. @@D3@@
+     - ``tia_loop`` at codes 0, 8 and 15: at typical on the schematic the DC loop gain falls from 1.97 (code 0) to 1.73 (code 15), as it must. On the extracted core at typical (whole sign-off run) the DC loop gain is 2.05, 1.94 and 1.84 at codes 0, 8 and 15.
    * - D4
      - The base nets set the LO swing and the offset, and the wiring budget guarded the emitter nets instead.
      - major
      - Base nets balanced I against Q within 0.3 fF. The LO shunt inductors were retuned on the extraction from 16 to 10 pH. b_ip stays 6 mV short of the 0.19 V swing because 9 pH would push the fast_cold both-off share past 20 % (doc/notes/emitter_node.md, section 8). Collector nets reach 15.8 fF against the 15 fF of the own row collector_wiring after two drawings.
-     - ``study_emitter_node`` on the extracted core at ss, 27 C, 2.375 V and at fast_cold: swing 0.184 to 0.193 V, both-off share 18.8 %. Row collector_wiring of signoff/aq_core.toml: 15.80 fF, listed. @@D4@@
+     - ``study_emitter_node`` on the extracted core at ss, 27 C, 2.375 V and at fast_cold: swing 0.184 to 0.193 V, both-off share 18.8 %. Row collector_wiring of signoff/aq_core.toml: 15.80 fF, listed.
 
 5 Crossed corners
 =================
@@ -211,4 +211,4 @@ temperature and passives that the specification allows
      - Slow devices with fast resistors and capacitors (ss, bcs passives, 2.375 V, 85 C) lower Z_T and the conversion gain.
      - major
      - None. Raising Z_T for this crossing raises the quads' output offset against a DAC range that already covers it with little margin.
-     - ``conv`` at slow_rc_bcs: 4.12 dB on the schematic, @@X1@@ on the extracted core, against 4 dB. Listed in signoff/pending as crossed_slow_rc_bcs_gain.
+     - ``conv`` at slow_rc_bcs: 4.12 dB on the schematic, 2.84 dB on the extracted core, against 4 dB. Listed in signoff/pending as crossed_slow_rc_bcs_gain.
