@@ -26,7 +26,7 @@ def main(arguments):
     axes.plot(data[:, 0] * 1e9, data[:, 2] * 1e3, label="Q (if_qp - if_qn)")
     axes.set_xlabel("time (ns)")
     axes.set_ylabel("differential output (mV)")
-    axes.set_title("IF outputs, conv bench, typical, schematic")
+    axes.set_title("IF outputs, conv bench, typical, extracted core")
     axes.grid(alpha=0.3)
     axes.legend(loc="upper right", fontsize=8)
     figure.tight_layout()
