@@ -65,15 +65,17 @@ X0 = 5.35                          # inner cell centre, |x|
 Y0 = 7.40                          # inner row centre, |y|
 YT = 22.00                         # TIA inner row centre, |y|
 
-# crossing tracks (|y|) and verticals (|x|) by role, Q mirrored
-TRACK = {"b_p": 3.5, "b_n": 2.5, "c_p": 1.5, "c_n": 0.5}
+# crossing tracks (|y|) and verticals (|x|) by role, Q mirrored; on the left
+# c_n sits beside the emitter spine, 3.6 um from c_p and c_p 3.0 um from b_n;
+# on the right the collector verticals are 2.4 um from b_n and from each other
+TRACK = {"b_p": 3.55, "b_n": 2.55, "c_p": 1.5, "c_n": 0.5}
 SLOT_LEFT = {
-    "i": {"b_p": 8.95, "b_n": 7.35, "c_p": 4.95, "c_n": 2.55},
-    "q": {"b_p": 8.95, "b_n": 7.35, "c_p": 4.95, "c_n": 2.55},
+    "i": {"b_p": 8.95, "b_n": 7.35, "c_p": 4.35, "c_n": 0.75},
+    "q": {"b_p": 8.95, "b_n": 7.35, "c_p": 4.35, "c_n": 0.75},
 }
 SLOT_RIGHT = {
-    "i": {"b_p": 2.55, "b_n": 4.15, "c_p": 5.75, "c_n": 7.35},
-    "q": {"b_p": 3.35, "b_n": 4.95, "c_p": 6.55, "c_n": 8.15},
+    "i": {"b_p": 2.55, "b_n": 4.15, "c_p": 6.55, "c_n": 8.95},
+    "q": {"b_p": 3.35, "b_n": 4.95, "c_p": 7.35, "c_n": 9.75},
 }
 
 PMOS_X = [32.0, 35.0, 40.5, 43.5]  # bit 0 .. 3, outward
@@ -156,6 +158,8 @@ class Frame:
 
 C_STRIP = 1.14
 B_STRIP = 1.13
+STUB_X = 0.80      # stubs near the strip ends: the two nets of a column 1.6 um apart
+STUB_IN = 0.16     # Metal1 minimum width for the middle-channel stubs: least area
 
 
 class Bus:
@@ -193,12 +197,12 @@ def cluster(frame, npn, nets, emitter, middle="c", emitter_x=-3.95):
             x = column * PX
             side = pattern[row][column]
             frame.place(npn, x, y, reflect=flipped)
-            stub = x - 0.5 if side == "A" else x + 0.5
+            stub = x - STUB_X if side == "A" else x + STUB_X
             collector = y - C_STRIP if flipped else y + C_STRIP
             base = y + B_STRIP if flipped else y - B_STRIP
             inward, outward = (collector, base) if middle == "c" else (base, collector)
 
-            frame.wire("m1", stub, inward, stub, middle_bus[side], width=BUS)
+            frame.wire("m1", stub, inward, stub, middle_bus[side], width=STUB_IN)
             frame.stack(stub, middle_bus[side], "m1", "m3", across="m3", along="m1")
             frame.wire("m1", stub, outward, stub, outer_bus[row][side], width=STUB)
             frame.stack(stub, outer_bus[row][side], "m1", "m3", across="m3", along="m1")

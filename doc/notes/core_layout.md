@@ -12,15 +12,15 @@ The extracted capacitance of each net is given below (signoff extract, Magic, ca
 
 | Net | Capacitance |
 |---|---|
-| e_ip, e_in, e_qp, e_qn | 9.43, 9.28, 9.27, 9.43 fF |
-| b_ip, b_in | 14.52, 15.28 fF |
-| b_qp, b_qn | 15.13, 14.82 fF |
-| c_ip, c_in | 15.75, 15.38 fF |
-| c_qp, c_qn | 15.80, 15.34 fF |
+| e_ip, e_in, e_qp, e_qn | 9.50, 9.35, 9.35, 9.50 fF |
+| b_ip, b_in | 14.67, 15.19 fF |
+| b_qp, b_qn | 14.88, 14.95 fF |
+| c_ip, c_in | 15.03, 15.07 fF |
+| c_qp, c_qn | 15.14, 15.14 fF |
 
-The collector_wiring row of signoff/aq_core.toml holds the largest collector net to 15 fF, and it is not met. About 4.2 fF of each base net and 3.8 fF of each collector net is coupling between the two nets of a pair.
+These are the figures of the third drawing (section 5). The collector_wiring row of signoff/aq_core.toml holds the largest collector net to 15 fF. It is not met after three drawings, and it stays listed at 15.14 fF. About 4.2 fF of each base net and 3.0 fF of each collector net is coupling between the two nets of a pair.
 
-The conversion bench on the macro with this extraction gives the figures below (conv, typical, extracted aq_core, the other blocks on their schematics).
+The conversion bench on the macro with the second drawing's extraction gave the figures below (conv, typical, extracted aq_core, the other blocks on their schematics, with Rf at 530 ohm). Section 5 gives the third drawing's figures.
 
 | Figure | Schematic | Extracted core |
 |---|---|---|
@@ -40,3 +40,42 @@ About 5.7 fF of the rest is to the substrate, 3.7 fF to the other collector of t
 The first drawing was not mirror-symmetric in its crossing channel. The Q base tracks took the I slots in reverse, so the outermost Q track (b_qp) ran 5.8 um beside the b_ip bus of cluster e_in at 0.3 um. The extraction gave b_ip and b_in 18.47 and 18.45 fF against 17.62 and 17.70 fF for b_qp and b_qn, 1.06 fF from b_ip to b_qp, and an I/Q phase of 87.82° on the macro (conv, typical, extracted aq_core). The Q tracks and left verticals are now the mirror image of the I ones, and only the right-hand Q verticals are offset. The base pairs now carry 29.80 fF (I) and 29.95 fF (Q), and the phase is 90.62°.
 
 The remaining phase error comes mostly from the right-hand verticals, where the I and Q verticals run side by side at 0.8 um pitch between the two track groups. That leaves 0.91 fF from b_ip to b_qn and 0.58 fF from b_in to b_qp against 0.07 and 0.59 fF for the other two I-to-Q base pairs, and the sign of the phase error follows this imbalance. Placing the base tracks innermost balanced the four base nets to within 0.2 fF but raised the largest collector net to 16.4 fF and left the imbalance, so it was not kept.
+
+## 5 Third drawing
+
+The third drawing changed the collector route in three ways and kept the placement:
+
+- The Metal1 stubs of the middle channel sit 0.8 um from their cell's centre, in place of 0.5 um, at the ends of the collector strip. The stubs of the two nets of a column are now 1.6 um apart. They are 0.16 um wide, the Metal1 minimum.
+- On the left, c_n runs beside the emitter spine at 0.75 um from the centre line, and c_p at 4.35 um, 3.6 um apart. On the right, the collector verticals are 2.4 um from b_n and 2.4 um from each other.
+- The tracks of the crossing channel did not move, apart from b_p, which is 0.05 um further out.
+
+Each step was measured with signoff extract and the breakdown of every capacitor that touches the net (largest collector net, fF):
+
+| Step | Largest collector net |
+|---|---|
+| second drawing | 15.80 |
+| stubs at 0.75 um | 15.51 |
+| right collector verticals 2.4 um apart | 15.30 |
+| left verticals at 0.75 and 4.35 um | 15.20 |
+| tracks b_n and c_p at 2.65 and 1.55 um | 15.13 |
+| stubs 0.16 um wide | 15.12 |
+| stubs at 0.8 um | 15.10 |
+| tracks b_n and c_p back at 2.55 and 1.5 um, b_p at 3.55 um | 15.14 |
+
+The last step gives back 0.04 fF, because the wider track pitch raised b_ip by 0.22 fF and b_ip to b_in coupling by 0.13 fF, and b_ip is already the base short of its swing.
+
+These changes were tried and dropped:
+
+- Middle-channel stubs on Metal2 cut the substrate share by 1 fF, but they raised c_p to c_n and collector-to-emitter coupling by more, so the net went to 15.4 to 15.9 fF.
+- Collector crossing tracks on Metal5 gave 16.0 fF, through the vdd spine and the gate lines on that layer.
+- Middle buses 2.2, 2.6 or 2.8 um from the rows, in place of 2.4 um, gave 15.19, 15.21 and 15.46 fF.
+- Moving the TIA pairs 0.4 um nearer the quads saved 0.03 fF.
+
+A single cluster drawn alone (quad or TIA pair, with its buses) extracts 3.5 fF on each collector net. Three clusters load each collector, so about 10.5 fF of the 15 fF is set by the cell and the cluster. The route between them carries the rest: 4.6 fF of wire, vias and coupling. Meeting 15 fF needs a different placement, such as the TIA pair between a quad's two clusters, and not another route. The row stays on the pending list at 15.14 fF.
+
+The third drawing passes DRC and LVS, and the planted via fault is caught (signoff run signoff/aq_core.toml). conv at typical on the macro with this extraction gives 8.22 dB on I and Q, an I/Q phase of 90.17°, and 118.2 mW (the whole-run figures are in README.md). study_emitter_node on this extraction gives these figures:
+
+- At slow_cold, 27 C and 2.375 V: a base swing of 0.183 V (b_ip) to 0.195 V (b_qp).
+- At fast_cold: a both-off share of 18.8 %.
+
+The base_swing item therefore stands as before.
