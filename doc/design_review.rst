@@ -148,12 +148,12 @@ listed below with the fix and the run that covers each one.
      - The offset DAC covers about 2 sigma of the untrimmed offset.
      - major
      - The target was built and run on the schematic and on the extracted core. Rf was cut from 530 to 478 ohm with the DAC unit raised to hold its step, which moves the reach over sigma up by 8 %. Coverage of 3 sigma was not reached, because each further way costs a locked row or the 5-bit DAC of the specification (doc/notes/offset_coverage.md, section 5).
-     - ``make offset-coverage`` (40 samples a process at 27 C and 2.5 V). Extracted core: reach over sigma 1.81 (tt), 1.32 (ss) and 2.74 (ff), with 2, 11 and 0 of 80 channels past the mean reach. Listed in signoff/pending as offset_coverage. offset_after_trim is met on the four CI samples at every corner, 7.45 mV at most (slow_cold, sample 4).
+     - ``make offset-coverage`` (40 samples a process at 27 C and 2.5 V). Extracted core: reach over sigma 1.81 (tt), 1.32 (ss) and 2.74 (ff), with 2, 11 and 0 of 80 channels past the mean reach. Listed in signoff/pending as offset_coverage. offset_after_trim is met on the four CI samples at every corner, 7.58 mV at most (slow_cold, sample 4).
    * - V5
      - CI cost 340 CPU-minutes, twice the budget.
      - blocking
      - Trim steps from their own operating point over short windows (0.115 ns offset steps, a 4 GHz IF for the 27 C ratio, fits over 0.1 to 0.25 ns), p1db as one resumed transient of three power steps, and the long benches listed first (doc/notes/ci_cost.md).
-     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes, against 200 (README.md, section 6).
+     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes in one run, 14.1 minutes and 84.4 CPU-minutes in the run after the third core drawing, against 200 (README.md, section 6).
 
 4 Findings on the drawn-core plan
 =================================
@@ -179,7 +179,7 @@ netlists. Its four findings are listed below.
      - The CPU budget left out the overhead outside the benches.
      - major
      - A least-squares fit of DC and the tones over part of an IF period, with stop and resume in place of resets where the operating point allows (doc/notes/ci_cost.md).
-     - README.md, section 6: the fresh-clone total of 151.6 CPU-minutes, measured by ``time``, and each bench's time from its logs.
+     - README.md, section 6: the fresh-clone total of 84.4 CPU-minutes (151.6 in an earlier run on a more heavily loaded machine), measured by ``time``, and each bench's time from its logs.
    * - D3
      - Inside the drawn core the ladder would close part of the feedback, so tia_loop would read a loop gain of 1.17 at code 0.
      - major
@@ -188,8 +188,8 @@ netlists. Its four findings are listed below.
    * - D4
      - The base nets set the LO swing and the offset, and the wiring budget guarded the emitter nets instead.
      - major
-     - Base nets balanced I against Q within 0.3 fF. The LO shunt inductors were retuned on the extraction from 16 to 10 pH. b_ip stays 6 mV short of the 0.19 V swing because 9 pH would push the fast_cold both-off share past 20 % (doc/notes/emitter_node.md, section 8). Collector nets reach 15.8 fF against the 15 fF of the own row collector_wiring after two drawings.
-     - ``study_emitter_node`` on the extracted core at ss, 27 C, 2.375 V and at fast_cold: swing 0.184 to 0.193 V, both-off share 18.8 %. Row collector_wiring of signoff/aq_core.toml: 15.80 fF, listed.
+     - Base nets balanced I against Q within 0.3 fF. The LO shunt inductors were retuned on the extraction from 16 to 10 pH. b_ip stays 6 mV short of the 0.19 V swing because 9 pH would push the fast_cold both-off share past 20 % (doc/notes/emitter_node.md, section 8). Collector nets reach 15.14 fF against the 15 fF of the own row collector_wiring after three recorded drawings (doc/notes/core_layout.md, section 5).
+     - ``study_emitter_node`` on the extracted core of the third drawing at ss, 27 C, 2.375 V and at fast_cold: swing 0.183 to 0.195 V, both-off share 18.8 %. Row collector_wiring of signoff/aq_core.toml: 15.14 fF, listed.
 
 5 Crossed corners
 =================

@@ -36,33 +36,33 @@ The table gives every row of the specification with its limit and the worst figu
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, Q phase relative to I | 85 to 95° | 90.29° | typical | met |
-| function, Q phase relative to I | 80 to 100° | 90.45° | fast_cold | met |
+| function_typical, Q phase relative to I | 85 to 95° | 90.17° | typical | met |
+| function, Q phase relative to I | 80 to 100° | 90.31° | fast_cold | met |
 | gain_typical, SSB conversion gain | ≥ 7 dB | 8.22 dB | typical | met |
-| gain, SSB conversion gain | ≥ 4 dB | 5.79 dB | slow_hot | met |
-| if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 12.8 GHz | slow_hot | met |
+| gain, SSB conversion gain | ≥ 4 dB | 5.78 dB | slow_hot | met |
+| if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 12.9 GHz | slow_hot | met |
 | p1db, input 1 dB compression | ≥ −12 dBm | −8.97 dBm | fast_cold | met |
 | imbalance_after_trim | ≤ 0.3 dB | 0.083 dB | fast_cold, sample 2 | met |
-| offset_after_trim | ≤ 10 mV | 7.45 mV | slow_cold, sample 4 | met |
+| offset_after_trim | ≤ 10 mV | 7.58 mV | slow_cold, sample 4 | met |
 | power, supply power with LO on | ≤ 200 mW | 118.2 mW | typical | met |
 | emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.76 | slow_hot | met |
 | vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.37 V | fast_hot | met |
 | mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_cold | met |
-| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 102.4° | fast_cold | met |
+| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 102.5° | fast_cold | met |
 | bias_stability, beta-helper loop phase margin | ≥ 45° | 89.6° | fast_hot | met |
 | startup, PTAT current after the power-on ramp over its biased value | 0.95 to 1.05 | 1.000 | every corner | met |
 | startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.35 V | slow_cold | met |
 | dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.78 mV | fast_hot | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.130 dB | fast_cold | met |
 | model_agreement, model against transistors | ≤ 0.5 dB | not measured | | pending, the model is not built |
-| imbalance_before_trim (printed) | none | 0.001 to 0.230 dB | all corners and samples | printed |
+| imbalance_before_trim (printed) | none | 0.002 to 0.236 dB | all corners and samples | printed |
 | noise_figure (stretch, model) | ≤ 14 dB | not measured | | pending, the model is not built |
-| phase_error (stretch) | ≤ 3° | 0.45° | fast_cold | met |
+| phase_error (stretch) | ≤ 3° | 0.31° | fast_cold | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
 
-The best figures over the corners are 9.68 dB of gain (fast_cold), 19.3 GHz of bandwidth (fast_cold) and −5.2 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.2 to 0.45° of error comes from the drawn core. Both planted faults of the macro (a swapped Q LO pair, a doubled DAC unit current) were caught in the same run.
+The best figures over the corners are 9.68 dB of gain (fast_cold), 19.3 GHz of bandwidth (fast_cold) and −5.2 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.1 to 0.31° of error comes from the drawn core. Both planted faults of the macro (a swapped Q LO pair, a doubled DAC unit current) were caught in the same run.
 
-The drawn core has its own configuration, `signoff/aq_core.toml`. In the same CI run it gave zero DRC errors in the kit's KLayout deck and an LVS match of 124 devices and 32 ports, and the planted missing ladder via was caught by LVS. Its own row, the largest extracted collector net, is 15.8 fF against 15 fF and is listed as pending. The layout is shown in `doc/aq_core_layout.png`.
+The drawn core has its own configuration, `signoff/aq_core.toml`. In the same CI run it gave zero DRC errors in the kit's KLayout deck and an LVS match of 124 devices and 32 ports, and the planted missing ladder via was caught by LVS. Its own row, the largest extracted collector net, is 15.14 fF against 15 fF after three recorded drawings and is listed as pending. The layout is shown in `doc/aq_core_layout.png`.
 
 The corners are typical (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, −20 C), slow_hot (ss, 2.375 V, 85 C), fast_cold (ff, 2.625 V, −20 C) and fast_hot (ff, 2.625 V, 85 C), with the kit's wcs resistors, capacitors and HBTs at the slow corners and bcs at the fast ones. Each block's shortest bench was also run at the crossings of these ranges (doc/notes/crossed_corners.md). Ss devices with bcs resistors and capacitors at 85 C and 2.375 V give 2.84 dB of gain on the extracted core, under the 4 dB of the gain row. Rows and cases that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
@@ -123,16 +123,16 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The CPU time of each bench in the last whole run is given below. The per-run figures are the ngspice time in each run's log, taken while the sign-off run kept all 8 cores busy, so they overstate the CPU time by 45 to 80 % (conv took 136 s of CPU alone at typical and 199 to 243 s in the run). One ngspice thread serves each run, on the extracted core.
+The CPU time of each bench in the last whole run is given below. The figures are the ngspice time in each run's log, taken while the sign-off run kept all 8 cores busy. One ngspice thread serves each run, on the extracted core.
 
 | Bench | Runs | s each, in the run | Total, min in the run |
 |---|---|---|---|
-| trim, 4 samples | 20 | 187 to 328 | 81 |
-| p1db, 3 power steps in one transient | 5 | 346 to 441 | 32 |
-| conv | 5 | 199 to 243 | 19 |
-| ifbw | 5 | 198 to 255 | 19 |
-| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 47 | 4 |
-| startup | 5 | 7 to 11 | 1 |
-| faults (conv and dac at every corner) | 10 | | 4 minutes of wall time |
+| trim, 4 samples | 20 | 113 to 217 | 52.5 |
+| p1db, 3 power steps in one transient | 5 | 146 to 192 | 14.2 |
+| conv | 5 | 68 to 82 | 6.2 |
+| ifbw | 5 | 61 to 89 | 6.4 |
+| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 34 | 3.0 |
+| startup | 5 | 4 to 7 | 0.5 |
+| faults (conv and dac at every corner) | 10 | | 2.1 minutes of wall time |
 
-The whole `.ci/run` on a fresh clone with an empty HOME took 26.5 minutes of wall time and 151.6 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 76 minutes for the same CPU time. The make target `offset-coverage` is not part of CI and takes 35 CPU-minutes.
+The whole `.ci/run` on a fresh clone with an empty HOME took 14.1 minutes of wall time and 84.4 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 42 minutes for the same CPU time. An earlier run of the same benches on a more heavily loaded machine took 151.6 CPU-minutes. The make target `offset-coverage` is not part of CI and takes 35 CPU-minutes.

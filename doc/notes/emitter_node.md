@@ -103,3 +103,5 @@ With the core drawn, each base net carries 14.5 to 15.3 fF of extracted wiring a
 | 9 pH | 0.191 to 0.203 V | 21.3 % | 1.072 |
 
 The two bounds of the plan cannot both be held on this drawing. A swing of at least 0.19 V on every base needs 9 pH, where the both-off share at fast_cold passes the 20 % at which the emitter nodes stop following the LO. b_ip is the lowest base in every run, because it extracts 0.76 fF less than b_in and sits further from resonance (doc/notes/core_layout.md). The inductors are set to 10 pH, which keeps the share at 18.8 % and leaves b_ip 6 mV short of 0.19 V while the other three bases reach it. The shortfall is listed in signoff/pending as base_swing. The self-heating rise of the switches is left out of the thermal voltage of this reading, because an inner node of a drawn cell cannot be probed by name. That moves the off threshold by 0.6 to 1.5 mV.
+
+The third drawing of the core (doc/notes/core_layout.md, section 5) moved the base nets by 0.3 fF at most. At 10 pH, study_emitter_node on its extraction gives a base swing of 0.183 to 0.195 V at ss, 27 C and 2.375 V, with b_ip again the lowest, and a both-off share of 18.8 % at fast_cold.
