@@ -61,11 +61,12 @@ offset-coverage: tools probes
 	@for corner in typical slow_cold fast_cold; do \
 	  $(SIGNOFF) sim studies/offset.toml offset_coverage --corner $$corner --samples 40 || exit 1; \
 	  $(PYTHON) -m atavist.offset_coverage --summary build/signoff/offset.sim.offset_coverage/spec/offset_coverage $$corner || exit 1; \
+	  $(PYTHON) -m atavist.spreads offsets build/signoff/offset.sim.offset_coverage/spec/offset_coverage $$corner || exit 1; \
 	done
 
 studies: tools probes
 	@for config in studies/*.toml; do \
-	  for bench in $$(sed -n 's/^name *= *"\(.*\)"/\1/p' $$config); do \
+	  for bench in $$(awk -F'"' '/^\[/ { inside = ($$0 == "[[bench]]") } inside && /^name/ { print $$2 }' $$config); do \
 	    $(SIGNOFF) sim $$config $$bench --corner typical || exit 1; \
 	  done; \
 	done
@@ -93,6 +94,35 @@ probes: layout
 
 layout-png: layout
 	$(KLAYOUT) -zz -r layout/png.py
+
+# ------------------------------------------------------------------------------
+# Model, trim over mismatch, datasheet curves
+# ------------------------------------------------------------------------------
+# Each reads the run folders of `make signoff`, and spreads also those of
+# `make offset-coverage`.
+
+.PHONY: spreads evm datasheet-plots
+
+RUNS      := build/signoff/atavist_quad/spec
+DATASHEET := build/datasheet
+
+spreads:
+	$(PYTHON) -m atavist.spreads trim $(RUNS)/trim
+
+evm:
+	$(PYTHON) -m atavist.evm --model $(RUNS)/model/typical/model.json --spreads tables/spreads.json --out build/evm
+
+datasheet-plots: tools probes
+	@for corner in typical slow_hot; do \
+	  $(SIGNOFF) sim studies/datasheet.toml study_lo_power --corner $$corner --out $(DATASHEET)/lo_$$corner || exit 1; \
+	done
+	@for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
+	  $(SIGNOFF) sim studies/front.toml study_emitter_node --corner $$corner --out $(DATASHEET)/emitter_$$corner || exit 1; \
+	done
+	$(PYTHON) -m atavist.datasheet_plots $(RUNS) $(DATASHEET)/plots \
+	  --lo $(DATASHEET)/lo_typical $(DATASHEET)/lo_slow_hot \
+	  --emitter $(addprefix $(DATASHEET)/emitter_,typical slow_cold slow_hot fast_cold fast_hot) \
+	  --evm build/evm/evm.csv
 
 clean:
 	rm -rf build

@@ -53,6 +53,17 @@ def read_columns(path, columns):
     return np.array(rows)
 
 
+def finite_number(text, where):
+    """A finite float from a word of a file, or a MeasureError naming where it stood."""
+    try:
+        value = float(text)
+    except ValueError:
+        raise MeasureError(f"{where}: {text!r} is not a number") from None
+    if not math.isfinite(value):
+        raise MeasureError(f"{where}: {text!r} is not finite")
+    return value
+
+
 # ------------------------------------------------------------------------------
 # Tones
 # ------------------------------------------------------------------------------

@@ -77,3 +77,28 @@ def gain_codes(imbalance_db, step_db=GAIN_STEP_DB, start=None):
         codes[channel] -= excess
         codes[other] -= excess
     return {channel: min(max(code, GAIN_LOW), GAIN_HIGH) for channel, code in codes.items()}
+
+
+@dataclass
+class TrimResult:
+    offset: OffsetResult
+    ratio_db: float
+    checked_db: float
+    gain_codes: dict
+
+
+def trim_pair(measure_offsets, measure_ratio):
+    """Offset codes with RF off, then gain codes from the I/Q tone ratio, checked once.
+
+    measure_offsets(codes) is as for offset_search. measure_ratio(offset_codes,
+    gain_codes) returns the gain of I over Q in dB. A residual of more than 0.6
+    of a step after the first gain codes is taken out from those codes.
+    """
+    found = offset_search(measure_offsets)
+    centre = {channel: GAIN_CENTRE for channel in CHANNELS}
+    ratio = measure_ratio(found.codes, centre)
+    gains = gain_codes(ratio)
+    residual = measure_ratio(found.codes, gains)
+    if abs(residual) > 0.6 * GAIN_STEP_DB:
+        gains = gain_codes(residual, start=gains)
+    return TrimResult(found, ratio, residual, gains)

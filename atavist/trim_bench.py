@@ -83,6 +83,7 @@ class Sample:
         self.runs = 0
         self.simulated = 0.0
         self.known = {}
+        self.phase_deg = None
 
     def apply(self, vdd, temp, **parameters):
         for name, value in {"vdd": vdd, **parameters}.items():
@@ -140,11 +141,13 @@ class Sample:
                    rf_on=1, frf=f"{FLO + fif:g}")
         data = self.transient(settle + window)
         stop = data[-1, 0]
-        gains_db, offsets_v = {}, {}
+        gains_db, offsets_v, tones = {}, {}, {}
         for column, channel in ((1, "i"), (2, "q")):
             fit = measure.fit_tones(data[:, 0], data[:, column], if_tones(fif, FLO), stop - window, stop)
             gains_db[channel] = ssb_gain_db(fit.tones[fif], PRF_DBM)
             offsets_v[channel] = fit.dc
+            tones[channel] = fit.tones[fif]
+        self.phase_deg = measure.phase_difference_deg(tones["q"], tones["i"])
         return gains_db, offsets_v
 
 
@@ -152,28 +155,27 @@ def run_sample(sample, corner_vdd, corner_temp):
     centre = {"i": trim.GAIN_CENTRE, "q": trim.GAIN_CENTRE}
     zero = {"i": 0, "q": 0}
 
-    # offset codes, RF off and LO on
-    found = trim.offset_search(lambda codes: sample.offsets(codes, TRIM_VDD, TRIM_TEMP, centre))
-    untrimmed = found.history[0][1]
+    def ratio(offsets, gains):
+        gains_db, _ = sample.conversion(offsets, gains, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE)
+        return gains_db["i"] - gains_db["q"]
 
-    # gain codes from one I/Q ratio, checked once
-    gains_db, _ = sample.conversion(found.codes, centre, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE)
-    ratio = gains_db["i"] - gains_db["q"]
-    gains = trim.gain_codes(ratio)
-    checked_db, _ = sample.conversion(found.codes, gains, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE)
-    residual = checked_db["i"] - checked_db["q"]
-    if abs(residual) > 0.6 * trim.GAIN_STEP_DB:
-        gains = trim.gain_codes(residual, start=gains)
+    # offset codes with RF off and LO on, then gain codes from the I/Q ratio
+    trimmed = trim.trim_pair(lambda codes: sample.offsets(codes, TRIM_VDD, TRIM_TEMP, centre), ratio)
+    found, gains = trimmed.offset, trimmed.gain_codes
+    untrimmed = found.history[0][1]
 
     # held codes at the corner
     before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp, settle=BEFORE_SETTLE)
+    phase_before = sample.phase_deg
     after_db, after_v = sample.conversion(found.codes, gains, corner_vdd, corner_temp)
     return {
         "draw_checks": sample.checks, "simulated_ns": sample.simulated * 1e9, "runs": sample.runs,
         "untrimmed_mv": {channel: value * 1e3 for channel, value in untrimmed.items()},
-        "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": ratio, "checked_db": residual,
+        "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": trimmed.ratio_db,
+        "checked_db": trimmed.checked_db,
         "gain_codes": gains, "before_db": before_db, "before_mv": {c: v * 1e3 for c, v in before_v.items()},
         "after_db": after_db, "after_mv": {c: v * 1e3 for c, v in after_v.items()},
+        "phase_before_deg": phase_before, "phase_after_deg": sample.phase_deg,
     }
 
 
@@ -186,6 +188,8 @@ def report(result, seed):
     print(f"# sample {seed}: I/Q ratio {result['ratio_db']:+.3f} dB at codes 8/8 ({RATIO_IF / 1e9:g} GHz IF), {result['checked_db']:+.3f} dB after the gain codes")
     print(f"# sample {seed}: at the corner, offsets before trim {result['before_mv']['i']:+.2f}/{result['before_mv']['q']:+.2f} mV, "
           f"after {result['after_mv']['i']:+.2f}/{result['after_mv']['q']:+.2f} mV")
+    print(f"# sample {seed}: at the corner, I/Q phase before trim {result['phase_before_deg']:.3f} deg, "
+          f"after {result['phase_after_deg']:.3f} deg")
     before, after = result["before_db"], result["after_db"]
     print(f"imbalance_before_db = {abs(before['i'] - before['q']):.4f}")
     print(f"imbalance_after_db = {abs(after['i'] - after['q']):.4f}")

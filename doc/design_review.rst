@@ -2,9 +2,9 @@
 .. design_review.rst    review findings and the runs that answer them
 .. ------------------------------------------------------------------------------
 
-=========================
+==========================
 atavist-quad design review
-=========================
+==========================
 
 1 Findings on the plan
 ======================
@@ -153,7 +153,7 @@ listed below with the fix and the run that covers each one.
      - CI cost 340 CPU-minutes, twice the budget.
      - blocking
      - Trim steps from their own operating point over short windows (0.115 ns offset steps, a 4 GHz IF for the 27 C ratio, fits over 0.1 to 0.25 ns), p1db as one resumed transient of three power steps, and the long benches listed first (doc/notes/ci_cost.md).
-     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes in one run, 14.1 minutes and 84.4 CPU-minutes in the run after the third core drawing, against 200 (README.md, section 6).
+     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes in one run, 14.1 minutes and 84.4 CPU-minutes in the run after the third core drawing, and 16.2 minutes and 96.5 CPU-minutes for ``make signoff`` with the model bench added, against 200 (README.md, section 6).
 
 4 Findings on the drawn-core plan
 =================================
@@ -179,7 +179,7 @@ netlists. Its four findings are listed below.
      - The CPU budget left out the overhead outside the benches.
      - major
      - A least-squares fit of DC and the tones over part of an IF period, with stop and resume in place of resets where the operating point allows (doc/notes/ci_cost.md).
-     - README.md, section 6: the fresh-clone total of 84.4 CPU-minutes (151.6 in an earlier run on a more heavily loaded machine), measured by ``time``, and each bench's time from its logs.
+     - README.md, section 6: 96.5 CPU-minutes for ``make signoff`` with the model bench (84.4 on a fresh clone before it, 151.6 in an earlier run on a more heavily loaded machine), measured by ``time``, and each bench's time from its logs.
    * - D3
      - Inside the drawn core the ladder would close part of the feedback, so tia_loop would read a loop gain of 1.17 at code 0.
      - major
@@ -212,3 +212,38 @@ temperature and passives that the specification allows
      - major
      - None. Raising Z_T for this crossing raises the quads' output offset against a DAC range that already covers it with little margin.
      - ``conv`` at slow_rc_bcs: 4.12 dB on the schematic, 2.84 dB on the extracted core, against 4 dB. Listed in signoff/pending as crossed_slow_rc_bcs_gain.
+
+6 Model, trim over mismatch and datasheet
+=========================================
+
+The behavioural model and the records made with it were checked as below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - M1
+     - A model whose parameters do not come from block runs at the same corner, or whose gain departs from the transistors.
+     - blocking
+     - The model bench (atavist/model_bench.py) takes Z(f), the gain codes, the offset codes and the noise from block runs, and the quads' conversion and compression from a transient of the whole macro, at the corner of each run.
+     - Bench ``model`` of the sign-off run: gain_error_db 0.013 to 0.023 dB against 0.5 dB (model_agreement), 81 to 110 s of ngspice a corner. tests/test_model.py and tests/test_model_bench.py: a single pole, a cubic compression, a known imbalance and offset in both orders, the fits, and missing or garbled parameter files.
+   * - M2
+     - ngspice cannot give the noise of a switching quad.
+     - major
+     - The noise figure is an estimate from .noise with each quad parked in one switching state, and the model's text and the datasheet (section 7.3) say how it is formed and what it leaves out.
+     - Bench ``model``: nf_ssb_db 12.7 to 17.8 dB against the 14 dB of the stretch row noise_figure, missed at four corners and listed. The share of the I TIA's feedback rppd in the output noise is 3.2 to 3.9 % at every corner, and the bench fails if it is zero.
+   * - M3
+     - A slip in the DAC could be caught on the transistors and missed in the model.
+     - major
+     - The doubled-DAC-unit patch is planted a second time against the own row model_dac_lsb.
+     - Sign-off run: faults dac_unit_doubled and dac_unit_doubled_model both caught.
+   * - M4
+     - Trim over mismatch and its effect on a modulated signal were recorded nowhere.
+     - major
+     - ``make evm`` trims 40 model instances drawn from the measured spreads through the same trim interface as the trim bench and records QPSK EVM.
+     - ``make evm`` on the typical model: EVM median 57.1 % before and 7.16 % after trim. The offset trim saturated on 5 of 80 channels, and two instances stay at 30.6 and 36.3 % (datasheet, section 8.2; offset_coverage stays listed).

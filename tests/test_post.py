@@ -9,20 +9,13 @@ import pytest
 
 from atavist import post
 from atavist.measure import MeasureError
+from printed import figures
 
 
 def write_run(folder, name, time, columns, conditions):
     np.savetxt(folder / name, np.column_stack([time, *columns]))
     (folder / "conditions.txt").write_text("".join(f"{key} {value}\n" for key, value in conditions.items()))
 
-
-def figures(text):
-    found = {}
-    for line in text.splitlines():
-        if "=" in line and not line.startswith("#"):
-            name, value = line.split("=", 1)
-            found[name.strip()] = float(value.split()[0])
-    return found
 
 
 @pytest.mark.parametrize("q_lead, expected", [(90, 90), (-90, -90)])

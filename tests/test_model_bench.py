@@ -1,0 +1,402 @@
+# ------------------------------------------------------------------------------
+# test_model_bench.py    the model bench's own readers and fits
+# ------------------------------------------------------------------------------
+
+import math
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+from atavist import core_devices, model, model_bench
+from atavist.measure import MeasureError
+from printed import figures
+
+CASES = Path(__file__).parent / "cases" / "model_bench"
+SWITCHES = Path(__file__).parent / "cases" / "core_devices"
+
+
+
+# ------------------------------------------------------------------------------
+# Transimpedance fit
+# ------------------------------------------------------------------------------
+
+def response(frequency, zt, zeros, poles):
+    s = 1j * np.asarray(frequency)
+    value = np.full(s.shape, complex(zt))
+    for zero in zeros:
+        value = value * (1 - s / zero)
+    for pole in poles:
+        value = value / (1 - s / pole)
+    return value
+
+
+FREQUENCY = np.geomspace(0.1e9, 100e9, 61)
+
+
+def test_two_real_poles_are_recovered():
+    data = response(FREQUENCY, 250.0, [], [-8e9, -30e9])
+    zt, zeros, poles = model_bench.fit_rational(FREQUENCY, data, 0, 2)
+    assert zt == pytest.approx(250.0, rel=1e-6)
+    assert sorted(pole.real for pole in poles) == pytest.approx([-30e9, -8e9], rel=1e-6)
+    assert zeros == []
+
+
+def test_complex_pair_and_zero_are_recovered():
+    pair = [complex(-14e9, 11e9), complex(-14e9, -11e9)]
+    data = response(FREQUENCY, 223.0, [-250e9], pair)
+    zt, zeros, poles = model_bench.fit_rational(FREQUENCY, data, 1, 2)
+    assert zt == pytest.approx(223.0, rel=1e-6)
+    assert zeros[0] == pytest.approx(-250e9, rel=1e-5)
+    assert sorted(poles, key=lambda pole: pole.imag) == pytest.approx(sorted(pair, key=lambda pole: pole.imag), rel=1e-6)
+
+
+def test_right_half_plane_zero_is_mirrored_and_keeps_the_magnitude():
+    pair = [complex(-14e9, 11e9), complex(-14e9, -11e9)]
+    data = response(FREQUENCY, 223.0, [250e9], pair)
+    fit = model_bench.fit_transimpedance(FREQUENCY, data)
+    assert fit.zeros_hz[0] == pytest.approx(-250e9, rel=1e-4)
+    assert fit.zt_ohm == pytest.approx(223.0, rel=1e-6)
+    assert fit.error_db < 1e-6
+    assert all(root.real < 0 for root in fit.zeros_hz + fit.poles_hz)
+    # mirrored roots give a valid parameter set
+    assert fit.channel().transimpedance(0.0)[()] == pytest.approx(223.0)
+
+
+def test_simplest_order_is_taken():
+    data = response(FREQUENCY, 100.0, [], [-12e9])
+    fit = model_bench.fit_transimpedance(FREQUENCY, data)
+    assert len(fit.poles_hz) == 1 and not fit.zeros_hz
+    assert fit.corner_hz == pytest.approx(12e9, rel=0.01)
+
+
+def test_typical_ac_run_is_fitted_within_the_tolerance():
+    data = np.loadtxt(CASES / "ac_typical_i.txt")
+    fit = model_bench.fit_transimpedance(data[:, 0], data[:, 1] + 1j * data[:, 2])
+    assert fit.error_db <= model_bench.FIT_TOLERANCE
+    assert fit.zt_ohm == pytest.approx(222.95, abs=0.2)
+    assert fit.corner_hz == pytest.approx(16.18e9, rel=0.005)
+
+
+def test_unfittable_response_fails():
+    # a notch inside the band cannot be met by the orders tried
+    data = response(FREQUENCY, 200.0, [complex(-0.2e9, 5e9), complex(-0.2e9, -5e9)], [-4e9, -4e9, -30e9])
+    with pytest.raises(MeasureError, match="no fit"):
+        model_bench.fit_transimpedance(FREQUENCY, data, orders=((0, 1), (0, 2)))
+
+
+def test_response_without_a_corner_fails():
+    data = response(FREQUENCY, 200.0, [], [-1e12])
+    with pytest.raises(MeasureError, match="3 dB"):
+        model_bench.fit_transimpedance(FREQUENCY, data)
+
+
+def test_garbled_response_fails():
+    data = response(FREQUENCY, 200.0, [], [-10e9])
+    data[5] = np.nan
+    with pytest.raises(MeasureError, match="finite"):
+        model_bench.fit_rational(FREQUENCY, data, 0, 1)
+
+
+# ------------------------------------------------------------------------------
+# Compression
+# ------------------------------------------------------------------------------
+
+def test_compression_from_three_exact_points():
+    drives = [model_bench.drive(power) for power in (-30, -15, -9)]
+    amplitudes = [1.3 * a * (1 - 0.9 * a ** 2) for a in drives]
+    gain, k3 = model_bench.compression_fit(drives, amplitudes)
+    assert gain == pytest.approx(1.3, rel=1e-9)
+    assert k3 == pytest.approx(0.9, rel=1e-9)
+    # expansion keeps its sign
+    amplitudes = [1.3 * a * (1 + 0.2 * a ** 2) for a in drives]
+    assert model_bench.compression_fit(drives, amplitudes)[1] == pytest.approx(-0.2, rel=1e-9)
+
+
+def test_drive_is_the_open_circuit_differential_peak():
+    # 0 dBm available from 100 ohm: 1 mW = a^2 / (8 * 100)
+    assert model_bench.drive(0.0) == pytest.approx(math.sqrt(0.8))
+
+
+@pytest.mark.parametrize("drives, amplitudes", [([0.1, 0.1, 0.1], [0.1, 0.1, 0.1]), ([0.1, 0.2], [0.1]),
+                                                ([0.1, 0.2, 0.3], [0.1, -0.2, 0.3]), ([0.1, 0.2], [0.1, math.nan])])
+def test_bad_compression_input_fails(drives, amplitudes):
+    with pytest.raises(MeasureError):
+        model_bench.compression_fit(drives, amplitudes)
+
+
+# ------------------------------------------------------------------------------
+# Quad currents
+# ------------------------------------------------------------------------------
+
+def test_differential_current_sums_c_p_less_c_n():
+    table = core_devices.switches(SWITCHES / "extracted.spice")
+    saves, lets = model_bench.current_lines(table, "xdut.xcore")
+    assert saves.count("[ic]") == 32
+    for channel, line in zip(("i", "q"), lets):
+        plus, minus = line.split(f"let id_{channel} = ", 1)[1].split(" - ")
+        expected_plus = {core_devices.probe("xdut.xcore", name, "ic")
+                         for role in ("pp", "np") for name in table[(channel, role)]}
+        expected_minus = {core_devices.probe("xdut.xcore", name, "ic")
+                          for role in ("pn", "nn") for name in table[(channel, role)]}
+        assert set(plus.strip("()").split(" + ")) == expected_plus
+        assert set(minus.strip("()").split(" + ")) == expected_minus
+
+
+def test_differential_current_needs_every_switch():
+    with pytest.raises(MeasureError, match="3 switches"):
+        model_bench.current_lines(core_devices.switches(SWITCHES / "one_missing.spice"), "xdut.xcore")
+
+
+def test_collector_tones_hold_the_if_and_its_lo_sidebands():
+    tones = model_bench.collector_tones(1e9, 240e9, harmonics=2)
+    assert tones == (1e9, 239e9, 240e9, 241e9, 479e9, 480e9, 481e9)
+
+
+def test_steps_give_known_tones_and_short_data_fails():
+    time = np.arange(0, 0.65e-9 + 0.05e-12, 0.1e-12)
+    lo = 240e9
+    vi = 0.004 + 0.0364 * np.cos(2 * np.pi * 1e9 * time + 2.0) + 0.002 * np.cos(2 * np.pi * 2 * lo * time)
+    vq = 0.0350 * np.cos(2 * np.pi * 1e9 * time + 2.0 + math.pi / 2)
+    current_i = 1.6e-4 * np.cos(2 * np.pi * 1e9 * time + 2.1) + 1e-3 * np.cos(2 * np.pi * 3 * lo * time)
+    current_q = 1.5e-4 * np.cos(2 * np.pi * 1e9 * time - 1.0)
+    data = np.column_stack((time, vi, vq, current_i, current_q))
+    step, = model_bench.fit_steps(data, [(-30.0, 0.65e-9, 0.25e-9)])
+    assert abs(step.outputs["i"]) == pytest.approx(0.0364, rel=1e-4)
+    assert np.angle(step.outputs["i"]) == pytest.approx(2.0, abs=1e-3)
+    assert abs(step.outputs["q"]) == pytest.approx(0.0350, rel=1e-4)
+    assert abs(step.currents["i"]) == pytest.approx(1.6e-4, rel=1e-4)
+    assert np.angle(step.currents["q"]) == pytest.approx(-1.0, abs=1e-3)
+    with pytest.raises(MeasureError, match="before its last step"):
+        model_bench.fit_steps(data, [(-30.0, 0.65e-9, 0.25e-9), (-15.0, 1.05e-9, 0.4e-9)])
+
+
+# ------------------------------------------------------------------------------
+# Noise and offsets
+# ------------------------------------------------------------------------------
+
+NOISE_NAMES = ("onoise_spectrum", *model_bench.SOURCE_NOISE, model_bench.RF_NOISE)
+
+
+def test_noise_densities_and_source_removal():
+    found = model_bench.read_noise(CASES / "noise_i.txt", NOISE_NAMES)
+    assert found["onoise_spectrum"] == pytest.approx(8.6644827443e-09)
+    own = model_bench.circuit_noise(found)
+    assert own == pytest.approx(8.6644827443e-09 ** 2 - 6.2753465027e-13 ** 2 - 6.4518542489e-13 ** 2, rel=1e-12)
+    assert found[model_bench.RF_NOISE] ** 2 / found["onoise_spectrum"] ** 2 == pytest.approx(0.03487, abs=1e-5)
+
+
+def test_source_noise_above_the_total_fails():
+    found = {"onoise_spectrum": 1e-9, "onoise_rrfp": 0.8e-9, "onoise_rrfn": 0.8e-9}
+    with pytest.raises(MeasureError, match="not positive"):
+        model_bench.circuit_noise(found)
+
+
+@pytest.mark.parametrize("name, message", [("noise_garbled.txt", "finite"), ("noise_no_rf.txt", "lacks"),
+                                           ("absent.txt", "missing")])
+def test_bad_noise_files_fail(name, message):
+    with pytest.raises(MeasureError, match=message):
+        model_bench.read_noise(CASES / name, NOISE_NAMES)
+
+
+def test_noise_printed_twice_fails(tmp_path):
+    text = (CASES / "noise_i.txt").read_text()
+    (tmp_path / "twice.txt").write_text(text + "onoise_rrfp = 1e-12\n")
+    with pytest.raises(MeasureError, match="twice"):
+        model_bench.read_noise(tmp_path / "twice.txt", NOISE_NAMES)
+
+
+def offset_sweeps(step):
+    rising = np.column_stack((np.arange(0, 16), step * np.arange(0, 16) + 1e-3))
+    falling = np.column_stack((np.arange(0, -17, -1), step * np.arange(0, -17, -1) + 1e-3))
+    return rising, falling
+
+
+def test_offsets_in_code_order():
+    values = model_bench.merge_offsets(*offset_sweeps(3.2e-3))
+    assert len(values) == 32
+    assert values[0] == pytest.approx(-16 * 3.2e-3 + 1e-3)
+    assert values[16] == pytest.approx(1e-3)
+    assert values[-1] == pytest.approx(15 * 3.2e-3 + 1e-3)
+    assert np.all(np.diff(values) > 0)
+
+
+def test_offset_sweep_with_a_missing_code_fails():
+    rising, falling = offset_sweeps(3.2e-3)
+    with pytest.raises(MeasureError, match="falling"):
+        model_bench.merge_offsets(rising, falling[:-1])
+    rising[4, 0] = 5
+    with pytest.raises(MeasureError, match="rising"):
+        model_bench.merge_offsets(rising, falling)
+
+
+# ------------------------------------------------------------------------------
+# Block runs on a stand-in session
+# ------------------------------------------------------------------------------
+
+class StandIn:
+    """Answers the block runs: a one-pole Z on the driven channel, a DAC line, and |Z| by gain code."""
+
+    def __init__(self, folder, zt=220.0, garble=False, silent=False):
+        self.folder, self.zt, self.garble, self.silent = Path(folder), zt, garble, silent
+        self.lines, self.drive, self.code, self.sweep = [], {}, 0, None
+
+    def command(self, line):
+        self.lines.append(line)
+        words = line.split()
+        if words[0] == "alter" and words[1].startswith("@it"):
+            self.drive[words[1][1:5]] = float(words[-1])
+        elif words[0] == "alter" and words[1] == "vgi3":
+            self.code = 8 if float(words[-1]) > 0 else 0
+        elif words[0] == "dc":
+            self.sweep = [float(word) for word in words[2:]]
+        elif words[0] == "wrdata" and not self.silent:
+            self.write(Path(words[1]), words[2:])
+        return []
+
+    def values(self, line):
+        self.lines.append(line)
+        pairs = (("itip", "itin", "itqp", "itqn"), ("itqp", "itqn", "itip", "itin"))
+        if not any([self.drive.get(name) for name in pair] == [1, -1, 0, 0] for pair in pairs):
+            return {}
+        return {"zmag": self.zt * (1 + 0.01 * self.code)}
+
+    def write(self, path, vectors):
+        if vectors == ["zt_re", "zt_im"]:
+            frequency = np.geomspace(0.1e9, 100e9, 61)
+            value = self.zt / (1 + 1j * frequency / 15e9)
+            rows = np.column_stack((frequency, value.real, value.imag))
+        else:
+            start, stop, step = self.sweep
+            codes = np.arange(start, stop + step / 2, step)
+            rows = np.column_stack((codes, 3.3e-3 * codes))
+        lines = [" ".join(f"{value:.10e}" for value in row) for row in rows]
+        if self.garble:
+            lines[3] = lines[3].replace("e+", "e?", 1)
+        path.write_text("\n".join(lines) + "\n")
+
+
+class Runs(model_bench.Runs):
+    def __init__(self, folder, session):
+        self.folder, self.name, self.session, self.seconds, self.mark = Path(folder), "standin", session, {}, 0.0
+
+    def part(self, label):
+        self.seconds[label] = 0.0
+
+
+def test_transimpedance_runs_drive_one_channel_at_a_time(tmp_path):
+    session = StandIn(tmp_path)
+    sweeps, codes = model_bench.transimpedance_runs(Runs(tmp_path, session), 2.5)
+    frequency, values = sweeps["i"]
+    assert abs(values[0]) == pytest.approx(220.0, rel=1e-3)
+    assert len(codes["i"]) == len(codes["q"]) == 16
+    # one pair on at a time, +1 drawn from c_p and -1 from c_n
+    assert all(value == 220.0 * (1 + 0.01 * (8 if code >= 8 else 0)) for code, value in enumerate(codes["i"]))
+    assert "let zt = (v(if_qp) - v(if_qn)) / 2" in session.lines
+    assert session.drive == {"itip": 0, "itin": 0, "itqp": 0, "itqn": 0}
+    index = session.lines.index("alter @itip[acmag] = 1")
+    assert session.lines[index + 1] == "alter @itin[acmag] = -1"
+
+
+def test_offset_runs_read_both_sweeps(tmp_path):
+    offsets = model_bench.offset_runs(Runs(tmp_path, StandIn(tmp_path)))
+    assert offsets["q"][0] == pytest.approx(-16 * 3.3e-3)
+    assert offsets["i"][-1] == pytest.approx(15 * 3.3e-3)
+
+
+def test_garbled_run_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="not a number"):
+        model_bench.transimpedance_runs(Runs(tmp_path, StandIn(tmp_path, garble=True)), 2.5)
+
+
+def test_missing_run_output_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model_bench.offset_runs(Runs(tmp_path, StandIn(tmp_path, silent=True)))
+
+
+# ------------------------------------------------------------------------------
+# Model and figures
+# ------------------------------------------------------------------------------
+
+def parts(worse):
+    """Block results and steps in which channel `worse` has the lower gain, more noise and the larger LSB."""
+    fits, codes, offsets, noise, steps = {}, {}, {}, {}, []
+    for channel in model.CHANNELS:
+        low = channel == worse
+        fits[channel] = model_bench.RationalFit(220.0, [], [complex(-15e9, 0)], 0.02 if low else 0.01, 15e9)
+        codes[channel] = [40 + 0.1 * code for code in range(16)]
+        lsb = 3.6e-3 if low else 3.2e-3
+        offsets[channel] = [lsb * code for code in model.OFFSET_CODES]
+        noise[channel] = {"onoise_spectrum": 9e-9 if low else 8e-9, "onoise_rrfp": 1e-12, "onoise_rrfn": 1e-12,
+                          model_bench.RF_NOISE: 1.6e-9}
+    for power, squeeze in ((-30.0, {"i": 1.0, "q": 1.0}), (-15.0, {"i": 0.98, "q": 0.97}), (-9.0, {"i": 0.9, "q": 0.88})):
+        a = model_bench.drive(power)
+        outputs, currents = {}, {}
+        for channel, phase in (("i", 0.3), ("q", 0.3 + math.pi / 2)):
+            scale = 0.95 if channel == worse else 1.0
+            currents[channel] = 5.8e-3 * a * np.exp(1j * phase)
+            outputs[channel] = scale * 220.0 * currents[channel] * squeeze[channel] / (1 + 1j * 1e9 / 15e9)
+        steps.append(model_bench.Step(power, 0.0, outputs, currents, {"i": 1e-3, "q": -2e-3}))
+    return fits, codes, offsets, noise, steps
+
+
+@pytest.mark.parametrize("worse", ["i", "q"])
+def test_figures_take_the_worse_channel(capsys, worse):
+    fits, codes, offsets, noise, steps = parts(worse)
+    macro, slopes = model_bench.build_model("typical", fits, codes, offsets, noise, steps)
+    assert min(slopes.values()) < macro.compression_v2 < max(slopes.values())
+    assert macro.channels["i"].zt_ohm == 220.0
+    model_bench.report(macro, fits, steps, noise, slopes)
+    found = figures(capsys.readouterr().out)
+    other = "q" if worse == "i" else "i"
+    # the model ignores the 5 % output loss of the worse channel, so its error is 0.45 dB
+    assert found["gain_error_db"] == pytest.approx(-20 * math.log10(0.95), abs=0.01)
+    assert found[f"transistor_gain_{worse}_db"] < found[f"transistor_gain_{other}_db"]
+    assert found["dac_lsb_mv"] == pytest.approx(3.6, rel=1e-6)
+    assert found["nf_ssb_db"] == pytest.approx(macro.noise_figure_db(worse), abs=1e-3)
+    assert macro.noise_figure_db(worse) > macro.noise_figure_db(other)
+    assert found["zt_fit_error_db"] == pytest.approx(0.02)
+    assert found["model_iq_phase_deg"] == pytest.approx(-90, abs=1e-6)
+    assert found["rf_noise_share"] > 0
+
+
+def test_silent_rf_resistor_fails(capsys):
+    fits, codes, offsets, noise, steps = parts("i")
+    noise["i"][model_bench.RF_NOISE] = 0.0
+    macro, slopes = model_bench.build_model("typical", fits, codes, offsets, noise, steps)
+    with pytest.raises(MeasureError, match="no noise"):
+        model_bench.report(macro, fits, steps, noise, slopes)
+
+
+def test_model_file_reads_back(tmp_path):
+    macro, _ = model_bench.build_model("typical", *parts("q"))
+    model.save(macro, tmp_path / "model.json")
+    again = model.load(tmp_path / "model.json")
+    assert again.gain_db("q") == pytest.approx(macro.gain_db("q"))
+    assert again.channels["i"].offset(15) == pytest.approx(15 * 3.2e-3)
+
+
+def test_incomplete_environment_exits(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit) as stop:
+        model_bench.environment()
+    assert "incomplete" in str(stop.value)
+
+
+def test_power_steps_fit_the_odd_if_harmonics():
+    # a 4 % third harmonic over a 0.4 ns window, which the small-signal tone set misreads
+    time = np.arange(0, 1.05e-9 + 0.05e-12, 0.1e-12)
+    wave = 0.2 * np.cos(2 * np.pi * 1e9 * time + 0.7) + 0.008 * np.cos(2 * np.pi * 3e9 * time + 0.2)
+    current = 1e-3 * np.cos(2 * np.pi * 1e9 * time)
+    data = np.column_stack((time, wave, wave, current, current))
+    first, second = model_bench.fit_steps(data, [(-30.0, 0.65e-9, 0.25e-9), (-15.0, 1.05e-9, 0.4e-9)])
+    assert abs(second.outputs["i"]) == pytest.approx(0.2, rel=1e-6)
+    assert abs(abs(first.outputs["i"]) / 0.2 - 1) > 1e-3
+
+
+def test_nodesets_name_every_core_npn():
+    text = model_bench.core_nodesets(SWITCHES / "extracted.spice")
+    devices = core_devices.npn_devices(SWITCHES / "extracted.spice")
+    assert text.count("=5") == len(devices) and len(devices) >= 32
+    assert all(line.startswith(".nodeset v(xcore.") for line in text.splitlines())
+    assert f"v(xcore.{devices[0][0]}.t)=5" in text

@@ -32,7 +32,9 @@ Each ladder's input side (lad_*) and the beta helper's emitter (vb_tail_drive) a
 
 ## 2 Results
 
-The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`signoff run signoff/atavist_quad.toml`, called by `.ci/run` on a fresh clone), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro with the extracted core (Magic capacitance extraction of aq_core) and the other blocks on their schematics with estimated wire loads. signoff's own report calls this netlist "schematic", since four of the five blocks are not drawn. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm.
+The datasheet, doc/datasheet.rst, gives the operating conditions, the margins, the curves, the behavioural model, the trim over mismatch with its QPSK EVM, and the layout.
+
+The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`signoff run signoff/atavist_quad.toml`, called by `.ci/run` on a fresh clone), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro with the extracted core (Magic capacitance extraction of aq_core) and the other blocks on their schematics with estimated wire loads, and the model rows come from the model bench of the same run. signoff's own report calls this netlist "schematic", since four of the five blocks are not drawn. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -54,13 +56,14 @@ The table gives every row of the specification with its limit and the worst figu
 | startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.35 V | slow_cold | met |
 | dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.78 mV | fast_hot | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.130 dB | fast_cold | met |
-| model_agreement, model against transistors | ≤ 0.5 dB | not measured | | pending, the model is not built |
+| model_agreement, model against transistors | ≤ 0.5 dB | 0.023 dB | fast_cold | met (model bench) |
 | imbalance_before_trim (printed) | none | 0.002 to 0.236 dB | all corners and samples | printed |
-| noise_figure (stretch, model) | ≤ 14 dB | not measured | | pending, the model is not built |
+| noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 17.8 dB | slow_hot | missed at four corners, listed |
 | phase_error (stretch) | ≤ 3° | 0.31° | fast_cold | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
+| model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.78 mV | fast_hot | met (model bench) |
 
-The best figures over the corners are 9.68 dB of gain (fast_cold), 19.3 GHz of bandwidth (fast_cold) and −5.2 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.1 to 0.31° of error comes from the drawn core. Both planted faults of the macro (a swapped Q LO pair, a doubled DAC unit current) were caught in the same run.
+The best figures over the corners are 9.68 dB of gain (fast_cold), 19.3 GHz of bandwidth (fast_cold) and −5.2 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.1 to 0.31° of error comes from the drawn core. The planted faults of the macro (a swapped Q LO pair, and a doubled DAC unit current that fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run.
 
 The drawn core has its own configuration, `signoff/aq_core.toml`. In the same CI run it gave zero DRC errors in the kit's KLayout deck and an LVS match of 124 devices and 32 ports, and the planted missing ladder via was caught by LVS. Its own row, the largest extracted collector net, is 15.14 fF against 15 fF after three recorded drawings and is listed as pending. The layout is shown in `doc/aq_core_layout.png`.
 
@@ -103,6 +106,9 @@ The other targets are listed below.
 | `make tables` | the device tables of tables/, swept in ngspice at typical |
 | `make studies` | the sizing studies of studies/, at typical |
 | `make offset-coverage` | 40 mismatch samples a process at 27 C and 2.5 V, untrimmed offset against the DAC reach (doc/notes/offset_coverage.md) |
+| `make spreads` | the untrimmed imbalance and I/Q phase of the last sign-off run's trim samples into tables/spreads.json (offset-coverage adds the offsets) |
+| `make evm` | trims 40 mismatch instances of the typical model and records their QPSK EVM in build/evm |
+| `make datasheet-plots` | the datasheet's curves in build/datasheet/plots, from the last sign-off run, the EVM and two studies |
 
 ## 5 Repository
 
@@ -114,25 +120,26 @@ The folders hold the following.
 | layout/ | the gdstk script of the core, the kit PCells it places, the layout picture and the wiring bench |
 | models/ | the lumped inductor with a Q of 15 at 240 GHz, since the kit has none |
 | benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, the shared macro fixture, the block nodesets, the generated stress probes, and the studies |
-| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the offset-coverage bench, the stress and switch probe generators, the plot |
-| tables/ | npn13G2 and sg13_hv device tables and their generator |
+| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage bench, the stress and switch probe generators, the plot |
+| tables/ | npn13G2 and sg13_hv device tables and their generator, and the measured mismatch spreads (tables/spreads.json, written by atavist/spreads.py) |
 | studies/ | configurations of the sizing studies, the crossed corners and the offset coverage |
 | signoff/ | the sign-off configurations of the macro (models) and of the drawn core (analog), the locked limits and the pending list |
 | tests/ | measurement, trim and generator tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
-| doc/ | the design review table, the design notes and the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design notes and the layout picture |
 
 ## 6 CPU time
 
-The CPU time of each bench in the last whole run is given below. The figures are the ngspice time in each run's log, taken while the sign-off run kept all 8 cores busy. One ngspice thread serves each run, on the extracted core.
+The CPU time of each bench in the last whole sign-off run is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy. One ngspice thread serves each run, on the extracted core.
 
 | Bench | Runs | s each, in the run | Total, min in the run |
 |---|---|---|---|
-| trim, 4 samples | 20 | 113 to 217 | 52.5 |
-| p1db, 3 power steps in one transient | 5 | 146 to 192 | 14.2 |
-| conv | 5 | 68 to 82 | 6.2 |
-| ifbw | 5 | 61 to 89 | 6.4 |
-| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 34 | 3.0 |
-| startup | 5 | 4 to 7 | 0.5 |
-| faults (conv and dac at every corner) | 10 | | 2.1 minutes of wall time |
+| trim, 4 samples | 20 | 122 to 173 | 47.2 |
+| p1db, 3 power steps in one transient | 5 | 134 to 170 | 12.7 |
+| model, block runs and one transient | 5 | 81 to 110 | 8.1 |
+| conv | 5 | 64 to 77 | 5.9 |
+| ifbw | 5 | 65 to 78 | 5.9 |
+| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 28 | 2.3 |
+| startup | 5 | 3 to 5 | 0.3 |
+| faults (conv, dac and model at every corner) | 15 | | 4.7 minutes of wall time |
 
-The whole `.ci/run` on a fresh clone with an empty HOME took 14.1 minutes of wall time and 84.4 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 42 minutes for the same CPU time. An earlier run of the same benches on a more heavily loaded machine took 151.6 CPU-minutes. The make target `offset-coverage` is not part of CI and takes 35 CPU-minutes.
+The whole `make signoff` (the command that `.ci/run` calls after `make setup`, with the core drawn and extracted first) took 16.2 minutes of wall time and 96.5 CPU-minutes of user time (`time`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 48 minutes for the same CPU time. An earlier run of `.ci/run` on a fresh clone, before the model bench was added, took 84.4 CPU-minutes, and one on a more heavily loaded machine 151.6. The make targets outside CI take about 35 CPU-minutes (`offset-coverage`), 7 CPU-minutes (`datasheet-plots`) and a few seconds (`spreads`, `evm`).

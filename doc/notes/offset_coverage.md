@@ -55,3 +55,5 @@ The coverage stays below 3 sigma on every process. The ways to widen it, and the
 | Larger DAC unit | dac_lsb (4 mV) is 3.78 mV at fast_hot |
 | A sixth DAC bit | the specification's signed 5-bit DAC |
 | Lower Z_T | the gain row, already missed at the crossed corner of ss devices with bcs passives (doc/notes/crossed_corners.md) |
+
+The target was run again on the extraction of the third core drawing (doc/notes/core_layout.md, section 5), with the same seeds. It gave a sigma of 23.68 mV (tt), 31.11 mV (ss) and 16.29 mV (ff), and a reach over sigma of 1.81, 1.32 and 2.73. These are the spreads in tables/spreads.json that the model's EVM instances draw from (doc/datasheet.rst, section 8).
