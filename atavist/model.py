@@ -49,6 +49,11 @@ GAIN_CENTRE = 8
 FORMAT = "atavist-quad model 1"
 
 
+def drive(prf_dbm):
+    """Open-circuit differential peak of the RF source for an available power in dBm."""
+    return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (prf_dbm / 10))
+
+
 class ModelError(Exception):
     """A parameter file that is missing, garbled or out of its range."""
 
@@ -95,17 +100,13 @@ class Macro:
     # Tones
     # --------------------------------------------------------------------------
 
-    def drive(self, prf_dbm):
-        """Open-circuit differential peak of the source for an available power."""
-        return math.sqrt(8 * SOURCE_OHMS * 1e-3 * 10 ** (prf_dbm / 10))
-
     def compressed(self, amplitude):
         return amplitude * (1 - self.compression_v2 * amplitude ** 2)
 
     def output_tone(self, channel, prf_dbm, fif=FIF, gain_code=GAIN_CENTRE):
         """Complex peak of the IF tone across the load, offset left out."""
         part = self.channels[channel]
-        current = part.conversion_s * self.compressed(self.drive(prf_dbm)) * np.exp(1j * math.radians(part.conversion_deg))
+        current = part.conversion_s * self.compressed(drive(prf_dbm)) * np.exp(1j * math.radians(part.conversion_deg))
         return complex(current * part.transimpedance(fif) * part.gain_code(gain_code))
 
     def gain_db(self, channel, prf_dbm=-30.0, fif=FIF, gain_code=GAIN_CENTRE):

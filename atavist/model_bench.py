@@ -15,7 +15,7 @@ from pathlib import Path
 
 import numpy as np
 
-from . import core_devices, measure, model
+from . import core_devices, measure, model, trim_bench
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
 from .post import if_tones, ssb_gain_db
@@ -95,21 +95,6 @@ vhold_qp  b_qp  bm_qp  dc {{lo_hold}}
 vhold_qn  b_qn  bm_qn  dc {{-lo_hold}}
 
 {nodesets}
-.end
-"""
-
-MACRO_DECK = """model transient: whole macro, SSB conversion with the RF power stepped
-{header}
-.include {netlist}
-.include {root}/benches/macro_fixture.sp
-
-.param prf_dbm = {prf}
-.param frf     = {frf}
-.param arf     = {{0.5*sqrt(8*100*1e-3*pwr(10, prf_dbm/10))}}
-
-vrfp  rfp_s  0  sin(0 {{arf}} {{frf}} 0 0 0)
-vrfn  rfn_s  0  sin(0 {{arf}} {{frf}} 0 0 180)
-
 .end
 """
 
@@ -485,7 +470,7 @@ def transient_runs(runs, netlist):
             session.command(f"stop when time > {stop:g}")
             session.command(f"tran {TIME_STEP:g} 10n 0 {TIME_STEP:g}")
             continue
-        amplitude = 0.5 * drive(prf_dbm)
+        amplitude = 0.5 * model.drive(prf_dbm)
         session.command(f"alter @vrfp[sin] = [ 0 {amplitude:.6g} {FRF:g} 0 0 0 ]")
         session.command(f"alter @vrfn[sin] = [ 0 {amplitude:.6g} {FRF:g} 0 0 180 ]")
         # delete all also clears the save list, so it is given only once the transient runs
@@ -528,11 +513,6 @@ def fit_steps(data, stops):
 # Model
 # ------------------------------------------------------------------------------
 
-def drive(prf_dbm):
-    """Open-circuit differential peak of the RF source, as the model takes it."""
-    return model.Macro(corner="", compression_v2=0.0, channels={}).drive(prf_dbm)
-
-
 def build_model(corner, fits, codes, offsets, noise, steps):
     """The model at one corner from the block runs and the transient's steps.
 
@@ -540,7 +520,7 @@ def build_model(corner, fits, codes, offsets, noise, steps):
     fit errors at the power steps partly cancel. Each channel's own k3 is
     returned for the report.
     """
-    drives = [drive(step.prf_dbm) for step in steps]
+    drives = [model.drive(step.prf_dbm) for step in steps]
     slopes = {channel: compression_fit(drives, [abs(step.outputs[channel]) for step in steps])[1]
               for channel in CHANNELS}
     _, compression = compression_fit(drives, [sum(abs(value) for value in step.outputs.values()) for step in steps])
@@ -648,8 +628,9 @@ def main():
         noise = noise_runs(parked)
         parked.close()
 
-        macro_runs = Runs(folder, "model_macro", MACRO_DECK.format(header=header, netlist=netlist, root=root,
-                                                                   prf=PRF_DBM, frf=f"{FRF:g}"))
+        macro_deck = trim_bench.DECK.format(title="model transient: whole macro, SSB conversion with the RF power stepped",
+                                            header=header, netlist=netlist, root=root, prf=PRF_DBM, frf=f"{FRF:g}")
+        macro_runs = Runs(folder, "model_macro", macro_deck)
         opened.append(macro_runs)
         steps = transient_runs(macro_runs, netlist)
         macro_runs.close()

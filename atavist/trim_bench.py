@@ -55,7 +55,7 @@ def mismatch_probes(netlist):
     return (core_devices.probe("xdut.xcore", table[("i", "pp")][0], "area"),
             core_devices.probe("xdut.xcore", table[("q", "nn")][-1], "area"))
 
-DECK = """trim: whole macro with mismatch, offset and gain trim
+DECK = """{title}
 {header}
 .include {netlist}
 .include {root}/benches/macro_fixture.sp
@@ -210,7 +210,7 @@ def start_sample(bench, deck_name):
     except (KeyError, ValueError) as missing:
         sys.exit(f"{bench}: the signoff environment is incomplete ({missing})")
     deck = folder / deck_name
-    deck.write_text(DECK.format(header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
+    deck.write_text(DECK.format(title="trim: whole macro with mismatch, offset and gain trim", header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
     try:
         probes = mismatch_probes(netlist)
     except MeasureError as failure:

@@ -153,7 +153,7 @@ listed below with the fix and the run that covers each one.
      - CI cost 340 CPU-minutes, twice the budget.
      - blocking
      - Trim steps from their own operating point over short windows (0.115 ns offset steps, a 4 GHz IF for the 27 C ratio, fits over 0.1 to 0.25 ns), p1db as one resumed transient of three power steps, and the long benches listed first (doc/notes/ci_cost.md).
-     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes in one run, 14.1 minutes and 84.4 CPU-minutes in the run after the third core drawing, and 16.2 minutes and 96.5 CPU-minutes for ``make signoff`` with the model bench added, against 200 (README.md, section 6).
+     - ``.ci/run`` on a fresh clone, empty HOME, 8 cores, extracted core in: 26.5 minutes and 151.6 CPU-minutes in one run, 14.1 minutes and 84.4 CPU-minutes in the run after the third core drawing, and 18.4 minutes and 109.4 CPU-minutes for the whole ``.ci/run`` with the model bench added, against 200 (README.md, section 6).
 
 4 Findings on the drawn-core plan
 =================================
@@ -179,7 +179,7 @@ netlists. Its four findings are listed below.
      - The CPU budget left out the overhead outside the benches.
      - major
      - A least-squares fit of DC and the tones over part of an IF period, with stop and resume in place of resets where the operating point allows (doc/notes/ci_cost.md).
-     - README.md, section 6: 96.5 CPU-minutes for ``make signoff`` with the model bench (84.4 on a fresh clone before it, 151.6 in an earlier run on a more heavily loaded machine), measured by ``time``, and each bench's time from its logs.
+     - README.md, section 6: 109.4 CPU-minutes for ``.ci/run`` on a fresh clone with the model bench (84.4 on a fresh clone before it, 151.6 in an earlier run on a more heavily loaded machine), measured by ``time``, and each bench's time from its logs.
    * - D3
      - Inside the drawn core the ladder would close part of the feedback, so tia_loop would read a loop gain of 1.17 at code 0.
      - major

@@ -103,7 +103,7 @@ def test_garbled_response_fails():
 # ------------------------------------------------------------------------------
 
 def test_compression_from_three_exact_points():
-    drives = [model_bench.drive(power) for power in (-30, -15, -9)]
+    drives = [model.drive(power) for power in (-30, -15, -9)]
     amplitudes = [1.3 * a * (1 - 0.9 * a ** 2) for a in drives]
     gain, k3 = model_bench.compression_fit(drives, amplitudes)
     assert gain == pytest.approx(1.3, rel=1e-9)
@@ -115,7 +115,7 @@ def test_compression_from_three_exact_points():
 
 def test_drive_is_the_open_circuit_differential_peak():
     # 0 dBm available from 100 ohm: 1 mW = a^2 / (8 * 100)
-    assert model_bench.drive(0.0) == pytest.approx(math.sqrt(0.8))
+    assert model.drive(0.0) == pytest.approx(math.sqrt(0.8))
 
 
 @pytest.mark.parametrize("drives, amplitudes", [([0.1, 0.1, 0.1], [0.1, 0.1, 0.1]), ([0.1, 0.2], [0.1]),
@@ -330,7 +330,7 @@ def parts(worse):
         noise[channel] = {"onoise_spectrum": 9e-9 if low else 8e-9, "onoise_rrfp": 1e-12, "onoise_rrfn": 1e-12,
                           model_bench.RF_NOISE: 1.6e-9}
     for power, squeeze in ((-30.0, {"i": 1.0, "q": 1.0}), (-15.0, {"i": 0.98, "q": 0.97}), (-9.0, {"i": 0.9, "q": 0.88})):
-        a = model_bench.drive(power)
+        a = model.drive(power)
         outputs, currents = {}, {}
         for channel, phase in (("i", 0.3), ("q", 0.3 + math.pi / 2)):
             scale = 0.95 if channel == worse else 1.0

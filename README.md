@@ -142,4 +142,4 @@ The CPU time of each bench in the last whole sign-off run is given below. The fi
 | startup | 5 | 3 to 5 | 0.3 |
 | faults (conv, dac and model at every corner) | 15 | | 4.7 minutes of wall time |
 
-The whole `make signoff` (the command that `.ci/run` calls after `make setup`, with the core drawn and extracted first) took 16.2 minutes of wall time and 96.5 CPU-minutes of user time (`time`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 48 minutes for the same CPU time. An earlier run of `.ci/run` on a fresh clone, before the model bench was added, took 84.4 CPU-minutes, and one on a more heavily loaded machine 151.6. The make targets outside CI take about 35 CPU-minutes (`offset-coverage`), 7 CPU-minutes (`datasheet-plots`) and a few seconds (`spreads`, `evm`).
+The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the tests and both sign-off configurations, took 18.4 minutes of wall time and 109.4 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 55 minutes for the same CPU time. `make signoff` alone, in a working tree, took 16.2 minutes and 96.5 CPU-minutes; the bench times above are from that run, and every row figure of the two runs was the same. An earlier `.ci/run`, before the model bench was added, took 84.4 CPU-minutes, and one on a more heavily loaded machine 151.6. The make targets outside CI take about 35 CPU-minutes (`offset-coverage`), 7 CPU-minutes (`datasheet-plots`) and a few seconds (`spreads`, `evm`).
