@@ -133,7 +133,7 @@ listed below with the fix and the run that covers each one.
      - tia_loop, gain_step and dac replaced aq_bias with a VCVS replica, the quads with ideal sinks and the quad tails with an ideal source.
      - major
      - The three benches instantiate the real aq_bias fed from a bench iref, aq_match and aq_core with the LO and RF ports idle through 50 ohm, both DACs, both TIAs and both buffers. tia_loop opens Rf and the ladder's input side together and runs codes 0, 8 and 15. A shared nodeset file lets Newton converge at every corner.
-     - ``tia_loop``, ``gain_step`` and ``dac`` at every corner (rows tia_stability, gain_trim_step, dac_lsb). The whole sign-off run on the extracted core gave 102.4 degrees (fast_cold, differential loop, code 0), 0.130 dB (fast_cold) and 3.78 mV (fast_hot), all met. The moved figures are in doc/notes/tia_loop.md, section 7.
+     - ``tia_loop``, ``gain_step`` and ``dac`` at every corner (rows tia_stability, gain_trim_step, dac_lsb). The whole sign-off run on the extracted core of the third drawing gave 102.5 degrees (fast_cold, differential loop, code 0), 0.130 dB (fast_cold) and 3.78 mV (fast_hot), all met. The moved figures are in doc/notes/tia_loop.md, section 7.
    * - V2
      - p1db.sp held about 1,900 generated probe lines, and probes by schematic name would not survive extraction.
      - minor
@@ -148,7 +148,7 @@ listed below with the fix and the run that covers each one.
      - The offset DAC covers about 2 sigma of the untrimmed offset.
      - major
      - The target was built and run on the schematic and on the extracted core. Rf was cut from 530 to 478 ohm with the DAC unit raised to hold its step, which moves the reach over sigma up by 8 %. Coverage of 3 sigma was not reached, because each further way costs a locked row or the 5-bit DAC of the specification (doc/notes/offset_coverage.md, section 5).
-     - ``make offset-coverage`` (40 samples a process at 27 C and 2.5 V). Extracted core: reach over sigma 1.81 (tt), 1.32 (ss) and 2.74 (ff), with 2, 11 and 0 of 80 channels past the mean reach. Listed in signoff/pending as offset_coverage. offset_after_trim is met on the four CI samples at every corner, 7.58 mV at most (slow_cold, sample 4).
+     - ``make offset-coverage`` (40 samples a process at 27 C and 2.5 V). Extracted core: reach over sigma 1.81 (tt), 1.32 (ss) and 2.74 (ff), with 2, 11 and 0 of 80 channels past the mean reach; on the third drawing 1.81, 1.32 and 2.73 (doc/notes/offset_coverage.md). Listed in signoff/pending as offset_coverage. offset_after_trim is met on the four CI samples at every corner, 7.58 mV at most (slow_cold, sample 4).
    * - V5
      - CI cost 340 CPU-minutes, twice the budget.
      - blocking

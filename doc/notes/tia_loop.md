@@ -100,4 +100,4 @@ The quads' collectors add little to the TIA input beside the pair, the bleeds an
 
 Each analysis of these benches recomputes the operating point, and at the slow and hot corners Newton did not converge from zero, so each one fell back to gmin stepping (about 2.5 s each, 40 to 56 s a run). The cause is the self-heating node of the kit's npn13G2, whose temperature rise of 4 to 11 K starts at 0 K. benches/block_nodesets.inc gives every block bench its node levels and a rise of 5 K on every self-heating node, and Newton then converges directly at every corner. One run of tia_loop, gain_step, dac and bias_loop now takes 3.5 to 16 s of CPU (user time of `signoff sim`), 119 s over the five corners for all four.
 
-Rf was later cut from 530 to 478 ohm for the offset range (doc/notes/quad_offset.md, section 5), and the core is now simulated from its extraction. In the whole sign-off run on the extracted core the least margin is 102.4 deg (fast_cold, differential loop, code 0), and at typical the DC loop gain is 2.05, 1.94 and 1.84 and Z_T is 243, 267 and 293 ohm at codes 0, 8 and 15.
+Rf was later cut from 530 to 478 ohm for the offset range (doc/notes/quad_offset.md, section 5), and the core is now simulated from its extraction. In the whole sign-off run on the extracted core the least margin is 102.4 deg (fast_cold, differential loop, code 0), and 102.5 deg on the third drawing of the core, and at typical the DC loop gain is 2.05, 1.94 and 1.84 and Z_T is 243, 267 and 293 ohm at codes 0, 8 and 15.
