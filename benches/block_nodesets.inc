@@ -11,7 +11,7 @@
 * ------------------------------------------------------------------------------
 .nodeset v(vb_tail)=1.0 v(vb_dac)=0.75 v(xbias.col_ref)=1.8 v(xbias.pb)=0.72
 + v(xbias.pg)={vdd-0.9} v(xbias.pg2)={vdd-0.85} v(ref)=0.8
-+ v(xbias.pc)=0.75 v(xbias.pe)=0.06
++ v(xbias.pc)=0.75 v(xbias.pe)=0.11
 
 * ------------------------------------------------------------------------------
 * TIA inputs and outputs, buffer outputs

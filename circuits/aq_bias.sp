@@ -58,16 +58,20 @@ xccomp col_ref vss cap_cmim w=36.5u l=36.5u
 xrst  col_ref vss vss rppd w=0.5u l=193u b=0
 
 * ------------------------------------------------------------------------------
-* Quad emitter tails, 4 mA each
+* Quad emitter tails, 2.5 mA each
 * ------------------------------------------------------------------------------
-xqtip tail_ip vb_tail etip vss npn13G2 Nx=4
-xrtip etip vss vss rppd w=10u l=1.18u b=0
-xqtin tail_in vb_tail etin vss npn13G2 Nx=4
-xrtin etin vss vss rppd w=10u l=1.18u b=0
-xqtqp tail_qp vb_tail etqp vss npn13G2 Nx=4
-xrtqp etqp vss vss rppd w=10u l=1.18u b=0
-xqtqn tail_qn vb_tail etqn vss npn13G2 Nx=4
-xrtqn etqn vss vss rppd w=10u l=1.18u b=0
+* The quads' offset per unit of switch mismatch falls with the tail current
+* while the gain holds (doc/notes/offset_sources.md). 2.5 mA keeps the
+* standing emitter current above the RF peak at P1dB at slow_hot. 65 ohm under
+* Nx = 3 keeps the tails' 0.15 V.
+xqtip tail_ip vb_tail etip vss npn13G2 Nx=3
+xrtip etip vss vss rppd w=5.8u l=1.18u b=0
+xqtin tail_in vb_tail etin vss npn13G2 Nx=3
+xrtin etin vss vss rppd w=5.8u l=1.18u b=0
+xqtqp tail_qp vb_tail etqp vss npn13G2 Nx=3
+xrtqp etqp vss vss rppd w=5.8u l=1.18u b=0
+xqtqn tail_qn vb_tail etqn vss npn13G2 Nx=3
+xrtqn etqn vss vss rppd w=5.8u l=1.18u b=0
 
 * 20 k bleeds hold each emitter node one V_BE under vb_lo while the tails are
 * off, which keeps the tails under 1.6 V V_CE before iref. They add 47 uA.
@@ -79,17 +83,24 @@ xrbqn tail_qn vss vss rppd w=0.5u l=38.5u b=0
 * ------------------------------------------------------------------------------
 * Switch base level vb_lo
 * ------------------------------------------------------------------------------
-* A plain rppd divider at 0.727 of vdd, 360 ohm Thevenin. It needs no iref, so
-* it holds vb_lo near vdd - 0.7 V through power-up, and it sources the 26 uA
-* of switch base current with 10 mV of droop.
-xrlot vdd vb_lo vss rppd w=4u l=7.39u b=0
-xrlob vb_lo vss vss rppd w=4u l=20.15u b=0
+* A plain rppd divider at 0.684 of vdd, 360 ohm Thevenin. It needs no iref, so
+* it holds vb_lo near vdd - 0.8 V through power-up, and it sources the 26 uA
+* of switch base current with 10 mV of droop. The level sits 0.1 V under the
+* first cut's, so that at slow_cold the switch bases rise about 0.06 V above
+* the collectors at the LO peak and the tails keep 0.53 V of V_CE
+* (doc/notes/emitter_node.md).
+xrlot vdd vb_lo vss rppd w=4u l=7.89u b=0
+xrlob vb_lo vss vss rppd w=4u l=17.39u b=0
 
 * ------------------------------------------------------------------------------
 * PTAT unit reference for vb_dac
 * ------------------------------------------------------------------------------
-* Delta V_BE over rppd, 8:1 emitter ratio. The diode npn in the x8 branch drops
-* one V_BE so the x8 devices stay under 1.6 V V_CE at fast corners.
+* Delta V_BE over rppd, 8:1 in emitter area and 8:1 in collector current
+* (xmpb), so delta V_BE is V_T ln 64. The kit draws each npn13G2 instance's
+* area with 10 % sigma whatever its Nx, and that error reaches the unit divided
+* by the ln, so the current ratio halves it without adding devices. The diode
+* npn in the x8 branch drops one V_BE so the x8 devices stay under 1.6 V V_CE
+* at fast corners.
 xqp1  pb  pb  vss  vss npn13G2 Nx=1
 xqp2a pc  pb  pe   vss npn13G2 Nx=1
 xqp2b pc  pb  pe   vss npn13G2 Nx=1
@@ -101,24 +112,45 @@ xqp2g pc  pb  pe   vss npn13G2 Nx=1
 xqp2h pc  pb  pe   vss npn13G2 Nx=1
 xqls  pg2 pg2 pc   vss npn13G2 Nx=1
 
-* 4.5 k sets 12.6 uA, a 6.3 uA unit and a 3.25 mV output step at typical
-xrptat pe vss vss rppd w=1u l=14.96u b=0
+* 8.8 k sets 12.2 uA in the x8 branch and 98 uA in xqp1. A quarter of it is
+* rppd and three quarters rsil, whose +3100 ppm/K takes the unit from PTAT
+* to about a third of PTAT, near the untrimmed offset's own temperature law,
+* and whose corner spread lets the step track Z_T closer than rppd alone
+* (doc/notes/dac_reach.md).
+xrptat  pe  pe2 vss rppd w=1u l=8.22u b=0
+xrptas  pe2 vss vss rsil w=1u l=939u b=0
 
-* L = 2 um for output resistance, beyond the tables
+* L = 2 um for output resistance, beyond the tables. xmpb carries 8 and xmpc
+* 4 times the x8 branch.
 xmpa  pg2    pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
-xmpb  pb     pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
-xmpc  vb_dac pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
+xmpb  pb     pg2 vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=43.2p ad=43.2p ps=322u pd=322u
+xmpc  vb_dac pg2 vdd vdd sg13_hv_pmos w=54.8u l=2u ng=4 as=14.8p ad=14.8p ps=111u pd=111u
 
 * start-up: a weak pull-up holds sg high until the core runs and its own unit
 * copy pulls sg low. A gate on vb_tail proved too weak at slow_cold, where
 * the core stalled near 1 nA.
 xmsu  pg2 sg  pb  vss sg13_hv_nmos w=1u l=1u ng=1 as=0.27p ad=0.27p ps=2.54u pd=2.54u
 xmspu sg  vss vdd vdd sg13_hv_pmos w=0.5u l=10u ng=1 as=0.135p ad=0.135p ps=1.54u pd=1.54u
-xmsof sg  vb_dac vss vss sg13_hv_nmos w=12u l=1u ng=2 as=3.24p ad=3.24p ps=24.5u pd=24.5u
+xmsof sg  su  vss vss sg13_hv_nmos w=12u l=1u ng=2 as=3.24p ad=3.24p ps=24.5u pd=24.5u
 
-* vb_dac diode, two DAC unit devices: unit = I_PTAT / 2
-xmda  vb_dac vb_dac vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=6.54u
-xmdb  vb_dac vb_dac vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=6.54u
+* The core's own copy for the start-up sense: vb_dac also carries the iref
+* share below, which would release the start-up before the core runs.
+xmps  su  pg2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=2.7p ad=2.7p ps=21u pd=21u
+xmds  su  su  vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=6.54u
+
+* iref share of the unit, from the x10 mirror's gate line: 0.75 uA/um at
+* L = 1 um as xmpd. The unit is half this iref share and half the core's
+* PTAT share. The iref share follows neither the passives nor temperature,
+* so the step tracks Z_T over the corners (near 3.9 mV at each,
+* doc/notes/dac_reach.md) and the unit follows the untrimmed offset's weak
+* temperature law.
+xmpi  vb_dac pg  vdd vdd sg13_hv_pmos w=24.2u l=1u ng=2 as=6.53p ad=6.53p ps=50.4u pd=50.4u
+
+* vb_dac diode: eight fingers of the DAC unit, drawn as two devices like the
+* sink of cell 2, so one unit is half the x8 branch current and the diode
+* mismatches as eight units do
+xmda  vb_dac vb_dac vss vss sg13_hv_nmos w=12u l=1u ng=4 as=3.24p ad=3.24p ps=24.5u pd=24.5u
+xmdb  vb_dac vb_dac vss vss sg13_hv_nmos w=12u l=1u ng=4 as=3.24p ad=3.24p ps=24.5u pd=24.5u
 
 * ------------------------------------------------------------------------------
 * Wire estimates

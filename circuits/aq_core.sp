@@ -17,9 +17,9 @@
 * Every switch is four npn13G2 Nx = 1 in parallel. The kit draws the area of
 * each instance with a 10 % sigma whatever its Nx, and the quads' offset goes
 * with the switches' area mismatch (doc/notes/quad_offset.md), so four
-* instances halve it against one. With a 4 mA tail the on switch runs at 1 mA
-* per Nx, where fT is near 385 GHz against the 429 GHz peak at 2.3 mA per Nx
-* (tables/npn13g2.csv). The switch's total Nx of 4 is worth about 2 dB of
+* instances halve it against one. With a 2.5 mA tail the on switch runs at
+* 0.63 mA per Nx, where fT is near 330 GHz against the 429 GHz peak at 2.3 mA
+* per Nx (tables/npn13g2.csv). The switch's total Nx of 4 is worth about 2 dB of
 * gain over Nx = 2 at typical and slow_hot.
 
 * quad I, e_ip on with b_ip, e_in crossed
@@ -93,7 +93,7 @@ xq_tq_n4  t_qn  c_qn  tail_q  vss  npn13G2  Nx=1
 * series segments had unequal RC delays and alternating steps
 * (doc/notes/tia_gain_ladder.md). Open units hang on the input side, whose
 * impedance is lowest, to keep their capacitance off the output.
-* unit: 24 kohm rppd and 3.4 kohm of switch, 27.4 kohm or 52 times Rf
+* unit: 24 kohm rppd and 3.4 kohm of switch, 27.4 kohm or 53 times Rf
 
 * I ladder, p side
 xr_li_p30  lad_ip  li_sp3  vss  rppd  w=0.5u  l=46.9u  b=0

@@ -12,40 +12,40 @@
 * ------------------------------------------------------------------------------
 * RF network
 * ------------------------------------------------------------------------------
-* An L section from 100 ohm down to the quads' 14.9 ohm (Re Z_e with the LO
-* on, both quads in parallel). The series capacitors also cancel the -j5 ohm
-* of the emitter nodes. Each capacitor loads its node fully at 480 GHz, where
-* the I and Q ripples make rfp and rfn a virtual ground.
+* An L section from 100 ohm down to the quads' emitter nodes, about
+* 13 - j10 ohm each with the LO on and 2.5 mA tails. The series capacitors
+* were retuned from 3.5 to 4.2 um for those tails, 0.5 dB of conversion gain
+* at typical (doc/notes/emitter_node.md). Each capacitor loads its node fully
+* at 480 GHz, where the I and Q ripples make rfp and rfn a virtual ground.
 
 * shunt 27 pH, 41 ohm at 241 GHz
 xl_rf    rfp   rfn   aq_inductor  l=27p
 
-* series 19 fF each, -j35 ohm at 241 GHz
-xc_rf_ip rfp   e_ip  cap_cmim     w=3.5u  l=3.5u
-xc_rf_qp rfp   e_qp  cap_cmim     w=3.5u  l=3.5u
-xc_rf_in rfn   e_in  cap_cmim     w=3.5u  l=3.5u
-xc_rf_qn rfn   e_qn  cap_cmim     w=3.5u  l=3.5u
+* series 27 fF each, -j24 ohm at 241 GHz
+xc_rf_ip rfp   e_ip  cap_cmim     w=4.2u  l=4.2u
+xc_rf_qp rfp   e_qp  cap_cmim     w=4.2u  l=4.2u
+xc_rf_in rfn   e_in  cap_cmim     w=4.2u  l=4.2u
+xc_rf_qn rfn   e_qn  cap_cmim     w=4.2u  l=4.2u
 
 * ------------------------------------------------------------------------------
 * LO networks
 * ------------------------------------------------------------------------------
-* The base is deliberately left below a match. With +3 dBm available the
-* 10 pH shunt inductors give 0.18 to 0.19 V peak at each base of the drawn core
-* at ss, 27 C and 2.375 V, where its 15 fF of base wiring would leave 0.15 V
-* at the first cut's 16 pH. The larger swing halves the quads' offset per unit
-* of switch mismatch (doc/notes/quad_offset.md). Below 10 pH the both-off
-* share passes 20 % of each LO period at fast_cold (doc/notes/emitter_node.md).
+* Each base presents about 4.5 - j10 ohm at 240 GHz on the drawn core (ss,
+* 27 C), 28 ohm in parallel form, so +3 dBm available gives at most 0.24 V
+* peak through any lossless match. The series 55 fF and shunt 8 pH reach
+* 0.21 to 0.22 V there. The share of each LO period with both switches off
+* at fast_cold is a study figure, not a bound (doc/notes/emitter_node.md).
 
-xc_lo_ip lo_ip b_ip  cap_cmim     w=4u  l=4u
-xc_lo_in lo_in b_in  cap_cmim     w=4u  l=4u
-xc_lo_qp lo_qp b_qp  cap_cmim     w=4u  l=4u
-xc_lo_qn lo_qn b_qn  cap_cmim     w=4u  l=4u
+xc_lo_ip lo_ip b_ip  cap_cmim     w=6u  l=6u
+xc_lo_in lo_in b_in  cap_cmim     w=6u  l=6u
+xc_lo_qp lo_qp b_qp  cap_cmim     w=6u  l=6u
+xc_lo_qn lo_qn b_qn  cap_cmim     w=6u  l=6u
 
-* shunt 10 pH to vb_lo, which also carries the switch base current
-xl_lo_ip b_ip  vb_lo aq_inductor  l=10p
-xl_lo_in b_in  vb_lo aq_inductor  l=10p
-xl_lo_qp b_qp  vb_lo aq_inductor  l=10p
-xl_lo_qn b_qn  vb_lo aq_inductor  l=10p
+* shunt 8 pH to vb_lo, which also carries the switch base current
+xl_lo_ip b_ip  vb_lo aq_inductor  l=8p
+xl_lo_in b_in  vb_lo aq_inductor  l=8p
+xl_lo_qp b_qp  vb_lo aq_inductor  l=8p
+xl_lo_qn b_qn  vb_lo aq_inductor  l=8p
 
 * ------------------------------------------------------------------------------
 * Wire estimates

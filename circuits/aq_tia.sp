@@ -15,10 +15,10 @@ xcore in_p in_n out_p out_n tail in_p in_n vb_tail vdd vss aq_tia_core
 * ------------------------------------------------------------------------------
 * Input bleeds
 * ------------------------------------------------------------------------------
-* 137 ohm carries the quads' 4 mA in 0.55 V. An hv PMOS source would need
+* 221 ohm carries the quads' 2.5 mA in 0.55 V. An hv PMOS source would need
 * about 1000 um and put 0.5 pF on each input, a pole near 5 GHz.
-xrbp vdd in_p vss rppd w=10u l=5u b=0
-xrbn vdd in_n vss rppd w=10u l=5u b=0
+xrbp vdd in_p vss rppd w=10u l=8.3u b=0
+xrbn vdd in_n vss rppd w=10u l=8.3u b=0
 
 * ------------------------------------------------------------------------------
 * Loads and tail of the pair in aq_core
@@ -34,15 +34,16 @@ xrt te   vss     vss rppd w=10u l=1.18u b=0
 * ------------------------------------------------------------------------------
 * Feedback
 * ------------------------------------------------------------------------------
-* Rf, 478 ohm, sets Z_T near 267 ohm at code 8 against the bleed's division.
-* Z_T is held below the gain that the quads could carry because the quads'
-* offset at the output scales with it, while the DAC range is fixed in mV by
-* its 4 mV step (doc/notes/quad_offset.md, attempt 3).
-xrfp out_p fb_p vss rppd w=2u l=3.43u b=0
-xrfn out_n fb_n vss rppd w=2u l=3.43u b=0
+* Rf, 514 ohm, sets Z_T near 320 ohm at code 8 against the bleed's division.
+* The quads' offset at the output scales with Z_T while the DAC range is fixed
+* in mV by its 4 mV step, so Rf is set where the offset trim still covers
+* 3 sigma of the untrimmed offset on every process
+* (doc/notes/offset_coverage.md, section 6).
+xrfp out_p fb_p vss rppd w=2u l=3.71u b=0
+xrfn out_n fb_n vss rppd w=2u l=3.71u b=0
 
-* No capacitor is placed across Rf. The loop gain is below 2, the differential
-* margin is above 100 degrees at every corner without one, and any capacitance
+* No capacitor is placed across Rf. The loop gain is below 4, the differential
+* margin is above 80 degrees at every corner without one, and any capacitance
 * across Rf takes bandwidth directly.
 
 * ------------------------------------------------------------------------------

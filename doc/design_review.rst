@@ -210,8 +210,8 @@ temperature and passives that the specification allows
    * - X1
      - Slow devices with fast resistors and capacitors (ss, bcs passives, 2.375 V, 85 C) lower Z_T and the conversion gain.
      - major
-     - None. Raising Z_T for this crossing raises the quads' output offset against a DAC range that already covers it with little margin.
-     - ``conv`` at slow_rc_bcs: 4.12 dB on the schematic, 2.84 dB on the extracted core, against 4 dB. Listed in signoff/pending as crossed_slow_rc_bcs_gain.
+     - At first none, because raising Z_T raised the quads' output offset against a DAC range that covered it with little margin. After the offset was cut by design (W1, W2), Rf rose from 478 to 514 ohm.
+     - ``conv`` at slow_rc_bcs: 4.12 dB on the schematic and 2.84 dB on the extracted core of the third drawing, then 4.92 dB on the built design against 4 dB (studies/crossed.toml, extracted aq_core, doc/notes/crossed_corners.md, section 4).
 
 6 Model, trim over mismatch and datasheet
 =========================================
@@ -247,3 +247,86 @@ The behavioural model and the records made with it were checked as below.
      - major
      - ``make evm`` trims 40 model instances drawn from the measured spreads through the same trim interface as the trim bench and records QPSK EVM.
      - ``make evm`` on the typical model: EVM median 57.1 % before and 7.16 % after trim. The offset trim saturated on 5 of 80 channels, and two instances stay at 30.6 and 36.3 % (datasheet, section 8.2; offset_coverage stays listed).
+
+7 Findings on the built macro and the margins plan
+===================================================
+
+The built macro was reviewed with its drawn core, model and datasheet, and the
+plan for margins was reviewed after it. Their findings are listed below. The
+runs are on the extracted core of the third drawing, and the figures of the
+built design come from the runs named in each note.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - W1
+     - On eight new mismatch draws the offset trim missed 10 mV in 5 of 24 runs (13.9 to 34.9 mV), because the DAC reached only 1.81 sigma (tt) and 1.32 sigma (ss) of the untrimmed offset.
+     - blocking
+     - The offset was taken apart by source (doc/notes/offset_sources.md). Quad tails from 4 to 2.5 mA, the LO networks retuned, the PTAT core at a current ratio of 8, and a DAC unit half from iref and half from the PTAT core over rppd and rsil, so that the step tracks Z_T over the corners (doc/notes/dac_reach.md, section 5).
+     - ``make offset-coverage``: reach over sigma 3.84 (tt), 3.23 (ss) and 3.84 (ff), and 3.33 on a second draw at ss (doc/notes/offset_coverage.md, section 6). ``trim`` on eight samples of a second draw at typical, slow_cold and slow_hot: at most 7.17 mV after trim, no code saturated (doc/notes/quad_offset.md, section 7). offset_after_trim at every corner in CI.
+   * - W2
+     - Z_T had been cut from 483 to 267 ohm for the offset, which left 8.22 dB at typical, 5.78 dB at slow_hot and 2.83 dB at slow_rc_bcs.
+     - major
+     - Once the offset fell, Rf rose from 478 to 514 ohm, and the RF series capacitors were retuned for the 2.5 mA tails. A buffer with four followers a side gave the same gain at 50 mW more and was dropped, because the offset and the DAC step are both read at the output (doc/notes/offset_coverage.md, section 6).
+     - ``conv`` on the built design: 9.30 dB at typical, 7.10 dB at slow_hot, 4.92 dB at slow_rc_bcs (extracted aq_core). The model's noise estimate is given by bench ``model`` of the sign-off run (README.md).
+   * - W3
+     - With a loop gain below 2, Z_T follows the collector loads as well as Rf, 2.7 dB between wcs and bcs passives at typical devices.
+     - major
+     - None in the loop (P3). The crossed corners are met through the gain of W2, and the DAC step now follows Z_T over the passives, so the offset range tracks the gain.
+     - ``conv`` at every crossing of studies/crossed.toml: 8.15 dB at typical_rc_bcs, 10.27 dB at typical_rc_wcs, 4.92 dB at slow_rc_bcs, the least (doc/notes/crossed_corners.md, section 4).
+   * - W4
+     - The slow corners are LO-starved, and the swing was capped at 0.18 to 0.19 V by a bound on the both-off share that stands for rows measured directly.
+     - major
+     - The both-off share is a printed study figure. The LO networks moved toward a match (55 fF, 8 pH) and vb_lo moved 0.1 V lower. The swing reaches 0.222 to 0.236 V at ss, 27 C and 2.375 V, short of the 0.25 to 0.30 V aimed for, since each base presents about 28 ohm and +3 dBm gives at most 0.237 V through a lossless match. The return at twice the LO frequency was built and measured, and taken out (P4, P5).
+     - ``study_emitter_node`` on the built front end at typical, ss at 27 C and fast_cold: swing, ripple, both-off share (19.1 %, 10.4 % and 31.9 %), tail V_CE and base over collector at the LO peak (doc/notes/emitter_node.md, section 10.3). ``conv``, ``p1db`` and the trim rows at every corner. The unmet swing aim is listed in signoff/pending as lo_swing.
+   * - W5
+     - The model's quad conversion comes from the transient that it is compared with.
+     - major
+     - Not yet made. It is planned with the drawn baseband.
+     - Not yet run. model_agreement stays met in CI.
+   * - W6
+     - The datasheet's RF reflection comes from a study with bench sources at the collectors.
+     - minor
+     - Not yet made. It is planned with the drawn baseband.
+     - Not yet run.
+   * - W7
+     - The LO range is stated for every corner from two corners.
+     - minor
+     - Not yet made. It is planned with the drawn baseband.
+     - Not yet run.
+   * - W8
+     - ``make typical`` rewrites a committed picture.
+     - minor
+     - Not yet made. It is planned with the drawn baseband.
+     - Not yet run.
+   * - P1
+     - Stopping the bias currents leaves the collectors at vdd, so a power-down by current alone breaks the V_CE rating.
+     - blocking
+     - Not yet made. Power-down is planned after the drawn baseband.
+     - Not yet run. power_up_stress stays listed in signoff/pending.
+   * - P2
+     - The bias block alone takes about 58 ns to wake up.
+     - major
+     - Not yet made. Power-down is planned after the drawn baseband.
+     - Not yet run.
+   * - P3
+     - The offset levers of the plan do not close at ss without eight instances a switch, and the TIA loop gain is no lever.
+     - major
+     - The levers were chosen on measured shares. The tail current proved stronger than planned (own shift halved from 4 to 2.5 mA), the other quad's part through the RF nodes was found and measured, and the DAC step's spread over the corners was closed with the iref share of the unit. Eight instances a switch were not needed, so the core keeps its third drawing and collector_wiring stays as it was.
+     - ``offset_sources`` groups and per-instance shifts (doc/notes/offset_sources.md, sections 3, 4, 8 and 9), then ``make offset-coverage`` as for W1.
+   * - P4
+     - An inductive return conducts DC, so an LO I/Q amplitude difference would move the quads' currents.
+     - major
+     - The link was built with a 152 fF cap_cmim in series. It was then taken out of the macro for its offset cost (P5).
+     - ``study_emitter_node`` link cases with the LO ports 1 dB apart: each quad's DC current within 6 uA of the other at every corner run (doc/notes/emitter_node.md, sections 9.3 and 10.3).
+   * - P5
+     - The return is smaller than its own unmodelled leads.
+     - major
+     - The link's 6 pH hold an estimate of 5 pH of leads from the core's emitter pins. Its fall in the both-off share held only within about ±20 % of its value, and it doubled the offset per switch instance on tt, since it couples the two quads at the LO frequency, and cost 0.33 dB of gain, so it was taken out of aq_match and stays a case of the study.
+     - ``study_emitter_node`` with the link at 0.5, 1 and 1.5 times its value; ``offset_sources`` and ``conv`` with and without the link (doc/notes/emitter_node.md, sections 9.3 and 10.1).

@@ -37,3 +37,19 @@ Every block works at every crossing, and every row other than the conversion gai
 Slow devices with fast passives (slow_rc_bcs) cost the conversion gain. The schematic gives 4.12 dB, and the same corner with the extracted core, the 10 pH LO inductors and Rf at 478 ohm gives 2.84 dB against the 4 dB of the gain row (conv, slow_rc_bcs, extracted aq_core). Z_T, the TIA loads and the buffer's collector resistor are all rppd, so the gain follows the sheet resistance squared: typical devices move from 10.48 dB with wcs resistors to 7.74 dB with bcs ones. The slow devices take another 3.6 dB at 85 C and 2.375 V.
 
 No fix was made. Raising Z_T by the 1.2 dB that the corner needs on the extraction raises the quads' offset at the output by the same ratio, and the offset DAC range already covers the untrimmed offset with little margin (doc/notes/offset_coverage.md). The case is listed in signoff/pending as crossed_slow_rc_bcs_gain with its figure. The locked corners stay as they are.
+
+## 4 Rerun on the built design
+
+After the offset was cut by design and Rf raised to 514 ohm (doc/notes/offset_coverage.md, section 6), conv was run at every crossing (`signoff sim studies/crossed.toml conv`, extracted aq_core). The gain and the I/Q phase are given in the following table.
+
+| Corner | gain_db | iq_phase_deg |
+|---|---|---|
+| fast_hot_low | 8.68 dB | 89.57° |
+| typical_rc_wcs | 10.27 dB | 89.70° |
+| typical_rc_bcs | 8.15 dB | 89.69° |
+| slow_rc_typical | 6.10 dB | 89.71° |
+| fast_rc_typical | 11.98 dB | 89.58° |
+| slow_rc_bcs | 4.92 dB | 89.70° |
+| fast_rc_wcs | 12.92 dB | 89.59° |
+
+slow_rc_bcs keeps 0.92 dB over the 4 dB of the gain row, so the case of section 3 is closed. Typical devices still move by 2.1 dB between wcs and bcs passives, because the loop gain stays below 4. The other benches of section 2 were not rerun at the crossings.

@@ -39,3 +39,5 @@ Two DC sweeps outward from code 0 take 1.7 to 4.8 s of CPU a run, measured as th
 ## Later changes
 
 Each cell's sink became one sg13_hv_nmos of 2^k fingers of the 3 um unit, since the kit scales MOS mismatch with 1/sqrt(W L). A first try with one wide finger per cell gave the MSB cell 3 % more current per um and a step of 0.08 mV at code −1 to 0 (dac, typical, schematic); unit-width fingers removed it. The PTAT resistor was then resized with the TIA's Z_T to w = 1 um, l = 16.25 um. The figures of the dac bench from the whole sign-off run on the schematic are 3.31 mV at typical, 2.78 mV at slow_cold, 3.57 mV at slow_hot, 3.10 mV at fast_cold and 3.86 mV at fast_hot.
+
+The PTAT core then took an 8:1 collector current ratio and the vb_dac diode eight unit fingers, which cut the unit's spread over mismatch from 6.0 % to 3.3 % (study_dac_reach, typical, 100 samples) and raised the step to 3.35 mV at typical and 3.88 mV at fast_hot (dac, extracted aq_core). The figures are in doc/notes/dac_reach.md.

@@ -57,3 +57,21 @@ The coverage stays below 3 sigma on every process. The ways to widen it, and the
 | Lower Z_T | the gain row, already missed at the crossed corner of ss devices with bcs passives (doc/notes/crossed_corners.md) |
 
 The target was run again on the extraction of the third core drawing (doc/notes/core_layout.md, section 5), with the same seeds. It gave a sigma of 23.68 mV (tt), 31.11 mV (ss) and 16.29 mV (ff), and a reach over sigma of 1.81, 1.32 and 2.73. These are the spreads in tables/spreads.json that the model's EVM instances draw from (doc/datasheet.rst, section 8).
+
+## 6 Coverage by design
+
+The shortfall of section 5 was taken apart by source (doc/notes/offset_sources.md), and the levers were then chosen on the measured shares. Every run below is `make offset-coverage`'s bench (offset_coverage of studies/offset.toml, 40 samples a process, 80 channels, extracted aq_core of the third drawing), run with the same seeds. Each design change that adds or removes a device with mismatch shifts the draw of the devices after it, so the samples of two rows are not the same chips.
+
+| Step | Change | Sigma, tt / ss / ff | Reach, tt / ss / ff | Reach over sigma, tt / ss / ff | Gain, typical |
+|---|---|---|---|---|---|
+| before | section 5 | 23.68 / 31.11 / 16.29 mV | 42.8 / 41.1 / 44.5 mV | 1.81 / 1.32 / 2.73 | 8.22 dB |
+| attempt 1 | quad tails 4 to 2.7 mA, LO networks retuned and vb_lo 0.1 V lower, PTAT core at a current ratio of 8 (ln 64), unit resistor a quarter rppd and three quarters rsil, four followers a side in each buffer | 14.49 / 19.36 / 12.02 mV | 52.6 / 49.8 / 55.7 mV | 3.63 / 2.57 / 4.64 | 9.08 dB |
+| attempt 2 | half of the DAC unit from iref, so that the step tracks Z_T over the passives | 13.45 / 18.40 / 11.28 mV | 54.2 / 53.4 / 55.1 mV | 4.03 / 2.90 / 4.88 | 9.08 dB |
+| attempt 3 | quad tails 2.5 mA, RF series capacitors retuned from 3.5 to 4.2 um | 14.57 / 17.21 / 14.84 mV | 55.0 / 54.2 / 55.9 mV | 3.77 / 3.15 / 3.77 | 9.54 dB |
+| as built | two followers a side again, Rf from 478 to 514 ohm for the gain | 14.40 / 16.78 / 14.78 mV | 55.4 / 54.2 / 56.7 mV | 3.84 / 3.23 / 3.84 | 9.30 dB |
+
+The gain is conv's gain_db at typical on the same netlist. The buffer of attempt 1 bought 0.6 dB of gain for 50 mW, but the offset and the DAC step are both read at the IF output, so gain from the buffer costs coverage exactly as gain from Z_T does. The built design takes the same gain from Rf at 104 mW in place of 154 mW.
+
+The built design was also run on a second draw (`--seed 2`) at ss, the process with the least margin. Its 80 channels give a sigma of 16.30 mV about zero, a mean of +4.66 mV and a largest offset of +50.8 mV, all inside the 54.2 mV reach of the first draw, so the reach over sigma is 3.33 on that draw. The reach itself is read only on the first four samples of the first draw. The first draw's 3.23 is therefore not the luck of one set of seeds.
+
+With a sigma of 16.8 mV and a reach of 54.2 mV on ss, a channel must lie 3.2 sigma out to pass the reach, about one in 700. The offset after trim over temperature with the codes held is judged by offset_after_trim at every corner and by the trim bench on a second draw (doc/notes/quad_offset.md, section 7).

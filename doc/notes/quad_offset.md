@@ -48,3 +48,20 @@ With this change the four samples at slow_cold keep 2.3 to 7.4 mV after trim, th
 ## 6 Margin
 
 The range of the DAC was about ±51 mV at typical and ±46 mV on the ss process at 27 C on the schematic, while the largest untrimmed offset of the twenty samples of the first whole run was about 50 mV, a margin of about one code. The longer mismatch run is the make target offset-coverage, whose figures are in doc/notes/offset_coverage.md.
+
+## 7 Trim on a second draw
+
+The offset trim of the built design (doc/notes/offset_coverage.md, section 6) was run on eight samples of a second draw, which neither CI nor the coverage runs use, at the three corners where the earlier design failed on such a draw (trim, typical, slow_cold and slow_hot, `--samples 8 --seed 2`, extracted aq_core, 9.4 minutes on 6 cores, 54 CPU-minutes). The codes are found at 27 C and 2.5 V on each process and held at the corner, as in CI.
+
+| Sample | Untrimmed I / Q at 27 C, ss | Offset codes, ss | After trim, slow_cold | After trim, slow_hot | Untrimmed I / Q at 27 C, tt | After trim, typical |
+|---|---|---|---|---|---|---|
+| 1 | −4.85 / −29.16 mV | +1 / +8 | 3.98 mV | 4.81 mV | +1.64 / −20.91 mV | 1.87 mV |
+| 2 | +27.54 / +15.15 mV | −8 / −4 | 2.64 mV | 1.62 mV | +23.14 / +17.11 mV | 1.47 mV |
+| 3 | −8.56 / +11.84 mV | +2 / −3 | 1.84 mV | 4.35 mV | −8.86 / +5.70 mV | 1.82 mV |
+| 4 | +17.87 / +15.18 mV | −5 / −4 | 3.68 mV | 2.14 mV | +11.99 / +13.46 mV | 1.86 mV |
+| 5 | +13.59 / +10.32 mV | −4 / −3 | 1.38 mV | 2.81 mV | +11.61 / +16.28 mV | 0.86 mV |
+| 6 | +12.86 / −17.13 mV | −4 / +5 | 7.17 mV | 5.31 mV | +10.34 / −4.40 mV | 0.54 mV |
+| 7 | +37.35 / +20.80 mV | −10 / −6 | 5.82 mV | 6.54 mV | +23.64 / +29.23 mV | 1.64 mV |
+| 8 | +17.99 / +9.81 mV | −5 / −2 | 3.36 mV | 1.35 mV | +12.32 / +11.83 mV | 0.43 mV |
+
+No code saturated, and every run keeps its offset under the 10 mV of offset_after_trim, against 5 of 24 runs missed by the earlier design on a draw of the same kind. The I/Q imbalance after trim is at most 0.082 dB. The residual at the hot and cold corners comes from the offset's own change with temperature and supply while the codes are held. Sample 6 Q moves from −17.13 mV at 27 C and 2.5 V to −10.92 mV at slow_cold and −23.06 mV at slow_hot before trim, faster than V_T, while other channels hardly move (sample 6 I: +12.86, +12.89 and +11.61 mV). The unit of the built DAC grows by about 8 % from −20 to 85 C (doc/notes/dac_reach.md, section 5), between these laws.
