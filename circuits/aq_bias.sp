@@ -121,7 +121,7 @@ xrptat  pe  pe2 vss rppd w=1u l=8.22u b=0
 xrptas  pe2 vss vss rsil w=1u l=939u b=0
 
 * L = 2 um for output resistance, beyond the tables. xmpb carries 8 and xmpc
-* 4 times the x8 branch.
+* 2.7 times the x8 branch.
 xmpa  pg2    pg2 vdd vdd sg13_hv_pmos w=20u l=2u ng=2 as=5.4p ad=5.4p ps=42u pd=42u
 xmpb  pb     pg2 vdd vdd sg13_hv_pmos w=160u l=2u ng=16 as=43.2p ad=43.2p ps=322u pd=322u
 xmpc  vb_dac pg2 vdd vdd sg13_hv_pmos w=54.8u l=2u ng=4 as=14.8p ad=14.8p ps=111u pd=111u
@@ -139,16 +139,17 @@ xmps  su  pg2 vdd vdd sg13_hv_pmos w=10u l=2u ng=1 as=2.7p ad=2.7p ps=21u pd=21u
 xmds  su  su  vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=6.54u
 
 * iref share of the unit, from the x10 mirror's gate line: 0.75 uA/um at
-* L = 1 um as xmpd. The unit is half this iref share and half the core's
-* PTAT share. The iref share follows neither the passives nor temperature,
+* L = 1 um as xmpd, 18 uA. The unit is a third this iref share and two thirds
+* the core's share through xmpc. The iref share follows neither the passives
+* nor temperature,
 * so the step tracks Z_T over the corners (near 3.9 mV at each,
 * doc/notes/dac_reach.md) and the unit follows the untrimmed offset's weak
 * temperature law.
 xmpi  vb_dac pg  vdd vdd sg13_hv_pmos w=24.2u l=1u ng=2 as=6.53p ad=6.53p ps=50.4u pd=50.4u
 
 * vb_dac diode: eight fingers of the DAC unit, drawn as two devices like the
-* sink of cell 2, so one unit is half the x8 branch current and the diode
-* mismatches as eight units do
+* sink of cell 2, so one unit is an eighth of xmpc and xmpi together and the
+* diode mismatches as eight units do
 xmda  vb_dac vb_dac vss vss sg13_hv_nmos w=12u l=1u ng=4 as=3.24p ad=3.24p ps=24.5u pd=24.5u
 xmdb  vb_dac vb_dac vss vss sg13_hv_nmos w=12u l=1u ng=4 as=3.24p ad=3.24p ps=24.5u pd=24.5u
 

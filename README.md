@@ -10,8 +10,8 @@ The Q channel is the same as the I channel and shares the RF network. The blocks
 
 ```
                   +-------------------- aq_match --------------------+
-  rfp, rfn -----> | 27 pH across the port, 19 fF series to each     | --> e_ip, e_in, e_qp, e_qn
-  lo_ip, lo_in -> | emitter node; 25 fF series and 10 pH to vb_lo   | --> b_ip, b_in
+  rfp, rfn -----> | 27 pH across the port, 27 fF series to each     | --> e_ip, e_in, e_qp, e_qn
+  lo_ip, lo_in -> | emitter node; 55 fF series and 8 pH to vb_lo    | --> b_ip, b_in
   lo_qp, lo_qn -> | at each base                                     | --> b_qp, b_qn
                   +--------------------------------------------------+
 
@@ -22,9 +22,9 @@ The Q channel is the same as the I channel and shares the RF network. The blocks
 
   c_ip, c_in, t_ip, t_in --> [aq_tia I: bleeds, loads, tail, Rf] --> [aq_buffer I] --> if_ip, if_in
   c_qp, c_qn, t_qp, t_qn --> [aq_tia Q: bleeds, loads, tail, Rf] --> [aq_buffer Q] --> if_qp, if_qn
-  [aq_offset_dac I, Q]   PTAT unit currents steered into c_ip/c_in, c_qp/c_qn
+  [aq_offset_dac I, Q]   unit currents (two thirds PTAT, a third iref) steered into c_ip/c_in, c_qp/c_qn
 
-  [aq_bias]  iref --> 4 mA tails at e_ip, e_in, e_qp, e_qn; vb_tail (beta helper on vb_tail_drive)
+  [aq_bias]  iref --> 2.5 mA tails at e_ip, e_in, e_qp, e_qn; vb_tail (beta helper on vb_tail_drive)
                       for the TIA and buffer tails; vb_dac for the DAC units; vb_lo for the switch bases
 ```
 
@@ -34,40 +34,42 @@ Each ladder's input side (lad_*) and the beta helper's emitter (vb_tail_drive) a
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the margins, the curves, the behavioural model, the trim over mismatch with its QPSK EVM, and the layout.
 
-The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`signoff run signoff/atavist_quad.toml`, called by `.ci/run` on a fresh clone), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro with the extracted core (Magic capacitance extraction of aq_core) and the other blocks on their schematics with estimated wire loads, and the model rows come from the model bench of the same run. signoff's own report calls this netlist "schematic", since four of the five blocks are not drawn. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm.
+The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`make signoff`, the same `signoff run` on every configuration that `.ci/run` calls), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro with the extracted core (Magic capacitance extraction of aq_core) and the other blocks on their schematics with estimated wire loads, and the model rows come from the model bench of the same run. signoff's own report calls this netlist "schematic", since four of the five blocks are not drawn. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, Q phase relative to I | 85 to 95° | 90.17° | typical | met |
-| function, Q phase relative to I | 80 to 100° | 90.31° | fast_cold | met |
-| gain_typical, SSB conversion gain | ≥ 7 dB | 8.22 dB | typical | met |
-| gain, SSB conversion gain | ≥ 4 dB | 5.78 dB | slow_hot | met |
-| if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 12.9 GHz | slow_hot | met |
-| p1db, input 1 dB compression | ≥ −12 dBm | −8.97 dBm | fast_cold | met |
-| imbalance_after_trim | ≤ 0.3 dB | 0.083 dB | fast_cold, sample 2 | met |
-| offset_after_trim | ≤ 10 mV | 7.58 mV | slow_cold, sample 4 | met |
-| power, supply power with LO on | ≤ 200 mW | 118.2 mW | typical | met |
-| emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.76 | slow_hot | met |
-| vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.37 V | fast_hot | met |
+| function_typical, Q phase relative to I | 85 to 95° | 89.69° | typical | met |
+| function, Q phase relative to I | 80 to 100° | 89.54° | fast_hot | met |
+| gain_typical, SSB conversion gain | ≥ 7 dB | 9.30 dB | typical | met |
+| gain, SSB conversion gain | ≥ 4 dB | 7.10 dB | slow_hot | met |
+| if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 12.3 GHz | slow_hot | met |
+| p1db, input 1 dB compression | ≥ −12 dBm | −9.71 dBm | fast_cold | met |
+| imbalance_after_trim | ≤ 0.3 dB | 0.136 dB | slow_cold, sample 3 | met |
+| offset_after_trim | ≤ 10 mV | 7.21 mV | fast_cold, sample 3 | met |
+| power, supply power with LO on | ≤ 200 mW | 104.0 mW | typical | met |
+| emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.35 | slow_hot | met |
+| vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.38 V | fast_hot | met |
 | mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_cold | met |
-| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 102.5° | fast_cold | met |
-| bias_stability, beta-helper loop phase margin | ≥ 45° | 89.6° | fast_hot | met |
+| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 87.6° | fast_cold | met |
+| bias_stability, beta-helper loop phase margin | ≥ 45° | 89.7° | fast_hot | met |
 | startup, PTAT current after the power-on ramp over its biased value | 0.95 to 1.05 | 1.000 | every corner | met |
-| startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.35 V | slow_cold | met |
-| dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.78 mV | fast_hot | met |
-| gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.130 dB | fast_cold | met |
-| model_agreement, model against transistors | ≤ 0.5 dB | 0.023 dB | fast_cold | met (model bench) |
-| imbalance_before_trim (printed) | none | 0.002 to 0.236 dB | all corners and samples | printed |
-| noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 17.8 dB | slow_hot | missed at four corners, listed |
-| phase_error (stretch) | ≤ 3° | 0.31° | fast_cold | met |
+| startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.43 V | slow_cold | met |
+| dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.90 mV | fast_cold | met |
+| gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.145 dB | fast_cold | met |
+| model_agreement, model against transistors | ≤ 0.5 dB | 0.029 dB | slow_hot | met (model bench) |
+| imbalance_before_trim (printed) | none | 0.001 to 0.155 dB | all corners and samples | printed |
+| noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 15.9 dB | slow_hot | missed at slow_hot, 11.1 to 13.5 dB elsewhere, listed |
+| phase_error (stretch) | ≤ 3° | 0.46° | fast_hot | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
-| model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.78 mV | fast_hot | met (model bench) |
+| model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
 
-The best figures over the corners are 9.68 dB of gain (fast_cold), 19.3 GHz of bandwidth (fast_cold) and −5.2 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.1 to 0.31° of error comes from the drawn core. The planted faults of the macro (a swapped Q LO pair, and a doubled DAC unit current that fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run.
+The best figures over the corners are 10.87 dB of gain (fast_cold), 18.3 GHz of bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.27 to 0.46° of error comes from the drawn core and the front end. The planted faults of the macro (a swapped Q LO pair, and a doubled DAC unit current that fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run.
+
+The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
 
 The drawn core has its own configuration, `signoff/aq_core.toml`. In the same CI run it gave zero DRC errors in the kit's KLayout deck and an LVS match of 124 devices and 32 ports, and the planted missing ladder via was caught by LVS. Its own row, the largest extracted collector net, is 15.14 fF against 15 fF after three recorded drawings and is listed as pending. The layout is shown in `doc/aq_core_layout.png`.
 
-The corners are typical (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, −20 C), slow_hot (ss, 2.375 V, 85 C), fast_cold (ff, 2.625 V, −20 C) and fast_hot (ff, 2.625 V, 85 C), with the kit's wcs resistors, capacitors and HBTs at the slow corners and bcs at the fast ones. Each block's shortest bench was also run at the crossings of these ranges (doc/notes/crossed_corners.md). Ss devices with bcs resistors and capacitors at 85 C and 2.375 V give 2.84 dB of gain on the extracted core, under the 4 dB of the gain row. Rows and cases that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
+The corners are typical (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, −20 C), slow_hot (ss, 2.375 V, 85 C), fast_cold (ff, 2.625 V, −20 C) and fast_hot (ff, 2.625 V, 85 C), with the kit's wcs resistors, capacitors and HBTs at the slow corners and bcs at the fast ones. Each block's shortest bench was also run at the crossings of these ranges, and conv again on the built design (doc/notes/crossed_corners.md, section 4). The least gain of the crossings is 4.92 dB, with ss devices and bcs resistors and capacitors at 85 C and 2.375 V. Rows and cases that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
 ## 3 Ports
 
@@ -120,7 +122,7 @@ The folders hold the following.
 | layout/ | the gdstk script of the core, the kit PCells it places, the layout picture and the wiring bench |
 | models/ | the lumped inductor with a Q of 15 at 240 GHz, since the kit has none |
 | benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, the shared macro fixture, the block nodesets, the generated stress probes, and the studies |
-| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage bench, the stress and switch probe generators, the plot |
+| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage and offset-source benches, the stress and switch probe generators, the plot |
 | tables/ | npn13G2 and sg13_hv device tables and their generator, and the measured mismatch spreads (tables/spreads.json, written by atavist/spreads.py) |
 | studies/ | configurations of the sizing studies, the crossed corners and the offset coverage |
 | signoff/ | the sign-off configurations of the macro (models) and of the drawn core (analog), the locked limits and the pending list |
@@ -133,13 +135,13 @@ The CPU time of each bench in the last whole sign-off run is given below. The fi
 
 | Bench | Runs | s each, in the run | Total, min in the run |
 |---|---|---|---|
-| trim, 4 samples | 20 | 122 to 173 | 47.2 |
-| p1db, 3 power steps in one transient | 5 | 134 to 170 | 12.7 |
-| model, block runs and one transient | 5 | 81 to 110 | 8.1 |
-| conv | 5 | 64 to 77 | 5.9 |
-| ifbw | 5 | 65 to 78 | 5.9 |
-| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 28 | 2.3 |
-| startup | 5 | 3 to 5 | 0.3 |
-| faults (conv, dac and model at every corner) | 15 | | 4.7 minutes of wall time |
+| trim, 4 samples | 20 | 114 to 177 | 45.3 |
+| p1db, 3 power steps in one transient | 5 | 164 to 241 | 16.4 |
+| model, block runs and one transient | 5 | 104 to 200 | 11.2 |
+| conv | 5 | 66 to 99 | 6.6 |
+| ifbw | 5 | 58 to 88 | 5.7 |
+| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 23 | 2.3 |
+| startup | 5 | 3 to 6 | 0.4 |
+| faults (conv, dac and model at every corner) | 15 | | 5.3 minutes of wall time |
 
 The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the tests and both sign-off configurations, took 18.4 minutes of wall time and 109.4 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 55 minutes for the same CPU time. `make signoff` alone, in a working tree, took 16.2 minutes and 96.5 CPU-minutes; the bench times above are from that run, and every row figure of the two runs was the same. An earlier `.ci/run`, before the model bench was added, took 84.4 CPU-minutes, and one on a more heavily loaded machine 151.6. The make targets outside CI take about 35 CPU-minutes (`offset-coverage`), 7 CPU-minutes (`datasheet-plots`) and a few seconds (`spreads`, `evm`).

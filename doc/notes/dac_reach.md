@@ -98,9 +98,9 @@ Sections 1 to 4 left the step's spread over the corners to the PTAT law, which g
 |---|---|---|---|---|---|---|---|---|
 | section 3 | delta V_BE over rppd | 3.351 mV | 2.823 mV | 3.625 mV | 3.112 mV | 3.882 mV | 3.247 mV | 0.836 |
 | 1 | delta V_BE over a quarter rppd and three quarters rsil | 3.615 mV | 3.301 mV | 3.462 mV | 3.780 mV | 3.901 mV | 3.434 mV | 0.880 |
-| 2 | half as in step 1, half from iref | 3.771 mV | 3.652 mV | 3.685 mV | 3.862 mV | 3.841 mV | 3.728 mV | 0.965 |
+| 2 | two thirds as in step 1, a third from iref | 3.771 mV | 3.652 mV | 3.685 mV | 3.862 mV | 3.841 mV | 3.728 mV | 0.965 |
 | as built | step 2 with Rf at 514 ohm and two followers a side | 3.758 mV | 3.630 mV | 3.622 mV | 3.900 mV | 3.828 mV | 3.689 mV | 0.946 |
 
-rsil's +3100 ppm/K takes most of the PTAT law out of the unit, and its corner spread (6.02 to 7.98 ohm a square against rppd's 234 to 286) follows Z_T's spread over the passives more closely than rppd alone. All rsil was tried first and gave fast_cold 4.29 mV against 3.45 mV at slow_hot at the same typical step (dac, extracted aq_core, 7.7 kohm of rsil, the tails of attempt 1 of doc/notes/offset_coverage.md, section 6), since rsil's spread outruns Z_T's, so a quarter of the resistance stayed rppd. iref is the bench's reference, which follows neither the passives nor temperature, so the half of the unit taken from it makes the step follow Z_T, which is highest on the wcs passives, where the untrimmed offset is widest too. xmpi takes that half from the gate line of iref's x10 mirror. Since vb_dac now carries current before the PTAT core runs, the start-up sense xmsof reads the core's own copy (xmps into the diode xmds) in place of vb_dac. startup gives ptat_ratio 1.000 and at most 1.43 V of V_CE at every corner with this change (startup, all five corners, extracted aq_core).
+rsil's +3100 ppm/K takes most of the PTAT law out of the unit, and its corner spread (6.02 to 7.98 ohm a square against rppd's 234 to 286) follows Z_T's spread over the passives more closely than rppd alone. All rsil was tried first and gave fast_cold 4.29 mV against 3.45 mV at slow_hot at the same typical step (dac, extracted aq_core, 7.7 kohm of rsil, the tails of attempt 1 of doc/notes/offset_coverage.md, section 6), since rsil's spread outruns Z_T's, so a quarter of the resistance stayed rppd. iref is the bench's reference, which follows neither the passives nor temperature, so the third of the unit taken from it makes the step follow Z_T, which is highest on the wcs passives, where the untrimmed offset is widest too. xmpi takes that third, 18 µA at typical, from the gate line of iref's x10 mirror, and xmpc the other two thirds from the PTAT core. Since vb_dac now carries current before the PTAT core runs, the start-up sense xmsof reads the core's own copy (xmps into the diode xmds) in place of vb_dac. startup gives ptat_ratio 1.000 and at most 1.43 V of V_CE at every corner with this change (startup, all five corners, extracted aq_core).
 
 The unit of the built design is 6.02 µA at slow_cold and 6.47 µA at slow_hot, 7.43 and 8.03 µA at fast_cold and fast_hot, so it grows by about 8 % from −20 to 85 C, a fifth of the PTAT law. The step moves by less than that over temperature, because Z_T falls as the devices heat. fast_cold binds dac_lsb at 3.90 mV, and the step at ss, 27 C and 2.5 V is 3.69 mV, against 3.25 mV in section 3. The effect on the reach over mismatch is given in doc/notes/offset_coverage.md, section 6: the least reach of the first four samples on ss went from 41.1 to 54.2 mV, 15 steps less about 2 %.

@@ -66,7 +66,7 @@ The shortfall of section 5 was taken apart by source (doc/notes/offset_sources.m
 |---|---|---|---|---|---|
 | before | section 5 | 23.68 / 31.11 / 16.29 mV | 42.8 / 41.1 / 44.5 mV | 1.81 / 1.32 / 2.73 | 8.22 dB |
 | attempt 1 | quad tails 4 to 2.7 mA, LO networks retuned and vb_lo 0.1 V lower, PTAT core at a current ratio of 8 (ln 64), unit resistor a quarter rppd and three quarters rsil, four followers a side in each buffer | 14.49 / 19.36 / 12.02 mV | 52.6 / 49.8 / 55.7 mV | 3.63 / 2.57 / 4.64 | 9.08 dB |
-| attempt 2 | half of the DAC unit from iref, so that the step tracks Z_T over the passives | 13.45 / 18.40 / 11.28 mV | 54.2 / 53.4 / 55.1 mV | 4.03 / 2.90 / 4.88 | 9.08 dB |
+| attempt 2 | a third of the DAC unit from iref, so that the step tracks Z_T over the passives | 13.45 / 18.40 / 11.28 mV | 54.2 / 53.4 / 55.1 mV | 4.03 / 2.90 / 4.88 | 9.08 dB |
 | attempt 3 | quad tails 2.5 mA, RF series capacitors retuned from 3.5 to 4.2 um | 14.57 / 17.21 / 14.84 mV | 55.0 / 54.2 / 55.9 mV | 3.77 / 3.15 / 3.77 | 9.54 dB |
 | as built | two followers a side again, Rf from 478 to 514 ohm for the gain | 14.40 / 16.78 / 14.78 mV | 55.4 / 54.2 / 56.7 mV | 3.84 / 3.23 / 3.84 | 9.30 dB |
 
