@@ -33,7 +33,7 @@ xc_rf_qn rfn   e_qn  cap_cmim     w=4.2u  l=4.2u
 * Each base presents about 4.5 - j10 ohm at 240 GHz on the drawn core (ss,
 * 27 C), 28 ohm in parallel form, so +3 dBm available gives at most 0.24 V
 * peak through any lossless match. The series 55 fF and shunt 8 pH reach
-* 0.21 to 0.22 V there. The share of each LO period with both switches off
+* 0.22 to 0.24 V there. The share of each LO period with both switches off
 * at fast_cold is a study figure, not a bound (doc/notes/emitter_node.md).
 
 xc_lo_ip lo_ip b_ip  cap_cmim     w=6u  l=6u

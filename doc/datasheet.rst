@@ -37,17 +37,25 @@ The macro contains the blocks below (one SPICE subcircuit each, in circuits/).
    * - Block
      - Function
    * - aq_match
-     - RF network (27 pH across the port, 19 fF in series to each emitter node) and LO networks (25 fF in series, 10 pH from each base to vb_lo)
+     - RF network (27 pH across the port, 27 fF in series to each emitter node) and LO networks (55 fF in series, 8 pH from each base to vb_lo)
    * - aq_core (drawn)
      - both switching quads (four npn13G2 per switch), both TIA input pairs and both gain-trim ladders
    * - aq_tia
-     - input bleeds, collector loads, tail and the 478 ohm feedback resistors of one TIA
+     - 221 ohm input bleeds, collector loads, tail and the 514 ohm feedback resistors of one TIA
    * - aq_offset_dac
-     - signed 5-bit current-steering DAC with PTAT unit current, one a channel
+     - signed 5-bit current-steering DAC, one a channel, whose unit current comes from vb_dac of aq_bias
    * - aq_buffer
      - emitter-follower pair into the 100 ohm load, one a channel
    * - aq_bias
-     - PTAT reference from iref, 4 mA quad tails, vb_tail with its beta helper, vb_dac and vb_lo
+     - x10 mirror of iref, 2.5 mA quad tails, vb_tail with its beta helper, vb_lo (a divider at 0.684 of vdd) and vb_dac, whose DAC unit is two thirds from a PTAT core and one third from iref
+
+The PTAT core runs its 8:1 emitter-area pair at an 8:1 collector current
+ratio, so that V_T ln 64 lies across its resistor, a quarter rppd and three
+quarters rsil. The rsil takes most of the PTAT law out of the unit, and the
+share from iref (xmpi) follows neither the passives nor temperature, so the
+DAC step follows Z_T over the corners. The start-up circuit senses the
+core's own current copy (xmps into xmds), because vb_dac carries the iref
+share before the core runs.
 
 3 Ports
 =======
@@ -86,7 +94,7 @@ The macro's ports are listed below.
 4 Operating conditions
 ======================
 
-Every figure of section 5 holds over the conditions below.
+The figures of section 5 were simulated over the conditions below.
 
 .. list-table::
    :header-rows: 1
@@ -105,8 +113,8 @@ Every figure of section 5 holds over the conditions below.
      - 240 GHz
      - RF at 241 GHz, IF at 1 GHz in section 5
    * - LO available power per pair
-     - +3 dBm nominal, 0 to +6 dBm
-     - see below
+     - +3 dBm
+     - gain row also run from −3 to +6 dBm at typical and slow_hot, see below
    * - Reference current
      - 100 µA
      - present before vdd passes 1.6 V
@@ -114,19 +122,25 @@ Every figure of section 5 holds over the conditions below.
      - 100 ohm differential per pair
      -
 
-The LO range is set by the conversion gain row (4 dB at every corner). Only
-typical and slow_hot were run against LO power (figure 6.3). slow_hot has the
-least gain of the five corners at +3 dBm (5.78 dB against 7.47 to 9.68 dB
-elsewhere). Its gain falls 1.7 dB when the LO drops from +3 to 0 dBm and is
-4.04 dB at 0 dBm, with 0.04 dB of margin, and 6.49 dB at +6 dBm. The range of 0
-to +6 dBm is therefore given for every corner.
+Every row of section 5 that drives the LO was run at +3 dBm. The conversion
+gain against LO power was run at typical and slow_hot alone (study_lo_power,
+extracted core, −3, 0, +3 and +6 dBm, figure 6.3). slow_hot has the least
+gain of the five corners at +3 dBm (7.10 dB against 8.77 to 10.87 dB
+elsewhere, conv bench of the sign-off run). In the study its gain falls
+0.78 dB from +3 to 0 dBm, to 6.31 dB, and is 4.64 dB at −3 dBm and 7.29 dB at
++6 dBm, so the gain row holds over the whole sweep at both corners. The other
+three corners and every other row were not run away from +3 dBm, so no LO
+range is given for them.
 
 The reference current must be present before vdd passes 1.6 V. With iref
-applied 200 ns after vdd has settled, the beta helper and the TIA and buffer
-tails see 2.25 to 2.29 V of V_CE until iref arrives (study_power_up, fast_hot,
-schematic), above the 1.6 V rating. With iref rising with vdd, every npn13G2
-stays under 1.35 V during the ramp (startup bench, every corner). This case
-stays open as power_up_stress.
+applied 200 ns after vdd had settled, the beta helper and the TIA and buffer
+tails saw 2.25 to 2.29 V of V_CE until iref arrived (study_power_up, fast_hot,
+schematic of every block), above the 1.6 V rating. That study was run before
+the quad tails, vb_lo and the DAC unit were changed and was not repeated. The
+beta helper and the TIA and buffer tails themselves are unchanged. With iref
+rising with vdd, every npn13G2 stays under 1.43 V during the ramp (startup
+bench of the sign-off run, every corner, 1.43 V at slow_cold). This case stays
+open as power_up_stress.
 
 5 Electrical characteristics
 ============================
@@ -135,12 +149,14 @@ The table below gives every row of the specification and the project's own
 rows, with the worst figure over the five corners (and, for the trim rows,
 over four fixed-seed mismatch samples at each corner) and its margin to the
 limit. The figures come from one whole sign-off run (``make signoff``, the
-command that ``.ci/run`` calls) on the macro with the extracted core and the
-other blocks on their schematics, except the model rows, which come from the
-model bench of the same run. signoff's own report calls this netlist
-"schematic", since four of the five blocks are not drawn. SSB conversion is at
-240 GHz LO (+3 dBm), 241 GHz RF (−30 dBm) and 1 GHz IF into 100 ohm, with
-gain codes 8 and offset codes 0 unless trimmed.
+same ``signoff run`` that ``.ci/run`` calls) on the macro with the extracted
+core and the other blocks on their schematics, except the model rows, which
+come from the model bench of the same run. signoff's own report calls this
+netlist "schematic", since four of the five blocks are not drawn. Its verdict
+for the macro was SIGNOFF PASS, with all 21 binding rows met and all three
+planted faults caught. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
+(−30 dBm) and 1 GHz IF into 100 ohm, with gain codes 8 and offset codes 0
+unless trimmed.
 
 .. list-table::
    :header-rows: 1
@@ -154,69 +170,69 @@ gain codes 8 and offset codes 0 unless trimmed.
      - Source
    * - function_typical, Q output phase relative to I
      - 85 to 95°
-     - 90.17°
+     - 89.69°
      - typical
-     - 4.83°
+     - 4.69°
      - transistors
    * - function, Q output phase relative to I
      - 80 to 100°
-     - 90.31°
-     - fast_cold
-     - 9.69°
+     - 89.54°
+     - fast_hot
+     - 9.54°
      - transistors
    * - gain_typical, SSB conversion gain
      - ≥ 7 dB
-     - 8.22 dB
+     - 9.30 dB
      - typical
-     - 1.22 dB
+     - 2.30 dB
      - transistors
    * - gain, SSB conversion gain
      - ≥ 4 dB
-     - 5.78 dB
+     - 7.10 dB
      - slow_hot
-     - 1.78 dB
+     - 3.10 dB
      - transistors
    * - if_bandwidth, IF 3-dB bandwidth
      - ≥ 8 GHz
-     - 12.86 GHz
+     - 12.32 GHz
      - slow_hot
-     - 4.86 GHz
+     - 4.32 GHz
      - transistors
    * - p1db, input 1 dB compression point
      - ≥ −12 dBm
-     - −8.97 dBm
+     - −9.71 dBm
      - fast_cold
-     - 3.03 dB
+     - 2.29 dB
      - transistors
    * - imbalance_after_trim
      - ≤ 0.3 dB
-     - 0.083 dB
-     - fast_cold, sample 2
-     - 0.217 dB
+     - 0.136 dB
+     - slow_cold, sample 3
+     - 0.164 dB
      - transistors
    * - offset_after_trim, larger of I and Q
      - ≤ 10 mV
-     - 7.58 mV
-     - slow_cold, sample 4
-     - 2.42 mV
+     - 7.21 mV
+     - fast_cold, sample 3
+     - 2.79 mV
      - transistors
    * - power, supply power with the LO on
      - ≤ 200 mW
-     - 118.2 mW
+     - 103.9 mW
      - typical
-     - 81.8 mW
+     - 96.1 mW
      - transistors
    * - emitter_headroom, standing over peak RF emitter current at P1dB
      - ≥ 1
-     - 1.76
+     - 1.35
      - slow_hot
-     - 0.76
+     - 0.35
      - transistors
    * - vce_max, highest V_CE of any npn13G2
      - ≤ 1.6 V
-     - 1.37 V
+     - 1.38 V
      - fast_hot
-     - 0.23 V
+     - 0.22 V
      - transistors
    * - mos_rating, highest voltage across any sg13_hv MOS
      - ≤ 3.3 V
@@ -226,15 +242,15 @@ gain codes 8 and offset codes 0 unless trimmed.
      - transistors
    * - tia_stability, TIA loop phase margin, codes 0, 8 and 15
      - ≥ 45°
-     - 102.5°
+     - 87.6°
      - fast_cold
-     - 57.5°
+     - 42.6°
      - transistors
    * - bias_stability, beta-helper loop phase margin
      - ≥ 45°
-     - 89.6°
+     - 89.7°
      - fast_hot
-     - 44.6°
+     - 44.7°
      - transistors
    * - startup, PTAT current after the power-on ramp over its biased value
      - 0.95 to 1.05
@@ -244,45 +260,45 @@ gain codes 8 and offset codes 0 unless trimmed.
      - transistors
    * - startup_vce, highest V_CE during the power-on ramp
      - ≤ 1.6 V
-     - 1.35 V
+     - 1.43 V
      - slow_cold
-     - 0.25 V
+     - 0.17 V
      - transistors
    * - dac_lsb, offset DAC step at the output
      - ≤ 4 mV
-     - 3.78 mV
-     - fast_hot
-     - 0.22 mV
+     - 3.90 mV
+     - fast_cold
+     - 0.10 mV
      - transistors
    * - gain_trim_step, largest step of the gain trim
      - ≤ 0.15 dB
-     - 0.130 dB
+     - 0.145 dB
      - fast_cold
-     - 0.020 dB
+     - 0.005 dB
      - transistors
    * - model_agreement, model gain against the transistors
      - ≤ 0.5 dB
-     - 0.023 dB
-     - fast_cold
-     - 0.477 dB
+     - 0.029 dB
+     - slow_hot
+     - 0.471 dB
      - model and transistors
    * - imbalance_before_trim (printed)
      - none
-     - 0.002 to 0.236 dB
+     - 0.001 to 0.155 dB
      - all samples
      -
      - transistors
    * - noise_figure, SSB (stretch)
      - ≤ 14 dB
-     - 17.8 dB
+     - 15.94 dB
      - slow_hot
-     - missed by 3.8 dB
+     - missed by 1.94 dB
      - model
    * - phase_error (stretch)
      - ≤ 3°
-     - 0.31°
-     - fast_cold
-     - 2.69°
+     - 0.46°
+     - fast_hot
+     - 2.54°
      - transistors
    * - trim_draw_steady (own row)
      - = 1
@@ -292,9 +308,9 @@ gain codes 8 and offset codes 0 unless trimmed.
      - transistors
    * - model_dac_lsb, DAC step in the model (own row)
      - ≤ 4 mV
-     - 3.78 mV
-     - fast_hot
-     - 0.22 mV
+     - 3.90 mV
+     - fast_cold
+     - 0.10 mV
      - model
    * - collector_wiring, largest collector net of aq_core (own row)
      - ≤ 15 fF
@@ -303,16 +319,22 @@ gain codes 8 and offset codes 0 unless trimmed.
      - missed by 0.14 fF
      - extracted layout
 
-The best figures over the corners are 9.68 dB of gain (fast_cold), 19.3 GHz of
-IF bandwidth (fast_cold) and −5.16 dBm of P1dB (slow_hot). The I/Q phase comes
-from ideal quadrature LO sources at the bench, so it shows the macro's own
-quadrature, and its 0.1 to 0.31° of error comes from the drawn core. The noise
-figure and collector_wiring rows are missed and listed in section 10.
+The best figures over the corners are 10.87 dB of gain (fast_cold), 18.34 GHz
+of IF bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The I/Q phase
+comes from ideal quadrature LO sources at the bench, so it shows the macro's
+own quadrature, and its error is 0.27 to 0.46° over the corners (conv bench).
+The noise figure is missed at slow_hot alone (11.07 to 13.46 dB at the other
+corners), and collector_wiring is missed on the drawn core. Both are listed
+in section 10.
 
 The corners are listed below. Each block's shortest bench was also run at the
-crossings of these ranges (doc/notes/crossed_corners.md). Ss devices with bcs
-resistors and capacitors at 85 C and 2.375 V give 2.84 dB of gain on the
-extracted core, under the 4 dB of the gain row.
+crossings of these ranges on an earlier design (design note "Crossed
+corners", sections 2 and 3). On the built design only conv was run again at
+every crossing, on the extracted core (the same note, section 4). Its least
+gain is 4.92 dB, with ss devices and bcs resistors and capacitors at 85 °C and
+2.375 V, which is 0.92 dB over the 4 dB of the gain row, and its I/Q phase
+lies between 89.57 and 89.71°. The other benches were not run again at the
+crossings.
 
 .. list-table::
    :header-rows: 1
@@ -354,14 +376,14 @@ extracted core, under the 4 dB of the gain row.
 
 The curves below are made by ``make datasheet-plots`` from the run folders of
 the sign-off run (extracted core, other blocks on their schematics), two
-studies run by the same target on the same netlist, and ``make evm`` (model).
-Solid lines are the I channel and dashed lines the Q channel where both are
-drawn.
+studies run by the same target on the extracted core, and ``make evm``
+(model). Solid lines are the I channel and dashed lines the Q channel where
+both are drawn.
 
 .. figure:: curves/if_response.png
 
    Figure 6.1. IF response of I and Q at the five corners (ifbw bench of the
-   sign-off run, extracted core). The least 3 dB bandwidth is 12.86 GHz at
+   sign-off run, extracted core). The least 3 dB bandwidth is 12.32 GHz at
    slow_hot.
 
 .. figure:: curves/compression.png
@@ -372,14 +394,17 @@ drawn.
 .. figure:: curves/lo_power.png
 
    Figure 6.3. Conversion gain against LO available power at typical and
-   slow_hot (study_lo_power, extracted core), with the 4 dB of the gain row.
-   At slow_hot the gain is 4.04 dB (I) at 0 dBm and 1.36 dB at −3 dBm.
+   slow_hot (study_lo_power, whole macro, extracted core), with the 4 dB of
+   the gain row. At slow_hot the gain is 6.31 dB (I) at 0 dBm and 4.64 dB (I)
+   at −3 dBm. The other corners were not run.
 
 .. figure:: curves/rf_reflection.png
 
    Figure 6.4. RF input reflection at 241 GHz against 100 ohm, with the LO on,
-   at the five corners (study_emitter_node, extracted core). The magnitude of S11 is −13.8 dB
-   (fast_hot) to −20.9 dB (slow_cold).
+   at the five corners (study_emitter_node, extracted core). The study holds
+   aq_match and the core with bench tails and an ideal vb_lo, and bench
+   sources hold the collectors at vdd − 0.55 V in place of the TIAs. The
+   magnitude of S11 is −12.6 dB (slow_cold) to −21.3 dB (fast_cold).
 
 .. figure:: curves/gain_trim.png
 
@@ -439,7 +464,7 @@ that corner with the extracted core. The runs are listed below.
      - Run
      - Circuit
    * - Z0, poles p, zeros z
-     - AC, 0.1 to 100 GHz, differential test current at the TIA inputs, gain code 8; a fit of up to four poles and two zeros, within 0.04 to 0.07 dB of the run up to 1.5 times the 3 dB frequency
+     - AC, 0.1 to 100 GHz, differential test current at the TIA inputs, gain code 8; a fit of up to four poles and two zeros, within 0.03 to 0.10 dB of the run up to 1.5 times the 3 dB frequency
      - every block, LO and RF ports idle through 50 ohm
    * - G, 16 gain codes
      - AC at 1 GHz at each gain code
@@ -461,15 +486,16 @@ The quads' conversion is read from the collector currents of their switches
 in the transient of the whole macro, because only there do the quads see
 their LO drive and their TIA, DAC and buffer load. The same transient gives
 the transistors' conversion gain at the outputs. The model's gain is g times
-the magnitude of Z(1 GHz) from the AC run with the LO idle, so model_agreement tests the split
-of the macro into a switching conversion and a small-signal transimpedance.
+the magnitude of Z(1 GHz) from the AC run with the LO idle, so model_agreement
+tests the split of the macro into a switching conversion and a small-signal
+transimpedance.
 
 7.2 Agreement
 -------------
 
 The model and the transistors compare as below (model bench of the sign-off
 run, extracted core). The transistors' P1dB and IF bandwidth are those of the
-p1db and ifbw benches of the same run.
+p1db and ifbw benches of the same run, lesser of I and Q.
 
 .. list-table::
    :header-rows: 1
@@ -484,55 +510,56 @@ p1db and ifbw benches of the same run.
      - NF, model
      - Bench CPU
    * - typical
-     - 8.24 / 8.23 dB
-     - 8.22 / 8.22 dB
-     - 0.016 dB
-     - −7.1 / −7.6 dBm
-     - 16.3 / 15.7 GHz
-     - 14.8 dB
-     - 81 s
+     - 9.33 / 9.31 dB
+     - 9.33 / 9.29 dB
+     - 0.026 dB
+     - −8.0 / −8.3 dBm
+     - 15.9 / 14.9 GHz
+     - 13.2 dB
+     - 105 s
    * - slow_cold
-     - 8.30 / 8.31 dB
-     - 8.28 / 8.29 dB
-     - 0.019 dB
-     - −6.1 / −7.2 dBm
-     - 15.2 / 14.4 GHz
-     - 14.8 dB
-     - 110 s
+     - 9.35 / 9.34 dB
+     - 9.35 / 9.32 dB
+     - 0.020 dB
+     - −7.0 / −7.9 dBm
+     - 14.8 / 13.9 GHz
+     - 13.2 dB
+     - 112 s
    * - slow_hot
-     - 5.80 / 5.84 dB
-     - 5.78 / 5.83 dB
-     - 0.013 dB
-     - −4.7 / −5.2 dBm
-     - 13.5 / 12.9 GHz
-     - 17.8 dB
-     - 82 s
+     - 7.12 / 7.12 dB
+     - 7.10 / 7.09 dB
+     - 0.029 dB
+     - −5.5 / −6.3 dBm
+     - 13.2 / 12.3 GHz
+     - 15.9 dB
+     - 201 s
    * - fast_cold
-     - 9.73 / 9.71 dB
-     - 9.71 / 9.68 dB
-     - 0.023 dB
-     - −9.0 / −9.0 dBm
-     - 19.8 / 19.3 GHz
-     - 12.7 dB
-     - 110 s
+     - 10.92 / 10.87 dB
+     - 10.92 / 10.86 dB
+     - 0.010 dB
+     - −10.2 / −9.7 dBm
+     - 19.5 / 18.3 GHz
+     - 11.1 dB
+     - 151 s
    * - fast_hot
-     - 7.49 / 7.48 dB
-     - 7.48 / 7.47 dB
-     - 0.014 dB
-     - −7.5 / −7.8 dBm
-     - 17.3 / 17.0 GHz
-     - 15.2 dB
-     - 100 s
+     - 8.81 / 8.78 dB
+     - 8.80 / 8.76 dB
+     - 0.021 dB
+     - −8.5 / −8.6 dBm
+     - 16.9 / 15.8 GHz
+     - 13.5 dB
+     - 104 s
 
-The gain agrees within 0.023 dB at every corner, against the 0.5 dB of
-model_agreement. The model's I/Q phase is within 0.09° of the transistors'.
-The cubic through three powers puts the model's P1dB 0 to 1.1 dB above the
-p1db bench, which steps closer to compression. The model's bandwidth, from
-the AC run with the LO idle, is 0.3 to 0.8 GHz above the ifbw bench with the
-LO on. The model's offsets are read with the LO idle, 0.16 to 0.71 mV below the
-output with the LO on, which the bench also reads in its transient at every
-corner. The bench
-costs 81 to 110 s of ngspice a corner, against the 4 CPU-minutes allowed.
+The gain agrees within 0.029 dB at every corner, against the 0.5 dB of
+model_agreement. The model's I/Q phase is within 0.05° of the transistors'.
+The model's P1dB, from a cubic through three powers, lies between 0.50 dB
+below (fast_cold) and 0.87 dB above (slow_cold) that of the p1db bench. The
+model's bandwidth, from the AC run with the LO idle, is 0.9 to 1.1 GHz above
+the ifbw bench with the LO on. The model's offsets are read with the LO idle,
+0.21 to 0.92 mV below the output with the LO on, which the bench also reads in
+its transient at every corner. The bench costs 104 to 201 s of ngspice a
+corner, against the 4 CPU-minutes allowed. At slow_hot the AC runs of the 16
+gain codes alone took 84 s of the 201 s.
 
 7.3 Noise estimate
 ------------------
@@ -540,22 +567,26 @@ costs 81 to 110 s of ngspice a corner, against the 4 CPU-minutes allowed.
 ngspice has no periodic noise analysis and its devices are silent in a
 transient, so N_out is an estimate from .noise at 1 GHz on the circuit at
 rest. The quads cannot switch in a noise analysis, so each quad is parked in
-one switching state: DC sources of the LO's peak base swing (0.19 V) are placed
-between the LO network and the bases in the noise deck alone. White tail noise
-multiplied by a ±1 square wave keeps its density, so a parked quad passes the
-tail noise to the output as hard switching does. The RF source resistors are
-taken out of N_out, because F adds the source noise of both bands. The
-estimate leaves out the noise of the switching transitions (both switches of a
-pair conducting), flicker noise, LO noise, and the noise of the RF network
-folded down from the LO harmonics.
+one switching state by DC sources of 0.19 V between the LO network and the
+bases, placed in the noise deck alone. The 0.19 V was the LO's peak base swing
+before the LO networks were retuned, and it was kept, although the built LO
+networks give 0.22 to 0.33 V (study_emitter_node, extracted core, every
+corner). White tail noise multiplied by a ±1 square wave keeps its density, so
+a parked quad passes the tail noise to the output as hard switching does. The
+RF source resistors are taken out of N_out, because F adds the source noise of
+both bands. The estimate leaves out the noise of the switching transitions
+(both switches of a pair conducting), flicker noise, LO noise, and the noise
+of the RF network folded down from the LO harmonics.
 
-A breakdown of the typical noise run by device, made while the bench was
-written, gives 61 % of the output noise to the quad tails and their emitter
-resistors, 16 % to the TIA bleeds, 11 % to the TIA input pairs and 7 % to the
-feedback resistors. The I TIA's feedback resistor (an rppd) alone gives 3.2 to
-3.9 % at every corner, which shows that the kit's poly resistors make noise
-in .noise. The estimate is 12.7 to 17.8 dB against the 14 dB of the stretch
-row noise_figure, which is missed at four corners.
+A breakdown of the typical noise run by device was made on the design with
+4 mA quad tails, 137 ohm bleeds and 478 ohm Rf, and was not repeated on the
+built design. It gave 61 % of the output noise to the quad tails and their
+emitter resistors, 16 % to the TIA bleeds, 11 % to the TIA input pairs and 7 %
+to the feedback resistors. In the sign-off run the I TIA's feedback resistor
+(an rppd) alone gives 4.4 to 5.3 % of the I output noise at every corner
+(model bench), which shows that the kit's poly resistors make noise in
+.noise. The estimate is 11.07 to 15.94 dB against the 14 dB of the stretch row
+noise_figure, which is missed at slow_hot alone.
 
 7.4 Planted fault
 -----------------
@@ -563,7 +594,7 @@ row noise_figure, which is missed at four corners.
 The doubled DAC unit current (tests/faults/dac_unit_doubled.patch) is planted
 twice. It fails dac_lsb on the transistors and the own row model_dac_lsb, the
 model's mean offset step per code from its DAC block run. Both were caught in
-the sign-off run.
+the sign-off run, with a step of 6.63 to 7.30 mV over the five corners.
 
 8 Trim over mismatch
 ====================
@@ -596,28 +627,38 @@ write them to tables/spreads.json.
      - Imbalance sigma
      - Phase error, mean and sigma
    * - tt
-     - +4.6 mV, 23.7 mV
-     - 1.81
-     - 0.105 dB
-     - +1.53°, 1.00°
+     - +3.0 mV, 14.4 mV
+     - 3.84
+     - 0.067 dB
+     - −1.08°, 0.93°
    * - ss
-     - +4.8 mV, 31.1 mV
-     - 1.32
-     - 0.171 dB
-     - +1.42°, 0.95°
+     - +3.1 mV, 16.8 mV
+     - 3.23
+     - 0.093 dB
+     - −1.04°, 0.90°
    * - ff
-     - +4.3 mV, 16.3 mV
-     - 2.73
+     - +3.0 mV, 14.8 mV
+     - 3.84
      - 0.054 dB
-     - +1.75°, 1.18°
+     - −1.23°, 0.99°
 
-The DAC reaches at least 42.8 mV either way from code 0 at tt, 41.1 mV at ss
-and 44.5 mV at ff, which covers 1.32 to 2.73 sigma of the untrimmed offset
-against the 3 sigma aimed for (listed as offset_coverage, section 10). The
-imbalance is a magnitude in the trim bench's output, so its sigma is taken
-about zero. With mismatch, the untrimmed I/Q phase departs from 90° by 0 to
-3.6° over the twenty samples, against 0.1 to 0.31° without mismatch
+The DAC reaches at least 55.4 mV either way from code 0 at tt, 54.2 mV at ss
+and 56.7 mV at ff (the eight channels of the first four samples), which
+covers 3.23 to 3.84 sigma of the untrimmed offset against the 3 sigma aimed
+for. A second draw of 40 samples at ss gave a sigma of 16.30 mV and a largest
+offset of +50.8 mV, inside the reach of the first draw, or 3.33 sigma (design
+note "Offset coverage of the DAC over mismatch", section 6). The imbalance is
+a magnitude in the trim bench's output, so its sigma is taken about zero. The
+phase error is the magnitude of the I/Q phase less 90°, so a negative mean
+lies below 90°. With mismatch, the untrimmed I/Q phase departs from 90° by
+0.02 to 2.56° over the twenty samples, against 0.27 to 0.46° without mismatch
 (phase_error row). The trim does not correct the phase.
+
+The trim bench was also run on eight samples of a second draw at typical,
+slow_cold and slow_hot (trim, ``--samples 8 --seed 2``, extracted core). No
+offset code saturated, the offset after trim was at most 7.17 mV and the
+imbalance after trim at most 0.082 dB (design note "Quad offset against the
+DAC range", section 7).
 
 Figure 6.7 shows the untrimmed offsets and imbalance of the sign-off run's
 trim samples.
@@ -629,12 +670,12 @@ trim samples.
 fixed seeds. Each instance draws each channel's untrimmed output offset, an
 I/Q gain error and an I/Q phase error from the tt spreads above, trims them
 through ``trim.trim_pair`` and holds the codes. The signal is Gray-coded QPSK
-with root-raised-cosine pulses of roll-off 0.25 at 26.0 GBd, which fills the
-model's 16.3 GHz IF bandwidth at typical, received at −25 dBm available
+with root-raised-cosine pulses of roll-off 0.25 at 25.5 GBd, which fills the
+model's 15.9 GHz IF bandwidth at typical, received at −25 dBm available
 (4096 symbols, 8 samples a symbol). It passes the model's conversion,
 compression, IF poles and zeros, imbalance, offset and noise, with the source
 noise of both bands added. The receiver applies the matched filter, samples at
-the delay of the nominal model (13.45 ps), fits one complex gain and takes
+the delay of the nominal model (14.02 ps), fits one complex gain and takes
 the rms error over the rms symbol. Offset, imbalance, intersymbol
 interference, compression and noise all stay in the error.
 
@@ -650,30 +691,30 @@ The results are summarised below (``make evm``, model, typical).
      - Worst
      - Worst instance
    * - nominal model, no mismatch
-     - 7.32 %
+     - 6.79 %
      -
      -
      -
    * - before trim (codes 0 and 8)
-     - 57.1 %
-     - 54.8 %
-     - 121.6 %
+     - 30.4 %
+     - 29.3 %
+     - 64.0 %
      - 7
    * - after trim
-     - 7.16 %
-     - 8.52 %
-     - 36.3 %
-     - 7
+     - 6.36 %
+     - 6.31 %
+     - 6.85 %
+     - 19
 
-Without mismatch the EVM is 7.32 %, nearly all of it intersymbol interference
-from the IF poles at a symbol rate that fills the bandwidth, and noise. Before
-trim, the untrimmed offsets dominate. After trim, 38 instances lie between 6.6
-and 9.6 %. The offset trim saturated on five channels (instances 7 I, 8 Q,
-13 I, 32 I and 34 I, with untrimmed offsets of +73.7, +70.1, −49.7, +55.9 and
-+52.9 mV). Two of them keep enough residual offset to raise the EVM: instance
-7 (36.3 %, a residual offset of 21.8 mV on I) and instance 8 (30.6 %). Without
-its residual offset, instance 7 would give 6.81 %. No gain code reached 0 or
-15. Figure 6.8 shows the histogram.
+The nominal case is read at codes 0 and 8, so it keeps the model's own offset
+of +1.73 mV at code 0. The rest of its 6.79 % is mostly intersymbol
+interference from the IF poles at a symbol rate that fills the bandwidth, and
+noise. Before trim, the untrimmed offsets dominate. After trim, all 40
+instances lie between 5.88 and 6.85 %, and 39 of them below the nominal case.
+No offset code saturated (codes −12 to +8) and no gain code reached 0 or 15
+(codes 7 to 9). The worst instance after trim, 19, keeps residual offsets of
++1.22 and −1.85 mV and gives 6.09 % without them. Figure 6.8 shows the
+histogram.
 
 Each instance is listed below, as build/evm/evm.csv of ``make evm`` gives it
 (model, typical; offsets in mV, imbalance in dB, phase error in degrees, EVM
@@ -683,46 +724,46 @@ in percent).
    :header: "#", "Offset I", "Offset Q", "Imbalance", "Phase", "Offset codes I / Q", "Gain codes I / Q", "Saturated", "EVM before", "EVM after"
    :widths: 5, 9, 9, 10, 8, 14, 12, 10, 11, 10
 
-    1,   +9.2,  -41.8, +0.101, +3.44, -3 / +13, 8 / 9, -, 70.5, 7.23
-    2,  +15.2,  +24.2, +0.003, +3.07, -5 / -7, 8 / 8, -, 47.3, 7.66
-    3,  +33.4,   +3.4, -0.016, +1.00, -10 / -1, 8 / 8, -, 55.3, 6.74
-    4,   +9.2,  +10.6, -0.084, +0.79, -3 / -3, 8 / 7, -, 23.8, 6.69
-    5,  +37.1,   -8.3, -0.028, +0.72, -11 / +3, 8 / 8, -, 62.5, 7.29
-    6,   -0.8,  -17.8, +0.035, +1.28, +0 / +5, 8 / 8, -, 29.9, 7.20
-    7,  +73.7,   +7.2, +0.021, +2.39, -16 / -2, 8 / 8, I, 121.6, 36.32
-    8,   -2.4,  +70.1, -0.037, +2.27, +1 / -16, 8 / 8, Q, 114.4, 30.56
-    9,   +1.5,  +14.8, +0.005, +1.37, +0 / -5, 8 / 8, -, 25.1, 7.34
-   10,  +23.8,  +11.3, +0.027, +1.01, -7 / -3, 8 / 8, -, 43.6, 7.31
-   11,  +44.1,  +27.3, -0.128, +0.45, -14 / -8, 8 / 7, -, 85.1, 7.20
-   12,  -11.4,   +7.8, +0.154, +3.04, +3 / -2, 8 / 9, -, 23.6, 7.82
-   13,  -49.7,   -7.4, -0.160, +1.04, +15 / +2, 8 / 7, I, 82.1, 6.93
-   14,   +5.8,  -37.0, +0.127, +0.69, -2 / +11, 8 / 9, -, 61.6, 6.92
-   15,  +39.9,   -5.1, +0.142, +2.20, -12 / +2, 8 / 9, -, 66.2, 7.36
-   16,  +17.9,  +34.2, +0.194, +2.15, -6 / -11, 7 / 9, -, 63.4, 7.56
-   17,   -5.1,  +29.8, +0.070, +1.32, +2 / -9, 8 / 9, -, 49.8, 7.06
-   18,   -1.0,  +16.1, +0.028, +2.29, +0 / -5, 8 / 8, -, 27.3, 7.02
-   19,   -4.6,   -3.4, +0.050, +0.10, +1 / +1, 8 / 8, -, 11.5, 6.90
-   20,  +17.7,  +41.0, -0.075, +0.66, -5 / -13, 8 / 7, -, 73.2, 7.18
-   21,   -7.0,  -36.8, +0.011, +0.13, +2 / +11, 8 / 8, -, 61.7, 6.79
-   22,   -6.9,   +1.5, -0.160, +1.02, +2 / +0, 8 / 7, -, 13.2, 7.04
-   23,  +11.4,  -12.7, +0.153, +0.26, -4 / +4, 8 / 9, -, 28.7, 6.99
-   24,   +8.0,  +17.1, -0.117, +0.05, -2 / -5, 8 / 7, -, 31.5, 7.14
-   25,  -42.5,  +46.6, +0.063, +2.57, +13 / -14, 8 / 9, -, 102.8, 7.13
-   26,   +1.2,  -16.5, +0.074, +3.12, +0 / +5, 8 / 9, -, 27.9, 7.28
-   27,   +2.5,   -8.0, -0.185, +1.70, -1 / +2, 9 / 7, -, 15.2, 7.12
-   28,  +22.2,  -28.1, -0.021, +2.62, -7 / +9, 8 / 8, -, 59.0, 7.18
-   29,  -18.8,  +48.7, -0.026, +3.23, +6 / -15, 8 / 8, -, 85.2, 7.18
-   30,  -43.8,  -25.4, +0.098, +1.06, +13 / +8, 8 / 9, -, 82.8, 7.13
-   31,   +0.6,  +36.5, +0.041, +1.43, +0 / -11, 8 / 8, -, 60.0, 6.83
-   32,  +55.9,  -28.2, -0.065, +2.23, -16 / +9, 8 / 7, I, 102.9, 9.59
-   33,  -17.8,  +21.4, -0.172, +1.30, +5 / -7, 8 / 7, -, 45.9, 7.41
-   34,  +52.9,  +13.9, -0.020, +2.23, -16 / -4, 8 / 8, I, 89.7, 7.17
-   35,  -34.3,  +22.2, +0.072, +1.90, +11 / -7, 8 / 9, -, 66.9, 7.11
-   36,  +25.3,  -30.4, +0.088, -0.64, -8 / +9, 8 / 9, -, 65.0, 6.88
-   37,  -12.1,   +4.1, -0.082, +4.77, +4 / -1, 8 / 7, -, 22.3, 8.02
-   38,  +22.9,   -5.7, +0.389, +0.49, -7 / +2, 7 / 10, -, 39.1, 6.63
-   39,  +12.9,   +1.9, -0.170, +0.60, -4 / -1, 8 / 7, -, 22.3, 6.83
-   40,   +8.1,  -16.7, +0.018, +1.52, -3 / +5, 8 / 8, -, 31.1, 7.16
+    1,   +5.8,  -25.1, +0.064, +0.69, -2 / +7, 8 / 9, -, 36.8, 6.57
+    2,   +9.5,  +14.9, +0.002, +0.36, -3 / -4, 8 / 8, -, 25.6, 6.38
+    3,  +20.5,   +2.3, -0.010, -1.57, -5 / -1, 8 / 8, -, 29.7, 6.71
+    4,   +5.8,   +6.6, -0.054, -1.76, -2 / -2, 8 / 8, -, 13.8, 6.44
+    5,  +22.7,   -4.8, -0.018, -1.83, -6 / +1, 8 / 8, -, 33.3, 6.13
+    6,   -0.2,  -10.6, +0.022, -1.31, +0 / +3, 8 / 8, -, 16.0, 6.01
+    7,  +44.9,   +4.6, +0.013, -0.28, -12 / -1, 8 / 8, -, 64.0, 6.00
+    8,   -1.2,  +42.7, -0.024, -0.39, +0 / -11, 8 / 8, -, 60.4, 6.46
+    9,   +1.2,   +9.2, +0.003, -1.23, +0 / -2, 8 / 8, -, 14.3, 6.59
+   10,  +14.7,   +7.1, +0.017, -1.56, -4 / -2, 8 / 8, -, 23.7, 5.97
+   11,  +27.0,  +16.8, -0.082, -2.08, -7 / -4, 8 / 7, -, 45.2, 6.65
+   12,   -6.7,   +4.9, +0.098, +0.33, +2 / -1, 8 / 9, -, 13.1, 6.26
+   13,  -29.9,   -4.2, -0.102, -1.53, +8 / +1, 8 / 7, -, 42.8, 5.98
+   14,   +3.8,  -22.2, +0.081, -1.86, -1 / +6, 8 / 9, -, 32.3, 6.01
+   15,  +24.4,   -2.8, +0.091, -0.46, -7 / +1, 8 / 9, -, 35.2, 6.54
+   16,  +11.1,  +21.0, +0.123, -0.50, -3 / -6, 8 / 9, -, 34.0, 6.24
+   17,   -2.8,  +18.3, +0.045, -1.27, +1 / -5, 8 / 8, -, 26.7, 6.05
+   18,   -0.4,  +10.0, +0.018, -0.37, +0 / -3, 8 / 8, -, 15.3, 6.11
+   19,   -2.6,   -1.8, +0.032, -2.40, +1 / +0, 8 / 8, -, 7.5, 6.85
+   20,  +11.0,  +25.1, -0.048, -1.88, -3 / -7, 8 / 8, -, 39.1, 6.19
+   21,   -4.0,  -22.1, +0.007, -2.37, +1 / +6, 8 / 8, -, 32.2, 6.12
+   22,   -3.9,   +1.1, -0.102, -1.55, +1 / +0, 8 / 7, -, 8.3, 6.15
+   23,   +7.2,   -7.5, +0.098, -2.26, -2 / +2, 8 / 9, -, 15.8, 6.05
+   24,   +5.1,  +10.6, -0.075, -2.45, -1 / -3, 8 / 7, -, 17.7, 6.46
+   25,  -25.6,  +28.5, +0.040, -0.11, +7 / -8, 8 / 8, -, 54.1, 6.34
+   26,   +1.0,   -9.7, +0.047, +0.40, +0 / +3, 8 / 8, -, 15.0, 6.42
+   27,   +1.8,   -4.6, -0.118, -0.92, +0 / +1, 8 / 7, -, 9.1, 6.44
+   28,  +13.7,  -16.8, -0.013, -0.06, -4 / +4, 8 / 8, -, 31.1, 6.58
+   29,  -11.1,  +29.7, -0.017, +0.50, +3 / -8, 8 / 8, -, 45.0, 5.88
+   30,  -26.3,  -15.2, +0.062, -1.51, +7 / +4, 8 / 9, -, 43.1, 5.93
+   31,   +0.6,  +22.4, +0.026, -1.17, +0 / -6, 8 / 8, -, 32.1, 5.93
+   32,  +34.1,  -16.9, -0.041, -0.43, -9 / +4, 8 / 8, -, 54.0, 6.42
+   33,  -10.6,  +13.2, -0.110, -1.29, +3 / -4, 8 / 7, -, 24.6, 6.49
+   34,  +32.3,   +8.6, -0.013, -0.43, -9 / -2, 8 / 8, -, 47.5, 6.45
+   35,  -20.6,  +13.7, +0.046, -0.73, +5 / -4, 8 / 8, -, 35.2, 6.62
+   36,  +15.6,  -18.2, +0.056, -3.10, -4 / +5, 8 / 8, -, 34.3, 6.40
+   37,   -7.1,   +2.7, -0.052, +1.93, +2 / -1, 8 / 8, -, 12.3, 6.29
+   38,  +14.1,   -3.2, +0.248, -2.04, -4 / +1, 7 / 9, -, 21.3, 6.17
+   39,   +8.0,   +1.4, -0.109, -1.94, -2 / +0, 8 / 7, -, 13.0, 6.38
+   40,   +5.1,   -9.9, +0.011, -1.09, -1 / +3, 8 / 8, -, 16.8, 6.53
 
 9 Layout
 ========
@@ -739,12 +780,14 @@ ladders sit above (I) and below (Q). The Q routing mirrors the I routing.
 
    Figure 9.1. aq_core, 12 565 µm² (``make layout-png``, from the built GDS)
 
-The configuration signoff/aq_core.toml checks the drawn core alone. In the
-sign-off run it gave zero DRC errors in the kit's KLayout deck, an LVS match
-of 124 devices and 32 ports, and a caught planted fault (a missing via in a
-ladder branch, which fails LVS). The extracted wiring capacitance of the
-switch nets is given below (signoff extract, Magic, capacitance only, every
-capacitor that touches the net).
+The configuration signoff/aq_core.toml checks the drawn core alone. The
+layout was not changed with the design, and in the same ``make signoff`` it
+gave zero DRC errors in the kit's KLayout deck, an LVS match of 124 devices
+and 32 ports, and a caught planted fault (a missing via in a ladder branch,
+which fails LVS). signoff's verdict for the core was SIGNOFF OPEN, on
+collector_wiring alone. The extracted wiring capacitance of the switch nets
+is given below (signoff extract, Magic, capacitance only, every capacitor
+that touches the net).
 
 .. list-table::
    :header-rows: 1
@@ -760,14 +803,14 @@ capacitor that touches the net).
      - 15.03, 15.07, 15.14, 15.14 fF
 
 The collector nets exceed the 15 fF of the own row collector_wiring by up to
-0.14 fF after three recorded drawings (doc/notes/core_layout.md). The IF
-bandwidth row is met on this extraction with 4.86 GHz of margin.
+0.14 fF after three recorded drawings (design note "Drawn core", section 5).
+The IF bandwidth row is met on this extraction with 4.32 GHz of margin.
 
 10 Open items
 =============
 
-The items below are not met and are kept in signoff/pending with their
-reasons. Every other row of section 5 is met.
+The items below are not met or not closed, and are kept in signoff/pending
+with their reasons. Every other row of section 5 is met.
 
 .. list-table::
    :header-rows: 1
@@ -776,14 +819,10 @@ reasons. Every other row of section 5 is met.
    * - Item
      - State
    * - noise_figure
-     - stretch row, missed: 12.7 to 17.8 dB against 14 dB (model estimate, section 7.3)
+     - stretch row, missed at slow_hot alone: 11.07 dB (fast_cold) to 15.94 dB (slow_hot) against 14 dB (model estimate, section 7.3)
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
-   * - offset_coverage
-     - the offset DAC covers 1.81 sigma (tt), 1.32 sigma (ss) and 2.73 sigma (ff) of the untrimmed offset against 3 sigma; the offset trim saturated on 5 of 80 model channels (section 8.2)
-   * - base_swing
-     - the LO swing at b_ip is 0.183 V at ss, 27 °C and 2.375 V against the 0.19 V aimed for
    * - power_up_stress
      - with iref late, the beta helper and the TIA and buffer tails see up to 2.29 V of V_CE before iref arrives (section 4)
-   * - crossed_slow_rc_bcs_gain
-     - ss devices with bcs resistors and capacitors at 85 °C and 2.375 V give 2.84 dB of gain against 4 dB, outside the locked corners
+   * - lo_swing
+     - the LO swing at each base is 0.222 to 0.236 V at ss, 27 °C and 2.375 V against the 0.25 to 0.30 V aimed for (study_emitter_node, extracted core, design note "Emitter node and front-end match", section 10.3), and 0.216 to 0.228 V at slow_hot (the same study run by ``make datasheet-plots``). Each base presents about 28 ohm in parallel form, so +3 dBm gives at most 0.237 V through a lossless match.

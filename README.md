@@ -46,7 +46,7 @@ The table gives every row of the specification with its limit and the worst figu
 | p1db, input 1 dB compression | ≥ −12 dBm | −9.71 dBm | fast_cold | met |
 | imbalance_after_trim | ≤ 0.3 dB | 0.136 dB | slow_cold, sample 3 | met |
 | offset_after_trim | ≤ 10 mV | 7.21 mV | fast_cold, sample 3 | met |
-| power, supply power with LO on | ≤ 200 mW | 104.0 mW | typical | met |
+| power, supply power with LO on | ≤ 200 mW | 103.9 mW | typical | met |
 | emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.35 | slow_hot | met |
 | vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.38 V | fast_hot | met |
 | mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_cold | met |
@@ -144,4 +144,4 @@ The CPU time of each bench in the last whole sign-off run is given below. The fi
 | startup | 5 | 3 to 6 | 0.4 |
 | faults (conv, dac and model at every corner) | 15 | | 5.3 minutes of wall time |
 
-The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the tests and both sign-off configurations, took 18.4 minutes of wall time and 109.4 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. A machine with 2 cores would take about 55 minutes for the same CPU time. `make signoff` alone, in a working tree, took 16.2 minutes and 96.5 CPU-minutes; the bench times above are from that run, and every row figure of the two runs was the same. An earlier `.ci/run`, before the model bench was added, took 84.4 CPU-minutes, and one on a more heavily loaded machine 151.6. The make targets outside CI take about 35 CPU-minutes (`offset-coverage`), 7 CPU-minutes (`datasheet-plots`) and a few seconds (`spreads`, `evm`).
+The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the 239 tests and both sign-off configurations, took 17.6 minutes of wall time and 94.0 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. One study process ran beside it for the first part of the run. A machine with 2 cores would take about 47 minutes for the same CPU time. `make signoff` alone, in a working tree, took 18.6 minutes and 104.9 CPU-minutes; the bench times above are from that run, and every row figure of the two runs was the same. The make targets outside CI took 15 CPU-minutes (`offset-coverage`), 25 CPU-minutes (`datasheet-plots`, whose emitter study now runs six transients a corner) and a few seconds (`spreads`, `evm`).

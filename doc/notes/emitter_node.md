@@ -302,3 +302,16 @@ The figures of study_emitter_node on the built front end (no link, 8 pH and 55 f
 | Transfer from the port current, quad I / quad Q | 1.080 / 1.056 | 0.845 / 0.826 | 1.408 / 1.383 |
 
 The both-off share is a printed figure. The rows that it stood for are measured at every corner on the whole macro, and all hold: gain_db 7.10 dB at slow_hot, the least, with 9.30 dB at typical, iq_phase_deg 89.54 to 89.73°, p1db, emitter_ratio and vce_max (doc/notes/offset_coverage.md, section 6, and the sign-off run in README.md). The aim of section 8.2 of the plan, 0.25 to 0.30 V at each base at ss, 27 C and 2.375 V, is not reached, because the base presents about 28 ohm in parallel form and +3 dBm through a lossless match gives at most 0.237 V there (section 9.4). The swing of 0.222 to 0.236 V clears the 0.19 V of section 8, and the quads' offset at this swing is what the coverage of doc/notes/offset_coverage.md, section 6, was measured on.
+
+### 10.4 Headroom at slow_cold and fast_hot
+
+The headroom of the built front end at the two corners that bound it is given in the following table. The tail and junction figures are from study_emitter_node at the full corners (run by `make datasheet-plots`, extracted aq_core), whose collectors are held at vdd − 0.55 V, and the V_CE of every npn13G2 of the macro is p1db's vce_max_v of the sign-off run.
+
+| Figure | slow_cold | fast_hot |
+|---|---|---|
+| Least quad tail V_CE over the LO period | 0.647 V | 1.014 V |
+| Highest base over collector at the LO peak | +19 mV | +1 mV |
+| Highest V_CE of any npn13G2 at P1dB (vce_max_v) | 1.27 V | 1.38 V |
+| Base swing, least and most of the four bases | 0.227 to 0.241 V | 0.290 to 0.311 V |
+
+The base rises at most 19 mV above the collector at the LO peak, far below forward conduction of the base-collector junction, so vb_lo needs to go no lower. The quad tails keep at least 0.65 V of V_CE at both corners.
