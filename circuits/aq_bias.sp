@@ -86,9 +86,9 @@ xrbqn tail_qn vss vss rppd w=0.5u l=38.5u b=0
 * A plain rppd divider at 0.684 of vdd, 360 ohm Thevenin. It needs no iref, so
 * it holds vb_lo near vdd - 0.8 V through power-up, and it sources the 26 uA
 * of switch base current with 10 mV of droop. The level sits 0.1 V under the
-* first cut's, so that at slow_cold the switch bases rise about 0.06 V above
-* the collectors at the LO peak and the tails keep 0.53 V of V_CE
-* (doc/notes/emitter_node.md).
+* first cut's for the larger LO swing, so that at slow_cold the switch bases
+* rise only about 80 mV above the collectors at the LO peak and the quad tails
+* keep 0.65 V of V_CE (doc/notes/emitter_node.md, section 10.4).
 xrlot vdd vb_lo vss rppd w=4u l=7.89u b=0
 xrlob vb_lo vss vss rppd w=4u l=17.39u b=0
 
@@ -141,10 +141,9 @@ xmds  su  su  vss vss sg13_hv_nmos w=3u l=1u ng=1 as=0.81p ad=0.81p ps=6.54u pd=
 * iref share of the unit, from the x10 mirror's gate line: 0.75 uA/um at
 * L = 1 um as xmpd, 18 uA. The unit is a third this iref share and two thirds
 * the core's share through xmpc. The iref share follows neither the passives
-* nor temperature,
-* so the step tracks Z_T over the corners (near 3.9 mV at each,
-* doc/notes/dac_reach.md) and the unit follows the untrimmed offset's weak
-* temperature law.
+* nor temperature, so the step tracks Z_T over the corners (3.6 to 3.9 mV,
+* doc/notes/dac_reach.md, section 5) and the unit follows the untrimmed
+* offset's weak temperature law.
 xmpi  vb_dac pg  vdd vdd sg13_hv_pmos w=24.2u l=1u ng=2 as=6.53p ad=6.53p ps=50.4u pd=50.4u
 
 * vb_dac diode: eight fingers of the DAC unit, drawn as two devices like the

@@ -310,8 +310,10 @@ The headroom of the built front end at the two corners that bound it is given in
 | Figure | slow_cold | fast_hot |
 |---|---|---|
 | Least quad tail V_CE over the LO period | 0.647 V | 1.014 V |
-| Highest base over collector at the LO peak | +19 mV | +1 mV |
+| Highest base over the study's collector level at the LO peak | +19 mV | +1 mV |
+| Macro's collectors against the study's level (operating point) | −61 mV | +14 mV |
+| Highest base over the macro's collectors at the LO peak (estimate) | about +80 mV | about −13 mV |
 | Highest V_CE of any npn13G2 at P1dB (vce_max_v) | 1.27 V | 1.38 V |
 | Base swing, least and most of the four bases | 0.227 to 0.241 V | 0.290 to 0.311 V |
 
-The base rises at most 19 mV above the collector at the LO peak, far below forward conduction of the base-collector junction, so vb_lo needs to go no lower. The quad tails keep at least 0.65 V of V_CE at both corners.
+The study holds its collectors at vdd − 0.55 V, while the macro's collectors sit at 1.764 V at slow_cold and 2.089 V at fast_hot, with vb_lo at 1.618 and 1.791 V (operating point of the dac bench with the LO idle, extracted aq_core, read once for this table). Adding that difference to the study's figure, the base rises about 80 mV above the macro's collector at the LO peak at slow_cold, far below forward conduction of the base-collector junction, so vb_lo needs to go no lower. The estimate assumes that the LO does not move the collectors' DC level. The quad tails keep at least 0.65 V of V_CE at both corners.
