@@ -81,10 +81,15 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-layout:
+DRAWN := aq_core
+
+layout: $(addprefix layout-,$(DRAWN))
+
+# one drawn cell: its kit PCells, then its gdstk script
+layout-%:
 	mkdir -p build/gds
-	$(KLAYOUT) -zz -r layout/pcells.py
-	$(PYTHON) layout/aq_core.py
+	$(KLAYOUT) -zz -rd cell=$* -r layout/pcells.py
+	$(PYTHON) layout/$*.py
 
 # Extraction renames the core's switches, so their probes are written from the
 # netlist that the benches simulate.
@@ -92,8 +97,10 @@ probes: layout
 	$(SIGNOFF) extract signoff/aq_core.toml aq_core
 	$(PYTHON) -m atavist.core_devices build/extracted/aq_core.spice build/probes
 
-layout-png: layout
-	$(KLAYOUT) -zz -r layout/png.py
+layout-png: $(addprefix layout-png-,$(DRAWN))
+
+layout-png-%: layout-%
+	AQ_GDS=build/gds/$*.gds AQ_PNG=doc/$*_layout.png $(KLAYOUT) -zz -r layout/png.py
 
 # ------------------------------------------------------------------------------
 # Model, trim over mismatch, datasheet curves

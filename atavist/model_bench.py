@@ -55,7 +55,7 @@ TIME_STEP       = 0.1e-12
 # ------------------------------------------------------------------------------
 
 # Rf of the I TIA, an rppd, whose share of the output noise must not be zero
-RF_NOISE      = "onoise_n.xtia_i.xcore.xrfp.nr1"
+RF_NOISE      = "onoise_n.xtia_i.xrfp.nr1"
 SOURCE_NOISE  = ("onoise_rrfp", "onoise_rrfn")
 NOISE_INPUT   = {"i": "itip", "q": "itqp"}
 TEST_PAIRS    = {"i": ("itip", "itin"), "q": ("itqp", "itqn")}

@@ -53,7 +53,7 @@ BASES          = ("xdut.b_ip", "xdut.b_in")
 TAIL_LENGTH_SCALE = 1.61
 
 # instance paths of each cell in the macro deck
-PLACES = {"aq_core": ("xdut.xcore",), "aq_tia_core": ("xdut.xtia_i.xcore", "xdut.xtia_q.xcore"),
+PLACES = {"aq_core": ("xdut.xcore",), "aq_tia": ("xdut.xtia_i", "xdut.xtia_q"),
           "aq_buffer": ("xdut.xbuf_i", "xdut.xbuf_q"), "aq_bias": ("xdut.xbias",),
           "aq_offset_dac": ("xdut.xdac_i", "xdut.xdac_q"), "aq_match": ("xdut.xmatch",)}
 
@@ -94,7 +94,7 @@ def device_groups(netlist, tia):
         raise MeasureError(f"{netlist}: aq_core npn13G2 {', '.join(stray)} is neither a switch nor a TIA pair device")
     groups["tia_pairs"] = placed("aq_core", pairs)
 
-    for group, cell, path in (("tia_tails", "aq_tia_core", tia), ("buffers", "aq_buffer", netlist),
+    for group, cell, path in (("tia_tails", "aq_tia", tia), ("buffers", "aq_buffer", netlist),
                               ("bias", "aq_bias", netlist)):
         names = [name for name, *_ in core_devices.npn_devices(path, cell)]
         if not names:
@@ -248,9 +248,9 @@ def temperature_label(celsius):
 # ------------------------------------------------------------------------------
 
 def environment():
-    """The simulated netlist, the TIA's own file and the run folder."""
+    """The simulated netlist (twice, as it holds the TIA too), the run folder and the header."""
     try:
-        return (Path(os.environ["SIGNOFF_NETLIST"]), Path.cwd() / "circuits" / "aq_tia.sp",
+        return (Path(os.environ["SIGNOFF_NETLIST"]), Path(os.environ["SIGNOFF_NETLIST"]),
                 Path(os.environ["SIGNOFF_DIR"]), Path(os.environ["SIGNOFF_HEADER"]))
     except KeyError as missing:
         sys.exit(f"offset sources: the signoff environment is incomplete ({missing})")

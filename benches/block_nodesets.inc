@@ -55,5 +55,5 @@
 + v(xcore.xq_ti_p1.t)=5 v(xcore.xq_ti_p2.t)=5 v(xcore.xq_ti_p3.t)=5 v(xcore.xq_ti_p4.t)=5
 .nodeset v(xcore.xq_tq_n1.t)=5 v(xcore.xq_tq_n2.t)=5 v(xcore.xq_tq_n3.t)=5 v(xcore.xq_tq_n4.t)=5
 + v(xcore.xq_tq_p1.t)=5 v(xcore.xq_tq_p2.t)=5 v(xcore.xq_tq_p3.t)=5 v(xcore.xq_tq_p4.t)=5
-.nodeset v(xtia_i.xcore.xqt.t)=5
-.nodeset v(xtia_q.xcore.xqt.t)=5
+.nodeset v(xtia_i.xqt.t)=5
+.nodeset v(xtia_q.xqt.t)=5

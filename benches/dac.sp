@@ -2,7 +2,7 @@ dac: I-channel offset DAC transfer to the IF output at DC
 * ------------------------------------------------------------------------------
 * dac.sp    offset DAC transfer on the macro's own blocks
 * ------------------------------------------------------------------------------
-.include circuits/aq_tia.sp
+.include circuits/atavist_quad.sp
 
 * ------------------------------------------------------------------------------
 * Supply, reference and idle ports
@@ -41,13 +41,16 @@ xcore  e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn c_ip c_in c_qp c_qn
 +      t_ip t_in t_qp t_qn tail_i tail_q c_ip c_in c_qp c_qn
 +      g3 g2 g1 g0 g3 g2 g1 g0 vdd 0 aq_core
 
-xtia_i c_ip c_in t_ip t_in tail_i vb_tail vdd 0 aq_tia
+xtia_i c_ip c_in t_ip t_in tail_i c_ip c_in vb_tail vdd 0 aq_tia
 xdac_i dac_p dac_n d4 d3 d2 d1 d0 vb_dac vdd 0 aq_offset_dac
 xbuf_i t_ip t_in if_ip if_in vb_tail vdd 0 aq_buffer
 
-xtia_q c_qp c_qn t_qp t_qn tail_q vb_tail vdd 0 aq_tia
+xtia_q c_qp c_qn t_qp t_qn tail_q c_qp c_qn vb_tail vdd 0 aq_tia
 xdac_q c_qp c_qn 0 0 0 0 0 vb_dac vdd 0 aq_offset_dac
 xbuf_q t_qp t_qn if_qp if_qn vb_tail vdd 0 aq_buffer
+
+xwire_i c_ip c_in t_ip t_in tail_i if_ip if_in 0 aq_routes
+xwire_q c_qp c_qn t_qp t_qn tail_q if_qp if_qn 0 aq_routes
 
 rload_i if_ip if_in 100
 rload_q if_qp if_qn 100

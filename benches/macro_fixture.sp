@@ -4,7 +4,6 @@
 * Each deck that includes this sets prf_dbm and drives rfp_s and rfn_s, the far
 * ends of the 50 ohm RF source resistors.
 
-.include circuits/aq_tia.sp
 .include circuits/atavist_quad.sp
 
 .param plo_dbm = 3

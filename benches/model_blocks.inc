@@ -5,7 +5,7 @@
 * b_qp and b_qn of the core. Instance names follow circuits/atavist_quad.sp,
 * so that benches/block_nodesets.inc applies.
 
-.include circuits/aq_tia.sp
+.include circuits/atavist_quad.sp
 
 * ------------------------------------------------------------------------------
 * Supply, reference and idle ports
@@ -63,13 +63,16 @@ xcore  e_ip e_in e_qp e_qn b_ip b_in b_qp b_qn c_ip c_in c_qp c_qn
 +      t_ip t_in t_qp t_qn tail_i tail_q c_ip c_in c_qp c_qn
 +      gi3 gi2 gi1 gi0 gq3 gq2 gq1 gq0 vdd 0 aq_core
 
-xtia_i c_ip c_in t_ip t_in tail_i vb_tail vdd 0 aq_tia
+xtia_i c_ip c_in t_ip t_in tail_i c_ip c_in vb_tail vdd 0 aq_tia
 xdac_i c_ip c_in oi4 oi3 oi2 oi1 oi0 vb_dac vdd 0 aq_offset_dac
 xbuf_i t_ip t_in if_ip if_in vb_tail vdd 0 aq_buffer
 
-xtia_q c_qp c_qn t_qp t_qn tail_q vb_tail vdd 0 aq_tia
+xtia_q c_qp c_qn t_qp t_qn tail_q c_qp c_qn vb_tail vdd 0 aq_tia
 xdac_q c_qp c_qn oq4 oq3 oq2 oq1 oq0 vb_dac vdd 0 aq_offset_dac
 xbuf_q t_qp t_qn if_qp if_qn vb_tail vdd 0 aq_buffer
+
+xwire_i c_ip c_in t_ip t_in tail_i if_ip if_in 0 aq_routes
+xwire_q c_qp c_qn t_qp t_qn tail_q if_qp if_qn 0 aq_routes
 
 rload_i  if_ip  if_in  100
 rload_q  if_qp  if_qn  100

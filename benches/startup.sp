@@ -2,7 +2,6 @@ startup: power-on ramp of the macro with iref rising with vdd
 * ------------------------------------------------------------------------------
 * startup.sp    power-on ramp, PTAT restart and device stress
 * ------------------------------------------------------------------------------
-.include circuits/aq_tia.sp
 .include circuits/atavist_quad.sp
 
 * A 10 us ramp is the fast end of a chip supply's soft start. It is the hard

@@ -1,7 +1,6 @@
 * ------------------------------------------------------------------------------
 * study_power_up.sp    supply ramp with late iref, peak npn V_CE
 * ------------------------------------------------------------------------------
-.include circuits/aq_tia.sp
 .include circuits/atavist_quad.sp
 
 .param tramp = 100n
@@ -37,7 +36,7 @@ save vsup#branch if_ip if_in if_qp if_qn
 + xdut.xbias.etip xdut.xbias.etin xdut.xbias.etqp xdut.xbias.etqn
 + xdut.xbias.cref xdut.xbias.eref xdut.xbias.chlp
 + xdut.xbias.pb xdut.xbias.pc xdut.xbias.pe xdut.xbias.pg2
-+ xdut.tail_i xdut.xtia_i.xcore.te xdut.tail_q xdut.xtia_q.xcore.te
++ xdut.tail_i xdut.xtia_i.te xdut.tail_q xdut.xtia_q.te
 + xdut.xbuf_i.col xdut.xbuf_i.tep xdut.xbuf_i.ten xdut.xbuf_q.col xdut.xbuf_q.tep xdut.xbuf_q.ten
 tran 0.1n 600n
 
@@ -61,8 +60,8 @@ let vce_switch_q = vecmax(max(max(v(xdut.c_qp) - v(xdut.e_qp), v(xdut.c_qn) - v(
 * TIA pairs and tails
 let vce_tia_pair_i = vecmax(max(v(xdut.t_ip), v(xdut.t_in)) - v(xdut.tail_i))
 let vce_tia_pair_q = vecmax(max(v(xdut.t_qp), v(xdut.t_qn)) - v(xdut.tail_q))
-let vce_tia_tail_i = vecmax(v(xdut.tail_i) - v(xdut.xtia_i.xcore.te))
-let vce_tia_tail_q = vecmax(v(xdut.tail_q) - v(xdut.xtia_q.xcore.te))
+let vce_tia_tail_i = vecmax(v(xdut.tail_i) - v(xdut.xtia_i.te))
+let vce_tia_tail_q = vecmax(v(xdut.tail_q) - v(xdut.xtia_q.te))
 
 * buffer followers and tails
 let vce_follower_i = vecmax(v(xdut.xbuf_i.col) - min(v(if_ip), v(if_in)))

@@ -28,11 +28,4 @@ xrtn ten   vss     vss rppd w=10u l=0.89u b=0
 xrkp out_p ktp     vss rppd w=10u l=0.89u b=0
 xrkn out_n ktn     vss rppd w=10u l=0.89u b=0
 
-* wire estimates
-cwcol col   vss 5f
-cwinp in_p  vss 3f
-cwinn in_n  vss 3f
-cwop  out_p vss 8f
-cwon  out_n vss 8f
-
 .ends aq_buffer

@@ -59,13 +59,4 @@ xm4n  n   d4     s4  vss sg13_hv_nmos w=16u l=0.45u ng=1 as=4.32p ad=4.32p ps=32
 xm4p  p   ref    s4  vss sg13_hv_nmos w=16u l=0.45u ng=1 as=4.32p ad=4.32p ps=32.5u pd=32.5u
 xu4   s4  vb_dac vss vss sg13_hv_nmos w=48u l=1u ng=16 as=13p ad=13p ps=96.5u pd=96.5u
 
-* ------------------------------------------------------------------------------
-* Wire estimates
-* ------------------------------------------------------------------------------
-cwp   p   vss 4f
-cwn   n   vss 4f
-cwref ref vss 2f
-cws3  s3  vss 2f
-cws4  s4  vss 3f
-
 .ends aq_offset_dac

@@ -1,16 +1,12 @@
 * ------------------------------------------------------------------------------
 * aq_tia.sp    shunt-feedback TIA of one channel, outside the core
 * ------------------------------------------------------------------------------
-* The input pair and the gain ladder are drawn in aq_core. aq_tia_core brings
-* the far end of Rf out (fb_p, fb_n) so that the loop testbench can break the
-* loop there, with the ladder's input side (lad_* of aq_core) on the same
-* nets. aq_tia ties them back to the inputs and is the cell that the macro uses.
+* The input pair and the gain ladder are drawn in aq_core. The far end of Rf
+* leaves the cell (fb_p, fb_n) so that the loop testbench can break the loop
+* there, with the ladder's input side (lad_* of aq_core) on the same nets. The
+* macro joins fb_p and fb_n to the inputs.
 
-.subckt aq_tia in_p in_n out_p out_n tail vb_tail vdd vss
-xcore in_p in_n out_p out_n tail in_p in_n vb_tail vdd vss aq_tia_core
-.ends aq_tia
-
-.subckt aq_tia_core in_p in_n out_p out_n tail fb_p fb_n vb_tail vdd vss
+.subckt aq_tia in_p in_n out_p out_n tail fb_p fb_n vb_tail vdd vss
 
 * ------------------------------------------------------------------------------
 * Input bleeds
@@ -46,13 +42,4 @@ xrfn out_n fb_n vss rppd w=2u l=3.71u b=0
 * margin is above 80 degrees at every corner without one, and any capacitance
 * across Rf takes bandwidth directly.
 
-* ------------------------------------------------------------------------------
-* Wire estimates on the nets that leave the core
-* ------------------------------------------------------------------------------
-cwip in_p  vss 5f
-cwin in_n  vss 5f
-cwop out_p vss 5f
-cwon out_n vss 5f
-cwt  tail  vss 3f
-
-.ends aq_tia_core
+.ends aq_tia

@@ -1,24 +1,37 @@
 # ------------------------------------------------------------------------------
-# pcells.py    kit PCell shapes for the drawn core
+# pcells.py    kit PCell shapes for one drawn cell
 # ------------------------------------------------------------------------------
-# Run by `klayout -zz -r` with KLAYOUT_PATH at the kit's klayout folder, so that
-# the SG13_dev library is registered. Each variant is copied flat into its own
-# cell of build/gds/aq_pcells.gds, which layout/aq_core.py places.
+# Run by `klayout -zz -rd cell=NAME -r` with KLAYOUT_PATH at the kit's klayout
+# folder, so that the SG13_dev library is registered. Each row of
+# layout/NAME.pcells (variant, PCell, key=value ...) is copied flat into its own
+# cell of build/gds/NAME_pcells.gds, which layout/NAME.py places.
 
 import os
 import pya
 
-OUTPUT = os.environ.get("AQ_PCELLS", "build/gds/aq_pcells.gds")
+CELL = globals().get("cell") or os.environ.get("AQ_CELL", "aq_core")
+TABLE = f"layout/{CELL}.pcells"
+OUTPUT = f"build/gds/{CELL}_pcells.gds"
 
-VARIANTS = [
-    ("rppd_unit", "rppd",   {"w": "0.5u", "l": "46.9u", "b": "0"}),
-    ("pmos_w16",  "pmosHV", {"w": "16u", "l": "0.45u", "ng": "1"}),
-    ("pmos_w8",   "pmosHV", {"w": "8u",  "l": "0.45u", "ng": "1"}),
-    ("pmos_w4",   "pmosHV", {"w": "4u",  "l": "0.45u", "ng": "1"}),
-    ("pmos_w2",   "pmosHV", {"w": "2u",  "l": "0.45u", "ng": "1"}),
-    ("ntap",      "ntap1",  {"w": "1u",  "l": "1u"}),
-    ("ptap",      "ptap1",  {"w": "1u",  "l": "1u"}),
-]
+
+def variants(path):
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            words = line.split("#")[0].split()
+            if not words:
+                continue
+            if len(words) < 2 or any("=" not in word for word in words[2:]):
+                raise SystemExit(f"pcells.py: {path}:{number}: expected a variant, a PCell and key=value pairs")
+            rows.append((words[0], words[1], dict(word.split("=", 1) for word in words[2:])))
+    if not rows:
+        raise SystemExit(f"pcells.py: {path} lists no variant")
+    return rows
+
+
+if not os.path.isfile(TABLE):
+    raise SystemExit(f"pcells.py: no table {TABLE}")
+VARIANTS = variants(TABLE)
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
@@ -29,6 +42,8 @@ layout.dbu = 0.001
 
 for name, pcell, parameters in VARIANTS:
     declaration = library.layout().pcell_declaration(pcell)
+    if declaration is None:
+        raise SystemExit(f"pcells.py: the kit has no PCell {pcell}")
     variant = layout.cell(layout.add_pcell_variant(library, declaration.id(), parameters))
     cell = layout.create_cell(name)
     cell.copy_tree(variant)

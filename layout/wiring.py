@@ -43,20 +43,43 @@ def net_capacitance(lines, nets):
     return {net: total[net] * 1e15 for net in nets}
 
 
+def arguments(argv):
+    """(netlist, nets, figure name) from `wiring.py [NETLIST] [--nets A,B,...] [--name NAME]`."""
+    path, nets, name = os.environ.get("SIGNOFF_NETLIST", ""), COLLECTORS, "collector"
+    words = list(argv[1:])
+    while words:
+        word = words.pop(0)
+        if word in ("--nets", "--name"):
+            if not words or not words[0] or words[0].startswith("--"):
+                raise ValueError(f"{word} needs a value")
+            value = words.pop(0)
+            if word == "--nets":
+                nets = [net for net in value.lower().split(",") if net]
+            else:
+                name = value
+        else:
+            path = word
+    return path, nets, name
+
+
 def main(argv):
-    path = argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_NETLIST", "")
+    try:
+        path, nets, name = arguments(argv)
+    except ValueError as error:
+        print(f"wiring.py: {error}", file=sys.stderr)
+        return 1
     if not path or not os.path.isfile(path):
         print(f"wiring.py: no netlist at {path!r}", file=sys.stderr)
         return 1
     with open(path) as handle:
         try:
-            figures = net_capacitance(handle.readlines(), COLLECTORS)
+            figures = net_capacitance(handle.readlines(), nets)
         except ValueError as error:
             print(f"wiring.py: {error}", file=sys.stderr)
             return 1
     for net, value in figures.items():
         print(f"{net}_ff = {value:.3f}")
-    print(f"collector_max_ff = {max(figures.values()):.3f}")
+    print(f"{name}_max_ff = {max(figures.values()):.3f}")
     return 0
 
 

@@ -26,7 +26,7 @@ def test_groups_follow_the_nets_of_the_extracted_core():
     assert "@q.xdut.xcore.x49.qnpn13g2[area]" in groups["quad_i"]
     assert "@q.xdut.xcore.x18.qnpn13g2[area]" in groups["quad_q"]
     assert "@q.xdut.xcore.x2.qnpn13g2[area]" in groups["tia_pairs"]
-    assert groups["tia_tails"] == ["@q.xdut.xtia_i.xcore.xqt.qnpn13g2[area]", "@q.xdut.xtia_q.xcore.xqt.qnpn13g2[area]"]
+    assert groups["tia_tails"] == ["@q.xdut.xtia_i.xqt.qnpn13g2[area]", "@q.xdut.xtia_q.xqt.qnpn13g2[area]"]
     assert len(groups["buffers"]) == 6 and "@q.xdut.xbuf_q.xqtp.qnpn13g2[area]" in groups["buffers"]
     assert len(groups["bias"]) == 6 and "@q.xdut.xbias.xqtqn.qnpn13g2[area]" in groups["bias"]
     assert len(groups["npn"]) == 16 * 3 + 2 + 6 + 6 == len(set(groups["npn"]))
@@ -50,8 +50,8 @@ def test_a_stray_core_device_fails(tmp_path):
 
 def test_a_missing_cell_or_file_fails(tmp_path):
     empty = tmp_path / "tia.spice"
-    empty.write_text(".subckt aq_tia_core a b\n.ends aq_tia_core\n")
-    with pytest.raises(MeasureError, match="no npn13G2 in aq_tia_core"):
+    empty.write_text(".subckt aq_tia a b\n.ends aq_tia\n")
+    with pytest.raises(MeasureError, match="no npn13G2 in aq_tia"):
         offset_sources.device_groups(MACRO, empty)
     with pytest.raises(MeasureError, match="missing"):
         offset_sources.device_groups(MACRO, tmp_path / "none.spice")

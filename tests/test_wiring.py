@@ -47,3 +47,20 @@ def test_missing_net_fails():
 
 def test_missing_file_fails(tmp_path):
     assert wiring.main(["wiring.py", str(tmp_path / "absent.spice")]) == 1
+
+
+@pytest.mark.parametrize("first, second", [("out_p", "in_n"), ("in_n", "out_p")])
+def test_named_nets_and_figure(first, second, capsys, tmp_path):
+    netlist = tmp_path / "named.spice"
+    netlist.write_text(f"C0 {first} vss 2f\nC1 {second} {first} 4f\nC2 in_p vss 0.5f\nC3 out_n vss 1f\n")
+    assert wiring.main(["wiring.py", str(netlist), "--nets", "in_p,in_n,out_p,out_n", "--name", "tia"]) == 0
+    printed = capsys.readouterr().out
+    assert f"{first}_ff = 6.000" in printed
+    assert f"{second}_ff = 4.000" in printed
+    assert "tia_max_ff = 6.000" in printed
+
+
+def test_option_without_value_fails(tmp_path):
+    netlist = tmp_path / "one.spice"
+    netlist.write_text("C0 c_ip vss 1f\n")
+    assert wiring.main(["wiring.py", str(netlist), "--nets"]) == 1
