@@ -27,7 +27,7 @@ tools:
 
 typical: tools layout
 	$(SIGNOFF) sim $(CONFIG) conv --corner typical
-	$(PYTHON) -m atavist.plot $(SIM).conv/spec/conv/typical doc/if_outputs_typical.png
+	$(PYTHON) -m atavist.plot $(SIM).conv/spec/conv/typical build/if_outputs_typical.png
 
 # ------------------------------------------------------------------------------
 # Tests and sign-off
@@ -120,16 +120,13 @@ evm:
 	$(PYTHON) -m atavist.evm --model $(RUNS)/model/typical/model.json --spreads tables/spreads.json --out build/evm
 
 datasheet-plots: tools probes
-	@for corner in typical slow_hot; do \
+	@for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
 	  $(SIGNOFF) sim studies/datasheet.toml study_lo_power --corner $$corner --out $(DATASHEET)/lo_$$corner || exit 1; \
 	done
-	@for corner in typical slow_cold slow_hot fast_cold fast_hot; do \
-	  $(SIGNOFF) sim studies/front.toml study_emitter_node --corner $$corner --out $(DATASHEET)/emitter_$$corner || exit 1; \
-	done
 	$(PYTHON) -m atavist.datasheet_plots $(RUNS) $(DATASHEET)/plots \
-	  --lo $(DATASHEET)/lo_typical $(DATASHEET)/lo_slow_hot \
-	  --emitter $(addprefix $(DATASHEET)/emitter_,typical slow_cold slow_hot fast_cold fast_hot) \
+	  --lo $(addprefix $(DATASHEET)/lo_,typical slow_cold slow_hot fast_cold fast_hot) \
 	  --evm build/evm/evm.csv
+	$(PYTHON) -m atavist.plot $(RUNS)/conv/typical $(DATASHEET)/plots/if_outputs_typical.png
 
 clean:
 	rm -rf build

@@ -18,11 +18,10 @@ from .measure import MeasureError
 from .post import component, conditions, if_tones, need, say, ssb_gain_db
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
-LO_CORNERS = ("typical", "slow_hot")
 GAIN_LIMIT_DB = 4.0
 REFERENCE_OHMS = 100.0
 GAIN_CODE_CENTRE = 8
-SIGNOFF_NETLIST = "extracted core"
+SIGNOFF_NETLIST = "extracted layouts"
 
 COLOURS = {"typical": "black", "slow_cold": "tab:blue", "slow_hot": "tab:red",
            "fast_cold": "tab:cyan", "fast_hot": "tab:orange"}
@@ -266,13 +265,14 @@ def post_lo_power(folder):
         say(f"gain_q_db_{power_label(plo)}", gain_q, f"LO {plo:+g} dBm")
 
 
-PORT_LINE = re.compile(r"(port_re_ohm|port_im_ohm|port_rl_db) = (\S+)")
+PORT_LINE = re.compile(r"(rf_port_re_ohm|rf_port_im_ohm|rf_return_db) = (\S+)(?:\s+#.*)?")
+PORT_NAMES = ("rf_port_re_ohm", "rf_port_im_ohm", "rf_return_db")
 
 
 def port_reflection(folder):
-    """|S11| in dB against 100 ohm differential, and the port impedance, from a study_emitter_node run.log.
+    """|S11| in dB against 100 ohm differential, and the port impedance, from a conv run.log.
 
-    The return loss that the deck prints must agree with the one computed
+    The reflection that the bench prints must agree with the one computed
     from its impedance, which catches a line that was cut or mixed up.
     """
     path = Path(folder) / "run.log"
@@ -285,15 +285,15 @@ def port_reflection(folder):
             if match.group(1) in found:
                 raise MeasureError(f"{path}:{number}: {match.group(1)} is printed twice")
             found[match.group(1)] = measure.finite_number(match.group(2), f"{path}:{number}")
-        elif line.startswith("port_"):
+        elif line.startswith(("rf_port", "rf_return")):
             raise MeasureError(f"{path}:{number}: {line.strip()!r} is not a figure")
-    missing = [name for name in ("port_re_ohm", "port_im_ohm", "port_rl_db") if name not in found]
+    missing = [name for name in PORT_NAMES if name not in found]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}")
-    impedance = complex(found["port_re_ohm"], found["port_im_ohm"])
+    impedance = complex(found["rf_port_re_ohm"], found["rf_port_im_ohm"])
     s11_db = 20 * math.log10(abs((impedance - REFERENCE_OHMS) / (impedance + REFERENCE_OHMS)))
-    if abs(s11_db + found["port_rl_db"]) > 0.01:
-        raise MeasureError(f"{path}: port_rl_db {found['port_rl_db']:g} does not match the impedance {impedance:g}")
+    if abs(s11_db - found["rf_return_db"]) > 0.01:
+        raise MeasureError(f"{path}: rf_return_db {found['rf_return_db']:g} does not match the impedance {impedance:g}")
     return s11_db, impedance
 
 
@@ -439,7 +439,7 @@ def plot_spreads(run, output):
 
 
 def plot_lo_power(outs, output):
-    folders = study_folders(outs, "study_lo_power", LO_CORNERS)
+    folders = study_folders(outs, "study_lo_power", CORNERS)
     curves = {corner: lo_power_gains(folder) for corner, folder in folders.items()}
     low, high = lo_range(curves)
     plt, figure, axes = new_figure()
@@ -464,8 +464,8 @@ def describe(end):
     return f"{end:+.2f} dBm"
 
 
-def plot_rf_reflection(outs, output):
-    folders = study_folders(outs, "study_emitter_node", CORNERS)
+def plot_rf_reflection(run, output):
+    folders = corner_folders(run, "conv")
     ports = {corner: port_reflection(folder) for corner, folder in folders.items()}
     plt, figure, axes = new_figure()
     for index, (corner, (s11_db, impedance)) in enumerate(ports.items()):
@@ -478,7 +478,7 @@ def plot_rf_reflection(outs, output):
     axes.set_ylim(math.floor(lowest / 5) * 5 - 5, 0)
     axes.set_ylabel("|S11| at 241 GHz (dB)")
     axes.grid(alpha=0.3)
-    axes.set_title(f"RF input reflection, 100 ohm differential, study_emitter_node, {SIGNOFF_NETLIST}", fontsize=8)
+    axes.set_title(f"RF input reflection at 241 GHz, 100 ohm differential, conv, {SIGNOFF_NETLIST}", fontsize=8)
     finish(plt, figure, output, folders.values())
 
 
@@ -520,8 +520,6 @@ def main(arguments):
                         help="the sign-off run's spec folder")
     parser.add_argument("out", help="folder for the PNGs")
     parser.add_argument("--lo", nargs="+", default=[], metavar="FOLDER", help="--out folders of study_lo_power")
-    parser.add_argument("--emitter", nargs="+", default=[], metavar="FOLDER",
-                        help="--out folders of study_emitter_node")
     parser.add_argument("--evm", metavar="CSV", help="evm_before and evm_after of the model's instances, percent")
     options = parser.parse_args(arguments)
 
@@ -532,7 +530,7 @@ def main(arguments):
              ("gain_trim.png", plot_gain_trim, run), ("dac.png", plot_dac, run),
              ("spreads.png", plot_spreads, run),
              ("lo_power.png", plot_lo_power, options.lo),
-             ("rf_reflection.png", plot_rf_reflection, options.emitter)]
+             ("rf_reflection.png", plot_rf_reflection, run)]
     if options.evm:
         plots.append(("evm.png", plot_evm, Path(options.evm)))
 

@@ -34,6 +34,8 @@ CHANNELS  = model.CHANNELS
 # within 0.05 ns, but its output carries the third and fifth IF harmonics of
 # the TIA and buffer. Those are fitted with the tone over 0.4 ns, which at
 # typical reads the gain within 0.03 dB of a whole IF period at -15 and -9 dBm.
+# The baseband steps have no LO, so they take a 2 ps step and a whole IF
+# period each.
 
 AC_START        = 0.1e9
 AC_STOP         = 100e9
@@ -49,6 +51,9 @@ STEP_SETTLE     = 0.1e-9
 STEP_WINDOW     = 0.4e-9
 IF_HARMONICS    = (3, 5)
 TIME_STEP       = 0.1e-12
+BASEBAND_STEP   = 2e-12
+BASEBAND_SETTLE = 0.3e-9
+BASEBAND_WINDOW = 1 / FIF
 
 # ------------------------------------------------------------------------------
 # Names in the decks
@@ -62,7 +67,18 @@ TEST_PAIRS    = {"i": ("itip", "itin"), "q": ("itqp", "itqn")}
 GAIN_SOURCES  = {"i": ("vgi3", "vgi2", "vgi1", "vgi0"), "q": ("vgq3", "vgq2", "vgq1", "vgq0")}
 OUTPUTS       = {"i": ("if_ip", "if_in"), "q": ("if_qp", "if_qn")}
 
-BLOCK_DECK = """model: macro from its blocks, AC test currents at the TIA inputs
+QUADS_DECK = """model quads: front end, quads and TIAs, SSB conversion into the TIA inputs
+{header}
+.param prf_dbm = {prf}
+.param frf     = {frf}
+.include {netlist}
+.include {root}/benches/model_quads.inc
+
+{nodesets}
+.end
+"""
+
+BLOCK_DECK = """model: macro from its blocks, test currents at the TIA inputs
 {header}
 .include {netlist}
 .include {root}/benches/model_blocks.inc
@@ -447,6 +463,7 @@ def noise_runs(runs):
 
 @dataclass
 class Step:
+    """One power step of a transient: complex IF tones by channel, and each output's DC level."""
     prf_dbm: float
     stop: float
     outputs: dict
@@ -454,58 +471,119 @@ class Step:
     levels: dict
 
 
-def transient_runs(runs, netlist):
-    """One transient at -30 dBm, then each power of STEP_DBM, with the outputs and quad currents fitted."""
-    session = runs.session
-    saves, lets = current_lines(core_devices.switches(netlist), "xdut.xcore")
-    session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
-    session.command(saves)
-    stops = []
-    stop = 0.0
-    for index, prf_dbm in enumerate((PRF_DBM, *STEP_DBM)):
+def schedule(powers):
+    """(power, stop, window) of each step of a transient that starts at the first power."""
+    stops, stop = [], 0.0
+    for index, prf_dbm in enumerate(powers):
         window = WINDOW if index == 0 else STEP_WINDOW
         stop += (SETTLE if index == 0 else STEP_SETTLE) + window
         stops.append((prf_dbm, stop, window))
-        if index == 0:
-            session.command(f"stop when time > {stop:g}")
-            session.command(f"tran {TIME_STEP:g} 10n 0 {TIME_STEP:g}")
-            continue
-        amplitude = 0.5 * model.drive(prf_dbm)
-        session.command(f"alter @vrfp[sin] = [ 0 {amplitude:.6g} {FRF:g} 0 0 0 ]")
-        session.command(f"alter @vrfn[sin] = [ 0 {amplitude:.6g} {FRF:g} 0 0 180 ]")
-        # delete all also clears the save list, so it is given only once the transient runs
-        session.command("delete all")
-        session.command(f"stop when time > {stop:g}")
-        session.command("resume")
-    runs.part("transient")
+    return stops
 
-    session.command("let vi = v(if_ip) - v(if_in)")
-    session.command("let vq = v(if_qp) - v(if_qn)")
+
+def stepped_transient(session, stops, sources, level, step=TIME_STEP):
+    """One transient through every stop, each step's drive altered in place before it resumes.
+
+    sources maps a source to its phase in degrees, and level(power) gives the
+    peak of each source for a step.
+    """
+    for index, (prf_dbm, stop, _) in enumerate(stops):
+        if index:
+            for source, (frequency, phase) in sources.items():
+                session.command(f"alter @{source}[sin] = [ 0 {level(prf_dbm):.6g} {frequency:g} 0 0 {phase:g} ]")
+            # delete all also clears the save list, so it is given only once the transient runs
+            session.command("delete all")
+        session.command(f"stop when time > {stop:g}")
+        session.command(f"tran {step:g} 10n 0 {step:g}" if index == 0 else "resume")
+
+
+def quad_runs(runs, netlist):
+    """Quad IF currents into the TIA inputs at -30 dBm and each power of STEP_DBM, from the quads deck."""
+    session = runs.session
+    saves, lets = current_lines(core_devices.switches(netlist), "xcore")
+    session.command(saves)
+    stops = schedule((PRF_DBM, *STEP_DBM))
+    sources = {"vrfp": (FRF, 0), "vrfn": (FRF, 180)}
+    stepped_transient(session, stops, sources, lambda prf_dbm: 0.5 * model.drive(prf_dbm))
+    runs.part("quads")
     for line in lets:
         session.command(line)
     session.command("set wr_singlescale")
-    data = runs.columns("model_tran", "vi vq id_i id_q", 5)
-    return fit_steps(data, stops)
+    data = runs.columns("model_quads", "id_i id_q", 3)
+    return fit_currents(data, stops)
 
 
-def fit_steps(data, stops):
-    """Output and quad-current tones at the IF over the window before each step's stop.
+def macro_run(runs):
+    """The whole macro's output tones and levels at -30 dBm, against which the model is judged."""
+    session = runs.session
+    session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
+    stops = schedule((PRF_DBM,))
+    stepped_transient(session, stops, {}, None)
+    runs.part("macro")
+    session.command("let vi = v(if_ip) - v(if_in)")
+    session.command("let vq = v(if_qp) - v(if_qn)")
+    session.command("set wr_singlescale")
+    data = runs.columns("model_macro", "vi vq", 3)
+    return fit_outputs(data, stops)[0]
 
-    stops holds (power, stop, window) for each step. The outputs of the steps
-    after the first are fitted with the odd IF harmonics as well.
+
+def baseband_runs(runs, currents):
+    """Output tones of the TIAs and buffers for 1 GHz test currents of the given differential peaks.
+
+    Each peak is split +i/2 on c_p and -i/2 on c_n, so that the differential
+    current id matches that of the quads. The LO is idle, so the step is long.
     """
-    time = data[:, 0]
+    session = runs.session
+    session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
+    stops, stop = [], 0.0
+    for current in currents:
+        stop += BASEBAND_SETTLE + BASEBAND_WINDOW
+        stops.append((current, stop, BASEBAND_WINDOW))
+    sources = {source: (FIF, phase) for pair in TEST_PAIRS.values() for source, phase in zip(pair, (0, 180))}
+    for source, (frequency, phase) in sources.items():
+        session.command(f"alter @{source}[sin] = [ 0 {currents[0] / 2:.6g} {frequency:g} 0 0 {phase:g} ]")
+    stepped_transient(session, stops, sources, lambda current: current / 2, step=BASEBAND_STEP)
+    runs.part("baseband")
+    session.command("let vi = v(if_ip) - v(if_in)")
+    session.command("let vq = v(if_qp) - v(if_qn)")
+    session.command("set wr_singlescale")
+    data = runs.columns("model_baseband", "vi vq", 3)
+    return fit_outputs(data, stops, harmonics=True)
+
+
+def checked_end(time, stops):
     if time[-1] < stops[-1][1] * (1 - 1e-6):
         raise MeasureError(f"the transient ends at {time[-1]:g} s, before its last step ends at {stops[-1][1]:g} s")
+
+
+def fit_outputs(data, stops, harmonics=False):
+    """Output tones and levels at the IF over the window before each step's stop, from (time, v_i, v_q).
+
+    Steps after the first, or every step with harmonics set, are fitted with
+    the odd IF harmonics as well.
+    """
+    time = data[:, 0]
+    checked_end(time, stops)
     steps = []
-    for index, (prf_dbm, stop, window) in enumerate(stops):
-        tones = if_tones(FIF, FLO) + (tuple(order * FIF for order in IF_HARMONICS) if index else ())
-        outputs, currents, levels = {}, {}, {}
+    for index, (level, stop, window) in enumerate(stops):
+        tones = if_tones(FIF, FLO) + (tuple(order * FIF for order in IF_HARMONICS) if index or harmonics else ())
+        outputs, levels = {}, {}
         for column, channel in enumerate(CHANNELS):
-            output = measure.fit_tones(time, data[:, 1 + column], tones, stop - window, stop)
-            current = measure.fit_tones(time, data[:, 3 + column], collector_tones(), stop - window, stop)
-            outputs[channel], currents[channel], levels[channel] = output.tones[FIF], current.tones[FIF], output.dc
-        steps.append(Step(prf_dbm, stop, outputs, currents, levels))
+            fit = measure.fit_tones(time, data[:, 1 + column], tones, stop - window, stop)
+            outputs[channel], levels[channel] = fit.tones[FIF], fit.dc
+        steps.append(Step(level, stop, outputs, {}, levels))
+    return steps
+
+
+def fit_currents(data, stops):
+    """Quad IF currents over the window before each step's stop, from (time, id_i, id_q)."""
+    time = data[:, 0]
+    checked_end(time, stops)
+    steps = []
+    for prf_dbm, stop, window in stops:
+        currents = {channel: measure.fit_tones(time, data[:, 1 + column], collector_tones(), stop - window, stop).tones[FIF]
+                    for column, channel in enumerate(CHANNELS)}
+        steps.append(Step(prf_dbm, stop, {}, currents, {}))
     return steps
 
 
@@ -513,26 +591,31 @@ def fit_steps(data, stops):
 # Model
 # ------------------------------------------------------------------------------
 
-def build_model(corner, fits, codes, offsets, noise, steps):
-    """The model at one corner from the block runs and the transient's steps.
+def build_model(corner, fits, codes, offsets, noise, quads, baseband):
+    """The model at one corner from the block runs alone.
 
-    The model holds one k3, fitted to the sum of the I and Q amplitudes, whose
-    fit errors at the power steps partly cancel. Each channel's own k3 is
-    returned for the report.
+    The quads' run gives g, phi and the quads' own k3 (on the drive), fitted to
+    the sum of the I and Q currents, whose fit errors at the power steps partly
+    cancel. The baseband run gives the TIA and buffer's k3 on the differential
+    IF current, k3b. With i = g a (1 - k3q a^2) and v = Z i (1 - k3b i^2),
+    v = Z g a (1 - (k3q + k3b g^2) a^2) to third order, so the model's k3 is
+    k3q + k3b g^2 with g the mean of I and Q. The parts are returned for the
+    report.
     """
-    drives = [model.drive(step.prf_dbm) for step in steps]
-    slopes = {channel: compression_fit(drives, [abs(step.outputs[channel]) for step in steps])[1]
-              for channel in CHANNELS}
-    _, compression = compression_fit(drives, [sum(abs(value) for value in step.outputs.values()) for step in steps])
-    small = steps[0]
+    drives = [model.drive(step.prf_dbm) for step in quads]
+    _, quad_k3 = compression_fit(drives, [sum(abs(value) for value in step.currents.values()) for step in quads])
+    peaks = [step.prf_dbm for step in baseband]
+    _, baseband_k3 = compression_fit(peaks, [sum(abs(value) for value in step.outputs.values()) for step in baseband])
+    small = quads[0]
     # g at the compressed drive of the small-signal step
-    squeezed = drives[0] * (1 - compression * drives[0] ** 2)
-    channels = {}
+    squeezed = drives[0] * (1 - quad_k3 * drives[0] ** 2)
+    channels, conversions = {}, []
     for channel in CHANNELS:
         fit = fits[channel]
         current = small.currents[channel]
         if current == 0:
             raise MeasureError(f"quad {channel.upper()} carries no IF current")
+        conversions.append(abs(current) / squeezed)
         channels[channel] = model.Channel(
             conversion_s=abs(current) / squeezed,
             conversion_deg=math.degrees(np.angle(current)),
@@ -540,12 +623,13 @@ def build_model(corner, fits, codes, offsets, noise, steps):
             gain_code_db=[20 * math.log10(value) for value in codes[channel]],
             offset_v=offsets[channel],
             noise_v2_hz=circuit_noise(noise[channel]))
-    return model.Macro(corner, compression, channels), slopes
+    parts = {"quads": quad_k3, "baseband": baseband_k3 * float(np.mean(conversions)) ** 2}
+    return model.Macro(corner, parts["quads"] + parts["baseband"], channels), parts
 
 
-def report(macro, fits, steps, noise, slopes):
-    small = steps[0]
-    transistor = {channel: ssb_gain_db(small.outputs[channel], PRF_DBM) for channel in CHANNELS}
+def report(macro, fits, quads, baseband, macro_step, noise, parts):
+    """Figures of the model, and the whole macro's transient beside them for model_agreement."""
+    transistor = {channel: ssb_gain_db(macro_step.outputs[channel], PRF_DBM) for channel in CHANNELS}
     modelled = {channel: macro.gain_db(channel, PRF_DBM) for channel in CHANNELS}
     errors = {channel: abs(modelled[channel] - transistor[channel]) for channel in CHANNELS}
     for channel in CHANNELS:
@@ -556,18 +640,23 @@ def report(macro, fits, steps, noise, slopes):
               f"3 dB at {fit.corner_hz / 1e9:.2f} GHz on the AC run")
         print(f"# {channel.upper()}: output noise {noise[channel]['onoise_spectrum'] * 1e9:.3f} nV/rtHz, "
               f"{macro.channels[channel].noise_v2_hz:.4g} V^2/Hz without the RF source resistors")
-        gains = ", ".join(f"{ssb_gain_db(step.outputs[channel], step.prf_dbm):.3f}" for step in steps)
-        powers = ", ".join(f"{step.prf_dbm:g}" for step in steps)
-        print(f"# {channel.upper()}: SSB gain {gains} dB at {powers} dBm (transistors), k3 {slopes[channel]:.4g} /V^2")
+        currents = ", ".join(f"{abs(step.currents[channel]) * 1e3:.4f}" for step in quads)
+        powers = ", ".join(f"{step.prf_dbm:g}" for step in quads)
+        print(f"# {channel.upper()}: quad IF current {currents} mA at {powers} dBm (quads run), "
+              f"g {macro.channels[channel].conversion_s * 1e3:.3f} mS")
         print(f"# {channel.upper()}: output offset at code 0, {macro.channels[channel].offset(0) * 1e3:+.3f} mV "
-              f"with the LO idle (blocks), {small.levels[channel] * 1e3:+.3f} mV with the LO on (transient)")
+              f"with the LO idle (blocks), {macro_step.levels[channel] * 1e3:+.3f} mV with the LO on (macro run)")
+    swings = ", ".join(f"{abs(step.outputs['i']) * 1e3:.2f}" for step in baseband)
+    peaks = ", ".join(f"{step.prf_dbm * 1e3:.4f}" for step in baseband)
+    print(f"# baseband: I output {swings} mV for {peaks} mA of differential test current")
+    print(f"# k3 {macro.compression_v2:.4g} /V^2: quads {parts['quads']:.4g}, TIA and buffer {parts['baseband']:.4g}")
     share = noise["i"][RF_NOISE] ** 2 / noise["i"]["onoise_spectrum"] ** 2
     if not share > 0:
         raise MeasureError(f"{RF_NOISE} makes no noise at the output, so the kit's rppd noise is off")
     print(f"rf_noise_share = {share:.4g}    # transistors, Rf of the I TIA (rppd) in the I output noise")
 
     worst, error = measure.greatest(errors)
-    print(f"gain_error_db = {error:.4f}    # model against transistors, larger is {worst.upper()}")
+    print(f"gain_error_db = {error:.4f}    # model against the whole macro's transient, larger is {worst.upper()}")
     figures = {channel: macro.noise_figure_db(channel) for channel in CHANNELS}
     worst, figure = measure.greatest(figures)
     print(f"nf_ssb_db = {figure:.3f}    # model, larger is {worst.upper()}")
@@ -577,15 +666,15 @@ def report(macro, fits, steps, noise, slopes):
     print(f"dac_lsb_mv = {step:.4f}    # model, larger is {worst.upper()}")
     print(f"model_gain_i_db = {modelled['i']:.4f}    # model")
     print(f"model_gain_q_db = {modelled['q']:.4f}    # model")
-    print(f"transistor_gain_i_db = {transistor['i']:.4f}    # transistors")
-    print(f"transistor_gain_q_db = {transistor['q']:.4f}    # transistors")
+    print(f"transistor_gain_i_db = {transistor['i']:.4f}    # transistors, whole macro")
+    print(f"transistor_gain_q_db = {transistor['q']:.4f}    # transistors, whole macro")
     bandwidths = {channel: macro.bandwidth_hz(channel) / 1e9 for channel in CHANNELS}
     worst, bandwidth = measure.least(bandwidths)
     print(f"model_bw_ghz = {bandwidth:.3f}    # model, smaller is {worst.upper()}")
     print(f"model_p1db_dbm = {macro.p1db_dbm():.3f}    # model")
     print(f"model_iq_phase_deg = {macro.iq_phase_deg():.3f}    # model, Q behind I")
-    phase = math.degrees(np.angle(small.outputs["i"] / small.outputs["q"]))
-    print(f"transistor_iq_phase_deg = {phase:.3f}    # transistors, Q behind I")
+    phase = math.degrees(np.angle(macro_step.outputs["i"] / macro_step.outputs["q"]))
+    print(f"transistor_iq_phase_deg = {phase:.3f}    # transistors, whole macro, Q behind I")
     worst, error = measure.greatest({channel: fits[channel].error_db for channel in CHANNELS})
     print(f"zt_fit_error_db = {error:.4f}    # model against the AC run up to {FIT_SPAN} x f3dB, larger is {worst.upper()}")
 
@@ -614,11 +703,20 @@ def main():
     opened = []
     try:
         nodesets = core_nodesets(netlist)
+        deck = QUADS_DECK.format(header=header, netlist=netlist, root=root, prf=PRF_DBM, frf=f"{FRF:g}",
+                                 nodesets=nodesets)
+        front = Runs(folder, "model_quads", deck)
+        opened.append(front)
+        quads = quad_runs(front, netlist)
+        front.close()
+
         blocks = Runs(folder, "model_blocks", BLOCK_DECK.format(header=header, netlist=netlist, root=root,
                                                                  nodesets=nodesets))
         opened.append(blocks)
         sweeps, codes = transimpedance_runs(blocks, vdd)
         offsets = offset_runs(blocks)
+        peaks = [float(np.mean([abs(value) for value in step.currents.values()])) for step in quads]
+        baseband = baseband_runs(blocks, peaks)
         blocks.close()
         fits = {channel: fit_transimpedance(*sweeps[channel]) for channel in CHANNELS}
 
@@ -628,16 +726,18 @@ def main():
         noise = noise_runs(parked)
         parked.close()
 
-        macro_deck = trim_bench.DECK.format(title="model transient: whole macro, SSB conversion with the RF power stepped",
-                                            header=header, netlist=netlist, root=root, prf=PRF_DBM, frf=f"{FRF:g}")
-        macro_runs = Runs(folder, "model_macro", macro_deck)
-        opened.append(macro_runs)
-        steps = transient_runs(macro_runs, netlist)
-        macro_runs.close()
-
-        macro, slopes = build_model(corner, fits, codes, offsets, noise, steps)
+        macro, parts = build_model(corner, fits, codes, offsets, noise, quads, baseband)
         model.save(macro, folder / "model.json")
-        report(macro, fits, steps, noise, slopes)
+
+        # the whole macro, read only to judge the model
+        macro_deck = trim_bench.DECK.format(title="model check: whole macro, SSB conversion at -30 dBm",
+                                            header=header, netlist=netlist, root=root, prf=PRF_DBM, frf=f"{FRF:g}")
+        whole = Runs(folder, "model_macro", macro_deck)
+        opened.append(whole)
+        macro_step = macro_run(whole)
+        whole.close()
+
+        report(macro, fits, quads, baseband, macro_step, noise, parts)
     except (SpiceError, MeasureError, model.ModelError) as failure:
         sys.exit(f"model bench failed: {failure}")
     finally:

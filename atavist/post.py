@@ -81,6 +81,25 @@ def conversion(folder, name="conv"):
     return gains, measure.phase_difference_deg(tone_i, tone_q)
 
 
+def port_impedance(folder, name="conv_rf"):
+    """Differential impedance of the RF port at the RF tone, from (time, v_port, i_port) over the window."""
+    frf, window = need(conditions(folder), "frf_hz", "window_s")
+    data = measure.read_columns(Path(folder) / f"{name}.txt", 3)
+    voltage = measure.tone(data[:, 0], data[:, 1], frf, window)
+    current = measure.tone(data[:, 0], data[:, 2], frf, window)
+    if current == 0:
+        raise MeasureError("no RF current flows into the port")
+    return voltage / current
+
+
+def reflection_db(impedance, reference=2 * 50.0):
+    """|S11| in dB of an impedance against the differential reference."""
+    gamma = abs((impedance - reference) / (impedance + reference))
+    if gamma == 0:
+        raise MeasureError("the port is matched exactly, so |S11| has no dB value")
+    return 20 * math.log10(gamma)
+
+
 def post_conv(folder):
     gains, phase = conversion(folder)
     worst, value = measure.least(gains)
@@ -89,6 +108,10 @@ def post_conv(folder):
     say("gain_db", value, f"lesser of I and Q is {worst.upper()}")
     say("iq_phase_deg", phase)
     say("phase_error_deg", abs(abs(phase) - 90))
+    impedance = port_impedance(folder)
+    say("rf_port_re_ohm", impedance.real)
+    say("rf_port_im_ohm", impedance.imag)
+    say("rf_return_db", reflection_db(impedance), "RF port at the RF tone, whole macro")
 
 
 def post_ifbw(folder):

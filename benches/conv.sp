@@ -17,7 +17,7 @@ let prf = -30
 alterparam prf_dbm = $&prf
 reset
 * a reset drops the save list, so it is given after
-save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vdd) i(vsup)
+save v(if_ip) v(if_in) v(if_qp) v(if_qn) v(vdd) i(vsup) v(rfp) v(rfn) v(rfp_s) v(rfn_s)
 
 * settle for 0.2 ns (the IF tone is steady within 0.1 ns), then one IF period
 let settle = 0.2e-9
@@ -33,8 +33,14 @@ let vi = v(if_ip) - v(if_in)
 let vq = v(if_qp) - v(if_qn)
 set wr_singlescale
 wrdata conv.txt vi vq
+
+* RF port: differential voltage and current, each side's current through its 50 ohm
+let vport = v(rfp) - v(rfn)
+let iport = ((v(rfp_s) - v(rfp)) - (v(rfn_s) - v(rfn))) / 100
+wrdata conv_rf.txt vport iport
 echo "prf_dbm $&prf" > conditions.txt
 echo "fif_hz 1e9" >> conditions.txt
+echo "frf_hz 241e9" >> conditions.txt
 echo "window_s $&window" >> conditions.txt
 rusage totalcputime
 .endc

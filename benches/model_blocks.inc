@@ -84,9 +84,9 @@ rload_q  if_qp  if_qn  100
 * collector current. The bench drives one pair at a time, +1 on c_p and -1 on
 * c_n, so Z = v(if_p, if_n) / (i_p - i_n) is half the differential output.
 
-itip   c_ip   0    dc 0 ac 0
-itin   c_in   0    dc 0 ac 0
-itqp   c_qp   0    dc 0 ac 0
-itqn   c_qn   0    dc 0 ac 0
+itip   c_ip   0    dc 0 ac 0 sin(0 0 1e9 0 0 0)
+itin   c_in   0    dc 0 ac 0 sin(0 0 1e9 0 0 180)
+itqp   c_qp   0    dc 0 ac 0 sin(0 0 1e9 0 0 0)
+itqn   c_qn   0    dc 0 ac 0 sin(0 0 1e9 0 0 180)
 
 .include benches/block_nodesets.inc

@@ -201,25 +201,25 @@ def test_lo_range_bounds_and_failures():
 # ------------------------------------------------------------------------------
 
 def test_port_reflection_known_answer(tmp_path):
-    # typical output of study_emitter_node: 126.9 + j3.2 ohm
-    s11_db, impedance = plots.port_reflection(CASES / "emitter")
+    # a conv run.log of 126.9 + j3.2 ohm
+    s11_db, impedance = plots.port_reflection(CASES / "conv")
     assert s11_db == pytest.approx(-18.457, abs=0.001)
     assert impedance == pytest.approx(126.921 + 3.160j, abs=0.001)
 
     # 50 ohm on a 100 ohm reference reflects a third
-    (tmp_path / "run.log").write_text("port_re_ohm = 50\nport_im_ohm = 0\nport_rl_db = 9.5424\n")
+    (tmp_path / "run.log").write_text("rf_port_re_ohm = 50\nrf_port_im_ohm = 0\nrf_return_db = -9.5424\n")
     assert plots.port_reflection(tmp_path)[0] == pytest.approx(-9.5424, abs=1e-4)
 
 
 @pytest.mark.parametrize("edit, message", [
-    (lambda text: text.replace("port_rl_db = 1.8457083380e+01", "port_rl_db = -1.8457083380e+01"), "does not match"),
-    (lambda text: text.replace("port_im_ohm = 3.1598630884e+00\n", ""), "lacks port_im_ohm"),
-    (lambda text: text.replace("port_re_ohm = 1.2692101570e+02", "port_re_ohm = 1.26921O157e+02"), "not a number"),
-    (lambda text: text.replace("port_re_ohm = 1.2692101570e+02", "port_re_ohm = 1.2692101570e+02 ohm"), "not a figure"),
-    (lambda text: text + "port_rl_db = 1.8457083380e+01\n", "printed twice"),
+    (lambda text: text.replace("rf_return_db = -18.4571", "rf_return_db = 18.4571"), "does not match"),
+    (lambda text: text.replace("rf_port_im_ohm = 3.15986\n", ""), "lacks rf_port_im_ohm"),
+    (lambda text: text.replace("rf_port_re_ohm = 126.921", "rf_port_re_ohm = 126.92l"), "not a number"),
+    (lambda text: text.replace("rf_port_re_ohm = 126.921", "rf_port_re_ohm = 126.921 ohm"), "not a figure"),
+    (lambda text: text + "rf_return_db = -18.4571\n", "printed twice"),
 ])
 def test_port_reflection_garbled_fails(tmp_path, edit, message):
-    (tmp_path / "run.log").write_text(edit((CASES / "emitter" / "run.log").read_text()))
+    (tmp_path / "run.log").write_text(edit((CASES / "conv" / "run.log").read_text()))
     with pytest.raises(MeasureError, match=message):
         plots.port_reflection(tmp_path)
 
@@ -255,20 +255,17 @@ def signoff_tree(root):
         copy_case("p1db", run / "p1db" / corner)
         copy_case("gain_step.txt", run / "gain_step" / corner)
         copy_case("dac.txt", run / "dac" / corner)
+        copy_case("conv", run / "conv" / corner)
         for sample in (1, 2):
             folder = run / "trim" / f"{corner}_sample_{sample}"
             folder.mkdir(parents=True)
             text = (CASES / "trim" / "command.log").read_text().replace("sample 1", f"sample {sample}")
             (folder / "command.log").write_text(text)
     studies = []
-    for corner in ("typical", "slow_hot"):
+    for corner in plots.CORNERS:
         studies.append(root / f"lo_{corner}")
         copy_case("lo", studies[-1] / "spec" / "study_lo_power" / corner)
-    emitters = []
-    for corner in plots.CORNERS:
-        emitters.append(root / f"emitter_{corner}")
-        copy_case("emitter", emitters[-1] / "spec" / "study_emitter_node" / corner)
-    return run, studies, emitters
+    return run, studies
 
 
 def png_size(path):
@@ -278,10 +275,9 @@ def png_size(path):
 
 
 def test_every_plot_is_made_small(tmp_path, capsys):
-    run, studies, emitters = signoff_tree(tmp_path)
+    run, studies = signoff_tree(tmp_path)
     out = tmp_path / "plots"
-    plots.main([str(run), str(out), "--lo", *map(str, studies), "--emitter", *map(str, emitters),
-                "--evm", str(CASES / "evm.csv")])
+    plots.main([str(run), str(out), "--lo", *map(str, studies), "--evm", str(CASES / "evm.csv")])
     text = capsys.readouterr().out
     names = ("if_response", "compression", "gain_trim", "dac", "spreads", "lo_power", "rf_reflection", "evm")
     for name in names:
@@ -291,32 +287,34 @@ def test_every_plot_is_made_small(tmp_path, capsys):
         line = next(line for line in text.splitlines() if line.startswith(f"{name}.png"))
         assert "from " in line
     assert str(run / "ifbw" / "fast_hot") in text and str(run / "trim" / "slow_cold_sample_2") in text
+    assert str(run / "conv" / "fast_cold") in text and str(studies[3]) in text
     assert "4 dB or more from +0.00 dBm or less (the lowest LO power run) to +3.00 dBm or more" in text
 
 
 def test_studies_left_out_are_said(tmp_path, capsys):
-    run, _, _ = signoff_tree(tmp_path)
+    run, _ = signoff_tree(tmp_path)
     plots.main([str(run), str(tmp_path / "plots")])
     text = capsys.readouterr().out
-    assert "lo_power.png: not made" in text and "rf_reflection.png: not made" in text
+    assert "lo_power.png: not made" in text
+    assert (tmp_path / "plots" / "rf_reflection.png").exists()
     assert not (tmp_path / "plots" / "evm.png").exists()
 
 
 @pytest.mark.parametrize("damage, message", [
-    (lambda run, studies, emitters: (run / "dac" / "slow_cold" / "dac.txt").unlink(), "dac.txt is missing"),
-    (lambda run, studies, emitters: shutil.rmtree(run / "ifbw" / "fast_cold"), "fast_cold is missing"),
-    (lambda run, studies, emitters: (run / "p1db" / "extra").mkdir(), "extra is not a corner"),
-    (lambda run, studies, emitters: shutil.rmtree(studies[1]), "lo_slow_hot/spec/study_lo_power is missing"),
-    (lambda run, studies, emitters: shutil.rmtree(emitters[4] / "spec" / "study_emitter_node" / "fast_hot"),
-     "no study_emitter_node run at fast_hot"),
-    (lambda run, studies, emitters: shutil.copytree(emitters[0] / "spec" / "study_emitter_node" / "typical",
-                                                    emitters[1] / "spec" / "study_emitter_node" / "typical"),
+    (lambda run, studies: (run / "dac" / "slow_cold" / "dac.txt").unlink(), "dac.txt is missing"),
+    (lambda run, studies: shutil.rmtree(run / "ifbw" / "fast_cold"), "fast_cold is missing"),
+    (lambda run, studies: (run / "p1db" / "extra").mkdir(), "extra is not a corner"),
+    (lambda run, studies: shutil.rmtree(run / "conv" / "slow_hot"), "slow_hot is missing"),
+    (lambda run, studies: shutil.rmtree(studies[1]), "lo_slow_cold/spec/study_lo_power is missing"),
+    (lambda run, studies: shutil.rmtree(studies[4] / "spec" / "study_lo_power" / "fast_hot"),
+     "no study_lo_power run at fast_hot"),
+    (lambda run, studies: shutil.copytree(studies[0] / "spec" / "study_lo_power" / "typical",
+                                          studies[1] / "spec" / "study_lo_power" / "typical"),
      "is also in"),
 ])
 def test_a_missing_part_stops_the_command(tmp_path, damage, message):
-    run, studies, emitters = signoff_tree(tmp_path)
-    damage(run, studies, emitters)
+    run, studies = signoff_tree(tmp_path)
+    damage(run, studies)
     with pytest.raises(SystemExit) as stop:
-        plots.main([str(run), str(tmp_path / "plots"), "--lo", *map(str, studies),
-                    "--emitter", *map(str, emitters)])
+        plots.main([str(run), str(tmp_path / "plots"), "--lo", *map(str, studies)])
     assert message in str(stop.value.code)

@@ -160,15 +160,49 @@ def test_steps_give_known_tones_and_short_data_fails():
     vq = 0.0350 * np.cos(2 * np.pi * 1e9 * time + 2.0 + math.pi / 2)
     current_i = 1.6e-4 * np.cos(2 * np.pi * 1e9 * time + 2.1) + 1e-3 * np.cos(2 * np.pi * 3 * lo * time)
     current_q = 1.5e-4 * np.cos(2 * np.pi * 1e9 * time - 1.0)
-    data = np.column_stack((time, vi, vq, current_i, current_q))
-    step, = model_bench.fit_steps(data, [(-30.0, 0.65e-9, 0.25e-9)])
+    stops = [(-30.0, 0.65e-9, 0.25e-9)]
+    step, = model_bench.fit_outputs(np.column_stack((time, vi, vq)), stops)
     assert abs(step.outputs["i"]) == pytest.approx(0.0364, rel=1e-4)
     assert np.angle(step.outputs["i"]) == pytest.approx(2.0, abs=1e-3)
     assert abs(step.outputs["q"]) == pytest.approx(0.0350, rel=1e-4)
+    assert step.levels["i"] == pytest.approx(0.004, rel=1e-3)
+    step, = model_bench.fit_currents(np.column_stack((time, current_i, current_q)), stops)
     assert abs(step.currents["i"]) == pytest.approx(1.6e-4, rel=1e-4)
     assert np.angle(step.currents["q"]) == pytest.approx(-1.0, abs=1e-3)
+    longer = stops + [(-15.0, 1.05e-9, 0.4e-9)]
     with pytest.raises(MeasureError, match="before its last step"):
-        model_bench.fit_steps(data, [(-30.0, 0.65e-9, 0.25e-9), (-15.0, 1.05e-9, 0.4e-9)])
+        model_bench.fit_outputs(np.column_stack((time, vi, vq)), longer)
+    with pytest.raises(MeasureError, match="before its last step"):
+        model_bench.fit_currents(np.column_stack((time, current_i, current_q)), longer)
+
+
+def test_schedule_settles_the_first_step_longer():
+    stops = model_bench.schedule((-30.0, -15.0, -9.0))
+    assert [power for power, _, _ in stops] == [-30.0, -15.0, -9.0]
+    assert stops[0][1] == pytest.approx(0.65e-9)
+    assert stops[1][1] == pytest.approx(1.15e-9)
+    assert stops[2][1] == pytest.approx(1.65e-9)
+    assert stops[0][2] == pytest.approx(0.25e-9) and stops[2][2] == pytest.approx(0.4e-9)
+
+
+class Recorder:
+    def __init__(self):
+        self.lines = []
+
+    def command(self, line):
+        self.lines.append(line)
+        return []
+
+
+def test_stepped_transient_alters_each_source_with_its_phase():
+    session = Recorder()
+    stops = [(1e-4, 1e-9, 0.5e-9), (4e-4, 2e-9, 0.5e-9)]
+    model_bench.stepped_transient(session, stops, {"itip": (1e9, 0), "itin": (1e9, 180)}, lambda peak: peak / 2,
+                                  step=2e-12)
+    assert session.lines[:2] == ["stop when time > 1e-09", "tran 2e-12 10n 0 2e-12"]
+    assert session.lines[2] == "alter @itip[sin] = [ 0 0.0002 1e+09 0 0 0 ]"
+    assert session.lines[3] == "alter @itin[sin] = [ 0 0.0002 1e+09 0 0 180 ]"
+    assert session.lines[4:] == ["delete all", "stop when time > 2e-09", "resume"]
 
 
 # ------------------------------------------------------------------------------
@@ -318,9 +352,13 @@ def test_missing_run_output_fails(tmp_path):
 # Model and figures
 # ------------------------------------------------------------------------------
 
-def parts(worse):
-    """Block results and steps in which channel `worse` has the lower gain, more noise and the larger LSB."""
-    fits, codes, offsets, noise, steps = {}, {}, {}, {}, []
+def parts(worse, quad_k3=0.05, baseband_k3=200.0):
+    """Block results and runs in which channel `worse` has the lower gain, more noise and the larger LSB.
+
+    The quads compress by quad_k3 on the drive and the baseband by
+    baseband_k3 on the differential IF current, to third order.
+    """
+    fits, codes, offsets, noise = {}, {}, {}, {}
     for channel in model.CHANNELS:
         low = channel == worse
         fits[channel] = model_bench.RationalFit(220.0, [], [complex(-15e9, 0)], 0.02 if low else 0.01, 15e9)
@@ -329,24 +367,32 @@ def parts(worse):
         offsets[channel] = [lsb * code for code in model.OFFSET_CODES]
         noise[channel] = {"onoise_spectrum": 9e-9 if low else 8e-9, "onoise_rrfp": 1e-12, "onoise_rrfn": 1e-12,
                           model_bench.RF_NOISE: 1.6e-9}
-    for power, squeeze in ((-30.0, {"i": 1.0, "q": 1.0}), (-15.0, {"i": 0.98, "q": 0.97}), (-9.0, {"i": 0.9, "q": 0.88})):
+    phases = {"i": 0.3, "q": 0.3 + math.pi / 2}
+    quads, baseband = [], []
+    for power in (-30.0, -15.0, -9.0):
         a = model.drive(power)
-        outputs, currents = {}, {}
-        for channel, phase in (("i", 0.3), ("q", 0.3 + math.pi / 2)):
-            scale = 0.95 if channel == worse else 1.0
-            currents[channel] = 5.8e-3 * a * np.exp(1j * phase)
-            outputs[channel] = scale * 220.0 * currents[channel] * squeeze[channel] / (1 + 1j * 1e9 / 15e9)
-        steps.append(model_bench.Step(power, 0.0, outputs, currents, {"i": 1e-3, "q": -2e-3}))
-    return fits, codes, offsets, noise, steps
+        currents = {channel: 5.8e-3 * a * (1 - quad_k3 * a ** 2) * np.exp(1j * phase) for channel, phase in phases.items()}
+        quads.append(model_bench.Step(power, 0.0, {}, currents, {}))
+    for peak in (1e-4, 1e-3, 2e-3):
+        outputs = {channel: 220.0 * peak * (1 - baseband_k3 * peak ** 2) * np.exp(1j * phase)
+                   for channel, phase in phases.items()}
+        baseband.append(model_bench.Step(peak, 0.0, outputs, {}, {}))
+    a = model.drive(-30.0)
+    outputs = {}
+    for channel, phase in phases.items():
+        scale = 0.95 if channel == worse else 1.0
+        current = 5.8e-3 * a * (1 - (quad_k3 + baseband_k3 * 5.8e-3 ** 2) * a ** 2) * np.exp(1j * phase)
+        outputs[channel] = scale * 220.0 * current / (1 + 1j * 1e9 / 15e9)
+    macro_step = model_bench.Step(-30.0, 0.0, outputs, {}, {"i": 1e-3, "q": -2e-3})
+    return fits, codes, offsets, noise, quads, baseband, macro_step
 
 
 @pytest.mark.parametrize("worse", ["i", "q"])
 def test_figures_take_the_worse_channel(capsys, worse):
-    fits, codes, offsets, noise, steps = parts(worse)
-    macro, slopes = model_bench.build_model("typical", fits, codes, offsets, noise, steps)
-    assert min(slopes.values()) < macro.compression_v2 < max(slopes.values())
+    fits, codes, offsets, noise, quads, baseband, macro_step = parts(worse)
+    macro, split = model_bench.build_model("typical", fits, codes, offsets, noise, quads, baseband)
     assert macro.channels["i"].zt_ohm == 220.0
-    model_bench.report(macro, fits, steps, noise, slopes)
+    model_bench.report(macro, fits, quads, baseband, macro_step, noise, split)
     found = figures(capsys.readouterr().out)
     other = "q" if worse == "i" else "i"
     # the model ignores the 5 % output loss of the worse channel, so its error is 0.45 dB
@@ -360,16 +406,28 @@ def test_figures_take_the_worse_channel(capsys, worse):
     assert found["rf_noise_share"] > 0
 
 
-def test_silent_rf_resistor_fails(capsys):
-    fits, codes, offsets, noise, steps = parts("i")
-    noise["i"][model_bench.RF_NOISE] = 0.0
-    macro, slopes = model_bench.build_model("typical", fits, codes, offsets, noise, steps)
+@pytest.mark.parametrize("quad_k3, baseband_k3", [(0.05, 200.0), (0.2, 20.0)])
+def test_compression_adds_the_quads_and_the_baseband(quad_k3, baseband_k3):
+    *blocks, _ = parts("q", quad_k3, baseband_k3)
+    macro, split = model_bench.build_model("typical", *blocks)
+    assert split["quads"] == pytest.approx(quad_k3, rel=1e-6)
+    assert split["baseband"] == pytest.approx(baseband_k3 * 5.8e-3 ** 2, rel=1e-6)
+    assert macro.compression_v2 == pytest.approx(quad_k3 + baseband_k3 * 5.8e-3 ** 2, rel=1e-6)
+    assert macro.channels["i"].conversion_s == pytest.approx(5.8e-3, rel=1e-9)
+
+
+def test_silent_rf_resistor_fails():
+    fits, codes, offsets, noise, quads, baseband, macro_step = parts("i")
+    for channel in model.CHANNELS:
+        noise[channel][model_bench.RF_NOISE] = 0.0
+    macro, split = model_bench.build_model("typical", fits, codes, offsets, noise, quads, baseband)
     with pytest.raises(MeasureError, match="no noise"):
-        model_bench.report(macro, fits, steps, noise, slopes)
+        model_bench.report(macro, fits, quads, baseband, macro_step, noise, split)
 
 
 def test_model_file_reads_back(tmp_path):
-    macro, _ = model_bench.build_model("typical", *parts("q"))
+    *blocks, _ = parts("q")
+    macro, _ = model_bench.build_model("typical", *blocks)
     model.save(macro, tmp_path / "model.json")
     again = model.load(tmp_path / "model.json")
     assert again.gain_db("q") == pytest.approx(macro.gain_db("q"))
@@ -388,8 +446,8 @@ def test_power_steps_fit_the_odd_if_harmonics():
     time = np.arange(0, 1.05e-9 + 0.05e-12, 0.1e-12)
     wave = 0.2 * np.cos(2 * np.pi * 1e9 * time + 0.7) + 0.008 * np.cos(2 * np.pi * 3e9 * time + 0.2)
     current = 1e-3 * np.cos(2 * np.pi * 1e9 * time)
-    data = np.column_stack((time, wave, wave, current, current))
-    first, second = model_bench.fit_steps(data, [(-30.0, 0.65e-9, 0.25e-9), (-15.0, 1.05e-9, 0.4e-9)])
+    data = np.column_stack((time, wave, wave))
+    first, second = model_bench.fit_outputs(data, [(-30.0, 0.65e-9, 0.25e-9), (-15.0, 1.05e-9, 0.4e-9)])
     assert abs(second.outputs["i"]) == pytest.approx(0.2, rel=1e-6)
     assert abs(abs(first.outputs["i"]) / 0.2 - 1) > 1e-3
 

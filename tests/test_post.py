@@ -18,6 +18,35 @@ def write_run(folder, name, time, columns, conditions):
 
 
 
+def port(folder, time, impedance, frequency=241e9):
+    """An RF port file of a known impedance, with LO leakage at 240 GHz on the voltage."""
+    current = 2e-3 * np.cos(2 * np.pi * frequency * time + 0.4)
+    voltage = (abs(impedance) * 2e-3 * np.cos(2 * np.pi * frequency * time + 0.4 + np.angle(impedance))
+               + 5e-3 * np.cos(2 * np.pi * 240e9 * time))
+    np.savetxt(folder / "conv_rf.txt", np.column_stack([time, voltage, current]))
+
+
+@pytest.mark.parametrize("impedance, expected", [(complex(73, -44), -10.78), (complex(145, -3), -14.70),
+                                                 (complex(149, 31), -12.72)])
+def test_port_reflection_known_answers(tmp_path, impedance, expected):
+    time = np.linspace(0, 1.2e-9, 60001)
+    (tmp_path / "conditions.txt").write_text("frf_hz 241e9\nwindow_s 1e-9\n")
+    port(tmp_path, time, impedance)
+    found = post.port_impedance(tmp_path)
+    assert found.real == pytest.approx(impedance.real, rel=2e-3)
+    assert found.imag == pytest.approx(impedance.imag, abs=0.2)
+    assert post.reflection_db(found) == pytest.approx(expected, abs=0.05)
+
+
+def test_port_reflection_missing_or_garbled_fails(tmp_path):
+    (tmp_path / "conditions.txt").write_text("frf_hz 241e9\nwindow_s 1e-9\n")
+    with pytest.raises(MeasureError):
+        post.port_impedance(tmp_path)
+    (tmp_path / "conv_rf.txt").write_text("0 1 2\n1e-12 nan 2\n")
+    with pytest.raises(MeasureError):
+        post.port_impedance(tmp_path)
+
+
 @pytest.mark.parametrize("q_lead, expected", [(90, 90), (-90, -90)])
 def test_conv_gain_and_phase(tmp_path, capsys, q_lead, expected):
     # -30 dBm in, 0.2 V peak on I into 100 ohm is 23 dB, Q 1 dB lower
@@ -25,7 +54,9 @@ def test_conv_gain_and_phase(tmp_path, capsys, q_lead, expected):
     amplitude_q = 0.2 * 10 ** (-1 / 20)
     channel_i = 0.2 * np.cos(2 * np.pi * 1e9 * time)
     channel_q = amplitude_q * np.cos(2 * np.pi * 1e9 * time + math.radians(q_lead))
-    write_run(tmp_path, "conv.txt", time, [channel_i, channel_q], {"prf_dbm": -30, "fif_hz": 1e9, "window_s": 1e-9})
+    conditions = {"prf_dbm": -30, "fif_hz": 1e9, "frf_hz": 241e9, "window_s": 1e-9}
+    write_run(tmp_path, "conv.txt", time, [channel_i, channel_q], conditions)
+    port(tmp_path, time, complex(100, 0.5))
     post.post_conv(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["gain_i_db"] == pytest.approx(23.01, abs=0.02)
