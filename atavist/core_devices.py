@@ -4,10 +4,13 @@
 """Extraction renames the switches of aq_core (xq_i_pp_a becomes X76), since
 four parallel instances share their nets and no match can tell them apart.
 Probes of switch currents are therefore written from whichever netlist is
-simulated, schematic or extracted, and every switch must be found.
+simulated, schematic or extracted, and every switch must be found. The same
+holds for the self-heating nodes of every drawn npn13G2, whose operating-point
+hints are written from the drawn cells' netlists.
 
-`python3 -m atavist.core_devices NETLIST FOLDER` writes the probe includes of
-the benches into FOLDER.
+`python3 -m atavist.core_devices NETLIST FOLDER [NETLIST ...]` writes the
+probe includes of the benches into FOLDER from the core's netlist, and the
+hints from it and the other drawn cells' netlists.
 """
 
 import sys
@@ -113,7 +116,37 @@ INCLUDES = (("macro_ie", "switch emitter currents of the macro", emitter_lines, 
             ("core_vbe", "one V_BE of each switch of the bare core", role_lines, "xcore"))
 
 
-def write(netlist, folder):
+# instances of each drawn cell that holds npn13G2, in the decks built from blocks
+PLACES = {"aq_core": ("xcore",), "aq_tia": ("xtia_i", "xtia_q"), "aq_buffer": ("xbuf_i", "xbuf_q")}
+
+
+def nodeset_lines(netlists):
+    """.nodeset lines holding every npn13G2 self-heating node of the drawn cells at 5 K.
+
+    netlists maps a cell to the netlist that holds it. The kit's node t holds
+    the temperature rise, and Newton from 0 K does not converge at the slow and
+    hot corners.
+    """
+    names = []
+    for cell, netlist in netlists.items():
+        if cell not in PLACES:
+            raise MeasureError(f"{cell} is not a drawn cell with npn13G2")
+        devices = npn_devices(netlist, cell)
+        if not devices:
+            raise MeasureError(f"{netlist} holds no npn13G2 in {cell}")
+        names += [f"v({place}.{device[0]}.t)=5" for place in PLACES[cell] for device in devices]
+    return [".nodeset " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
+
+
+def cell_of(netlist):
+    """The drawn cell that an extracted netlist holds, by its file name."""
+    cell = Path(netlist).stem
+    if cell not in PLACES:
+        raise MeasureError(f"{netlist} is not the netlist of a drawn cell with npn13G2")
+    return cell
+
+
+def write(netlist, folder, others=()):
     table = switches(netlist)
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
@@ -122,13 +155,18 @@ def write(netlist, folder):
         for part, lines in (("save", saves), ("let", lets)):
             path = folder / f"{stem}_{part}.inc"
             path.write_text(HEADER.format(name=path.name, what=what, netlist=netlist) + "\n".join(lines) + "\n")
+    netlists = {CELL: netlist, **{cell_of(other): other for other in others}}
+    path = folder / "block_npn_nodesets.inc"
+    sources = ", ".join(str(value) for value in netlists.values())
+    path.write_text(HEADER.format(name=path.name, what="self-heating hints of the drawn npn13G2", netlist=sources)
+                    + "\n".join(nodeset_lines(netlists)) + "\n")
 
 
 def main(arguments):
-    if len(arguments) != 2:
-        sys.exit("usage: python3 -m atavist.core_devices NETLIST FOLDER")
+    if len(arguments) < 2:
+        sys.exit("usage: python3 -m atavist.core_devices NETLIST FOLDER [NETLIST ...]")
     try:
-        write(*arguments)
+        write(arguments[0], arguments[1], arguments[2:])
     except MeasureError as error:
         sys.exit(f"error: {error}")
 

@@ -19,6 +19,7 @@ from . import core_devices, measure, model, trim_bench
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
 from .post import if_tones, ssb_gain_db
+from .stress import statements
 
 FLO, FIF  = 240e9, 1e9
 FRF       = FLO + FIF
@@ -59,8 +60,9 @@ BASEBAND_WINDOW = 1 / FIF
 # Names in the decks
 # ------------------------------------------------------------------------------
 
-# Rf of the I TIA, an rppd, whose share of the output noise must not be zero
-RF_NOISE      = "onoise_n.xtia_i.xrfp.nr1"
+# Rf of the I TIA, rppd devices from out_p to fb_p, whose share of the output
+# noise must not be zero; their names come from the simulated netlist
+RF_NOISE      = "onoise_n.xtia_i.{device}.nr1"
 SOURCE_NOISE  = ("onoise_rrfp", "onoise_rrfn")
 NOISE_INPUT   = {"i": "itip", "q": "itqp"}
 TEST_PAIRS    = {"i": ("itip", "itin"), "q": ("itqp", "itqn")}
@@ -269,6 +271,28 @@ def current_lines(table, prefix):
 # Noise
 # ------------------------------------------------------------------------------
 
+def rf_noise_names(netlist):
+    """Noise vector names of the I TIA's Rf devices (rppd from out_p to fb_p of aq_tia) in a netlist."""
+    netlist = Path(netlist)
+    if not netlist.is_file():
+        raise MeasureError(f"{netlist} is missing")
+    inside, seen, found = False, False, []
+    for line in statements(netlist.read_text()):
+        words = [word for word in line.split() if "=" not in word]
+        if words[0] == ".subckt":
+            inside = len(words) > 1 and words[1] == "aq_tia"
+            seen |= inside
+        elif words[0] == ".ends":
+            inside = False
+        elif inside and words[0].startswith("x") and words[-1] == "rppd" and set(words[1:3]) == {"out_p", "fb_p"}:
+            found.append(RF_NOISE.format(device=words[0]))
+    if not seen:
+        raise MeasureError(f"{netlist} holds no subcircuit aq_tia")
+    if not found:
+        raise MeasureError(f"{netlist}: aq_tia has no rppd from out_p to fb_p")
+    return tuple(found)
+
+
 def read_noise(path, names):
     """{name: V/sqrt(Hz)} of the named noise densities that an ngspice print wrote, each exactly once."""
     path = Path(path)
@@ -324,16 +348,13 @@ def merge_offsets(rising, falling):
 # ------------------------------------------------------------------------------
 
 def core_nodesets(netlist):
-    """Self-heating nodes of the core's npn13G2 at 5 K, named as in the simulated netlist.
+    """Self-heating nodes of every drawn npn13G2 at 5 K, named as in the simulated netlist.
 
     benches/block_nodesets.inc names them as in the schematic. Without them on
-    the extracted core, every operating point falls back to gmin stepping,
+    the extracted cells, every operating point falls back to gmin stepping,
     which takes 1.5 s at slow_hot against 0.2 s.
     """
-    names = [f"v(xcore.{device[0]}.t)=5" for device in core_devices.npn_devices(netlist)]
-    if not names:
-        raise MeasureError(f"{netlist} holds no npn13G2 in aq_core")
-    return "\n".join(".nodeset " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8))
+    return "\n".join(core_devices.nodeset_lines({cell: netlist for cell in core_devices.PLACES}))
 
 
 def process_seconds(session):
@@ -444,11 +465,11 @@ def offset_runs(runs):
     return offsets
 
 
-def noise_runs(runs):
+def noise_runs(runs, rf_names):
     """Output noise densities of each channel at the IF, from .noise on the parked quads."""
     session = runs.session
     found = {}
-    names = ("onoise_spectrum", *SOURCE_NOISE, RF_NOISE)
+    names = ("onoise_spectrum", *SOURCE_NOISE, *rf_names)
     for channel in CHANNELS:
         plus, minus = OUTPUTS[channel]
         session.command(f"noise v({plus},{minus}) {NOISE_INPUT[channel]} lin 1 {FIF:g} {FIF:g} 1")
@@ -650,9 +671,11 @@ def report(macro, fits, quads, baseband, macro_step, noise, parts):
     peaks = ", ".join(f"{step.prf_dbm * 1e3:.4f}" for step in baseband)
     print(f"# baseband: I output {swings} mV for {peaks} mA of differential test current")
     print(f"# k3 {macro.compression_v2:.4g} /V^2: quads {parts['quads']:.4g}, TIA and buffer {parts['baseband']:.4g}")
-    share = noise["i"][RF_NOISE] ** 2 / noise["i"]["onoise_spectrum"] ** 2
-    if not share > 0:
-        raise MeasureError(f"{RF_NOISE} makes no noise at the output, so the kit's rppd noise is off")
+    rf_names = [name for name in noise["i"] if name.startswith(RF_NOISE.split("{")[0])]
+    share = sum(noise["i"][name] ** 2 for name in rf_names) / noise["i"]["onoise_spectrum"] ** 2
+    if not rf_names or not share > 0:
+        raise MeasureError(f"Rf of the I TIA ({', '.join(rf_names) or 'no device'}) makes no noise at the output, "
+                           "so the kit's rppd noise is off")
     print(f"rf_noise_share = {share:.4g}    # transistors, Rf of the I TIA (rppd) in the I output noise")
 
     worst, error = measure.greatest(errors)
@@ -723,7 +746,7 @@ def main():
         parked = Runs(folder, "model_noise", NOISE_DECK.format(header=header, netlist=netlist, root=root,
                                                                 hold=LO_HOLD_V, nodesets=nodesets))
         opened.append(parked)
-        noise = noise_runs(parked)
+        noise = noise_runs(parked, rf_noise_names(netlist))
         parked.close()
 
         macro, parts = build_model(corner, fits, codes, offsets, noise, quads, baseband)

@@ -68,6 +68,28 @@ def test_missing_file_and_cell_fail(tmp_path):
 def test_includes_are_written(tmp_path):
     core_devices.write(CASES / "extracted.spice", tmp_path)
     names = sorted(path.name for path in tmp_path.iterdir())
-    assert names == ["core_ie_let.inc", "core_ie_save.inc", "core_vbe_let.inc", "core_vbe_save.inc",
-                     "macro_ie_let.inc", "macro_ie_save.inc"]
+    assert names == ["block_npn_nodesets.inc", "core_ie_let.inc", "core_ie_save.inc", "core_vbe_let.inc",
+                     "core_vbe_save.inc", "macro_ie_let.inc", "macro_ie_save.inc"]
     assert "xdut.xcore.x28" in (tmp_path / "macro_ie_let.inc").read_text()
+
+
+def test_nodesets_cover_every_drawn_npn_at_each_place(tmp_path):
+    buffer = tmp_path / "aq_buffer.spice"
+    buffer.write_text(".subckt aq_buffer in_p in_n out_p out_n vb_tail vdd vss\n"
+                      "X0 col in_p out_p vss npn13g2 nx=4\nX7 ktp vb_tail tep vss npn13g2 nx=5\n"
+                      "X3 vdd col vss rppd l=3.2u w=20u\n.ends aq_buffer\n")
+    lines = core_devices.nodeset_lines({"aq_core": CASES / "extracted.spice", "aq_buffer": buffer})
+    text = " ".join(lines)
+    devices = core_devices.npn_devices(CASES / "extracted.spice")
+    assert text.count("=5") == len(devices) + 4
+    assert "v(xbuf_i.x0.t)=5" in text and "v(xbuf_q.x7.t)=5" in text and "xbuf_i.x3" not in text
+    assert all(line.startswith(".nodeset v(") and line.count("=5") <= 8 for line in lines)
+
+
+def test_nodesets_of_a_cell_without_npn_or_unknown_fail(tmp_path):
+    empty = tmp_path / "aq_tia.spice"
+    empty.write_text(".subckt aq_tia a b\n.ends aq_tia\n")
+    with pytest.raises(MeasureError, match="no npn13G2 in aq_tia"):
+        core_devices.nodeset_lines({"aq_tia": empty})
+    with pytest.raises(MeasureError, match="not the netlist of a drawn cell"):
+        core_devices.cell_of(tmp_path / "aq_offset_dac.spice")

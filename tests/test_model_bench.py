@@ -209,7 +209,8 @@ def test_stepped_transient_alters_each_source_with_its_phase():
 # Noise and offsets
 # ------------------------------------------------------------------------------
 
-NOISE_NAMES = ("onoise_spectrum", *model_bench.SOURCE_NOISE, model_bench.RF_NOISE)
+RF_NOISE = model_bench.RF_NOISE.format(device="xrfp")
+NOISE_NAMES = ("onoise_spectrum", *model_bench.SOURCE_NOISE, RF_NOISE)
 
 
 def test_noise_densities_and_source_removal():
@@ -217,7 +218,7 @@ def test_noise_densities_and_source_removal():
     assert found["onoise_spectrum"] == pytest.approx(8.6644827443e-09)
     own = model_bench.circuit_noise(found)
     assert own == pytest.approx(8.6644827443e-09 ** 2 - 6.2753465027e-13 ** 2 - 6.4518542489e-13 ** 2, rel=1e-12)
-    assert found[model_bench.RF_NOISE] ** 2 / found["onoise_spectrum"] ** 2 == pytest.approx(0.03487, abs=1e-5)
+    assert found[RF_NOISE] ** 2 / found["onoise_spectrum"] ** 2 == pytest.approx(0.03487, abs=1e-5)
 
 
 def test_source_noise_above_the_total_fails():
@@ -366,7 +367,7 @@ def parts(worse, quad_k3=0.05, baseband_k3=200.0):
         lsb = 3.6e-3 if low else 3.2e-3
         offsets[channel] = [lsb * code for code in model.OFFSET_CODES]
         noise[channel] = {"onoise_spectrum": 9e-9 if low else 8e-9, "onoise_rrfp": 1e-12, "onoise_rrfn": 1e-12,
-                          model_bench.RF_NOISE: 1.6e-9}
+                          RF_NOISE: 1.6e-9}
     phases = {"i": 0.3, "q": 0.3 + math.pi / 2}
     quads, baseband = [], []
     for power in (-30.0, -15.0, -9.0):
@@ -419,7 +420,7 @@ def test_compression_adds_the_quads_and_the_baseband(quad_k3, baseband_k3):
 def test_silent_rf_resistor_fails():
     fits, codes, offsets, noise, quads, baseband, macro_step = parts("i")
     for channel in model.CHANNELS:
-        noise[channel][model_bench.RF_NOISE] = 0.0
+        noise[channel][RF_NOISE] = 0.0
     macro, split = model_bench.build_model("typical", fits, codes, offsets, noise, quads, baseband)
     with pytest.raises(MeasureError, match="no noise"):
         model_bench.report(macro, fits, quads, baseband, macro_step, noise, split)
@@ -452,9 +453,29 @@ def test_power_steps_fit_the_odd_if_harmonics():
     assert abs(abs(first.outputs["i"]) / 0.2 - 1) > 1e-3
 
 
-def test_nodesets_name_every_core_npn():
-    text = model_bench.core_nodesets(SWITCHES / "extracted.spice")
+def test_nodesets_name_every_drawn_npn(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text((SWITCHES / "extracted.spice").read_text()
+                       + ".subckt aq_tia a b c\nX4 c b a vss npn13g2 nx=4\n.ends aq_tia\n"
+                       + ".subckt aq_buffer a b c\nX0 c a b vss npn13g2 nx=4\nX1 c a b vss npn13g2 nx=4\n.ends aq_buffer\n")
+    text = model_bench.core_nodesets(netlist)
     devices = core_devices.npn_devices(SWITCHES / "extracted.spice")
-    assert text.count("=5") == len(devices) and len(devices) >= 32
-    assert all(line.startswith(".nodeset v(xcore.") for line in text.splitlines())
+    assert text.count("=5") == len(devices) + 2 + 4 and len(devices) >= 32
+    assert all(line.startswith(".nodeset v(x") for line in text.splitlines())
     assert f"v(xcore.{devices[0][0]}.t)=5" in text
+    assert "v(xtia_q.x4.t)=5" in text and "v(xbuf_q.x1.t)=5" in text
+    with pytest.raises(MeasureError, match="no subcircuit aq_tia"):
+        model_bench.core_nodesets(SWITCHES / "extracted.spice")
+
+
+def test_rf_noise_names_come_from_the_netlist(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt aq_tia in_p in_n out_p out_n tail fb_p fb_n vb_tail vdd vss\n"
+                       "X1 out_n fb_n vss rppd l=3.73u w=1u\nX4 out_p fb_p vss rppd l=3.73u w=1u\n"
+                       "X7 vdd out_p vss rppd l=4.01u w=2u\nX16 fb_p out_p vss rppd l=3.73u w=1u\n.ends aq_tia\n")
+    assert model_bench.rf_noise_names(netlist) == ("onoise_n.xtia_i.x4.nr1", "onoise_n.xtia_i.x16.nr1")
+    netlist.write_text(".subckt aq_tia a b\nX7 vdd out_p vss rppd l=4.01u w=2u\n.ends aq_tia\n")
+    with pytest.raises(MeasureError, match="no rppd from out_p to fb_p"):
+        model_bench.rf_noise_names(netlist)
+    with pytest.raises(MeasureError, match="missing"):
+        model_bench.rf_noise_names(tmp_path / "none.spice")
