@@ -81,7 +81,7 @@ KLAYOUT      ?= klayout
 KLAYOUT_PATH ?= $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout
 export KLAYOUT_PATH
 
-DRAWN := aq_core
+DRAWN := aq_core aq_tia aq_offset_dac aq_buffer
 
 layout: $(addprefix layout-,$(DRAWN))
 
@@ -91,15 +91,20 @@ layout-%:
 	$(KLAYOUT) -zz -rd cell=$* -r layout/pcells.py
 	$(PYTHON) layout/$*.py
 
-# Extraction renames the core's switches, so their probes are written from the
-# netlist that the benches simulate.
+# Extraction renames the drawn cells' parallel devices, so the switch probes
+# and the self-heating hints are written from the netlists that the benches
+# simulate.
 probes: layout
-	$(SIGNOFF) extract signoff/aq_core.toml aq_core
-	$(PYTHON) -m atavist.core_devices build/extracted/aq_core.spice build/probes
+	@for cell in $(DRAWN); do $(SIGNOFF) extract signoff/$$cell.toml $$cell || exit 1; done
+	$(PYTHON) -m atavist.parallel build/extracted/aq_offset_dac.spice build/merged/aq_offset_dac.spice
+	$(PYTHON) -m atavist.core_devices build/extracted/aq_core.spice build/probes \
+	  build/extracted/aq_tia.spice build/extracted/aq_buffer.spice
 
 layout-png: $(addprefix layout-png-,$(DRAWN))
 
-layout-png-%: layout-%
+# a pattern prerequisite would make layout-png-X match layout-% first
+layout-png-%:
+	$(MAKE) layout-$*
 	AQ_GDS=build/gds/$*.gds AQ_PNG=doc/$*_layout.png $(KLAYOUT) -zz -r layout/png.py
 
 # ------------------------------------------------------------------------------

@@ -15,7 +15,7 @@ NPN = {"npn13g2"}
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos"}
 
 # drawn cells: their inner nets survive extraction only where labelled
-DRAWN = {"aq_core"}
+DRAWN = {"aq_core", "aq_tia", "aq_offset_dac", "aq_buffer"}
 EXTRACTED = Path("build/extracted")
 
 HEADER = """\

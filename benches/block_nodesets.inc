@@ -33,27 +33,12 @@
 * ------------------------------------------------------------------------------
 * The node t of the kit's npn13G2 holds the device's temperature rise in K,
 * 4 to 11 K here. Newton that starts them at 0 K does not converge at the slow
-* and hot corners, whatever the node voltages.
+* and hot corners, whatever the node voltages. Extraction renames the drawn
+* cells' parallel devices, so their hints are written by `make probes` from
+* the extracted netlists.
 .nodeset v(xbias.xqcas.t)=5 v(xbias.xqhlp.t)=5 v(xbias.xqls.t)=5 v(xbias.xqp1.t)=5
 + v(xbias.xqp2a.t)=5 v(xbias.xqp2b.t)=5 v(xbias.xqp2c.t)=5 v(xbias.xqp2d.t)=5
 + v(xbias.xqp2e.t)=5 v(xbias.xqp2f.t)=5 v(xbias.xqp2g.t)=5 v(xbias.xqp2h.t)=5
 + v(xbias.xqref.t)=5 v(xbias.xqtin.t)=5 v(xbias.xqtip.t)=5 v(xbias.xqtqn.t)=5
 + v(xbias.xqtqp.t)=5
-.nodeset v(xbuf_i.xqn1.t)=5 v(xbuf_i.xqn2.t)=5 v(xbuf_i.xqp1.t)=5 v(xbuf_i.xqp2.t)=5
-+ v(xbuf_i.xqtn.t)=5 v(xbuf_i.xqtp.t)=5
-.nodeset v(xbuf_q.xqn1.t)=5 v(xbuf_q.xqn2.t)=5 v(xbuf_q.xqp1.t)=5 v(xbuf_q.xqp2.t)=5
-+ v(xbuf_q.xqtn.t)=5 v(xbuf_q.xqtp.t)=5
-.nodeset v(xcore.xq_i_nn_a.t)=5 v(xcore.xq_i_nn_b.t)=5 v(xcore.xq_i_nn_c.t)=5 v(xcore.xq_i_nn_d.t)=5
-+ v(xcore.xq_i_np_a.t)=5 v(xcore.xq_i_np_b.t)=5 v(xcore.xq_i_np_c.t)=5 v(xcore.xq_i_np_d.t)=5
-+ v(xcore.xq_i_pn_a.t)=5 v(xcore.xq_i_pn_b.t)=5 v(xcore.xq_i_pn_c.t)=5 v(xcore.xq_i_pn_d.t)=5
-+ v(xcore.xq_i_pp_a.t)=5 v(xcore.xq_i_pp_b.t)=5 v(xcore.xq_i_pp_c.t)=5 v(xcore.xq_i_pp_d.t)=5
-.nodeset v(xcore.xq_q_nn_a.t)=5 v(xcore.xq_q_nn_b.t)=5 v(xcore.xq_q_nn_c.t)=5 v(xcore.xq_q_nn_d.t)=5
-+ v(xcore.xq_q_np_a.t)=5 v(xcore.xq_q_np_b.t)=5 v(xcore.xq_q_np_c.t)=5 v(xcore.xq_q_np_d.t)=5
-+ v(xcore.xq_q_pn_a.t)=5 v(xcore.xq_q_pn_b.t)=5 v(xcore.xq_q_pn_c.t)=5 v(xcore.xq_q_pn_d.t)=5
-+ v(xcore.xq_q_pp_a.t)=5 v(xcore.xq_q_pp_b.t)=5 v(xcore.xq_q_pp_c.t)=5 v(xcore.xq_q_pp_d.t)=5
-.nodeset v(xcore.xq_ti_n1.t)=5 v(xcore.xq_ti_n2.t)=5 v(xcore.xq_ti_n3.t)=5 v(xcore.xq_ti_n4.t)=5
-+ v(xcore.xq_ti_p1.t)=5 v(xcore.xq_ti_p2.t)=5 v(xcore.xq_ti_p3.t)=5 v(xcore.xq_ti_p4.t)=5
-.nodeset v(xcore.xq_tq_n1.t)=5 v(xcore.xq_tq_n2.t)=5 v(xcore.xq_tq_n3.t)=5 v(xcore.xq_tq_n4.t)=5
-+ v(xcore.xq_tq_p1.t)=5 v(xcore.xq_tq_p2.t)=5 v(xcore.xq_tq_p3.t)=5 v(xcore.xq_tq_p4.t)=5
-.nodeset v(xtia_i.xqt.t)=5
-.nodeset v(xtia_q.xqt.t)=5
+.include build/probes/block_npn_nodesets.inc

@@ -63,10 +63,8 @@ vxn   jn    c_in   dc 0 ac 0
 iip   0     jp     dc 0 ac 0
 iin   0     jn     dc 0 ac 0
 
-* the broken feedback nets, and the I tail's self-heating node, which sits one
-* level higher here than in the include
+* the broken feedback nets
 .nodeset v(jp)={vdd-0.55} v(jn)={vdd-0.55} v(fb_ip)={vdd-0.55} v(fb_in)={vdd-0.55}
-.nodeset v(xtia_i.xqt.t)=5
 
 .include benches/block_nodesets.inc
 

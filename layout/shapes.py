@@ -101,11 +101,18 @@ class Frame:
 
 
 
+# The DRC deck finds an npn13G2 by its "npn13G2" and "E" texts on this layer,
+# and judges the device's contact bars as plain contacts without them.
+DEVICE_TEXT = (63, 0)
+DEVICE_TEXTS = {"npn13G2", "E"}
+
+
 def pcells(path):
-    """{name: cell} of a PCell file written by pcells.py, with the kit's labels removed."""
+    """{name: cell} of a PCell file written by pcells.py, with the kit's labels removed but the HBT's texts."""
     cells = {cell.name: cell for cell in gdstk.read_gds(path).cells}
     for cell in cells.values():
-        cell.remove(*cell.labels)
+        cell.remove(*[label for label in cell.labels
+                      if (label.layer, label.texttype) != DEVICE_TEXT or label.text not in DEVICE_TEXTS])
     return cells
 
 
