@@ -120,10 +120,11 @@ INCLUDES = (("macro_ie", "switch emitter currents of the macro", emitter_lines, 
 PLACES = {"aq_core": ("xcore",), "aq_tia": ("xtia_i", "xtia_q"), "aq_buffer": ("xbuf_i", "xbuf_q")}
 
 
-def nodeset_lines(netlists):
+def nodeset_lines(netlists, prefix=""):
     """.nodeset lines holding every npn13G2 self-heating node of the drawn cells at 5 K.
 
-    netlists maps a cell to the netlist that holds it. The kit's node t holds
+    netlists maps a cell to the netlist that holds it, and prefix is the
+    macro's instance path ("xdut." in the macro decks). The kit's node t holds
     the temperature rise, and Newton from 0 K does not converge at the slow and
     hot corners.
     """
@@ -134,7 +135,7 @@ def nodeset_lines(netlists):
         devices = npn_devices(netlist, cell)
         if not devices:
             raise MeasureError(f"{netlist} holds no npn13G2 in {cell}")
-        names += [f"v({place}.{device[0]}.t)=5" for place in PLACES[cell] for device in devices]
+        names += [f"v({prefix}{place}.{device[0]}.t)=5" for place in PLACES[cell] for device in devices]
     return [".nodeset " + " ".join(names[start:start + 8]) for start in range(0, len(names), 8)]
 
 
@@ -156,10 +157,11 @@ def write(netlist, folder, others=()):
             path = folder / f"{stem}_{part}.inc"
             path.write_text(HEADER.format(name=path.name, what=what, netlist=netlist) + "\n".join(lines) + "\n")
     netlists = {CELL: netlist, **{cell_of(other): other for other in others}}
-    path = folder / "block_npn_nodesets.inc"
     sources = ", ".join(str(value) for value in netlists.values())
-    path.write_text(HEADER.format(name=path.name, what="self-heating hints of the drawn npn13G2", netlist=sources)
-                    + "\n".join(nodeset_lines(netlists)) + "\n")
+    for stem, prefix in (("block", ""), ("macro", "xdut.")):
+        path = folder / f"{stem}_npn_nodesets.inc"
+        path.write_text(HEADER.format(name=path.name, what="self-heating hints of the drawn npn13G2", netlist=sources)
+                        + "\n".join(nodeset_lines(netlists, prefix)) + "\n")
 
 
 def main(arguments):

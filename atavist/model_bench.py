@@ -93,8 +93,6 @@ xmatch rfp rfn lo_ip lo_in lo_qp lo_qn vb_lo e_ip e_in e_qp e_qn b_ip b_in b_qp 
 
 NOISE_DECK = """model noise: macro from its blocks, LO parked in one switching state
 {header}
-* KLU gives wrong .noise results, so this deck alone goes back to the sparse solver
-.option sparse
 .include {netlist}
 .include {root}/benches/model_blocks.inc
 

@@ -1,18 +1,26 @@
 # ------------------------------------------------------------------------------
-# parallel.py    parallel MOS of an extraction merged for simulation
+# parallel.py    an extraction reduced for the macro's simulations
 # ------------------------------------------------------------------------------
 """Magic extracts every drawn finger as a device of its own, so the offset DAC's
 31 sink units and its dummies reach the simulator as 46 MOS where the
-schematic holds 15, and each macro transient takes about twice as long.
+schematic holds 15, and it gives each rppd bar's body a floating node of its
+own, held by capacitors alone. Both slow every macro transient, the second by
+the sparse solver's ordering round the floating nodes.
 
 `python3 -m atavist.parallel EXTRACTED MERGED` writes a copy of an extracted
 netlist in which MOS that share their gate, bulk, length, finger width and
 source and drain nets (either way round) are one device of the summed width
 and fingers, with the junction areas and perimeters summed on each side, and
 in which a MOS whose four terminals sit on one net (a shorted dummy) is left
-out. Every other line, capacitors included, is copied unchanged. The kit draws
-the mismatch of a MOS with 1/sqrt(W L), so a merged device draws as its units
-would together.
+out. The kit draws the mismatch of a MOS with 1/sqrt(W L), so a merged device
+draws as its units would together. Each node that only capacitors and its
+Rfloat tie touch is then taken out by the star-mesh transform: its capacitors
+C_i to the nets i become C_i C_j / sum(C) between each pair of them, which
+leaves the circuit seen from every other node exactly as it was. A pair that
+held no capacitor before and gets less than 1 aF is left out, because such
+couplings join nets that the solver kept apart and cost it more than the
+whole reduction saves (the DAC's divider bars gave 72 of them, 0.55 aF at the
+most). Every other line is copied unchanged.
 """
 
 import re
@@ -21,6 +29,7 @@ from pathlib import Path
 
 from .measure import MeasureError
 
+NEGLIGIBLE_F = 1e-18
 MOS = {"sg13_hv_nmos", "sg13_hv_pmos", "sg13_lv_nmos", "sg13_lv_pmos"}
 SCALE = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "": 1.0, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12,
          "f": 1e-15, "a": 1e-18}
@@ -89,6 +98,66 @@ def merged_line(devices):
     return f"{first.name} {first.drain} {first.gate} {first.source} {first.bulk} {first.model} {terms}"
 
 
+def capacitor(line, where):
+    """(name, a, b, farads) of a capacitor line, or None for any other line."""
+    words = line.split()
+    if not words or words[0][0] not in "cC":
+        return None
+    if len(words) != 4:
+        raise MeasureError(f"{where}: {line!r} is not a capacitor between two nets")
+    return words[0], words[1], words[2], number(words[3], where)
+
+
+def floating_nodes(lines, where):
+    """Nodes held by an Rfloat tie and otherwise touched by capacitors alone."""
+    tied, touched = set(), {}
+    for index, line in enumerate(lines, 1):
+        words = line.split()
+        if not words or words[0].startswith(("*", ".")):
+            continue
+        if words[0].lower().startswith("rfloat"):
+            tied.add(words[1])
+            continue
+        kind = "c" if capacitor(line, f"{where}:{index}") else "other"
+        for node in [word for word in words[1:] if "=" not in word][:-1 if kind == "other" else 2]:
+            touched.setdefault(node, set()).add(kind)
+    return sorted(node for node in tied if touched.get(node) == {"c"})
+
+
+def eliminate(lines, where="netlist"):
+    """The lines with every floating capacitive node taken out by the star-mesh transform."""
+    floating = floating_nodes(lines, where)
+    kept, caps = [], []
+    for index, line in enumerate(lines, 1):
+        found = capacitor(line, f"{where}:{index}")
+        words = line.split()
+        if found:
+            caps.append(found[1:])
+        elif words and words[0].lower().startswith("rfloat") and words[1] in floating:
+            continue
+        else:
+            kept.append(line)
+    before = {tuple(sorted((a, b))) for a, b, _ in caps}
+    for node in floating:
+        star = [(b if a == node else a, farads) for a, b, farads in caps if node in (a, b) and a != b]
+        caps = [(a, b, farads) for a, b, farads in caps if node not in (a, b)]
+        total = sum(farads for _, farads in star)
+        for first in range(len(star)):
+            for second in range(first + 1, len(star)):
+                (a, ca), (b, cb) = star[first], star[second]
+                if a != b:
+                    caps.append((a, b, ca * cb / total))
+    merged = {}
+    for a, b, farads in caps:
+        if a != b:
+            key = tuple(sorted((a, b)))
+            merged[key] = merged.get(key, 0.0) + farads
+    merged = {key: farads for key, farads in merged.items() if key in before or farads >= NEGLIGIBLE_F}
+    ends = next((index for index in range(len(kept) - 1, -1, -1) if kept[index].lower().startswith(".ends")), len(kept))
+    wires = [f"Cw{index} {a} {b} {farads:.6g}" for index, ((a, b), farads) in enumerate(sorted(merged.items()))]
+    return kept[:ends] + wires + kept[ends:], len(floating)
+
+
 def merge(text, where="netlist"):
     """The netlist with parallel MOS merged and shorted dummies left out, and (devices in, devices out)."""
     lines = text.splitlines()
@@ -114,6 +183,7 @@ def merge(text, where="netlist"):
     if not count:
         raise MeasureError(f"{where} holds no MOS")
     result = [merged_line(groups[item]) if isinstance(item, tuple) else item for item in output]
+    result, _ = eliminate(result, where)
     return "\n".join(result) + "\n", (count, len(order))
 
 

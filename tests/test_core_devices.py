@@ -69,7 +69,8 @@ def test_includes_are_written(tmp_path):
     core_devices.write(CASES / "extracted.spice", tmp_path)
     names = sorted(path.name for path in tmp_path.iterdir())
     assert names == ["block_npn_nodesets.inc", "core_ie_let.inc", "core_ie_save.inc", "core_vbe_let.inc",
-                     "core_vbe_save.inc", "macro_ie_let.inc", "macro_ie_save.inc"]
+                     "core_vbe_save.inc", "macro_ie_let.inc", "macro_ie_save.inc", "macro_npn_nodesets.inc"]
+    assert "v(xdut.xcore.x28.t)=5" in (tmp_path / "macro_npn_nodesets.inc").read_text()
     assert "xdut.xcore.x28" in (tmp_path / "macro_ie_let.inc").read_text()
 
 

@@ -76,3 +76,39 @@ def test_command_writes_the_merged_copy_and_refuses_a_missing_file(tmp_path):
     assert target.read_text().startswith("* Written by python3 -m atavist.parallel")
     with pytest.raises(SystemExit, match="missing"):
         parallel.main([str(tmp_path / "none.spice"), str(target)])
+
+
+def test_floating_bodies_leave_by_the_star_mesh_transform():
+    text = (".subckt cell a b vss\n"
+            "X0 a b vss rppd l=17u w=0.5u\n"
+            "Rfloat0 body 0 1e15\n"
+            "Cw0 body a 40e-18\n"
+            "Cw1 body b 60e-18\n"
+            "Cw2 body vss 100e-18\n"
+            "Cw3 a vss 1e-15\n"
+            "Rfloat1 tiny 0 1e15\n"
+            "Cw4 tiny a 1e-18\n"
+            "Cw5 tiny b 1e-18\n"
+            "Cw6 tiny vss 2e-18\n"
+            "X1 b b vss vss sg13_hv_nmos w=1u l=1u\n"
+            ".ends cell\n")
+    lines, count = parallel.eliminate(text.splitlines())
+    assert count == 2 and not any(line.startswith("Rfloat") for line in lines)
+    caps = {tuple(line.split()[1:3]): float(line.split()[3]) for line in lines if line.startswith("C")}
+    # star 40, 60, 100 aF over 200 aF: a-b 12 aF, a-vss 20 aF, b-vss 30 aF
+    assert caps[("a", "b")] == pytest.approx(12e-18)
+    assert caps[("a", "vss")] == pytest.approx(1e-15 + 20e-18 + 0.5e-18)
+    assert caps[("b", "vss")] == pytest.approx(30e-18 + 0.5e-18)
+    assert lines[-1] == ".ends cell" and "X0 a b vss rppd l=17u w=0.5u" in lines
+
+
+def test_a_new_coupling_under_an_attofarad_is_left_out():
+    lines, _ = parallel.eliminate(["Rfloat0 body 0 1e15", "Cw0 body a 2e-18", "Cw1 body b 2e-18",
+                                   "Cw2 body vss 96e-18", "R0 a b 1k"])
+    caps = {tuple(line.split()[1:3]) for line in lines if line.startswith("C")}
+    assert ("a", "b") not in caps and ("a", "vss") in caps
+
+
+def test_a_node_that_a_device_touches_stays():
+    lines, count = parallel.eliminate(["Rfloat0 n 0 1e15", "Cw0 n a 1e-15", "R0 n b 1k"])
+    assert count == 0 and "Rfloat0 n 0 1e15" in lines
