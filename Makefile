@@ -25,7 +25,7 @@ tools:
 # Main job at typical
 # ------------------------------------------------------------------------------
 
-typical: tools layout
+typical: tools probes
 	$(SIGNOFF) sim $(CONFIG) conv --corner typical
 	$(PYTHON) -m atavist.plot $(SIM).conv/spec/conv/typical build/if_outputs_typical.png
 

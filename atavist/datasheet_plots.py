@@ -270,12 +270,12 @@ PORT_NAMES = ("rf_port_re_ohm", "rf_port_im_ohm", "rf_return_db")
 
 
 def port_reflection(folder):
-    """|S11| in dB against 100 ohm differential, and the port impedance, from a conv run.log.
+    """|S11| in dB against 100 ohm differential, and the port impedance, from the post.log of a conv run.
 
     The reflection that the bench prints must agree with the one computed
     from its impedance, which catches a line that was cut or mixed up.
     """
-    path = Path(folder) / "run.log"
+    path = Path(folder) / "post.log"
     if not path.is_file():
         raise MeasureError(f"{path} is missing")
     found = {}

@@ -2,7 +2,9 @@
 # model_bench.py    model parameters from block runs, checked on transistors
 # ------------------------------------------------------------------------------
 """Run by signoff as a command bench, once for each corner. The model is
-written to model.json in the run folder.
+written to model.json in the run folder. With --dac it makes the offset runs
+alone and prints the model's DAC step, the short bench of the planted DAC
+fault.
 """
 
 import math
@@ -683,9 +685,7 @@ def report(macro, fits, quads, baseband, macro_step, noise, parts):
     figures = {channel: macro.noise_figure_db(channel) for channel in CHANNELS}
     worst, figure = measure.greatest(figures)
     print(f"nf_ssb_db = {figure:.3f}    # model, larger is {worst.upper()}")
-    lsb = {channel: (macro.channels[channel].offset(15) - macro.channels[channel].offset(-16)) / 31 * 1e3
-           for channel in CHANNELS}
-    worst, step = measure.greatest(lsb)
+    worst, step = dac_step({channel: macro.channels[channel].offset_v for channel in CHANNELS})
     print(f"dac_lsb_mv = {step:.4f}    # model, larger is {worst.upper()}")
     print(f"model_gain_i_db = {modelled['i']:.4f}    # model")
     print(f"model_gain_q_db = {modelled['q']:.4f}    # model")
@@ -718,7 +718,31 @@ def environment():
     return folder, header, netlist, vdd, corner
 
 
+def dac_step(offsets):
+    """(worse channel, the model's DAC step in mV at the output) from the offset table of each channel."""
+    lsb = {channel: (values[-1] - values[0]) / 31 * 1e3 for channel, values in offsets.items()}
+    return measure.greatest(lsb)
+
+
+def dac_only():
+    """The model's offset table from its block run, and its DAC step, with nothing else run."""
+    folder, header, netlist, _, _ = environment()
+    blocks = Runs(folder, "model_blocks", BLOCK_DECK.format(header=header, netlist=netlist, root=Path.cwd(),
+                                                             nodesets=core_nodesets(netlist)))
+    try:
+        offsets = offset_runs(blocks)
+    except (SpiceError, MeasureError) as failure:
+        sys.exit(f"model DAC bench failed: {failure}")
+    finally:
+        blocks.close()
+    worst, step = dac_step(offsets)
+    print(f"dac_lsb_mv = {step:.4f}    # model, larger is {worst.upper()}")
+
+
 def main():
+    if sys.argv[1:] == ["--dac"]:
+        dac_only()
+        return
     folder, header, netlist, vdd, corner = environment()
     root = Path.cwd()
     started = time.process_time()

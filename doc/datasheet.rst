@@ -19,11 +19,13 @@ buffer drives each IF pair into 100 ohm. Each channel has a 4-bit gain trim
 (a conductance ladder across the feedback resistor) and a signed 5-bit offset
 DAC at the TIA input. All bias currents are ratios of one reference current.
 
-The core (both quads, both TIA input pairs and both gain ladders) is one drawn
-cell, aq_core. It passes the kit's KLayout DRC and an LVS match, and every
-figure of this datasheet that comes from a transistor run uses its Magic
-capacitance extraction. The other blocks are simulated as schematics with
-estimated wire loads.
+Four blocks are drawn cells: the core (both quads, both TIA input pairs and
+both gain ladders, aq_core), the TIA's resistors and tail (aq_tia), the
+offset DAC (aq_offset_dac) and the buffer (aq_buffer). Each passes the kit's
+KLayout DRC and an LVS match, and every figure of this datasheet that comes
+from a transistor run uses their Magic capacitance extractions. The bias
+block and the RF and LO networks are simulated as schematics, and the routes
+between blocks carry estimated wire loads.
 
 2 Blocks
 ========
@@ -40,11 +42,11 @@ The macro contains the blocks below (one SPICE subcircuit each, in circuits/).
      - RF network (27 pH across the port, 27 fF in series to each emitter node) and LO networks (55 fF in series, 8 pH from each base to vb_lo)
    * - aq_core (drawn)
      - both switching quads (four npn13G2 per switch), both TIA input pairs and both gain-trim ladders
-   * - aq_tia
-     - 221 ohm input bleeds, collector loads, tail and the 514 ohm feedback resistors of one TIA
-   * - aq_offset_dac
-     - signed 5-bit current-steering DAC, one a channel, whose unit current comes from vb_dac of aq_bias
-   * - aq_buffer
+   * - aq_tia (drawn)
+     - 221 ohm input bleeds, collector loads, tail and the 514 ohm feedback resistors of one TIA, each resistor drawn as two interdigitated halves
+   * - aq_offset_dac (drawn)
+     - signed 5-bit current-steering DAC, one a channel, whose unit current comes from vb_dac of aq_bias; 31 sink units in common centroid
+   * - aq_buffer (drawn)
      - emitter-follower pair into the 100 ohm load, one a channel
    * - aq_bias
      - x10 mirror of iref, 2.5 mA quad tails, vb_tail with its beta helper, vb_lo (a divider at 0.684 of vdd) and vb_dac, whose DAC unit is two thirds from a PTAT core and one third from iref

@@ -288,23 +288,23 @@ built design come from the runs named in each note.
    * - W5
      - The model's quad conversion comes from the transient that it is compared with.
      - major
-     - Not yet made. It is planned with the drawn baseband.
-     - Not yet run. model_agreement stays met in CI.
+     - The model takes every parameter from block runs of its own (atavist/model_bench.py). The quads' IF current and their own k3 come from a transient of the front end, the quads and the TIAs and DACs without the buffers (benches/model_quads.inc). The TIA and buffer's k3 comes from a baseband transient with test currents of the same size at the TIA inputs, and the two add as k3q + k3b g². The whole macro runs once at −30 dBm to judge the model and gives it nothing (doc/notes/model_blocks.md).
+     - ``model`` at every corner of the sign-off run: model_agreement 0.0047 to 0.0276 dB. The model's bandwidth is 6.0 to 6.8 % above ``ifbw``, and its P1dB is within 0.5 dB of ``p1db`` at typical, fast_cold and fast_hot and 0.62 and 0.73 dB high at slow_hot and slow_cold, so the aim of 5 % and 0.5 dB is missed and listed in signoff/pending. The model tests read the conversion and both k3 parts from the block runs' data alone (tests/test_model_bench.py).
    * - W6
      - The datasheet's RF reflection comes from a study with bench sources at the collectors.
      - minor
-     - Not yet made. It is planned with the drawn baseband.
-     - Not yet run.
+     - conv prints the RF port's impedance and reflection at 241 GHz from the port's voltage and current, and the datasheet curve is made from conv's run folders. An own row, rf_return, holds it at −10 dB or better.
+     - ``conv`` at every corner: −12.77 dB at typical, −10.89 and −10.77 dB at slow_cold and slow_hot, −16.19 and −15.15 dB at the fast corners (extracted layouts). Post-processing tests with known impedances (tests/test_post.py).
    * - W7
      - The LO range is stated for every corner from two corners.
      - minor
-     - Not yet made. It is planned with the drawn baseband.
-     - Not yet run.
+     - ``make datasheet-plots`` runs study_lo_power at all five corners, and the datasheet states the range from those runs.
+     - study_lo_power at the five corners (datasheet, figure 6.3).
    * - W8
      - ``make typical`` rewrites a committed picture.
      - minor
-     - Not yet made. It is planned with the drawn baseband.
-     - Not yet run.
+     - The main job writes build/if_outputs_typical.png, and the committed picture is made by ``make datasheet-plots``.
+     - A fresh clone is clean after ``make setup typical`` and ``make setup check`` (``git status`` after the fresh-clone CI run, README section 6).
    * - P1
      - Stopping the bias currents leaves the collectors at vdd, so a power-down by current alone breaks the V_CE rating.
      - blocking
@@ -330,3 +330,113 @@ built design come from the runs named in each note.
      - major
      - The link's 6 pH hold an estimate of 5 pH of leads from the core's emitter pins. Its fall in the both-off share held only within about ±20 % of its value, and it doubled the offset per switch instance on tt, since it couples the two quads at the LO frequency, and cost 0.33 dB of gain, so it was taken out of aq_match and stays a case of the study.
      - ``study_emitter_node`` with the link at 0.5, 1 and 1.5 times its value; ``offset_sources`` and ``conv`` with and without the link (doc/notes/emitter_node.md, sections 9.3 and 10.1).
+
+8 Findings on the drawn baseband
+================================
+
+The TIA resistors and tail, the offset DAC and the buffer were drawn, and
+every locked row was rerun on their extractions. The failures met on the way
+are listed below with their fix and the run that covers each one. The notes
+named in each row give the measurements.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - B1
+     - The drawn DAC doubled the time of every macro transient: conv at typical took 235 s of ngspice against 124 s with the three blocks on their schematics. Its 31 units and 5 dummies reach ngspice as 46 MOS, and its 11 divider bars each bring a body node that only capacitors touch.
+     - major
+     - The macro simulates a reduced copy of Magic's extraction of the DAC: each cell's units merged, the shorted dummies left out and the floating nodes taken out by the star-mesh transform (atavist/parallel.py). signoff holds the copy to the schematic and to Magic's capacitance. The DAC's own configuration keeps the units one by one.
+     - The 0.3 ns check deck of conv at typical: 65.3 s against 57.5 s on the schematics (doc/notes/aq_offset_dac_layout.md, section 7). Reduction tests with known answers (tests/test_parallel.py). The fresh clone's CPU time in README.md, section 6.
+   * - B2
+     - The KLU solver, tried for its speed, lost the operating point at fast_cold in conv, ifbw, p1db and the model, and on one trim sample at typical, where the sparse solver converges.
+     - major
+     - The sparse solver is kept. Operating-point hints for the macro as xdut (benches/macro_nodesets.inc, with the drawn cells' self-heating nodes written by ``make probes``) start Newton near the answer.
+     - The whole sign-off run on the sparse solver: every row at every corner and every trim sample gave a value (doc/notes/baseband_layout.md, section 4).
+   * - B3
+     - The planted fault dac_unit_doubled patched the DAC's schematic. With the DAC drawn, the patched schematic no longer matched its layout, signoff refused the DAC's netlist, and dac_lsb gave no value instead of failing.
+     - minor
+     - The fault now removes the second device of the vb_dac diode in aq_bias, a slip that doubles the unit current of every DAC cell without touching the drawn cell.
+     - ``signoff run signoff/atavist_quad.toml``: dac_unit_doubled fails dac_lsb and dac_unit_doubled_model fails model_dac_lsb at every corner.
+   * - B4
+     - The kit's npn13G2 PCell with Nx of 4 and 5 failed DRC (CntB.h1, nSDB.e), because the PCell loader removed the device texts by which the DRC deck finds the transistor.
+     - minor
+     - layout/shapes.py keeps the "npn13G2" and "E" texts of a PCell.
+     - DRC of aq_tia and aq_buffer in CI: zero errors.
+   * - B5
+     - The self-heating hints of the block testbenches named the schematic's devices, which the extraction renames where devices are parallel (the buffer's followers), so Newton started those nodes at 0 K.
+     - minor
+     - ``make probes`` writes the hints of every drawn npn13G2 from the extracted netlists, and the model bench writes them from the netlist that it simulates.
+     - tests/test_core_devices.py and tests/test_model_bench.py; every block testbench of the sign-off run.
+   * - B6
+     - The wire estimates of the blocks' inner nets would have counted twice once the blocks were extracted.
+     - minor
+     - The blocks lost their estimates. The routes between blocks keep theirs in aq_routes in circuits/atavist_quad.sp, which the block testbenches instantiate too.
+     - Every row of the sign-off run on the extractions (doc/notes/baseband_layout.md, section 2).
+
+9 Findings on the margins as built and on the plans that follow
+===============================================================
+
+The margins as built were reviewed, and then the plans for power-down, the
+cost of CI and the LO path. Their findings are listed below. Those that
+belong to power-down and the LO path are not yet made.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 24 8 30 32
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run, and result
+   * - T1
+     - A fresh clone took 198 CPU-minutes on a slower machine, 68 conv runs, near the limit.
+     - major
+     - The cost is counted in conv runs as well as in CPU-minutes. The drawn baseband was kept at the cost of the schematics by the DAC's reduced netlist (B1). Halving the trim bench and aiming the model fault at a short bench are not yet made.
+     - The fresh clone's CPU-minutes and conv runs with the core count (README.md, section 6).
+   * - T2
+     - The macro turns LO errors into I/Q errors, and the I/Q rows pass because the bench LO is ideal quadrature.
+     - major
+     - Not yet made. It is the LO hybrid's budget.
+     - Not yet run.
+   * - T3
+     - The RF match has little margin at slow_hot, and the datasheet quoted a study.
+     - minor
+     - conv prints the reflection from the whole macro, and the own row rf_return holds it (W6). No retune was made, so slow_hot keeps 0.77 dB of margin.
+     - ``conv`` at every corner, row rf_return: −10.77 dB at slow_hot, the worst.
+   * - T4
+     - The pending list holds the plan's LO swing aim, which +3 dBm cannot reach.
+     - minor
+     - Not yet made. The entry leaves the list with the power-down work.
+     - Not yet run.
+   * - T5
+     - The trim held on a new draw (a result, not a fault).
+     - none
+     - None needed.
+     - The review's own run, the unchanged trim bench on eight samples of a draw that the project never ran (typical, slow_cold, slow_hot, 24 runs): at most 8.03 mV of offset after trim and no imbalance after trim above 0.3 dB. It was not rerun here. The project's own second draw is in doc/notes/quad_offset.md, section 7.
+   * - H1
+     - A fast wake recreates the late-iref stress.
+     - blocking
+     - Not yet made. It belongs to power-down.
+     - Not yet run. power_up_stress stays listed in signoff/pending.
+   * - H2
+     - A lumped branch-line hybrid loses quadrature at the capacitor corners.
+     - major
+     - Not yet made. It belongs to the LO hybrid.
+     - Not yet run.
+   * - H3
+     - The I/Q swap fault cannot fail the unsigned phase-error row.
+     - major
+     - Not yet made. It belongs to the LO hybrid.
+     - Not yet run.
+   * - H4
+     - The hybrid would push CI over 200 CPU-minutes on the slower machine.
+     - major
+     - Merged with T1.
+     - As for T1.

@@ -201,13 +201,13 @@ def test_lo_range_bounds_and_failures():
 # ------------------------------------------------------------------------------
 
 def test_port_reflection_known_answer(tmp_path):
-    # a conv run.log of 126.9 + j3.2 ohm
+    # a conv post.log of 126.9 + j3.2 ohm
     s11_db, impedance = plots.port_reflection(CASES / "conv")
     assert s11_db == pytest.approx(-18.457, abs=0.001)
     assert impedance == pytest.approx(126.921 + 3.160j, abs=0.001)
 
     # 50 ohm on a 100 ohm reference reflects a third
-    (tmp_path / "run.log").write_text("rf_port_re_ohm = 50\nrf_port_im_ohm = 0\nrf_return_db = -9.5424\n")
+    (tmp_path / "post.log").write_text("rf_port_re_ohm = 50\nrf_port_im_ohm = 0\nrf_return_db = -9.5424\n")
     assert plots.port_reflection(tmp_path)[0] == pytest.approx(-9.5424, abs=1e-4)
 
 
@@ -219,7 +219,7 @@ def test_port_reflection_known_answer(tmp_path):
     (lambda text: text + "rf_return_db = -18.4571\n", "printed twice"),
 ])
 def test_port_reflection_garbled_fails(tmp_path, edit, message):
-    (tmp_path / "run.log").write_text(edit((CASES / "conv" / "run.log").read_text()))
+    (tmp_path / "post.log").write_text(edit((CASES / "conv" / "post.log").read_text()))
     with pytest.raises(MeasureError, match=message):
         plots.port_reflection(tmp_path)
 

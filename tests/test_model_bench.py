@@ -479,3 +479,18 @@ def test_rf_noise_names_come_from_the_netlist(tmp_path):
         model_bench.rf_noise_names(netlist)
     with pytest.raises(MeasureError, match="missing"):
         model_bench.rf_noise_names(tmp_path / "none.spice")
+
+
+@pytest.mark.parametrize("larger", ["i", "q"])
+def test_dac_step_takes_the_larger_channel(larger):
+    steps = {"i": 3.2e-3, "q": 3.2e-3}
+    steps[larger] = 3.9e-3
+    offsets = {channel: [step * code for code in model.OFFSET_CODES] for channel, step in steps.items()}
+    worst, step = model_bench.dac_step(offsets)
+    assert worst == larger and step == pytest.approx(3.9, rel=1e-9)
+
+
+def test_dac_only_needs_the_signoff_environment(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    with pytest.raises(SystemExit, match="incomplete"):
+        model_bench.dac_only()

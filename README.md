@@ -2,11 +2,11 @@
 
 atavist-quad is a 240 GHz mixer-first quadrature downconversion macro on IHP SG13G2 for the receive baseband of a sub-THz point-to-point radio. The RF port feeds the emitters of two double-balanced npn13G2 switching quads, one for I and one for Q, with no transconductance stage. The quadrature LO hard-switches the quads, and each quad's collector current goes straight into a differential shunt-feedback TIA that holds all the gain. An emitter-follower buffer drives each IF pair into 100 ohm. A signed 5-bit current-steering DAC at each TIA input trims the output offset, and a 4-bit conductance ladder across each TIA's feedback resistor trims the I/Q gain. Every current is a ratio of one bench reference current.
 
-The whole macro is hand-written SPICE on the kit's devices. The core (both quads, both TIA input pairs and both gain ladders, cell aq_core) is drawn by a gdstk script, passes the kit's KLayout DRC and netgen LVS, and every bench simulates its Magic capacitance extraction. The other blocks are simulated as schematics with estimated wire loads.
+The whole macro is hand-written SPICE on the kit's devices. Four of its blocks are drawn, each by its own gdstk script: the core (both quads, both TIA input pairs and both gain ladders, cell aq_core), the TIA's resistors and tail (aq_tia), the offset DAC (aq_offset_dac) and the buffer (aq_buffer). Each passes the kit's KLayout DRC and netgen LVS, and every bench simulates their Magic capacitance extractions. The bias block (aq_bias) carries DC alone and the RF and LO networks (aq_match) hold the project's inductor model, so both stay schematic, and the routes between blocks carry estimated wire loads.
 
 ## 1 Block diagram
 
-The Q channel is the same as the I channel and shares the RF network. The blocks inside aq_core are drawn as one cell.
+The Q channel is the same as the I channel and shares the RF network. aq_core, aq_tia, aq_offset_dac and aq_buffer are drawn cells.
 
 ```
                   +-------------------- aq_match --------------------+
@@ -28,40 +28,41 @@ The Q channel is the same as the I channel and shares the RF network. The blocks
                       for the TIA and buffer tails; vb_dac for the DAC units; vb_lo for the switch bases
 ```
 
-Each ladder's input side (lad_*) and the beta helper's emitter (vb_tail_drive) are ports of their cells that the top level joins, so that the loop testbenches can open those loops.
+Each ladder's input side (lad_*), the far end of each Rf (fb_p, fb_n of aq_tia) and the beta helper's emitter (vb_tail_drive) are ports of their cells that the top level joins, so that the loop testbenches can open those loops.
 
 ## 2 Results
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the margins, the curves, the behavioural model, the trim over mismatch with its QPSK EVM, and the layout.
 
-The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`make signoff`, the same `signoff run` on every configuration that `.ci/run` calls), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro with the extracted core (Magic capacitance extraction of aq_core) and the other blocks on their schematics with estimated wire loads, and the model rows come from the model bench of the same run. signoff's own report calls this netlist "schematic", since four of the five blocks are not drawn. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS.
+The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`make signoff`, the same `signoff run` on every configuration that `.ci/run` calls), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias and aq_match on their schematics, and the model rows come from the model bench of the same run. signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
-| function_typical, Q phase relative to I | 85 to 95° | 89.69° | typical | met |
-| function, Q phase relative to I | 80 to 100° | 89.54° | fast_hot | met |
+| function_typical, Q phase relative to I | 85 to 95° | 89.71° | typical | met |
+| function, Q phase relative to I | 80 to 100° | 89.56° | fast_hot | met |
 | gain_typical, SSB conversion gain | ≥ 7 dB | 9.30 dB | typical | met |
 | gain, SSB conversion gain | ≥ 4 dB | 7.10 dB | slow_hot | met |
-| if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 12.3 GHz | slow_hot | met |
-| p1db, input 1 dB compression | ≥ −12 dBm | −9.71 dBm | fast_cold | met |
-| imbalance_after_trim | ≤ 0.3 dB | 0.136 dB | slow_cold, sample 3 | met |
-| offset_after_trim | ≤ 10 mV | 7.21 mV | fast_cold, sample 3 | met |
+| if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 11.7 GHz | slow_hot | met |
+| p1db, input 1 dB compression | ≥ −12 dBm | −9.72 dBm | fast_cold | met |
+| imbalance_after_trim | ≤ 0.3 dB | 0.167 dB | fast_cold, sample 1 | met |
+| offset_after_trim | ≤ 10 mV | 7.44 mV | fast_hot, sample 3 | met |
 | power, supply power with LO on | ≤ 200 mW | 103.9 mW | typical | met |
 | emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.35 | slow_hot | met |
 | vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.38 V | fast_hot | met |
 | mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_cold | met |
-| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 87.6° | fast_cold | met |
-| bias_stability, beta-helper loop phase margin | ≥ 45° | 89.7° | fast_hot | met |
+| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 86.4° | fast_cold | met |
+| bias_stability, beta-helper loop phase margin | ≥ 45° | 89.5° | fast_hot | met |
 | startup, PTAT current after the power-on ramp over its biased value | 0.95 to 1.05 | 1.000 | every corner | met |
 | startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.43 V | slow_cold | met |
 | dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.90 mV | fast_cold | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.145 dB | fast_cold | met |
-| model_agreement, model against transistors | ≤ 0.5 dB | 0.029 dB | slow_hot | met (model bench) |
-| imbalance_before_trim (printed) | none | 0.001 to 0.155 dB | all corners and samples | printed |
+| model_agreement, model against transistors | ≤ 0.5 dB | 0.028 dB | slow_hot | met (model bench) |
+| imbalance_before_trim (printed) | none | 0.005 to 0.223 dB | all corners and samples | printed |
 | noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 15.9 dB | slow_hot | missed at slow_hot, 11.1 to 13.5 dB elsewhere, listed |
-| phase_error (stretch) | ≤ 3° | 0.46° | fast_hot | met |
+| phase_error (stretch) | ≤ 3° | 0.44° | fast_hot | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
 | model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
+| rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.77 dB | slow_hot | met |
 
 The best figures over the corners are 10.87 dB of gain (fast_cold), 18.3 GHz of bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.27 to 0.46° of error comes from the drawn core and the front end. The planted faults of the macro (a swapped Q LO pair, and a doubled DAC unit current that fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run.
 
@@ -89,7 +90,7 @@ The macro has the following ports (circuits/atavist_quad.sp).
 
 signoff is a tool that this project needs: it runs the benches over corners and mismatch and holds every figure to the specification. Its last line is the verdict, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is on the pending list. The machine also needs ngspice, make, KLayout, Magic, Netgen and the IHP SG13G2 kit under `$PDK_ROOT`.
 
-On a fresh machine, this draws the core and runs the whole macro at typical on its extraction. It prints the SSB gain, the I/Q phase and the supply power, and writes the I and Q IF outputs to `doc/if_outputs_typical.png`:
+On a fresh machine, this draws and extracts the four drawn cells and runs the whole macro at typical on their extractions. It prints the SSB gain, the I/Q phase, the supply power and the RF port reflection, and writes the I and Q IF outputs to `build/if_outputs_typical.png`:
 
     make setup typical
 
@@ -101,16 +102,16 @@ The other targets are listed below.
 
 | Target | Action |
 |---|---|
-| `make layout` | draws the core into build/gds/aq_core.gds (layout/aq_core.py) |
-| `make probes` | extracts the core and writes the switch probes of the benches into build/probes, since extraction numbers the parallel switches |
-| `make layout-png` | the picture of the core in doc/aq_core_layout.png |
+| `make layout` | draws the four drawn cells into build/gds (layout/aq_core.py, aq_tia.py, aq_offset_dac.py, aq_buffer.py); `make layout-NAME` draws one |
+| `make probes` | extracts the drawn cells, writes the switch probes and self-heating hints of the benches into build/probes from the extractions, since extraction numbers parallel devices, and writes the DAC's reduced netlist into build/merged (atavist/parallel.py) |
+| `make layout-png` | the pictures of the drawn cells in doc/NAME_layout.png; `make layout-png-NAME` makes one |
 | `make stress` | the generated stress probes, benches/stress_probes.inc |
 | `make tables` | the device tables of tables/, swept in ngspice at typical |
 | `make studies` | the sizing studies of studies/, at typical |
 | `make offset-coverage` | 40 mismatch samples a process at 27 C and 2.5 V, untrimmed offset against the DAC reach (doc/notes/offset_coverage.md) |
 | `make spreads` | the untrimmed imbalance and I/Q phase of the last sign-off run's trim samples into tables/spreads.json (offset-coverage adds the offsets) |
 | `make evm` | trims 40 mismatch instances of the typical model and records their QPSK EVM in build/evm |
-| `make datasheet-plots` | the datasheet's curves in build/datasheet/plots, from the last sign-off run, the EVM and two studies |
+| `make datasheet-plots` | the datasheet's curves and the IF output picture in build/datasheet/plots, from the last sign-off run, the EVM and study_lo_power at the five corners |
 
 ## 5 Repository
 
@@ -118,16 +119,16 @@ The folders hold the following.
 
 | Folder | Contents |
 |---|---|
-| circuits/ | one subcircuit a file: aq_match, aq_core (drawn), aq_tia (parent), aq_offset_dac, aq_buffer, aq_bias, atavist_quad (top) |
-| layout/ | the gdstk script of the core, the kit PCells it places, the layout picture and the wiring bench |
+| circuits/ | one subcircuit a file: aq_match, aq_core (drawn), aq_tia (drawn), aq_offset_dac (drawn), aq_buffer (drawn), aq_bias, atavist_quad (top, with the route estimates between blocks) |
+| layout/ | one gdstk script a drawn cell, the kit PCells each places (NAME.pcells), the shared layers and drawing frame, the picture script and the wiring bench |
 | models/ | the lumped inductor with a Q of 15 at 240 GHz, since the kit has none |
-| benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, the shared macro fixture, the block nodesets, the generated stress probes, and the studies |
-| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage and offset-source benches, the stress and switch probe generators, the plot |
+| benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, the drawn cells' own benches (dac_cell, buffer_cell), the shared macro fixture, the model's block decks, the block and macro nodesets, the generated stress probes, and the studies |
+| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage and offset-source benches, the stress and switch probe generators, the DAC's extraction reduction, the plot |
 | tables/ | npn13G2 and sg13_hv device tables and their generator, and the measured mismatch spreads (tables/spreads.json, written by atavist/spreads.py) |
 | studies/ | configurations of the sizing studies, the crossed corners and the offset coverage |
-| signoff/ | the sign-off configurations of the macro (models) and of the drawn core (analog), the locked limits and the pending list |
+| signoff/ | the sign-off configurations of the macro (models) and of each drawn cell (analog: aq_core, aq_tia, aq_offset_dac, aq_buffer), the locked limits and the pending list |
 | tests/ | measurement, trim and generator tests; tests/cases/ holds inputs written here, tests/faults/ the planted faults |
-| doc/ | the datasheet and its curves, the design review table, the design notes and the layout picture |
+| doc/ | the datasheet and its curves, the design review table, the design notes and the layout pictures |
 
 ## 6 CPU time
 

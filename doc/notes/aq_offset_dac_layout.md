@@ -90,3 +90,15 @@ The following failures were met while drawing, with their causes and fixes.
 | 9.1 fF on p | p and n tracks 0.6 um from s0 and from each other | tracks moved to 1 um spacing, 8.0 fF |
 
 The first placement put the divider as upright bars beside the steering pairs and took 1955 um². Turning the bars and placing them under the array brought the cell to 1539 um² and moved the vss return from a Metal3 loop to one Metal1 drop.
+
+## 7 The DAC in the macro's runs
+
+In the macro's own runs the drawn DAC first doubled the time of every transient. conv at typical took 235 s of ngspice against 124 s with the DAC, TIA and buffer on their schematics, and 121 s with only the DAC on its schematic (ngspice 45, sparse solver, one thread, same machine and deck). Two parts of the extraction caused it. The 31 units and 5 dummies reach ngspice as 46 PSP devices where the schematic holds 15, which raised the matrix load time by about 70 %. The 11 divider bars each give their body a node of its own that only capacitors touch (55 capacitors, 27 fF, mostly to vss, which the kit's rppd model already holds as the body capacitance), and these nodes more than doubled the factor time.
+
+The macro's configurations therefore simulate a reduced copy of Magic's extraction, written by `make probes` with `python3 -m atavist.parallel` and named as the cell's `extracted` netlist in signoff/atavist_quad.toml. The reduction does the following:
+
+- The units of each cell become one device of the summed width and finger count, with the junction areas and perimeters summed on each side, since the kit draws MOS mismatch with 1/sqrt(W L) and the merged device draws as its units do together.
+- The shorted dummies are left out.
+- Each floating body node is taken out by the star-mesh transform, which keeps the circuit seen from every other node. The 72 couplings that the transform makes between nets that had none are each below 0.55 aF, and are left out.
+
+signoff checks that the reduced netlist matches the schematic and holds at least half of Magic's capacitance. It holds 99.2 fF against Magic's 121.0 fF, and every net keeps its own capacitance except for the floating bodies' share. With it, the 0.3 ns check deck of conv at typical took 65.3 s against 57.5 s with the three blocks on their schematics, and its supply power agreed within 0.4 uW. signoff/aq_offset_dac.toml keeps Magic's extraction as it is, so dac_dnl sees each unit's own mismatch draw.
