@@ -116,7 +116,7 @@ The figures of section 5 were simulated over the conditions below.
      - RF at 241 GHz, IF at 1 GHz in section 5
    * - LO available power per pair
      - +3 dBm
-     - gain row also run from −3 to +6 dBm at typical and slow_hot, see below
+     - gain row also run from −3 to +6 dBm at every corner, see below
    * - Reference current
      - 100 µA
      - present before vdd passes 1.6 V
@@ -125,14 +125,13 @@ The figures of section 5 were simulated over the conditions below.
      -
 
 Every row of section 5 that drives the LO was run at +3 dBm. The conversion
-gain against LO power was run at typical and slow_hot alone (study_lo_power,
-extracted core, −3, 0, +3 and +6 dBm, figure 6.3). slow_hot has the least
-gain of the five corners at +3 dBm (7.10 dB against 8.77 to 10.87 dB
-elsewhere, conv bench of the sign-off run). In the study its gain falls
-0.78 dB from +3 to 0 dBm, to 6.31 dB, and is 4.64 dB at −3 dBm and 7.29 dB at
-+6 dBm, so the gain row holds over the whole sweep at both corners. The other
-three corners and every other row were not run away from +3 dBm, so no LO
-range is given for them.
+gain against LO power was run at all five corners (study_lo_power, extracted
+layouts, −3, 0, +3 and +6 dBm, figure 6.3). slow_hot has the least gain at
+every LO power. Its gain falls 0.78 dB from +3 to 0 dBm, to 6.30 dB, and is
+4.64 dB at −3 dBm and 7.28 dB at +6 dBm. The other corners keep at least
+8.07 dB over the sweep. The gain row therefore holds from −3 to +6 dBm of LO
+power a pair at every corner, the whole range that was run. No other row was
+run away from +3 dBm.
 
 The reference current must be present before vdd passes 1.6 V. With iref
 applied 200 ns after vdd had settled, the beta helper and the TIA and buffer
@@ -152,11 +151,11 @@ rows, with the worst figure over the five corners (and, for the trim rows,
 over four fixed-seed mismatch samples at each corner) and its margin to the
 limit. The figures come from one whole sign-off run (``make signoff``, the
 same ``signoff run`` that ``.ci/run`` calls) on the macro with the extracted
-core and the other blocks on their schematics, except the model rows, which
-come from the model bench of the same run. signoff's own report calls this
-netlist "schematic", since four of the five blocks are not drawn. Its verdict
-for the macro was SIGNOFF PASS, with all 21 binding rows met and all three
-planted faults caught. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
+core, TIA, offset DAC and buffer and with the bias block and RF and LO
+networks on their schematics, except the model rows, which come from the
+model benches of the same run. signoff's own report calls this netlist
+"schematic", since its configuration is of kind models. Its verdict for the
+macro was SIGNOFF PASS, with all 22 rows that gate met. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
 (−30 dBm) and 1 GHz IF into 100 ohm, with gain codes 8 and offset codes 0
 unless trimmed.
 
@@ -172,15 +171,15 @@ unless trimmed.
      - Source
    * - function_typical, Q output phase relative to I
      - 85 to 95°
-     - 89.69°
+     - 89.71°
      - typical
-     - 4.69°
+     - 4.71°
      - transistors
    * - function, Q output phase relative to I
      - 80 to 100°
-     - 89.54°
+     - 89.56°
      - fast_hot
-     - 9.54°
+     - 9.56°
      - transistors
    * - gain_typical, SSB conversion gain
      - ≥ 7 dB
@@ -196,27 +195,27 @@ unless trimmed.
      - transistors
    * - if_bandwidth, IF 3-dB bandwidth
      - ≥ 8 GHz
-     - 12.32 GHz
+     - 11.73 GHz
      - slow_hot
-     - 4.32 GHz
+     - 3.73 GHz
      - transistors
    * - p1db, input 1 dB compression point
      - ≥ −12 dBm
-     - −9.71 dBm
+     - −9.72 dBm
      - fast_cold
-     - 2.29 dB
+     - 2.28 dB
      - transistors
    * - imbalance_after_trim
      - ≤ 0.3 dB
-     - 0.136 dB
-     - slow_cold, sample 3
-     - 0.164 dB
+     - 0.167 dB
+     - fast_cold, sample 1
+     - 0.133 dB
      - transistors
    * - offset_after_trim, larger of I and Q
      - ≤ 10 mV
-     - 7.21 mV
-     - fast_cold, sample 3
-     - 2.79 mV
+     - 7.44 mV
+     - fast_hot, sample 3
+     - 2.56 mV
      - transistors
    * - power, supply power with the LO on
      - ≤ 200 mW
@@ -244,15 +243,15 @@ unless trimmed.
      - transistors
    * - tia_stability, TIA loop phase margin, codes 0, 8 and 15
      - ≥ 45°
-     - 87.6°
+     - 86.4°
      - fast_cold
-     - 42.6°
+     - 41.4°
      - transistors
    * - bias_stability, beta-helper loop phase margin
      - ≥ 45°
-     - 89.7°
+     - 89.5°
      - fast_hot
-     - 44.7°
+     - 44.5°
      - transistors
    * - startup, PTAT current after the power-on ramp over its biased value
      - 0.95 to 1.05
@@ -280,27 +279,27 @@ unless trimmed.
      - transistors
    * - model_agreement, model gain against the transistors
      - ≤ 0.5 dB
-     - 0.029 dB
+     - 0.028 dB
      - slow_hot
-     - 0.471 dB
+     - 0.472 dB
      - model and transistors
    * - imbalance_before_trim (printed)
      - none
-     - 0.001 to 0.155 dB
+     - 0.005 to 0.223 dB
      - all samples
      -
      - transistors
    * - noise_figure, SSB (stretch)
      - ≤ 14 dB
-     - 15.94 dB
+     - 15.95 dB
      - slow_hot
-     - missed by 1.94 dB
+     - missed by 1.95 dB
      - model
    * - phase_error (stretch)
      - ≤ 3°
-     - 0.46°
+     - 0.44°
      - fast_hot
-     - 2.54°
+     - 2.56°
      - transistors
    * - trim_draw_steady (own row)
      - = 1
@@ -314,6 +313,12 @@ unless trimmed.
      - fast_cold
      - 0.10 mV
      - model
+   * - rf_return, RF port reflection at 241 GHz (own row)
+     - ≤ −10 dB
+     - −10.77 dB
+     - slow_hot
+     - 0.77 dB
+     - transistors
    * - collector_wiring, largest collector net of aq_core (own row)
      - ≤ 15 fF
      - 15.14 fF
@@ -321,13 +326,13 @@ unless trimmed.
      - missed by 0.14 fF
      - extracted layout
 
-The best figures over the corners are 10.87 dB of gain (fast_cold), 18.34 GHz
+The best figures over the corners are 10.87 dB of gain (fast_cold), 17.38 GHz
 of IF bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The I/Q phase
 comes from ideal quadrature LO sources at the bench, so it shows the macro's
-own quadrature, and its error is 0.27 to 0.46° over the corners (conv bench).
+own quadrature, and its error is 0.25 to 0.44° over the corners (conv bench).
 The noise figure is missed at slow_hot alone (11.07 to 13.46 dB at the other
 corners), and collector_wiring is missed on the drawn core. Both are listed
-in section 10.
+in section 10. The own rows of the other drawn cells are given in section 9.
 
 The corners are listed below. Each block's shortest bench was also run at the
 crossings of these ranges on an earlier design (design note "Crossed
@@ -335,8 +340,10 @@ corners", sections 2 and 3). On the built design only conv was run again at
 every crossing, on the extracted core (the same note, section 4). Its least
 gain is 4.92 dB, with ss devices and bcs resistors and capacitors at 85 °C and
 2.375 V, which is 0.92 dB over the 4 dB of the gain row, and its I/Q phase
-lies between 89.57 and 89.71°. The other benches were not run again at the
-crossings.
+lies between 89.57 and 89.71°. These crossings were run with the TIA, DAC and
+buffer on their schematics and were not repeated on their extractions, whose
+conv figures at the five corners moved by 0.01 dB at most. The other benches
+were not run again at the crossings.
 
 .. list-table::
    :header-rows: 1
@@ -377,51 +384,51 @@ crossings.
 ============================
 
 The curves below are made by ``make datasheet-plots`` from the run folders of
-the sign-off run (extracted core, other blocks on their schematics), two
-studies run by the same target on the extracted core, and ``make evm``
-(model). Solid lines are the I channel and dashed lines the Q channel where
-both are drawn.
+the sign-off run (extracted core, TIA, offset DAC and buffer), study_lo_power
+run by the same target at the five corners on the same extractions, and
+``make evm`` (model). Solid lines are the I channel and dashed lines the Q
+channel where both are drawn.
 
 .. figure:: curves/if_response.png
 
    Figure 6.1. IF response of I and Q at the five corners (ifbw bench of the
-   sign-off run, extracted core). The least 3 dB bandwidth is 12.32 GHz at
+   sign-off run, extracted layouts). The least 3 dB bandwidth is 11.73 GHz at
    slow_hot.
 
 .. figure:: curves/compression.png
 
    Figure 6.2. Conversion gain against RF power at the five corners (p1db
-   bench of the sign-off run, three power steps, extracted core).
+   bench of the sign-off run, three power steps, extracted layouts).
 
 .. figure:: curves/lo_power.png
 
-   Figure 6.3. Conversion gain against LO available power at typical and
-   slow_hot (study_lo_power, whole macro, extracted core), with the 4 dB of
-   the gain row. At slow_hot the gain is 6.31 dB (I) at 0 dBm and 4.64 dB (I)
-   at −3 dBm. The other corners were not run.
+   Figure 6.3. Conversion gain against LO available power at the five corners
+   (study_lo_power, whole macro, extracted layouts), with the 4 dB of the gain
+   row. slow_hot has the least gain, 6.30 dB (I) at 0 dBm and 4.64 dB (I) at
+   −3 dBm.
 
 .. figure:: curves/rf_reflection.png
 
-   Figure 6.4. RF input reflection at 241 GHz against 100 ohm, with the LO on,
-   at the five corners (study_emitter_node, extracted core). The study holds
-   aq_match and the core with bench tails and an ideal vb_lo, and bench
-   sources hold the collectors at vdd − 0.55 V in place of the TIAs. The
-   magnitude of S11 is −12.6 dB (slow_cold) to −21.3 dB (fast_cold).
+   Figure 6.4. RF input reflection at 241 GHz against 100 ohm differential,
+   with the LO on, at the five corners, from the RF port's voltage and current
+   in the conv bench of the sign-off run (whole macro, extracted layouts). The
+   magnitude of S11 is −10.77 dB (slow_hot) to −16.19 dB (fast_cold), and the
+   own row rf_return holds it to −10 dB.
 
 .. figure:: curves/gain_trim.png
 
    Figure 6.5. I-channel gain against gain code at the five corners
-   (gain_step bench of the sign-off run, extracted core).
+   (gain_step bench of the sign-off run, extracted layouts).
 
 .. figure:: curves/dac.png
 
    Figure 6.6. I-channel output offset against offset code at the five
-   corners (dac bench of the sign-off run, extracted core).
+   corners (dac bench of the sign-off run, extracted layouts).
 
 .. figure:: curves/spreads.png
 
    Figure 6.7. Untrimmed output offset and I/Q imbalance of the trim bench's
-   twenty samples (sign-off run, extracted core).
+   twenty samples (sign-off run, extracted layouts).
 
 .. figure:: curves/evm.png
 
@@ -456,7 +463,7 @@ band, both converted:
 
 The parameters of each corner come from the model bench (atavist/model_bench.py,
 bench ``model`` of the sign-off run), which simulates the macro's blocks at
-that corner with the extracted core. The runs are listed below.
+that corner on the extracted layouts. The runs are listed below.
 
 .. list-table::
    :header-rows: 1
@@ -479,25 +486,29 @@ that corner with the extracted core. The runs are listed below.
      - the same, each quad parked in one switching state
    * - g, φ
      - transient, RF at −30 dBm: 1 GHz tone of the quads' differential collector current, fitted over 0.25 ns after 0.4 ns
-     - whole macro, LO at +3 dBm
-   * - k3
-     - the same transient, resumed at −15 and −9 dBm, each fitted over 0.4 ns with the 3rd and 5th IF harmonics; one k3 from the sum of the I and Q amplitudes
-     - whole macro
+     - front end, quads, TIAs and DACs without the buffers, LO at +3 dBm
+   * - k3 of the quads, k3q
+     - the same transient, resumed at −15 and −9 dBm, each collector current fitted over 0.4 ns; one k3q from the sum of the I and Q amplitudes
+     - the same
+   * - k3 of the TIA and buffer, k3b
+     - transient with 1 GHz test currents at the TIA inputs of the quads' three peak currents, each read over one IF period with the 3rd and 5th IF harmonics
+     - every block, LO and RF ports idle through 50 ohm
 
 The quads' conversion is read from the collector currents of their switches
-in the transient of the whole macro, because only there do the quads see
-their LO drive and their TIA, DAC and buffer load. The same transient gives
-the transistors' conversion gain at the outputs. The model's gain is g times
-the magnitude of Z(1 GHz) from the AC run with the LO idle, so model_agreement
-tests the split of the macro into a switching conversion and a small-signal
-transimpedance.
+in a transient of the front end, the quads and the real TIA inputs, without
+the buffers. The model's k3 is k3q + k3b·g², which is the third-order term of
+the quads' compression followed by the baseband's, with g the mean of I and
+Q. At typical the quads give 0.138 and the TIA and buffer 0.738 per V². The
+whole macro runs once more at −30 dBm (0.65 ns) to give the transistors'
+conversion gain, and nothing of it enters the model, so model_agreement tests
+a prediction (design note "Model parameters from block runs of their own").
 
 7.2 Agreement
 -------------
 
 The model and the transistors compare as below (model bench of the sign-off
-run, extracted core). The transistors' P1dB and IF bandwidth are those of the
-p1db and ifbw benches of the same run, lesser of I and Q.
+run, extracted layouts). The transistors' P1dB and IF bandwidth are those of
+the p1db and ifbw benches of the same run, lesser of I and Q.
 
 .. list-table::
    :header-rows: 1
@@ -514,54 +525,57 @@ p1db and ifbw benches of the same run, lesser of I and Q.
    * - typical
      - 9.33 / 9.31 dB
      - 9.33 / 9.29 dB
-     - 0.026 dB
-     - −8.0 / −8.3 dBm
-     - 15.9 / 14.9 GHz
+     - 0.023 dB
+     - −8.10 / −8.31 dBm
+     - 15.10 / 14.17 GHz
      - 13.2 dB
-     - 105 s
+     - 251 s
    * - slow_cold
-     - 9.35 / 9.34 dB
-     - 9.35 / 9.32 dB
-     - 0.020 dB
-     - −7.0 / −7.9 dBm
-     - 14.8 / 13.9 GHz
+     - 9.35 / 9.33 dB
+     - 9.34 / 9.31 dB
+     - 0.018 dB
+     - −7.13 / −7.86 dBm
+     - 14.07 / 13.24 GHz
      - 13.2 dB
-     - 112 s
+     - 300 s
    * - slow_hot
-     - 7.12 / 7.12 dB
+     - 7.12 / 7.11 dB
      - 7.10 / 7.09 dB
-     - 0.029 dB
-     - −5.5 / −6.3 dBm
-     - 13.2 / 12.3 GHz
+     - 0.028 dB
+     - −5.63 / −6.25 dBm
+     - 12.53 / 11.73 GHz
      - 15.9 dB
-     - 201 s
+     - 461 s
    * - fast_cold
-     - 10.92 / 10.87 dB
-     - 10.92 / 10.86 dB
-     - 0.010 dB
-     - −10.2 / −9.7 dBm
-     - 19.5 / 18.3 GHz
+     - 10.91 / 10.87 dB
+     - 10.91 / 10.87 dB
+     - 0.005 dB
+     - −10.18 / −9.72 dBm
+     - 18.42 / 17.38 GHz
      - 11.1 dB
-     - 151 s
+     - 291 s
    * - fast_hot
-     - 8.81 / 8.78 dB
-     - 8.80 / 8.76 dB
-     - 0.021 dB
-     - −8.5 / −8.6 dBm
-     - 16.9 / 15.8 GHz
+     - 8.80 / 8.77 dB
+     - 8.80 / 8.75 dB
+     - 0.017 dB
+     - −8.57 / −8.57 dBm
+     - 15.98 / 15.03 GHz
      - 13.5 dB
-     - 104 s
+     - 251 s
 
-The gain agrees within 0.029 dB at every corner, against the 0.5 dB of
-model_agreement. The model's I/Q phase is within 0.05° of the transistors'.
-The model's P1dB, from a cubic through three powers, lies between 0.50 dB
-below (fast_cold) and 0.87 dB above (slow_cold) that of the p1db bench. The
-model's bandwidth, from the AC run with the LO idle, is 0.9 to 1.1 GHz above
-the ifbw bench with the LO on. The model's offsets are read with the LO idle,
-0.21 to 0.92 mV below the output with the LO on, which the bench also reads in
-its transient at every corner. The bench costs 104 to 201 s of ngspice a
-corner, against the 4 CPU-minutes allowed. At slow_hot the AC runs of the 16
-gain codes alone took 84 s of the 201 s.
+The gain agrees within 0.028 dB at every corner, against the 0.5 dB of
+model_agreement, and the model's I/Q phase is within 0.11° of the
+transistors'. The aim of 5 % on the bandwidth and 0.5 dB on P1dB is missed
+and listed in section 10. The model's bandwidth is 6.0 to 6.8 % above that of
+the ifbw bench, because its Z(f) is the baseband's alone while ifbw moves the
+RF tone from 241 to 288 GHz, through the front end's own response. Its P1dB
+lies between 0.46 dB below (fast_cold) and 0.73 dB above (slow_cold) that of
+the p1db bench, because the cubic is fitted to drives up to −9 dBm and the
+slow corners compress near −6 to −8 dBm. The model's offsets are read with the
+LO idle, 0.22 to 0.89 mV below the output with the LO on, which the bench
+reads in its whole-macro run at every corner. The bench costs 251 to 461 s of
+ngspice a corner, of which the quads' transient is 152 to 181 s and, at
+slow_hot, the AC runs of the 16 gain codes 151 s.
 
 7.3 Noise estimate
 ------------------
@@ -585,18 +599,21 @@ A breakdown of the typical noise run by device was made on the design with
 built design. It gave 61 % of the output noise to the quad tails and their
 emitter resistors, 16 % to the TIA bleeds, 11 % to the TIA input pairs and 7 %
 to the feedback resistors. In the sign-off run the I TIA's feedback resistor
-(an rppd) alone gives 4.4 to 5.3 % of the I output noise at every corner
-(model bench), which shows that the kit's poly resistors make noise in
-.noise. The estimate is 11.07 to 15.94 dB against the 14 dB of the stretch row
+(two rppd halves) alone gives 4.4 to 5.3 % of the I output noise at every
+corner (model bench), which shows that the kit's poly resistors make noise in
+.noise. The estimate is 11.07 to 15.95 dB against the 14 dB of the stretch row
 noise_figure, which is missed at slow_hot alone.
 
 7.4 Planted fault
 -----------------
 
 The doubled DAC unit current (tests/faults/dac_unit_doubled.patch) is planted
-twice. It fails dac_lsb on the transistors and the own row model_dac_lsb, the
-model's mean offset step per code from its DAC block run. Both were caught in
-the sign-off run, with a step of 6.63 to 7.30 mV over the five corners.
+twice. The patch removes the second device of the vb_dac diode in aq_bias, so
+the diode holds four unit fingers against the eight that the DAC cells mirror.
+It fails dac_lsb on the transistors and the own row model_dac_lsb, the model's
+mean offset step per code from its block run (bench model_dac, the model's
+offset runs alone). Both were caught in the sign-off run, with a step of 7.01
+to 7.62 mV over the five corners in either.
 
 8 Trim over mismatch
 ====================
@@ -612,12 +629,14 @@ model through the same interface (``trim.trim_pair``).
 8.1 Untrimmed spreads
 ---------------------
 
-The spreads below were measured on the transistors (extracted core). The
-offsets come from ``make offset-coverage`` (40 fixed-seed samples a process at
-27 °C and 2.5 V, LO on, RF off, both channels), and the imbalance and I/Q phase
-from the trim bench's samples of the sign-off run (four seeds a process,
-before trim, at each corner). ``make spreads`` and the offset-coverage target
-write them to tables/spreads.json.
+The spreads below were measured on the transistors. The offsets come from
+``make offset-coverage`` (40 fixed-seed samples a process at 27 °C and 2.5 V,
+LO on, RF off, both channels), which was run on the extracted core with the
+TIA, DAC and buffer on their schematics and was not repeated on their
+extractions. The imbalance and I/Q phase come from the trim bench's samples
+of the sign-off run on the four extractions (four seeds a process, before
+trim, at each corner). ``make spreads`` and the offset-coverage target write
+them to tables/spreads.json.
 
 .. list-table::
    :header-rows: 1
@@ -631,18 +650,18 @@ write them to tables/spreads.json.
    * - tt
      - +3.0 mV, 14.4 mV
      - 3.84
-     - 0.067 dB
-     - −1.08°, 0.93°
+     - 0.113 dB
+     - −1.06°, 0.92°
    * - ss
      - +3.1 mV, 16.8 mV
      - 3.23
-     - 0.093 dB
-     - −1.04°, 0.90°
+     - 0.141 dB
+     - −1.04°, 0.91°
    * - ff
      - +3.0 mV, 14.8 mV
      - 3.84
-     - 0.054 dB
-     - −1.23°, 0.99°
+     - 0.094 dB
+     - −1.24°, 0.97°
 
 The DAC reaches at least 55.4 mV either way from code 0 at tt, 54.2 mV at ss
 and 56.7 mV at ff (the eight channels of the first four samples), which
@@ -653,11 +672,17 @@ note "Offset coverage of the DAC over mismatch", section 6). The imbalance is
 a magnitude in the trim bench's output, so its sigma is taken about zero. The
 phase error is the magnitude of the I/Q phase less 90°, so a negative mean
 lies below 90°. With mismatch, the untrimmed I/Q phase departs from 90° by
-0.02 to 2.56° over the twenty samples, against 0.27 to 0.46° without mismatch
-(phase_error row). The trim does not correct the phase.
+0.00 to 2.50° over the twenty samples, against 0.25 to 0.44° without mismatch
+(phase_error row). The trim does not correct the phase. The imbalance sigma
+is 0.04 to 0.05 dB larger than on the schematics of the TIA, DAC and buffer,
+because the extraction numbers the devices anew, so each sample draws its
+mismatch afresh, and because each TIA resistor is now two halves with draws
+of their own. The trim takes it out in every sample (imbalance_after_trim,
+0.167 dB at the most).
 
 The trim bench was also run on eight samples of a second draw at typical,
-slow_cold and slow_hot (trim, ``--samples 8 --seed 2``, extracted core). No
+slow_cold and slow_hot (trim, ``--samples 8 --seed 2``, extracted core, the
+other blocks on their schematics, not repeated on their extractions). No
 offset code saturated, the offset after trim was at most 7.17 mV and the
 imbalance after trim at most 0.082 dB (design note "Quad offset against the
 DAC range", section 7).
@@ -672,12 +697,12 @@ trim samples.
 fixed seeds. Each instance draws each channel's untrimmed output offset, an
 I/Q gain error and an I/Q phase error from the tt spreads above, trims them
 through ``trim.trim_pair`` and holds the codes. The signal is Gray-coded QPSK
-with root-raised-cosine pulses of roll-off 0.25 at 25.5 GBd, which fills the
-model's 15.9 GHz IF bandwidth at typical, received at −25 dBm available
+with root-raised-cosine pulses of roll-off 0.25 at 24.0 GBd, which fills the
+model's 15.1 GHz IF bandwidth at typical, received at −25 dBm available
 (4096 symbols, 8 samples a symbol). It passes the model's conversion,
 compression, IF poles and zeros, imbalance, offset and noise, with the source
 noise of both bands added. The receiver applies the matched filter, samples at
-the delay of the nominal model (14.02 ps), fits one complex gain and takes
+the delay of the nominal model (14.81 ps), fits one complex gain and takes
 the rms error over the rms symbol. Offset, imbalance, intersymbol
 interference, compression and noise all stay in the error.
 
@@ -693,30 +718,29 @@ The results are summarised below (``make evm``, model, typical).
      - Worst
      - Worst instance
    * - nominal model, no mismatch
-     - 6.79 %
+     - 6.60 %
      -
      -
      -
    * - before trim (codes 0 and 8)
-     - 30.4 %
-     - 29.3 %
-     - 64.0 %
+     - 30.2 %
+     - 29.1 %
+     - 63.8 %
      - 7
    * - after trim
-     - 6.36 %
-     - 6.31 %
-     - 6.85 %
+     - 6.14 %
+     - 6.09 %
+     - 6.66 %
      - 19
 
 The nominal case is read at codes 0 and 8, so it keeps the model's own offset
-of +1.73 mV at code 0. The rest of its 6.79 % is mostly intersymbol
+of +1.73 mV at code 0. The rest of its 6.60 % is mostly intersymbol
 interference from the IF poles at a symbol rate that fills the bandwidth, and
 noise. Before trim, the untrimmed offsets dominate. After trim, all 40
-instances lie between 5.88 and 6.85 %, and 39 of them below the nominal case.
-No offset code saturated (codes −12 to +8) and no gain code reached 0 or 15
-(codes 7 to 9). The worst instance after trim, 19, keeps residual offsets of
-+1.22 and −1.85 mV and gives 6.09 % without them. Figure 6.8 shows the
-histogram.
+instances lie between 5.66 and 6.66 %. No offset code saturated (codes −12 to
++8) and no gain code reached 0 or 15 (codes 7 to 10). The worst instance after
+trim, 19, keeps residual offsets of +1.22 and −1.85 mV and gives 5.88 %
+without them. Figure 6.8 shows the histogram.
 
 Each instance is listed below, as build/evm/evm.csv of ``make evm`` gives it
 (model, typical; offsets in mV, imbalance in dB, phase error in degrees, EVM
@@ -726,51 +750,94 @@ in percent).
    :header: "#", "Offset I", "Offset Q", "Imbalance", "Phase", "Offset codes I / Q", "Gain codes I / Q", "Saturated", "EVM before", "EVM after"
    :widths: 5, 9, 9, 10, 8, 14, 12, 10, 11, 10
 
-    1,   +5.8,  -25.1, +0.064, +0.69, -2 / +7, 8 / 9, -, 36.8, 6.57
-    2,   +9.5,  +14.9, +0.002, +0.36, -3 / -4, 8 / 8, -, 25.6, 6.38
-    3,  +20.5,   +2.3, -0.010, -1.57, -5 / -1, 8 / 8, -, 29.7, 6.71
-    4,   +5.8,   +6.6, -0.054, -1.76, -2 / -2, 8 / 8, -, 13.8, 6.44
-    5,  +22.7,   -4.8, -0.018, -1.83, -6 / +1, 8 / 8, -, 33.3, 6.13
-    6,   -0.2,  -10.6, +0.022, -1.31, +0 / +3, 8 / 8, -, 16.0, 6.01
-    7,  +44.9,   +4.6, +0.013, -0.28, -12 / -1, 8 / 8, -, 64.0, 6.00
-    8,   -1.2,  +42.7, -0.024, -0.39, +0 / -11, 8 / 8, -, 60.4, 6.46
-    9,   +1.2,   +9.2, +0.003, -1.23, +0 / -2, 8 / 8, -, 14.3, 6.59
-   10,  +14.7,   +7.1, +0.017, -1.56, -4 / -2, 8 / 8, -, 23.7, 5.97
-   11,  +27.0,  +16.8, -0.082, -2.08, -7 / -4, 8 / 7, -, 45.2, 6.65
-   12,   -6.7,   +4.9, +0.098, +0.33, +2 / -1, 8 / 9, -, 13.1, 6.26
-   13,  -29.9,   -4.2, -0.102, -1.53, +8 / +1, 8 / 7, -, 42.8, 5.98
-   14,   +3.8,  -22.2, +0.081, -1.86, -1 / +6, 8 / 9, -, 32.3, 6.01
-   15,  +24.4,   -2.8, +0.091, -0.46, -7 / +1, 8 / 9, -, 35.2, 6.54
-   16,  +11.1,  +21.0, +0.123, -0.50, -3 / -6, 8 / 9, -, 34.0, 6.24
-   17,   -2.8,  +18.3, +0.045, -1.27, +1 / -5, 8 / 8, -, 26.7, 6.05
-   18,   -0.4,  +10.0, +0.018, -0.37, +0 / -3, 8 / 8, -, 15.3, 6.11
-   19,   -2.6,   -1.8, +0.032, -2.40, +1 / +0, 8 / 8, -, 7.5, 6.85
-   20,  +11.0,  +25.1, -0.048, -1.88, -3 / -7, 8 / 8, -, 39.1, 6.19
-   21,   -4.0,  -22.1, +0.007, -2.37, +1 / +6, 8 / 8, -, 32.2, 6.12
-   22,   -3.9,   +1.1, -0.102, -1.55, +1 / +0, 8 / 7, -, 8.3, 6.15
-   23,   +7.2,   -7.5, +0.098, -2.26, -2 / +2, 8 / 9, -, 15.8, 6.05
-   24,   +5.1,  +10.6, -0.075, -2.45, -1 / -3, 8 / 7, -, 17.7, 6.46
-   25,  -25.6,  +28.5, +0.040, -0.11, +7 / -8, 8 / 8, -, 54.1, 6.34
-   26,   +1.0,   -9.7, +0.047, +0.40, +0 / +3, 8 / 8, -, 15.0, 6.42
-   27,   +1.8,   -4.6, -0.118, -0.92, +0 / +1, 8 / 7, -, 9.1, 6.44
-   28,  +13.7,  -16.8, -0.013, -0.06, -4 / +4, 8 / 8, -, 31.1, 6.58
-   29,  -11.1,  +29.7, -0.017, +0.50, +3 / -8, 8 / 8, -, 45.0, 5.88
-   30,  -26.3,  -15.2, +0.062, -1.51, +7 / +4, 8 / 9, -, 43.1, 5.93
-   31,   +0.6,  +22.4, +0.026, -1.17, +0 / -6, 8 / 8, -, 32.1, 5.93
-   32,  +34.1,  -16.9, -0.041, -0.43, -9 / +4, 8 / 8, -, 54.0, 6.42
-   33,  -10.6,  +13.2, -0.110, -1.29, +3 / -4, 8 / 7, -, 24.6, 6.49
-   34,  +32.3,   +8.6, -0.013, -0.43, -9 / -2, 8 / 8, -, 47.5, 6.45
-   35,  -20.6,  +13.7, +0.046, -0.73, +5 / -4, 8 / 8, -, 35.2, 6.62
-   36,  +15.6,  -18.2, +0.056, -3.10, -4 / +5, 8 / 8, -, 34.3, 6.40
-   37,   -7.1,   +2.7, -0.052, +1.93, +2 / -1, 8 / 8, -, 12.3, 6.29
-   38,  +14.1,   -3.2, +0.248, -2.04, -4 / +1, 7 / 9, -, 21.3, 6.17
-   39,   +8.0,   +1.4, -0.109, -1.94, -2 / +0, 8 / 7, -, 13.0, 6.38
-   40,   +5.1,   -9.9, +0.011, -1.09, -1 / +3, 8 / 8, -, 16.8, 6.53
+    1,   +5.8,  -25.1, +0.109, +0.69, -2 / +7, 8 / 9, -, 36.7, 6.36
+    2,   +9.5,  +14.9, +0.003, +0.36, -3 / -4, 8 / 8, -, 25.5, 6.17
+    3,  +20.5,   +2.3, -0.017, -1.55, -5 / -1, 8 / 8, -, 29.5, 6.52
+    4,   +5.8,   +6.6, -0.091, -1.74, -2 / -2, 8 / 7, -, 13.7, 6.24
+    5,  +22.7,   -4.8, -0.030, -1.81, -6 / +1, 8 / 8, -, 33.1, 5.92
+    6,   -0.2,  -10.6, +0.038, -1.29, +0 / +3, 8 / 8, -, 15.9, 5.79
+    7,  +44.9,   +4.6, +0.023, -0.27, -12 / -1, 8 / 8, -, 63.8, 5.79
+    8,   -1.2,  +42.7, -0.040, -0.38, +0 / -11, 8 / 8, -, 60.2, 6.26
+    9,   +1.2,   +9.2, +0.005, -1.21, +0 / -2, 8 / 8, -, 14.2, 6.40
+   10,  +14.7,   +7.1, +0.029, -1.54, -4 / -2, 8 / 8, -, 23.6, 5.75
+   11,  +27.0,  +16.8, -0.138, -2.05, -7 / -4, 8 / 7, -, 45.1, 6.45
+   12,   -6.7,   +4.9, +0.166, +0.33, +2 / -1, 8 / 9, -, 13.0, 6.06
+   13,  -29.9,   -4.2, -0.172, -1.51, +8 / +1, 8 / 7, -, 42.7, 5.76
+   14,   +3.8,  -22.2, +0.137, -1.83, -1 / +6, 8 / 9, -, 32.1, 5.79
+   15,  +24.4,   -2.8, +0.153, -0.45, -7 / +1, 8 / 9, -, 35.0, 6.34
+   16,  +11.1,  +21.0, +0.208, -0.49, -3 / -6, 7 / 9, -, 33.8, 6.03
+   17,   -2.8,  +18.3, +0.076, -1.25, +1 / -5, 8 / 9, -, 26.6, 5.83
+   18,   -0.4,  +10.0, +0.030, -0.36, +0 / -3, 8 / 8, -, 15.2, 5.90
+   19,   -2.6,   -1.8, +0.053, -2.37, +1 / +0, 8 / 8, -, 7.4, 6.66
+   20,  +11.0,  +25.1, -0.081, -1.86, -3 / -7, 8 / 7, -, 38.9, 5.97
+   21,   -4.0,  -22.1, +0.012, -2.34, +1 / +6, 8 / 8, -, 32.1, 5.89
+   22,   -3.9,   +1.1, -0.172, -1.53, +1 / +0, 8 / 7, -, 8.1, 5.94
+   23,   +7.2,   -7.5, +0.165, -2.23, -2 / +2, 8 / 9, -, 15.7, 5.84
+   24,   +5.1,  +10.6, -0.126, -2.42, -1 / -3, 8 / 7, -, 17.6, 6.25
+   25,  -25.6,  +28.5, +0.068, -0.10, +7 / -8, 8 / 9, -, 53.9, 6.11
+   26,   +1.0,   -9.7, +0.080, +0.40, +0 / +3, 8 / 9, -, 14.9, 6.20
+   27,   +1.8,   -4.6, -0.199, -0.90, +0 / +1, 9 / 7, -, 9.0, 6.23
+   28,  +13.7,  -16.8, -0.022, -0.06, -4 / +4, 8 / 8, -, 30.9, 6.38
+   29,  -11.1,  +29.7, -0.028, +0.50, +3 / -8, 8 / 8, -, 44.9, 5.66
+   30,  -26.3,  -15.2, +0.106, -1.49, +7 / +4, 8 / 9, -, 42.9, 5.70
+   31,   +0.6,  +22.4, +0.044, -1.15, +0 / -6, 8 / 8, -, 31.9, 5.71
+   32,  +34.1,  -16.9, -0.070, -0.42, -9 / +4, 8 / 7, -, 53.8, 6.23
+   33,  -10.6,  +13.2, -0.185, -1.27, +3 / -4, 9 / 7, -, 24.4, 6.28
+   34,  +32.3,   +8.6, -0.021, -0.42, -9 / -2, 8 / 8, -, 47.3, 6.24
+   35,  -20.6,  +13.7, +0.078, -0.72, +5 / -4, 8 / 9, -, 35.1, 6.41
+   36,  +15.6,  -18.2, +0.095, -3.06, -4 / +5, 8 / 9, -, 34.1, 6.17
+   37,   -7.1,   +2.7, -0.088, +1.91, +2 / -1, 8 / 7, -, 12.2, 6.09
+   38,  +14.1,   -3.2, +0.419, -2.02, -4 / +1, 7 / 10, -, 21.3, 5.96
+   39,   +8.0,   +1.4, -0.183, -1.92, -2 / +0, 9 / 7, -, 12.9, 6.17
+   40,   +5.1,   -9.9, +0.019, -1.07, -1 / +3, 8 / 8, -, 16.7, 6.33
 
 9 Layout
 ========
 
-aq_core is drawn by layout/aq_core.py (``make layout``), a gdstk script that
+Four cells are drawn, each by its own gdstk script in layout/ (``make
+layout``), which places the kit's devices and wires them by hand-placed
+paths. Each has its own configuration of kind analog, which checks the cell
+alone: zero DRC errors in the kit's KLayout deck, an LVS match and one own
+row. Their results in the ``make signoff`` of section 5 are given below.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 12 16 36 20
+
+   * - Cell
+     - Area
+     - LVS match
+     - Own row
+     - Planted layout fault
+   * - aq_core
+     - 12 565 µm²
+     - 124 devices, 32 ports
+     - collector_wiring, 15.14 fF against at most 15 fF (missed, listed)
+     - missing ladder via, caught
+   * - aq_tia
+     - 649 µm²
+     - 14 devices, 10 ports
+     - tia_wiring, largest input or output net, 3.21 fF against at most 8 fF
+     - missing out_p vias, caught
+   * - aq_offset_dac
+     - 1 539 µm²
+     - 17 devices, 10 ports
+     - dac_dnl, largest DNL of the 31 steps over 16 mismatch samples a corner, 0.378 LSB (slow) against at most 0.5 LSB
+     - unit wired to the wrong cell, caught
+   * - aq_buffer
+     - 1 629 µm²
+     - 11 devices, 7 ports
+     - buffer_gain, gain at 1 GHz into 100 ohm, −1.72 dB (slow) against at least −2.0 dB
+     - none
+
+Every drawn cell's DRC was clean and every LVS matched. signoff's verdict was
+SIGNOFF PASS for aq_tia, aq_offset_dac and aq_buffer, and SIGNOFF OPEN for
+aq_core on collector_wiring alone.
+
+9.1 Core
+--------
+
+aq_core is drawn by layout/aq_core.py, a gdstk script that
 places the kit's npn13G2 cell and the kit's rppd and sg13_hv_pmos shapes and
 wires them by hand-placed paths. Each emitter node's eight switches form a
 common-centroid cluster of two rows by four, the four clusters sit round the
@@ -806,7 +873,46 @@ that touches the net).
 
 The collector nets exceed the 15 fF of the own row collector_wiring by up to
 0.14 fF after three recorded drawings (design note "Drawn core", section 5).
-The IF bandwidth row is met on this extraction with 4.32 GHz of margin.
+The IF bandwidth row is met on the four extractions with 3.73 GHz of margin.
+
+9.2 TIA, offset DAC and buffer
+------------------------------
+
+aq_tia holds one channel's bleeds, collector loads, feedback resistors and
+tail. Each matched resistor is two halves in parallel, and the four halves of
+a pair stand in one row in the order p, n, n, p, with a dummy at each end. The
+offset DAC's 31 sink units stand in two rows in common centroid, with a dummy
+at each row end, and each steering pair stands side by side. The buffer's
+followers stand in one row p, n, n, p, with the shared collector resistor
+between them and the tails. The design notes "Drawn TIA resistors and tail",
+"Drawn offset DAC" and "Drawn IF buffer" give the placement and the extracted
+wiring of each net.
+
+.. figure:: aq_tia_layout.png
+   :width: 100 %
+
+   Figure 9.2. aq_tia, 649 µm² (``make layout-png-aq_tia``)
+
+.. figure:: aq_offset_dac_layout.png
+   :width: 100 %
+
+   Figure 9.3. aq_offset_dac, 1 539 µm² (``make layout-png-aq_offset_dac``)
+
+.. figure:: aq_buffer_layout.png
+   :width: 100 %
+
+   Figure 9.4. aq_buffer, 1 629 µm² (``make layout-png-aq_buffer``)
+
+In the macro's runs the DAC is simulated from a reduced copy of its
+extraction, with each cell's units merged into one device and the floating
+nodes of its divider bars taken out, because the units and the floating
+nodes doubled the time of every transient. signoff holds the copy to the
+schematic and to Magic's capacitance (design note "Drawn offset DAC",
+section 7). The DAC's own row sees every unit with its own mismatch draw.
+Drawing the three blocks moved the IF bandwidth down by 3.8 to 5.1 % and the
+TIA loop margin by about 1°, and left the DAC step and the gain-trim step
+within 0.0004 dB and 0.0001 mV (design note "Drawn baseband in the macro",
+section 3).
 
 10 Open items
 =============
@@ -821,10 +927,12 @@ with their reasons. Every other row of section 5 is met.
    * - Item
      - State
    * - noise_figure
-     - stretch row, missed at slow_hot alone: 11.07 dB (fast_cold) to 15.94 dB (slow_hot) against 14 dB (model estimate, section 7.3)
+     - stretch row, missed at slow_hot alone: 11.07 dB (fast_cold) to 15.95 dB (slow_hot) against 14 dB (model estimate, section 7.3)
+   * - model_prediction
+     - the model's IF bandwidth is 6.0 to 6.8 % above ifbw against an aim of 5 %, and its P1dB is 0.62 and 0.73 dB above p1db at slow_hot and slow_cold against an aim of 0.5 dB (section 7.2)
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
    * - power_up_stress
      - with iref late, the beta helper and the TIA and buffer tails see up to 2.29 V of V_CE before iref arrives (section 4)
    * - lo_swing
-     - the LO swing at each base is 0.222 to 0.236 V at ss, 27 °C and 2.375 V against the 0.25 to 0.30 V aimed for (study_emitter_node, extracted core, design note "Emitter node and front-end match", section 10.3), and 0.216 to 0.228 V at slow_hot (the same study run by ``make datasheet-plots``). Each base presents about 28 ohm in parallel form, so +3 dBm gives at most 0.237 V through a lossless match.
+     - the LO swing at each base is 0.222 to 0.236 V at ss, 27 °C and 2.375 V against the 0.25 to 0.30 V aimed for (study_emitter_node, extracted core, design note "Emitter node and front-end match", section 10.3), and 0.216 to 0.228 V at slow_hot (the same study, run on the extracted core with the TIA, DAC and buffer on their schematics and not repeated). Each base presents about 28 ohm in parallel form, so +3 dBm gives at most 0.237 V through a lossless match.

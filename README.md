@@ -64,11 +64,20 @@ The table gives every row of the specification with its limit and the worst figu
 | model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
 | rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.77 dB | slow_hot | met |
 
-The best figures over the corners are 10.87 dB of gain (fast_cold), 18.3 GHz of bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.27 to 0.46° of error comes from the drawn core and the front end. The planted faults of the macro (a swapped Q LO pair, and a doubled DAC unit current that fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run.
+The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, and a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.028 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.62 and 0.73 dB high) miss the aim of 5 % and 0.5 dB and are listed.
 
-The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
+The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
 
-The drawn core has its own configuration, `signoff/aq_core.toml`. In the same CI run it gave zero DRC errors in the kit's KLayout deck and an LVS match of 124 devices and 32 ports, and the planted missing ladder via was caught by LVS. Its own row, the largest extracted collector net, is 15.14 fF against 15 fF after three recorded drawings and is listed as pending. The layout is shown in `doc/aq_core_layout.png`.
+Each drawn cell has its own configuration of kind analog, with the results below from the same run. Every DRC was clean and every LVS matched. The layouts are shown in doc/NAME_layout.png.
+
+| Configuration | LVS match | Own row | Figure | Planted layout fault | Verdict |
+|---|---|---|---|---|---|
+| signoff/aq_core.toml | 124 devices, 32 ports | collector_wiring ≤ 15 fF | 15.14 fF, listed after three drawings | missing ladder via, caught | OPEN |
+| signoff/aq_tia.toml | 14 devices, 10 ports | tia_wiring ≤ 8 fF | 3.21 fF | missing out_p vias, caught | PASS |
+| signoff/aq_offset_dac.toml | 17 devices, 10 ports | dac_dnl ≤ 0.5 LSB, 16 samples a corner | 0.378 LSB (slow) | unit wired to the wrong cell, caught | PASS |
+| signoff/aq_buffer.toml | 11 devices, 7 ports | buffer_gain ≥ −2.0 dB | −1.72 dB (slow) | none | PASS |
+
+The macro simulates the DAC from a reduced copy of its extraction, with each cell's units merged and the floating nodes of its divider bars taken out exactly, because the drawn units and those nodes doubled the time of every macro transient (doc/notes/aq_offset_dac_layout.md, section 7). signoff holds the copy to the schematic and to Magic's capacitance. Drawing the TIA, DAC and buffer moved the IF bandwidth down by 3.8 to 5.1 % and the TIA loop margin by about 1°, and left the gain, the DAC step and the gain-trim step where they were (doc/notes/baseband_layout.md, section 3).
 
 The corners are typical (tt, 2.5 V, 27 C), slow_cold (ss, 2.375 V, −20 C), slow_hot (ss, 2.375 V, 85 C), fast_cold (ff, 2.625 V, −20 C) and fast_hot (ff, 2.625 V, 85 C), with the kit's wcs resistors, capacitors and HBTs at the slow corners and bcs at the fast ones. Each block's shortest bench was also run at the crossings of these ranges, and conv again on the built design (doc/notes/crossed_corners.md, section 4). The least gain of the crossings is 4.92 dB, with ss devices and bcs resistors and capacitors at 85 C and 2.375 V. Rows and cases that are not met, and parts that are not built, are listed in `signoff/pending` with their reasons.
 
