@@ -372,7 +372,7 @@ named in each row give the measurements.
      - The self-heating hints of the block testbenches named the schematic's devices, which the extraction renames where devices are parallel (the buffer's followers), so Newton started those nodes at 0 K.
      - minor
      - ``make probes`` writes the hints of every drawn npn13G2 from the extracted netlists, and the model bench writes them from the netlist that it simulates.
-     - tests/test_core_devices.py and tests/test_model_bench.py; every block testbench of the sign-off run.
+     - tests/test_core_devices.py and tests/test_model_bench.py. The hints act in the macro decks and the model bench of the sign-off run. In the block testbenches signoff rewrites their names and ngspice ignores them, which is listed in signoff/pending as a tool item (drawn_npn_hints); those runs converge without them.
    * - B6
      - The wire estimates of the blocks' inner nets would have counted twice once the blocks were extracted.
      - minor

@@ -26,7 +26,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import METALS, PAD, STUB, VIA, Frame, pcells  # noqa: E402
+from shapes import METALS, PAD, STUB, VIA, Frame, pcells, write  # noqa: E402
 
 PCELL_GDS = "build/gds/aq_buffer_pcells.gds"
 OUTPUT = "build/gds/aq_buffer.gds"
@@ -89,7 +89,6 @@ def stubs(frame, x_list, y_from, y_to):
 
 def build():
     cells = pcells(PCELL_GDS)
-    library = gdstk.Library("aq_buffer", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("aq_buffer")
     frame = Frame(top)
 
@@ -174,11 +173,8 @@ def build():
     frame.place(cells["ptap"], -0.5, Y_VSS - 0.5)
     frame.label("m1", "vss", 0.0, Y_VSS)
 
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    build().write_gds(OUTPUT)
-    print(f"aq_buffer.py: wrote {OUTPUT}", file=sys.stderr)
+    write(build(), OUTPUT)

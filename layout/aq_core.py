@@ -28,7 +28,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import STUB, Frame, kit_cell, pcells  # noqa: E402
+from shapes import STUB, Frame, kit_cell, pcells, write  # noqa: E402
 
 PCELL_GDS = "build/gds/aq_core_pcells.gds"
 OUTPUT = "build/gds/aq_core.gds"
@@ -213,7 +213,6 @@ def build():
     npn = kit_cell("npn13G2")
     cells = pcells(PCELL_GDS)
 
-    library = gdstk.Library("aq_core", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("aq_core")
     buses = []
 
@@ -286,11 +285,8 @@ def build():
     Frame(top).place(cells["ptap"], -0.5, -0.5)
     Frame(top).label("m1", "vss", 0.0, 0.0)
 
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    build().write_gds(OUTPUT)
-    print(f"aq_core.py: wrote {OUTPUT}", file=sys.stderr)
+    write(build(), OUTPUT)

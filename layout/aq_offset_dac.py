@@ -23,7 +23,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import Frame, pcells  # noqa: E402
+from shapes import Frame, pcells, write  # noqa: E402
 
 PCELL_GDS = "build/gds/aq_offset_dac_pcells.gds"
 OUTPUT = "build/gds/aq_offset_dac.gds"
@@ -199,7 +199,6 @@ def divider(frame, cells):
 def build():
     cells = pcells(PCELL_GDS)
 
-    library = gdstk.Library("aq_offset_dac", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("aq_offset_dac")
     frame = Frame(top)
     row_length = (COLUMNS - 1) * PX + UNIT_X
@@ -254,11 +253,8 @@ def build():
     frame.wire("m3", ref_x, REF_Y, max(refs), REF_Y)
     frame.label("m3", "ref", STEER_X - 0.5, REF_Y)
 
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    build().write_gds(OUTPUT)
-    print(f"aq_offset_dac.py: wrote {OUTPUT}", file=sys.stderr)
+    write(build(), OUTPUT)

@@ -23,7 +23,7 @@ import sys
 import gdstk
 
 sys.path.insert(0, os.path.dirname(os.path.abspath(__file__)))
-from shapes import VIA, Frame, pcells  # noqa: E402
+from shapes import VIA, Frame, pcells, write  # noqa: E402
 
 PCELL_GDS = "build/gds/aq_tia_pcells.gds"
 OUTPUT = "build/gds/aq_tia.gds"
@@ -216,7 +216,6 @@ def tail(frame, cells):
 
 def build():
     cells = pcells(PCELL_GDS)
-    library = gdstk.Library("aq_tia", unit=1e-6, precision=1e-9)
     top = gdstk.Cell("aq_tia")
     frame = Frame(top)
 
@@ -233,11 +232,8 @@ def build():
             vias(frame, x + 0.02, x + width - 0.02, y_head)
     frame.label("m2", "vdd", (x0 + x1) / 2, TOP + HEAD_IN + VDD_RAIL / 2)
 
-    library.add(top, *top.dependencies(True))
-    return library
+    return top
 
 
 if __name__ == "__main__":
-    os.makedirs(os.path.dirname(OUTPUT), exist_ok=True)
-    build().write_gds(OUTPUT)
-    print(f"aq_tia.py: wrote {OUTPUT}", file=sys.stderr)
+    write(build(), OUTPUT)

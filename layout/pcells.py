@@ -7,11 +7,19 @@
 # cell of build/gds/NAME_pcells.gds, which layout/NAME.py places.
 
 import os
+import sys
+
 import pya
 
 CELL = globals().get("cell") or os.environ.get("AQ_CELL", "aq_core")
 TABLE = f"layout/{CELL}.pcells"
 OUTPUT = f"build/gds/{CELL}_pcells.gds"
+
+
+def fail(message):
+    # KLayout exits 0 on SystemExit with a message, so the code is given
+    print(f"pcells.py: {message}", file=sys.stderr)
+    sys.exit(1)
 
 
 def variants(path):
@@ -22,20 +30,22 @@ def variants(path):
             if not words:
                 continue
             if len(words) < 2 or any("=" not in word for word in words[2:]):
-                raise SystemExit(f"pcells.py: {path}:{number}: expected a variant, a PCell and key=value pairs")
+                fail(f"{path}:{number}: expected a variant, a PCell and key=value pairs")
             rows.append((words[0], words[1], dict(word.split("=", 1) for word in words[2:])))
     if not rows:
-        raise SystemExit(f"pcells.py: {path} lists no variant")
+        fail(f"{path} lists no variant")
     return rows
 
 
+if os.path.exists(OUTPUT):
+    os.remove(OUTPUT)
 if not os.path.isfile(TABLE):
-    raise SystemExit(f"pcells.py: no table {TABLE}")
+    fail(f"no table {TABLE}")
 VARIANTS = variants(TABLE)
 
 library = pya.Library.library_by_name("SG13_dev")
 if library is None:
-    raise SystemExit("pcells.py: SG13_dev library not found, check KLAYOUT_PATH")
+    fail("SG13_dev library not found, check KLAYOUT_PATH")
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -43,12 +53,12 @@ layout.dbu = 0.001
 for name, pcell, parameters in VARIANTS:
     declaration = library.layout().pcell_declaration(pcell)
     if declaration is None:
-        raise SystemExit(f"pcells.py: the kit has no PCell {pcell}")
+        fail(f"the kit has no PCell {pcell}")
     variant = layout.cell(layout.add_pcell_variant(library, declaration.id(), parameters))
     cell = layout.create_cell(name)
     cell.copy_tree(variant)
     if cell.bbox().empty():
-        raise SystemExit(f"pcells.py: {pcell} {parameters} drew nothing")
+        fail(f"{pcell} {parameters} drew nothing")
 
 for cell in list(layout.each_cell()):
     if cell.name not in {name for name, _, _ in VARIANTS}:

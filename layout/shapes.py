@@ -6,6 +6,7 @@
 # devices' shapes exact.
 
 import os
+import sys
 
 import gdstk
 
@@ -119,3 +120,12 @@ def pcells(path):
 def kit_cell(name):
     """A cell of the kit's own GDS library, such as npn13G2."""
     return next(cell for cell in gdstk.read_gds(KIT_GDS).cells if cell.name == name)
+
+
+def write(top, output):
+    """Write a drawn cell and every cell it places to a GDS file of its own."""
+    library = gdstk.Library(top.name, unit=1e-6, precision=1e-9)
+    library.add(top, *top.dependencies(True))
+    os.makedirs(os.path.dirname(output), exist_ok=True)
+    library.write_gds(output)
+    print(f"{top.name}: wrote {output}", file=sys.stderr)

@@ -35,7 +35,7 @@ The conversion gain is 9.30 dB at typical, 7.10 dB at slow_hot and 10.87 dB at f
 
 The KLU solver halved the time of conv on the extractions (108.6 s against 172.5 s with the sparse solver, the same figures to the printed digit), so it was tried for every bench. The whole sign-off run then lost the operating point at fast_cold in conv, ifbw, p1db and the model, and on one trim sample at typical. KLU reported a singular matrix in the PTAT core (xbias.pe2) and in the tail mirrors at the first Newton step, and both gmin stepping methods failed after it. A larger pivot threshold (pivrel = 1e-2) and operating-point hints cured the conv deck at fast_cold, but a trim step at typical still failed, where the sparse solver converges from the same state.
 
-The sparse solver is therefore kept. The time that the drawn DAC cost is won back by reducing its extraction instead (doc/notes/aq_offset_dac_layout.md, section 7). The hints stay, because they cut each operating point of the macro from about 3 s to about 1 s: benches/macro_nodesets.inc holds the levels of the block testbenches one level down, and `make probes` writes the self-heating nodes of the drawn npn13G2 from the extracted netlists, since the extraction renames parallel devices.
+The sparse solver is therefore kept. The time that the drawn DAC cost is won back by reducing its extraction instead (doc/notes/aq_offset_dac_layout.md, section 7). The hints stay, because they cut each operating point of the macro from about 3 s to about 1 s (conv at fast_cold, run by hand): benches/macro_nodesets.inc holds the levels of the block testbenches one level down, and `make probes` writes the self-heating nodes of the drawn npn13G2 from the extracted netlists, since the extraction renames parallel devices. In the block testbenches, where the drawn cells sit at the deck's top level, signoff rewrites those names as if they were nets of the flattened cell, and ngspice ignores them. This is listed in signoff/pending as a tool item.
 
 ## 5 The planted DAC fault
 
