@@ -141,17 +141,19 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The CPU time of each bench in the last whole sign-off run is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy. One ngspice thread serves each run, on the extracted core.
+The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the 269 tests and the five sign-off configurations, took 29.0 minutes of wall time and 173.8 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. conv at typical took 138.8 s of ngspice in the same run, so the whole run costs 75 conv runs. Nothing else ran beside it. A machine with 2 cores would take about 87 minutes for the same CPU time, against CI's 120. conv with the TIA, DAC and buffer on their schematics took 110 to 124 s at typical on this machine, against 66 to 99 s on the machine of the earlier 94 CPU-minutes, so much of the rise is the machine, and the conv-run count is the figure to compare across machines.
+
+The CPU time of each bench in that run is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy. One ngspice thread serves each run, on the extractions of the four drawn cells.
 
 | Bench | Runs | s each, in the run | Total, min in the run |
 |---|---|---|---|
-| trim, 4 samples | 20 | 114 to 177 | 45.3 |
-| p1db, 3 power steps in one transient | 5 | 164 to 241 | 16.4 |
-| model, block runs and one transient | 5 | 104 to 200 | 11.2 |
-| conv | 5 | 66 to 99 | 6.6 |
-| ifbw | 5 | 58 to 88 | 5.7 |
-| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 23 | 2.3 |
-| startup | 5 | 3 to 6 | 0.4 |
-| faults (conv, dac and model at every corner) | 15 | | 5.3 minutes of wall time |
+| trim, 4 samples | 20 | 213 to 308 | 85.7 |
+| p1db, 3 power steps in one transient | 5 | 296 to 344 | 26.7 |
+| model, block runs, the quads' transient and the whole-macro check | 5 | 237 to 428 | 24.5 |
+| conv | 5 | 119 to 146 | 11.5 |
+| ifbw | 5 | 126 to 153 | 11.8 |
+| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 50 | 4.2 |
+| startup | 5 | 8 to 10 | 0.7 |
+| faults (conv at typical, dac and model_dac at every corner) | 11 | | 144 s of wall time |
 
-The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the 239 tests and both sign-off configurations, took 17.6 minutes of wall time and 94.0 CPU-minutes of user time (`time bash .ci/run`) on a machine with 8 cores, against the limit of 200 CPU-minutes. One study process ran beside it for the first part of the run. A machine with 2 cores would take about 47 minutes for the same CPU time. `make signoff` alone, in a working tree, took 18.6 minutes and 104.9 CPU-minutes; the bench times above are from that run, and every row figure of the two runs was the same. The make targets outside CI took 15 CPU-minutes (`offset-coverage`), 25 CPU-minutes (`datasheet-plots`, whose emitter study now runs six transients a corner) and a few seconds (`spreads`, `evm`).
+The model bench costs about twice its earlier time, because its conversion now comes from a transient of its own (doc/notes/model_blocks.md), while its planted fault reruns the short model_dac bench in place of the whole model. Drawing the DAC first doubled the time of every macro transient, and the reduced netlist of doc/notes/aq_offset_dac_layout.md, section 7, brought it back to within about 14 % of the schematics'. The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five) and a few seconds for `spreads` and `evm`. `make offset-coverage` was not run on the drawn baseband.
