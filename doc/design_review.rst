@@ -399,7 +399,7 @@ belong to power-down and the LO path are not yet made.
      - A fresh clone took 198 CPU-minutes on a slower machine, 68 conv runs, near the limit.
      - major
      - The cost is counted in conv runs as well as in CPU-minutes. The drawn baseband was held to within about 14 % of the schematics' time by the DAC's reduced netlist (B1). The model fault reruns the short bench model_dac in place of the whole model, and the swapped-LO fault reruns conv at typical alone (function_typical). Halving the trim bench is not yet made.
-     - Two fresh clones on the same 8-core machine: 173.8 and 222.8 CPU-minutes, 75 and 89 conv runs, with the same figures (README.md, section 6). The second is over 200 CPU-minutes and both are over the 50 conv runs aimed for after power-down, so the item stays listed in signoff/pending as ci_cost.
+     - Three fresh clones on the same 8-core machine: 173.8, 222.8 and 189.4 CPU-minutes, 75, 89 and 76 conv runs, with the same figures (README.md, section 6). The second is over 200 CPU-minutes and both are over the 50 conv runs aimed for after power-down, so the item stays listed in signoff/pending as ci_cost.
    * - T2
      - The macro turns LO errors into I/Q errors, and the I/Q rows pass because the bench LO is ideal quadrature.
      - major

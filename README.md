@@ -141,7 +141,7 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the 269 tests and the five sign-off configurations, was run twice on the same design on a machine with 8 cores, with nothing else running (`time bash .ci/run`). The first took 29.0 minutes of wall time and 173.8 CPU-minutes of user time, with conv at typical at 138.8 s of ngspice, so 75 conv runs. The second took 37.2 minutes and 222.8 CPU-minutes, with conv at typical at 150.2 s, so 89 conv runs. Every figure of the two runs was the same, and every bench of the second ran 10 to 50 % slower (the trim samples 311 to 390 s against 243 to 282 s), so the machine's own speed moved between them. The second run is over the limit of 200 CPU-minutes, which is listed in signoff/pending as ci_cost. A machine with 2 cores would take about 87 to 111 minutes for the same CPU time, against CI's 120. conv with the TIA, DAC and buffer on their schematics took 110 to 124 s at typical on this machine, against 66 to 99 s on the machine of the earlier 94 CPU-minutes, so much of the rise is the machine, and the conv-run count is the figure to compare across machines.
+The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the 269 tests and the five sign-off configurations, was run twice on the same design on a machine with 8 cores, with nothing else running (`time bash .ci/run`). The first took 29.0 minutes of wall time and 173.8 CPU-minutes of user time, with conv at typical at 138.8 s of ngspice, so 75 conv runs. The second took 37.2 minutes and 222.8 CPU-minutes, with conv at typical at 150.2 s, so 89 conv runs. Every figure of the two runs was the same, and every bench of the second ran 10 to 50 % slower (the trim samples 311 to 390 s against 243 to 282 s), so the machine's own speed moved between them. A third run, on the commit that only added these figures to the docs, took 31.2 minutes and 189.4 CPU-minutes, with conv at typical at 148.6 s, so 76 conv runs. The second run is over the limit of 200 CPU-minutes, which is listed in signoff/pending as ci_cost. A machine with 2 cores would take about 87 to 111 minutes for the same CPU time, against CI's 120. conv with the TIA, DAC and buffer on their schematics took 110 to 124 s at typical on this machine, against 66 to 99 s on the machine of the earlier 94 CPU-minutes, so much of the rise is the machine, and the conv-run count is the figure to compare across machines.
 
 The CPU time of each bench in the first run is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy. One ngspice thread serves each run, on the extractions of the four drawn cells.
 
