@@ -159,11 +159,11 @@ def eliminate(lines, where="netlist"):
 
 
 def merge(text, where="netlist"):
-    """The netlist with parallel MOS merged and shorted dummies left out, and (devices in, devices out)."""
+    """The reduced netlist (MOS merged, dummies and floating nodes out), and (devices in, devices out)."""
     lines = text.splitlines()
     if any(line.lstrip().startswith("+") for line in lines):
         raise MeasureError(f"{where}: continuation lines are not read here")
-    groups, order, output, count = {}, [], [], 0
+    groups, output, count = {}, [], 0
     for number_, line in enumerate(lines, 1):
         words = line.split()
         model = next((word for word in reversed(words) if "=" not in word), "") if words else ""
@@ -175,7 +175,6 @@ def merge(text, where="netlist"):
             key = device.key()
             if key not in groups:
                 groups[key] = []
-                order.append(key)
                 output.append(key)
             groups[key].append(device)
         else:
@@ -184,7 +183,7 @@ def merge(text, where="netlist"):
         raise MeasureError(f"{where} holds no MOS")
     result = [merged_line(groups[item]) if isinstance(item, tuple) else item for item in output]
     result, _ = eliminate(result, where)
-    return "\n".join(result) + "\n", (count, len(order))
+    return "\n".join(result) + "\n", (count, len(groups))
 
 
 def main(arguments):
