@@ -298,3 +298,50 @@ def average(time, signal, window):
     start = time[-1] - window
     grid = np.concatenate(([start], time[time > start]))
     return float(np.trapezoid(np.interp(grid, time, signal), grid) / window)
+
+
+# ------------------------------------------------------------------------------
+# Settling
+# ------------------------------------------------------------------------------
+
+def last_falling_edge(time, signal, level):
+    """Time of the last fall of a waveform through `level`, interpolated."""
+    time, signal = np.asarray(time, float), np.asarray(signal, float)
+    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
+        raise MeasureError("an edge needs matching time and signal arrays")
+    crossings = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
+    if not len(crossings):
+        raise MeasureError(f"the waveform never falls through {level:g}")
+    k = crossings[-1]
+    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+
+
+def settling_time(time, signals, finals, tolerances, start):
+    """Seconds after `start` from which every signal stays within its tolerance of its final value.
+
+    Returns the time and the index of the last signal to settle. A signal
+    still outside its band at the last sample has not settled, which is an error.
+    """
+    time = np.asarray(time, float)
+    signals = np.atleast_2d(np.asarray(signals, float))
+    finals, tolerances = np.asarray(finals, float), np.asarray(tolerances, float)
+    if time.ndim != 1 or signals.shape[1:] != time.shape or len(time) < 2:
+        raise MeasureError("settling needs one row of samples for each signal on the time axis")
+    if finals.shape != (len(signals),) or tolerances.shape != finals.shape or np.any(tolerances <= 0):
+        raise MeasureError("settling needs one final value and one positive tolerance for each signal")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise at every point")
+    if not time[0] <= start < time[-1]:
+        raise MeasureError(f"the start {start:g} s is not inside the data")
+    after = time >= start
+    settled, worst = start, None
+    for index, (signal, final, tolerance) in enumerate(zip(signals, finals, tolerances)):
+        outside = np.nonzero(after & (np.abs(signal - final) > tolerance))[0]
+        if not len(outside):
+            continue
+        if outside[-1] == len(time) - 1:
+            raise MeasureError(f"signal {index} is still outside its band at the end of the data")
+        when = time[outside[-1] + 1]
+        if when > settled:
+            settled, worst = when, index
+    return float(settled - start), worst

@@ -321,9 +321,68 @@ def post_startup(folder):
     say("mos_vmax_v", mos)
 
 
+# ------------------------------------------------------------------------------
+# Power-down
+# ------------------------------------------------------------------------------
+
+WAKE_SIGNALS = ("tail_ip", "tail_in", "tail_qp", "tail_qn", "tia_tail_i", "tia_tail_q",
+                "buffer_tail_ip", "buffer_tail_in", "buffer_tail_qp", "buffer_tail_qn", "if_cm_i", "if_cm_q")
+TAIL_TOLERANCE = 0.01
+CM_TOLERANCE_V = 0.01
+SETTLED_WINDOW = 0.2e-6
+
+
+def wake_time(data, window=SETTLED_WINDOW):
+    """Seconds from the last fall of pd until every tail is within 1 % and each IF
+    common mode within 10 mV of its level over the last `window`, and the last to settle.
+
+    Columns: time, pd, the tails by their emitter levels, then the IF common modes.
+    """
+    if data.shape[1] != 2 + len(WAKE_SIGNALS):
+        raise MeasureError(f"the wake run has {data.shape[1]} columns where {2 + len(WAKE_SIGNALS)} are expected")
+    time, pd = data[:, 0], data[:, 1]
+    fall = measure.last_falling_edge(time, pd, pd.max() / 2)
+    signals = data[:, 2:].T
+    finals = np.array([measure.average(time, signal, window) for signal in signals])
+    tails = len(WAKE_SIGNALS) - 2
+    if np.any(finals[:tails] <= 0):
+        raise MeasureError("a tail carries no current at the end of the wake run")
+    tolerances = np.concatenate((TAIL_TOLERANCE * finals[:tails], [CM_TOLERANCE_V] * 2))
+    if time[-1] - window <= fall:
+        raise MeasureError("the settled window starts before pd falls")
+    seconds, worst = measure.settling_time(time, signals, finals, tolerances, fall)
+    return seconds, (WAKE_SIGNALS[worst] if worst is not None else "none")
+
+
+def post_pd_states(folder):
+    """Current into vdd in each powered-down state, the largest as the figure."""
+    names = ("pd_iref_ua", "pd_no_iref_ua", "held_no_iref_ua")
+    table = dict(zip(names, need(conditions(folder), *names)))
+    states = {"pd high, iref present": table["pd_iref_ua"], "pd high, iref absent": table["pd_no_iref_ua"],
+              "pd low, iref absent": table["held_no_iref_ua"]}
+    for state, current in states.items():
+        print(f"# {state}: {current:.4f} uA")
+    state, current = measure.greatest(states)
+    say("pd_current_ua", current, f"largest with {state}")
+
+
+def post_powerdown(folder):
+    """Device stress over every state and transition, and the wake time."""
+    names = ("pd_tran_ua", "lo_vce_max_v", "lo_mos_vmax_v", "wake_vce_max_v", "wake_mos_vmax_v")
+    table = dict(zip(names, need(conditions(folder), *names)))
+    if min(table["wake_vce_max_v"], table["wake_mos_vmax_v"]) <= 0:
+        raise MeasureError("the stress probes found no device voltage in the wake run")
+    seconds, last = wake_time(measure.read_columns(Path(folder) / "wake.txt", 2 + len(WAKE_SIGNALS)))
+    say("pd_tran_ua", table["pd_tran_ua"], "pd high with iref present, read in the wake run")
+    say("vce_max_v", max(table["lo_vce_max_v"], table["wake_vce_max_v"]),
+        f"{table['wake_vce_max_v']:.4f} V over ramp, late iref and pd, {table['lo_vce_max_v']:.4f} V powered down with the LO on")
+    say("mos_vmax_v", max(table["lo_mos_vmax_v"], table["wake_mos_vmax_v"]),
+        f"{table['wake_mos_vmax_v']:.4f} V over ramp, late iref and pd, {table['lo_mos_vmax_v']:.4f} V powered down with the LO on")
+    say("wake_time_ns", seconds * 1e9, f"last to settle: {last}")
+
 BENCHES = {"conv": post_conv, "ifbw": post_ifbw, "p1db": post_p1db, "tia_loop": post_tia_loop,
            "gain_step": post_gain_step, "dac": post_dac, "bias_loop": post_bias_loop,
-           "startup": post_startup}
+           "startup": post_startup, "pd_states": post_pd_states, "powerdown": post_powerdown}
 
 
 def main(arguments):

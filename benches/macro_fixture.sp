@@ -12,6 +12,7 @@
 .param gain_q  = 8
 .param offs_i  = 0
 .param offs_q  = 0
+.param pd      = 0
 
 * Peak of each side of a 100 ohm differential source for an available power
 .param alo = {0.5*sqrt(8*100*1e-3*pwr(10, plo_dbm/10))}
@@ -26,6 +27,10 @@
 
 vsup  vdd  0  {vdd}
 iref  vdd  iref_pin  100u
+
+* power-down, at vdd to power down, through the driver's output resistance
+vpd   pd_s  0  {pd*vdd}
+rpd   pd_s  pd_pin  1k
 
 * ------------------------------------------------------------------------------
 * Trim codes
@@ -72,7 +77,7 @@ rloqn loqn_s  lo_qn  50
 * ------------------------------------------------------------------------------
 
 xdut vdd 0 rfp rfn lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn iref_pin
-+ oi4 oi3 oi2 oi1 oi0 oq4 oq3 oq2 oq1 oq0 gi3 gi2 gi1 gi0 gq3 gq2 gq1 gq0 atavist_quad
++ oi4 oi3 oi2 oi1 oi0 oq4 oq3 oq2 oq1 oq0 gi3 gi2 gi1 gi0 gq3 gq2 gq1 gq0 pd_pin atavist_quad
 
 rload_i  if_ip  if_in  100
 rload_q  if_qp  if_qn  100

@@ -50,12 +50,13 @@ vgq3  gq3   0  0
 vgq2  gq2   0  0
 vgq1  gq1   0  0
 vgq0  gq0   0  0
+rpd   pd_pin 0  1k
 
 * ------------------------------------------------------------------------------
 * Macro and loads
 * ------------------------------------------------------------------------------
 xdut vdd 0 rfp rfn lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn iref_pin
-+ oi4 oi3 oi2 oi1 oi0 oq4 oq3 oq2 oq1 oq0 gi3 gi2 gi1 gi0 gq3 gq2 gq1 gq0 atavist_quad
++ oi4 oi3 oi2 oi1 oi0 oq4 oq3 oq2 oq1 oq0 gi3 gi2 gi1 gi0 gq3 gq2 gq1 gq0 pd_pin atavist_quad
 
 rload_i if_ip if_in 100
 rload_q if_qp if_qn 100

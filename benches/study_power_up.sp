@@ -24,7 +24,7 @@ rloqp lo_qp 0 50
 rloqn lo_qn 0 50
 
 xdut vdd 0 rfp rfn lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn iref_pin
-+ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 atavist_quad
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 atavist_quad
 
 rload_i if_ip if_in 100
 rload_q if_qp if_qn 100

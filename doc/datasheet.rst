@@ -18,6 +18,9 @@ differential shunt-feedback TIA, which holds all the gain. An emitter-follower
 buffer drives each IF pair into 100 ohm. Each channel has a 4-bit gain trim
 (a conductance ladder across the feedback resistor) and a signed 5-bit offset
 DAC at the TIA input. All bias currents are ratios of one reference current.
+A pd input powers the macro down by opening a header switch to its internal
+supply, and an iref-good detector holds it down until the reference current
+is present, so vdd and iref may come up in either order.
 
 Four blocks are drawn cells: the core (both quads, both TIA input pairs and
 both gain ladders, aq_core), the TIA's resistors and tail (aq_tia), the
@@ -50,6 +53,8 @@ The macro contains the blocks below (one SPICE subcircuit each, in circuits/).
      - emitter-follower pair into the 100 ohm load, one a channel
    * - aq_bias
      - x10 mirror of iref, 2.5 mA quad tails, vb_tail with its beta helper, vb_lo (a divider at 0.684 of vdd) and vb_dac, whose DAC unit is two thirds from a PTAT core and one third from iref
+   * - aq_power
+     - 16 mm sg13_hv_pmos header from vdd to the internal supply vddi, which every other block uses, with a pull-down on vddi, the iref-good detector and the header's slow gate drive
 
 The PTAT core runs its 8:1 emitter-area pair at an 8:1 collector current
 ratio, so that V_T ln 64 lies across its resistor, a quarter rppd and three
@@ -85,13 +90,16 @@ The macro's ports are listed below.
      - IF, dc-coupled, each pair into 100 ohm differential
    * - iref
      - input
-     - reference current, 100 µA into the macro
+     - reference current, 100 µA into the macro, in any order against vdd
    * - offs_i4..0, offs_q4..0
      - input
      - offset codes, two's complement, 0 V or vdd; a positive code raises if_p − if_n
    * - gain_i3..0, gain_q3..0
      - input
      - gain codes, binary, code 8 at the centre; a higher code gives more gain
+   * - pd
+     - input
+     - power-down, vdd to power down and 0 V in operation; it has no pull-down and must be driven
 
 4 Operating conditions
 ======================
@@ -119,7 +127,7 @@ The figures of section 5 were simulated over the conditions below.
      - gain row also run from −3 to +6 dBm at every corner, see below
    * - Reference current
      - 100 µA
-     - present before vdd passes 1.6 V
+     - in either order against vdd (section 4.1)
    * - IF load
      - 100 ohm differential per pair
      -
@@ -133,15 +141,49 @@ every LO power. Its gain falls 0.78 dB from +3 to 0 dBm, to 6.30 dB, and is
 power a pair at every corner, the whole range that was run. No other row was
 run away from +3 dBm.
 
-The reference current must be present before vdd passes 1.6 V. With iref
-applied 200 ns after vdd had settled, the beta helper and the TIA and buffer
-tails saw 2.25 to 2.29 V of V_CE until iref arrived (study_power_up, fast_hot,
-schematic of every block), above the 1.6 V rating. That study was run before
-the quad tails, vb_lo and the DAC unit were changed and was not repeated. The
-beta helper and the TIA and buffer tails themselves are unchanged. With iref
-rising with vdd, every npn13G2 stays under 1.43 V during the ramp (startup
-bench of the sign-off run, every corner, 1.43 V at slow_cold). This case stays
-open as power_up_stress.
+4.1 Power-down
+--------------
+
+The macro has the states below. vddi is the internal supply behind the
+header, and the currents leave out the 100 µA of iref itself.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 14 18 56
+
+   * - pd
+     - iref
+     - State
+     - Current into vdd
+   * - 0 V
+     - present
+     - operating
+     - 41.5 mA at typical (power row, section 5)
+   * - 0 V
+     - absent
+     - held down by the detector
+     - 0.1 to 189 nA of leakage
+   * - vdd
+     - present
+     - powered down
+     - 0.84 to 1.70 µA, the detector's pull-up
+   * - vdd
+     - absent
+     - powered down
+     - 0.1 to 189 nA of leakage
+
+Powered down, vddi is held at vss, so no collector sits at vdd with its
+current off. The detector releases the macro once iref passes about 11.5 µA
+(typical), so no supply sequencing is needed. After pd falls, or after a late
+iref is released, vddi rises at about 10 mV/ns, so that the bias follows the
+supply, and every tail is within 1 % and each IF common mode within 10 mV of
+its settled level 540 to 626 ns after pd falls (wake_time row, 750 ns). Over
+a 100 ns supply ramp with iref 200 ns late, both pd transitions, and six LO
+periods at +3 dBm with the macro powered down, no npn13G2 exceeds 1.46 V of
+V_CE and no MOS 2.67 V between two terminals. The figures come from the
+powerdown and pd_states benches at every corner on the extracted layouts
+(design note "Power-down and the safe wake", section 3). With iref rising
+with vdd on a 10 µs ramp, every npn13G2 stays under 1.43 V (startup bench).
 
 5 Electrical characteristics
 ============================
@@ -155,7 +197,13 @@ core, TIA, offset DAC and buffer and with the bias block and RF and LO
 networks on their schematics, except the model rows, which come from the
 model benches of the same run. signoff's own report calls this netlist
 "schematic", since its configuration is of kind models. Its verdict for the
-macro was SIGNOFF PASS, with all 22 rows that gate met. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
+macro was SIGNOFF PASS, with all 22 rows that gate met. That run was made
+before the power-down header was added. The header's drop moved the gain by
+0.006 dB at typical and 0.011 dB at slow_hot and P1dB at fast_cold by less
+than 0.001 dB (conv and p1db runs, design note "Power-down and the safe
+wake", section 4), and the power-down rows come from the first runs of
+their benches in the same note. The CI run of README.md, section 6, judged
+every row on the design with power-down. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
 (−30 dBm) and 1 GHz IF into 100 ohm, with gain codes 8 and offset codes 0
 unless trimmed.
 
@@ -325,6 +373,30 @@ unless trimmed.
      - extraction
      - missed by 0.14 fF
      - extracted layout
+   * - pd_current, current into vdd powered down (own row)
+     - ≤ 10 µA
+     - 1.70 µA
+     - fast_cold
+     - 8.30 µA
+     - transistors
+   * - pd_vce_max, highest V_CE in power-down, wake and late iref (own row)
+     - ≤ 1.6 V
+     - 1.46 V
+     - slow_cold
+     - 0.14 V
+     - transistors
+   * - pd_mos_vmax, highest MOS voltage over the same runs (own row)
+     - ≤ 3.3 V
+     - 2.67 V
+     - fast_cold
+     - 0.63 V
+     - transistors
+   * - wake_time, pd falling to settled tails and IF levels (own row)
+     - ≤ 750 ns
+     - 626 ns
+     - fast_hot
+     - 124 ns
+     - transistors
 
 The best figures over the corners are 10.87 dB of gain (fast_cold), 17.38 GHz
 of IF bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The I/Q phase
@@ -932,7 +1004,12 @@ with their reasons. Every other row of section 5 is met.
      - the model's IF bandwidth is 6.0 to 6.8 % above ifbw against an aim of 5 %, and its P1dB is 0.62 and 0.73 dB above p1db at slow_hot and slow_cold against an aim of 0.5 dB (section 7.2)
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
-   * - power_up_stress
-     - with iref late, the beta helper and the TIA and buffer tails see up to 2.29 V of V_CE before iref arrives (section 4)
-   * - lo_swing
-     - the LO swing at each base is 0.222 to 0.236 V at ss, 27 °C and 2.375 V against the 0.25 to 0.30 V aimed for (study_emitter_node, extracted core, design note "Emitter node and front-end match", section 10.3), and 0.216 to 0.228 V at slow_hot (the same study, run on the extracted core with the TIA, DAC and buffer on their schematics and not repeated). Each base presents about 28 ohm in parallel form, so +3 dBm gives at most 0.237 V through a lossless match.
+   * - ci_cost
+     - the CPU time of the whole CI run against 200 CPU-minutes and 50 conv runs (README.md, section 6)
+
+The late-iref stress that stood here is closed by power-down (section 4.1).
+The LO swing aim of 0.25 to 0.30 V at each base has been withdrawn, because
+each base presents about 28 ohm in parallel form, so +3 dBm a pair gives at
+most 0.237 V through a lossless match. The swing is 0.222 to 0.236 V at ss,
+27 °C and 2.375 V (study_emitter_node, extracted core, design note "Emitter
+node and front-end match", section 10.3).

@@ -308,13 +308,13 @@ built design come from the runs named in each note.
    * - P1
      - Stopping the bias currents leaves the collectors at vdd, so a power-down by current alone breaks the V_CE rating.
      - blocking
-     - Not yet made. Power-down is planned after the drawn baseband.
-     - Not yet run. power_up_stress stays listed in signoff/pending.
+     - aq_power opens a 16 mm header to the internal supply vddi and holds vddi at vss, and an iref-good detector holds the macro down while iref is absent (design note "Power-down and the safe wake").
+     - ``pd_states`` at every corner, row pd_current: 1.70 µA at most (fast_cold, pd high with iref present). ``powerdown`` at every corner, rows pd_vce_max and pd_mos_vmax: 1.46 V (slow_cold) and 2.67 V (fast_cold) over a late iref, both pd transitions and the LO on while powered down. The planted fault bias_on_in_pd (aq_bias on the ungated vdd) fails pd_current with 5352 µA at typical. power_up_stress has left signoff/pending.
    * - P2
      - The bias block alone takes about 58 ns to wake up.
      - major
-     - Not yet made. Power-down is planned after the drawn baseband.
-     - Not yet run.
+     - The wake_time limit was set from the first measured run of the whole macro (626 ns at fast_hot, limit 750 ns), because the wake is slowed on purpose (H1).
+     - ``powerdown`` at every corner, LO off, row wake_time: 540 to 626 ns.
    * - P3
      - The offset levers of the plan do not close at ss without eight instances a switch, and the TIA loop gain is no lever.
      - major
@@ -384,7 +384,7 @@ named in each row give the measurements.
 
 The margins as built were reviewed, and then the plans for power-down, the
 cost of CI and the LO path. Their findings are listed below. Those that
-belong to power-down and the LO path are not yet made.
+belong to the LO path are not yet made.
 
 .. list-table::
    :header-rows: 1
@@ -413,8 +413,8 @@ belong to power-down and the LO path are not yet made.
    * - T4
      - The pending list holds the plan's LO swing aim, which +3 dBm cannot reach.
      - minor
-     - Not yet made. The entry leaves the list with the power-down work.
-     - Not yet run.
+     - The plan withdrew the aim, and lo_swing has left signoff/pending. A larger swing is the LO path's budget.
+     - The pending list itself (printed by CI).
    * - T5
      - The trim held on a new draw (a result, not a fault).
      - none
@@ -423,8 +423,8 @@ belong to power-down and the LO path are not yet made.
    * - H1
      - A fast wake recreates the late-iref stress.
      - blocking
-     - Not yet made. It belongs to power-down.
-     - Not yet run. power_up_stress stays listed in signoff/pending.
+     - The header's gate falls on a copy of iref against a Miller capacitor to vddi, so vddi rises at about 10 mV/ns and the mirrors' gate line follows it. A late iref is released through the same gate drive.
+     - ``powerdown`` at every corner with the generated stress probes, iref 200 ns after vdd and both pd transitions, row pd_vce_max: 1.46 V at most (slow_cold, the vb_tail cascode). At fast_hot the TIA and buffer tails reach 1.15 V and the beta helper 1.32 V, against 2.25 to 2.29 V before power-down.
    * - H2
      - A lumped branch-line hybrid loses quadrature at the capacitor corners.
      - major
