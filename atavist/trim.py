@@ -29,26 +29,41 @@ def offset_search(measure_offsets):
     """
     words = {channel: 0 for channel in CHANNELS}
     history = []
+    readings = {channel: {} for channel in CHANNELS}
+
+    def run(codes):
+        volts = measure_offsets(codes)
+        history.append((dict(codes), dict(volts)))
+        for channel in CHANNELS:
+            readings[channel].setdefault(codes[channel], volts[channel])
+        return volts
+
     for bit in reversed(range(OFFSET_BITS)):
         trial = {channel: words[channel] | (1 << bit) for channel in CHANNELS}
-        volts = measure_offsets(signed(trial))
-        history.append((signed(trial), dict(volts)))
+        volts = run(signed(trial))
         for channel in CHANNELS:
             if volts[channel] < 0:
                 words[channel] = trial[channel]
 
     # the search leaves out(word) < 0 <= out(word + 1), or a rail
     below = signed(words)
-    above = {channel: min(words[channel] + 1, 31) for channel in CHANNELS}
-    volts_below = measure_offsets(below)
-    volts_above = measure_offsets(signed(above))
-    history += [(below, dict(volts_below)), (signed(above), dict(volts_above))]
+    above = signed({channel: min(words[channel] + 1, 31) for channel in CHANNELS})
+
+    # The last trial read one of the two codes of each channel. A channel's
+    # reading is taken from any earlier run whatever the other channel's code,
+    # because the two DACs share only their bias, so one run reads what is left.
+    missing = {channel: [code for code in (below[channel], above[channel]) if code not in readings[channel]]
+               for channel in CHANNELS}
+    if any(missing.values()):
+        run({channel: (missing[channel] or [below[channel]])[0] for channel in CHANNELS})
+
     codes, residual, saturated = {}, {}, {}
     for channel in CHANNELS:
-        if abs(volts_above[channel]) < abs(volts_below[channel]):
-            codes[channel], residual[channel] = signed(above)[channel], volts_above[channel]
+        volts_below, volts_above = readings[channel][below[channel]], readings[channel][above[channel]]
+        if abs(volts_above) < abs(volts_below):
+            codes[channel], residual[channel] = above[channel], volts_above
         else:
-            codes[channel], residual[channel] = below[channel], volts_below[channel]
+            codes[channel], residual[channel] = below[channel], volts_below
         saturated[channel] = (codes[channel] == OFFSET_HIGH and residual[channel] < 0) or (
             codes[channel] == OFFSET_LOW and residual[channel] > 0)
     return OffsetResult(codes, residual, saturated, history)

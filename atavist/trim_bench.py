@@ -30,10 +30,10 @@ PRF_DBM = -30.0
 # well over 0.5 ns to recover, so codes are never changed mid-run. Offsets are
 # read with the LO alone, averaged over six LO periods. The I/Q ratio at 27 C
 # is read on a 4 GHz IF, so that a fit over 0.4 of its period will do. The
-# corner runs keep the 1 GHz IF of the rows and fit over 0.25 ns. The gain
-# of a channel drifts by up to 0.07 dB for 0.4 ns after the LO starts, which a
-# fit over part of a period cannot average out, so the run after trim settles
-# for 0.4 ns. The run before trim only prints its figures and settles for 0.2 ns.
+# corner runs keep the 1 GHz IF of the rows. The gain of a channel drifts by
+# up to 0.2 dB while the LO settles, which a fit over part of a period cannot
+# average out, so the run after trim settles for 0.3 ns and fits over 0.2 ns.
+# The run before trim only prints its figures and settles for 0.2 ns.
 
 OFFSET_SETTLE  = 0.09e-9
 OFFSET_WINDOW  = 6 / FLO
@@ -41,8 +41,9 @@ RATIO_IF       = 4e9
 RATIO_SETTLE   = 0.15e-9
 RATIO_WINDOW   = 0.1e-9
 BEFORE_SETTLE  = 0.2e-9
-AFTER_SETTLE   = 0.4e-9
-CORNER_WINDOW  = 0.25e-9
+BEFORE_WINDOW  = 0.25e-9
+AFTER_SETTLE   = 0.3e-9
+AFTER_WINDOW   = 0.2e-9
 
 # devices whose mismatch draw must stay the same through every step of a sample,
 # by their schematic names; an extracted core numbers them (mismatch_probes)
@@ -134,21 +135,26 @@ class Sample:
                                for column, channel in ((1, "i"), (2, "q"))}
         return dict(self.known[key])
 
-    def conversion(self, offsets, gains, vdd, temp, fif=FIF, settle=AFTER_SETTLE):
-        """Gain of each channel in dB and the output offset in volts, from one RF run fitted over its end."""
-        window = CORNER_WINDOW if fif == FIF else RATIO_WINDOW
-        self.apply(vdd, temp, offs_i=offsets["i"], offs_q=offsets["q"], gain_i=gains["i"], gain_q=gains["q"],
-                   rf_on=1, frf=f"{FLO + fif:g}")
-        data = self.transient(settle + window)
-        stop = data[-1, 0]
-        gains_db, offsets_v, tones = {}, {}, {}
-        for column, channel in ((1, "i"), (2, "q")):
-            fit = measure.fit_tones(data[:, 0], data[:, column], if_tones(fif, FLO), stop - window, stop)
-            gains_db[channel] = ssb_gain_db(fit.tones[fif], PRF_DBM)
-            offsets_v[channel] = fit.dc
-            tones[channel] = fit.tones[fif]
-        self.phase_deg = measure.phase_difference_deg(tones["q"], tones["i"])
-        return gains_db, offsets_v
+    def conversion(self, offsets, gains, vdd, temp, fif=FIF, settle=AFTER_SETTLE, window=AFTER_WINDOW):
+        """Gain of each channel in dB and the output offset in volts, from one RF run fitted over its end.
+
+        A run that repeats an earlier one is answered from it, as for the offsets.
+        """
+        key = ("rf", offsets["i"], offsets["q"], gains["i"], gains["q"], vdd, temp, fif, settle, window)
+        if key not in self.known:
+            self.apply(vdd, temp, offs_i=offsets["i"], offs_q=offsets["q"], gain_i=gains["i"], gain_q=gains["q"],
+                       rf_on=1, frf=f"{FLO + fif:g}")
+            data = self.transient(settle + window)
+            stop = data[-1, 0]
+            gains_db, offsets_v, tones = {}, {}, {}
+            for column, channel in ((1, "i"), (2, "q")):
+                fit = measure.fit_tones(data[:, 0], data[:, column], if_tones(fif, FLO), stop - window, stop)
+                gains_db[channel] = ssb_gain_db(fit.tones[fif], PRF_DBM)
+                offsets_v[channel] = fit.dc
+                tones[channel] = fit.tones[fif]
+            self.known[key] = (gains_db, offsets_v, measure.phase_difference_deg(tones["q"], tones["i"]))
+        gains_db, offsets_v, self.phase_deg = self.known[key]
+        return dict(gains_db), dict(offsets_v)
 
 
 def run_sample(sample, corner_vdd, corner_temp):
@@ -156,7 +162,8 @@ def run_sample(sample, corner_vdd, corner_temp):
     zero = {"i": 0, "q": 0}
 
     def ratio(offsets, gains):
-        gains_db, _ = sample.conversion(offsets, gains, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE)
+        gains_db, _ = sample.conversion(offsets, gains, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE,
+                                        window=RATIO_WINDOW)
         return gains_db["i"] - gains_db["q"]
 
     # offset codes with RF off and LO on, then gain codes from the I/Q ratio
@@ -165,7 +172,8 @@ def run_sample(sample, corner_vdd, corner_temp):
     untrimmed = found.history[0][1]
 
     # held codes at the corner
-    before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp, settle=BEFORE_SETTLE)
+    before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp, settle=BEFORE_SETTLE,
+                                            window=BEFORE_WINDOW)
     phase_before = sample.phase_deg
     after_db, after_v = sample.conversion(found.codes, gains, corner_vdd, corner_temp)
     return {

@@ -28,14 +28,38 @@ def test_offset_search_finds_the_nearest_code(offset_i, offset_q):
         assert result.codes[channel] == best
         assert abs(result.residual_v[channel]) <= LSB / 2 + 1e-12
         assert not result.saturated[channel]
-    assert len(calls) == 7
+    assert len(calls) == 5
 
 
 def test_offset_search_reports_saturation_both_ways():
-    measure, _ = channel_model({"i": -90e-3, "q": 90e-3})
+    measure, calls = channel_model({"i": -90e-3, "q": 90e-3})
     result = trim.offset_search(measure)
     assert result.codes == {"i": 15, "q": -16}
     assert result.saturated == {"i": True, "q": True}
+    # code -16 is never a trial, so the low rail takes one more run
+    assert len(calls) == 6 and calls[-1] == {"i": 15, "q": -16}
+
+
+def test_offset_search_reads_each_channel_from_the_first_run_at_its_code():
+    # each channel also moves by 0.2 mV for each code of the other, far more than the macro's 2.5 uV
+    calls = []
+
+    def measure(codes):
+        calls.append(dict(codes))
+        return {"i": 7e-3 + LSB * (2 * codes["i"] + 1) / 2 + 0.2e-3 * codes["q"],
+                "q": -9e-3 + LSB * (2 * codes["q"] + 1) / 2 + 0.2e-3 * codes["i"]}
+
+    result = trim.offset_search(measure)
+    assert [(call["i"], call["q"]) for call in calls] == [(0, 0), (-8, 8), (-4, 4), (-2, 2), (-3, 3)]
+    # I at -3 was read with Q at 3 in the last run, Q at 2 with I at -2 in the one before
+    assert result.codes == {"i": -3, "q": 2}
+    assert result.residual_v["i"] == pytest.approx(7e-3 + LSB * -2.5 + 0.2e-3 * 3)
+    assert result.residual_v["q"] == pytest.approx(-9e-3 + LSB * 2.5 + 0.2e-3 * -2)
+
+
+def test_offset_search_fails_on_a_missing_channel():
+    with pytest.raises(KeyError):
+        trim.offset_search(lambda codes: {"i": 1e-3})
 
 
 def test_offset_search_with_swapped_dac_sign_does_not_converge():

@@ -105,6 +105,51 @@ def test_conversion_gain_and_offset_from_the_fit(tmp_path, fif):
     assert offsets["q"] == pytest.approx(-2e-3, abs=1e-6)
 
 
+def tone_pair(fif, gains_db, phase_deg=90.0, settle=0.0):
+    """I and Q outputs for -30 dBm in, Q lagging I, with a gain step of 1 dB that ends at `settle`."""
+    peaks = {channel: math.sqrt(2 * 100 * 1e-3 * 10 ** ((gain - 30) / 10)) for channel, gain in gains_db.items()}
+
+    def waveform(time):
+        early = np.where(time < settle, 10 ** (1 / 20), 1.0)
+        return (early * peaks["i"] * np.cos(2 * np.pi * fif * time),
+                early * peaks["q"] * np.cos(2 * np.pi * fif * time - np.radians(phase_deg)))
+    return waveform
+
+
+def test_repeated_rf_run_is_answered_from_the_first(tmp_path):
+    session = StandIn([draw(1.0, 1.0)] * 3, tone_pair(trim_bench.RATIO_IF, {"i": 9.2, "q": 9.0}))
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
+    settings = dict(fif=trim_bench.RATIO_IF, settle=trim_bench.RATIO_SETTLE, window=trim_bench.RATIO_WINDOW)
+    first, _ = sample.conversion({"i": -4, "q": 5}, CENTRE, 2.5, 27, **settings)
+    sample.phase_deg = None
+    again, _ = sample.conversion({"i": -4, "q": 5}, CENTRE, 2.5, 27, **settings)
+    assert again == first and first["i"] - first["q"] == pytest.approx(0.2, abs=1e-3)
+    assert sample.phase_deg == pytest.approx(90, abs=0.01)
+    assert sum(line.startswith("tran") for line in session.lines) == 1
+    sample.conversion({"i": -4, "q": 5}, {"i": 7, "q": 9}, 2.5, 27, **settings)
+    sample.conversion({"i": -4, "q": 5}, CENTRE, 2.5, 27, fif=trim_bench.RATIO_IF, settle=trim_bench.AFTER_SETTLE,
+                      window=trim_bench.RATIO_WINDOW)
+    assert sum(line.startswith("tran") for line in session.lines) == 3
+    assert sample.checks == 3
+
+
+def test_run_after_trim_fits_only_after_its_settle(tmp_path):
+    session = StandIn([draw(1.0, 1.0)], tone_pair(trim_bench.FIF, {"i": 7.3, "q": 7.2}, settle=trim_bench.AFTER_SETTLE))
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
+    gains, _ = sample.conversion({"i": 7, "q": 5}, {"i": 7, "q": 9}, 2.375, 85)
+    stop = float(next(line for line in session.lines if line.startswith("tran")).split()[2])
+    assert stop == pytest.approx(trim_bench.AFTER_SETTLE + trim_bench.AFTER_WINDOW)
+    assert gains["i"] == pytest.approx(7.3, abs=1e-3)
+    assert gains["q"] == pytest.approx(7.2, abs=1e-3)
+
+
+def test_rf_run_with_a_missing_channel_fails(tmp_path):
+    session = StandIn([draw(1.0, 1.0)], lambda time: (np.cos(2 * np.pi * 1e9 * time), np.full(time.shape, np.nan)))
+    sample = trim_bench.Sample(session, 7, tmp_path, trim_bench.MISMATCH_PROBES)
+    with pytest.raises(MeasureError):
+        sample.conversion({"i": 0, "q": 0}, CENTRE, 2.5, 27)
+
+
 def test_coverage_sigma_and_smaller_reach_in_both_orders():
     from atavist.offset_coverage import coverage
     offsets = [3.0, -4.0, 5.0, -5.0, 0.0, 0.0]
