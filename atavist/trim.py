@@ -49,9 +49,10 @@ def offset_search(measure_offsets):
     below = signed(words)
     above = signed({channel: min(words[channel] + 1, 31) for channel in CHANNELS})
 
-    # The last trial read one of the two codes of each channel. A channel's
-    # reading is taken from any earlier run whatever the other channel's code,
-    # because the two DACs share only their bias, so one run reads what is left.
+    # The trials have read both codes of each channel, except code -16, which
+    # is never a trial. A channel is read from its first run at the code,
+    # whatever the other channel's code, because the two DACs share only their
+    # bias and supply.
     missing = {channel: [code for code in (below[channel], above[channel]) if code not in readings[channel]]
                for channel in CHANNELS}
     if any(missing.values()):

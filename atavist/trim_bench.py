@@ -30,10 +30,10 @@ PRF_DBM = -30.0
 # well over 0.5 ns to recover, so codes are never changed mid-run. Offsets are
 # read with the LO alone, averaged over six LO periods. The I/Q ratio at 27 C
 # is read on a 4 GHz IF, so that a fit over 0.4 of its period will do. The
-# corner runs keep the 1 GHz IF of the rows. The gain of a channel drifts by
-# up to 0.2 dB while the LO settles, which a fit over part of a period cannot
-# average out, so the run after trim settles for 0.3 ns and fits over 0.2 ns.
-# The run before trim only prints its figures and settles for 0.2 ns.
+# corner runs keep the 1 GHz IF of the rows. The gain of a channel still moves
+# by up to 0.03 dB 0.25 ns after the LO starts, which a fit over part of a
+# period cannot average out, so the run after trim settles for 0.3 ns and fits
+# over 0.2 ns. The run before trim only prints its figures and settles for 0.2 ns.
 
 OFFSET_SETTLE  = 0.09e-9
 OFFSET_WINDOW  = 6 / FLO

@@ -4,7 +4,7 @@
 
 A transient of the whole macro costs about the same CPU time for each nanosecond of simulated time whatever the step limit, so both long benches were cut by simulating less. The trim bench reads its offsets and tones over short windows, and the compression bench steps the RF power within one transient. The CPU time of a run was about 112 s for each simulated nanosecond on the shared 8-core machine (trim, schematic, sample 1 at typical, 776 s for 6.9 ns).
 
-The steps of one trim sample are given in the following table. Every step is a transient from its own operating point, and the mismatch draw is checked after every reset.
+The steps of one trim sample after this first cut are given in the following table, and section 6 gives the second cut. Every step is a transient from its own operating point, and the mismatch draw is checked after every reset.
 
 | Step | Runs | Conditions | Settle | Read over | Read by |
 |---|---|---|---|---|---|
@@ -65,3 +65,66 @@ Two ngspice behaviours shaped the benches:
 
 - An offset or gain code altered in a paused transient kicks the DAC bias through the switch gates, and the output was still 5 mV from its final value 0.8 ns later (typical, sample 1, code 0 to −4). Codes are therefore never changed mid-run.
 - `delete all` clears the save list together with the stop conditions. Given before the first analysis, it dropped the emitter-current saves, and each `@q...[ie]` then read as the device's last value, a constant. The compression bench now clears stops only after the analysis has started, and its post fails when an emitter current carries no RF.
+
+## 6 Second cut of the trim bench
+
+### 6.1 Where the time goes
+
+The operating points were timed from the ngspice statistics of each run, as the total analysis time less the transient time. On the extracted layout they took 20.5 s of 291 s at typical (sample 1), 4.7 s of 292 s at slow_hot (sample 2) and 3.1 s of 301 s at fast_cold (sample 3). The rest is transient time, about 125 s for each simulated nanosecond with three ngspice processes and other work on the machine. A cheaper operating point therefore cannot give much, and the second cut simulates fewer and shorter transients.
+
+### 6.2 Steps
+
+The steps of one trim sample are given in the following table.
+
+| Step | Runs | Conditions | Settle | Read over | Read by |
+|---|---|---|---|---|---|
+| Offset search | 5, or 6 at the low rail | 27 C, 2.5 V, LO on, RF off | 0.09 ns | 6 LO periods (25 ps) | mean |
+| I/Q ratio at codes 8/8 | 1 | 27 C, 2.5 V, 4 GHz IF | 0.15 ns | 0.1 ns | fit |
+| Gain codes checked | 0 or 1 | 27 C, 2.5 V, 4 GHz IF | 0.15 ns | 0.1 ns | fit |
+| Before trim (printed) | 1 | corner, 1 GHz IF | 0.2 ns | 0.25 ns | fit |
+| After trim | 1 | corner, 1 GHz IF | 0.3 ns | 0.2 ns | fit |
+
+The successive approximation is unchanged. Its last trial reads one of the two codes left for each channel, and the other code was read by an earlier trial, so the better of the last two needs no further run except at code −16, which is never a trial. A channel's reading is taken from the run in which that channel had the code, whatever the other channel's code. The two DACs share only their bias and supply, and a change of 15 or 16 codes on one channel moved the other channel's offset by 0.035 mV at most (typical, sample 1, extracted layout), about 2 µV for each code. The earlier bench asked for both channels at the same pair of codes, and ran none, one and two more transients in the three samples of section 6.4.
+
+A run that repeats an earlier one is answered from the first, since the simulation is free of noise. The check of the gain codes repeats the ratio run whenever the codes stay at 8/8.
+
+### 6.3 Settle of the run after trim
+
+The run after trim was simulated for 1 ns on one sample of each process, and the figures were fitted over shorter settles and windows of the same transient. The change from the reading of the earlier bench (0.4 ns settle, 0.25 ns window) is given in the following table as imbalance I over Q in dB, lower gain in dB and larger offset in mV.
+
+| Settle, window | typical, sample 1 | slow_hot, sample 2 | fast_cold, sample 3 |
+|---|---|---|---|
+| 0.3 ns, 0.25 ns | +0.002 / −0.003 / −0.01 | +0.010 / −0.015 / +0.06 | +0.018 / −0.005 / −0.03 |
+| 0.3 ns, 0.2 ns | −0.002 / −0.001 / +0.01 | +0.007 / −0.018 / +0.09 | +0.021 / −0.006 / −0.03 |
+| 0.3 ns, 0.15 ns | −0.004 / −0.001 / +0.02 | +0.000 / −0.022 / +0.13 | +0.028 / −0.008 / −0.06 |
+| 0.25 ns, 0.2 ns | −0.016 / −0.003 / +0.10 | −0.008 / −0.029 / +0.20 | +0.037 / −0.020 / −0.18 |
+| 0.2 ns, 0.25 ns | −0.008 / −0.002 / +0.06 | +0.002 / −0.024 / +0.14 | +0.032 / −0.016 / −0.11 |
+
+The run after trim settles for 0.3 ns and fits over 0.2 ns. The offset search and the ratio run keep their timing. Against its reading at 0.115 ns, the offset read over six LO periods ending at 0.06 ns is off by up to 2.5 mV, and ending at 0.09 ns by up to 0.6 mV (samples 1 to 3 at 27 C and 2.5 V on the process of their corners, codes 0/0 and −16/+15, extracted layout). The ratio read over 0.1 ns windows ending between 0.19 and 0.49 ns moves by up to 0.12 dB (same samples, at their trimmed offset codes).
+
+### 6.4 Trimmed figures against the earlier bench
+
+Both benches were run on the extracted layouts of the drawn cells, one sample at a time, with the environment that signoff gives a command bench (header of the corner with the sample's seed, and the netlist of the cells written by signoff for conv). The codes and figures are given in the following table.
+
+| Corner, sample | Bench | Offset codes I/Q | Gain codes I/Q | Imbalance after | Offset after | Gain after | Imbalance before |
+|---|---|---|---|---|---|---|---|
+| typical, 1 | earlier | −4/+5 | 8/8 | 0.0168 dB | 1.548 mV | 9.416 dB | 0.0047 dB |
+| typical, 1 | this | −4/+5 | 8/8 | 0.0149 dB | 1.555 mV | 9.415 dB | 0.0047 dB |
+| slow_hot, 2 | earlier | +7/+5 | 7/9 | 0.0065 dB | 4.425 mV | 7.286 dB | 0.1677 dB |
+| slow_hot, 2 | this | +7/+5 | 7/9 | 0.0132 dB | 4.512 mV | 7.268 dB | 0.1677 dB |
+| fast_cold, 3 | earlier | +9/−2 | 8/8 | 0.0416 dB | 5.963 mV | 10.654 dB | 0.0677 dB |
+| fast_cold, 3 | this | +9/−2 | 8/8 | 0.0627 dB | 5.930 mV | 10.649 dB | 0.0677 dB |
+
+The codes are the same, and the figures after trim move by up to 0.021 dB and 0.09 mV. The figures before trim are the same, since their run is unchanged. The bench was also run by signoff sim at typical with two samples, which gave sample 1 the same codes and figures as the run by hand (232.1 s) and met every trim row (sample 2: offset codes +4/+6, gain codes 8/10, imbalance after 0.0276 dB, offset after 1.384 mV, 306.6 s).
+
+### 6.5 CPU time
+
+The ngspice time of each sample is given in the following table, from the same runs. The time for each simulated nanosecond varied between about 125 and 150 s with the load on the shared machine, so the simulated time is given as well. The conv run at typical (extracted layouts, signoff sim) took 150.5 s, run alongside the earlier bench.
+
+| Corner, sample | Earlier runs, ns | Earlier, s | This, runs, ns | This, s | This, conv runs |
+|---|---|---|---|---|---|
+| typical, 1 | 9, 2.175 | 290.7 | 8, 1.775 | 227.2 | 1.51 |
+| slow_hot, 2 | 10, 2.290 | 291.7 | 9, 2.025 | 242.4 | 1.61 |
+| fast_cold, 3 | 11, 2.405 | 300.6 | 8, 1.775 | 220.3 | 1.46 |
+
+A sample takes 17 to 27 % less CPU time, against the half that was aimed at, and simulates 1.78 to 2.03 ns. Most of that is the start of the LO, since every run starts it from an operating point and the kick decays over about 0.1 ns in the offset and 0.3 ns in the gain. Codes altered in a running transient are ruled out (section 5), and holding the emitter nodes at their LO-on level through the operating point made the offset settle more slowly (typical, sample 1). The step limit does not help either, since an offset run with a limit of 0.2 or 0.4 ps took 9 to 13 % longer than at 0.1 ps, with five times as many rejected steps (typical, sample 1).
