@@ -408,8 +408,8 @@ belong to the LO path are not yet made.
    * - T3
      - The RF match has little margin at slow_hot, and the datasheet quoted a study.
      - minor
-     - conv prints the reflection from the whole macro, and the own row rf_return holds it (W6). No retune was made, so slow_hot keeps 0.77 dB of margin.
-     - ``conv`` at every corner, row rf_return: −10.77 dB at slow_hot, the worst.
+     - conv prints the reflection from the whole macro, and the own row rf_return holds it (W6). A retune of the shunt inductor from 27 to 23 pH gave −20.6 dB at slow_hot and more gain there, but raised the untrimmed offset sigma at ss by 12 %, to 2.77 sigma of DAC reach, so it was not built (design note "Emitter node and front-end match", section 11).
+     - ``conv`` at every corner, row rf_return: −10.76 dB at slow_hot, the worst. The retune's runs: conv at three corners and the offset-coverage bench at ss with both inductors.
    * - T4
      - The pending list holds the plan's LO swing aim, which +3 dBm cannot reach.
      - minor

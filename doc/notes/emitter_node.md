@@ -317,3 +317,20 @@ The headroom of the built front end at the two corners that bound it is given in
 | Base swing, least and most of the four bases | 0.227 to 0.241 V | 0.290 to 0.311 V |
 
 The study holds its collectors at vdd − 0.55 V, while the macro's collectors sit at 1.764 V at slow_cold and 2.089 V at fast_hot, with vb_lo at 1.618 and 1.791 V (operating point of the dac bench with the LO idle, extracted aq_core, read once for this table). Adding that difference to the study's figure, the base rises about 80 mV above the macro's collector at the LO peak at slow_cold, far below forward conduction of the base-collector junction, so vb_lo needs to go no lower. The estimate assumes that the LO does not move the collectors' DC level. The quad tails keep at least 0.65 V of V_CE at both corners.
+
+## 11 Port return on the whole macro, and a retune not built
+
+On the whole macro the RF port is 32 to 44 ohm capacitive at every corner (conv, extracted layouts): 87.5 − j42.4 ohm at typical and 72.9 − j44.1 ohm at slow_hot with power-down, and 104.4 − j31.8 ohm at fast_cold in the sign-off run before it. The real part lies near the 100 ohm reference, so a smaller shunt inductor would cancel most of the reactance. Cutting xl_rf from 27 to 23 pH was run on conv and on the offset-coverage bench at ss, with the results below.
+
+| Run | 27 pH (built) | 23 pH |
+|---|---|---|
+| rf_return, typical | −12.76 dB | −31.07 dB |
+| rf_return, slow_hot | −10.76 dB | −20.64 dB |
+| rf_return, fast_hot | −15.15 dB | −18.38 dB |
+| Gain, typical | 9.291 dB | 9.396 dB |
+| Gain, slow_hot | 7.084 dB | 7.307 dB |
+| Gain, fast_hot | 8.766 dB | 8.687 dB |
+| Untrimmed offset sigma, ss, 40 samples | 16.91 mV | 18.99 mV |
+| DAC reach over sigma, ss | 3.11 | 2.77 |
+
+The gain and return columns come from conv. The 27 pH figures at typical and slow_hot are the runs of design note "Power-down and the safe wake", section 4, and at fast_hot the sign-off run before power-down. The 23 pH runs include power-down. The offset rows come from `make offset-coverage`'s bench at slow_cold with the same seeds on both inductors. The return improves at every corner, and the gain rises where the mismatch was worst, but the offset spread at ss grows by 12 %. The smaller inductor lowers the impedance between rfp and rfn at 240 GHz, through which LO current left at a mismatched quad's emitter node reaches the other quad (section 10.2, and doc/notes/offset_sources.md, section 8). The reach at ss then falls below 3 sigma. The 27 pH inductor was therefore kept. rf_return holds −10 dB with 0.76 dB of margin at slow_hot, and the coverage at ss keeps 3.11 sigma.
