@@ -9,6 +9,7 @@ fault.
 
 import math
 import os
+import re
 import resource
 import sys
 import time
@@ -23,22 +24,27 @@ from .ngspice import Session, SpiceError
 from .post import if_tones, ssb_gain_db
 from .stress import statements
 
-FLO, FIF  = 240e9, 1e9
-FRF       = FLO + FIF
-PRF_DBM   = -30.0
-STEP_DBM  = (-15.0, -9.0)
-CHANNELS  = model.CHANNELS
+FLO, FIF     = 240e9, 1e9
+FRF          = FLO + FIF
+PRF_DBM      = -30.0
+STEP_DBM     = (-9.0,)
+BASEBAND_DBM = (-30.0, -15.0, -9.0)
+CHANNELS     = model.CHANNELS
 
 # ------------------------------------------------------------------------------
 # Sweeps, fits and timing
 # ------------------------------------------------------------------------------
-# The small-signal step settles for 0.4 ns, since the gain drifts for about
-# 0.4 ns after the LO starts, and is fitted over 0.25 ns. A power step settles
-# within 0.05 ns, but its output carries the third and fifth IF harmonics of
-# the TIA and buffer. Those are fitted with the tone over 0.4 ns, which at
-# typical reads the gain within 0.03 dB of a whole IF period at -15 and -9 dBm.
-# The baseband steps have no LO, so they take a 2 ps step and a whole IF
-# period each.
+# The small-signal step settles for 0.3 ns and is fitted over 0.25 ns. At
+# typical and slow_hot the quads' IF current and the macro's gain then read
+# within 0.01 dB of a 0.4 ns settle, and a longer run wanders by as much. The
+# power step settles within 0.05 ns and is fitted over 0.4 ns. Its current
+# carries the third and fifth IF harmonics, which the fit leaves out, so the
+# reading moves by up to 0.06 dB with the part of the IF cycle that the window
+# spans. The step's RF phase is therefore advanced so that its window opens
+# 0.25 ns into an IF period of the unshifted drive. The quads' current is a
+# cubic in the drive to 3e-5 from -30 to -9 dBm, so the two steps fix its k3
+# and give the baseband's test current at -15 dBm. The baseband steps have no
+# LO, so they take a 10 ps step and a whole IF period each.
 
 AC_START        = 0.1e9
 AC_STOP         = 100e9
@@ -48,13 +54,14 @@ FIT_REACH       = 2.0
 FIT_TOLERANCE   = 0.1
 FIT_ORDERS      = ((0, 1), (0, 2), (1, 2), (0, 3), (1, 3), (2, 3), (2, 4))
 LO_HOLD_V       = 0.19
-SETTLE          = 0.4e-9
+SETTLE          = 0.3e-9
 WINDOW          = 0.25e-9
 STEP_SETTLE     = 0.1e-9
 STEP_WINDOW     = 0.4e-9
+STEP_OPENING    = 0.25e-9
 IF_HARMONICS    = (3, 5)
 TIME_STEP       = 0.1e-12
-BASEBAND_STEP   = 2e-12
+BASEBAND_STEP   = 10e-12
 BASEBAND_SETTLE = 0.3e-9
 BASEBAND_WINDOW = 1 / FIF
 
@@ -70,6 +77,7 @@ NOISE_INPUT   = {"i": "itip", "q": "itqp"}
 TEST_PAIRS    = {"i": ("itip", "itin"), "q": ("itqp", "itqn")}
 GAIN_SOURCES  = {"i": ("vgi3", "vgi2", "vgi1", "vgi0"), "q": ("vgq3", "vgq2", "vgq1", "vgq0")}
 OUTPUTS       = {"i": ("if_ip", "if_in"), "q": ("if_qp", "if_qn")}
+STEPPING      = re.compile(r"(?i)\b(gmin|source) stepping\b")
 
 QUADS_DECK = """model quads: front end, quads and TIAs, SSB conversion into the TIA inputs
 {header}
@@ -359,6 +367,68 @@ def core_nodesets(netlist):
     return "\n".join(core_devices.nodeset_lines({cell: netlist for cell in core_devices.PLACES}))
 
 
+def operating_levels(path, required=("c_ip", "c_qp", "if_ip", "if_qp")):
+    """{node: volts} from an ngspice print of every vector of an operating point, branch currents left out."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path} is missing")
+    levels = {}
+    for line in path.read_text().splitlines():
+        name, equals, value = line.partition("=")
+        name = name.strip().lower()
+        if not equals or not name or "#" in name or name.startswith("@"):
+            continue
+        if name.startswith("v(") and name.endswith(")"):
+            name = name[2:-1]
+        if name in levels:
+            raise MeasureError(f"{path}: {name} is printed twice")
+        levels[name] = measure.finite_number(value.strip(), f"{path}: {name}")
+    missing = [node for node in required if node not in levels]
+    if missing:
+        raise MeasureError(f"{path} lacks the levels of {', '.join(missing)}")
+    return levels
+
+
+def hint_lines(levels):
+    return "\n".join(f".nodeset v({node})={value:.10g}" for node, value in levels.items())
+
+
+def stepped(lines):
+    """Whether an analysis's output tells of gmin or source stepping."""
+    return any(STEPPING.search(line) for line in lines)
+
+
+def operating_hints(runs):
+    """.nodeset lines holding every node at the operating point that the session has just found."""
+    path = runs.folder / f"{runs.name}_op.txt"
+    runs.session.command(f"print all > {path}")
+    return hint_lines(operating_levels(path))
+
+
+def block_runs(folder, header, netlist, root, nodesets, opened):
+    """The blocks deck, loaded again with every node hinted where its operating point needs stepping.
+
+    At slow_hot the partial hints leave every analysis of this deck to
+    dynamic gmin stepping, 5.2 s an operating point against 0.5 s from the
+    full set. The full set costs 0.5 s against 0.2 s where the partial hints
+    converge directly, as at typical, so it is used only where the first
+    operating point stepped.
+    """
+    deck = BLOCK_DECK.format(header=header, netlist=netlist, root=root, nodesets=nodesets)
+    blocks = Runs(folder, "model_blocks", deck)
+    opened.append(blocks)
+    if not stepped(blocks.session.command("op")):
+        blocks.part("operating point")
+        return blocks
+    hints = operating_hints(blocks)
+    blocks.part("operating point")
+    blocks.close()
+    deck = BLOCK_DECK.format(header=header, netlist=netlist, root=root, nodesets=f"{nodesets}\n{hints}")
+    hinted = Runs(folder, "model_blocks_hinted", deck)
+    opened.append(hinted)
+    return hinted
+
+
 def process_seconds(session):
     """User and system CPU seconds that the session's ngspice process has used so far."""
     stat = Path(f"/proc/{session.process.pid}/stat")
@@ -504,16 +574,28 @@ def schedule(powers):
     return stops
 
 
-def stepped_transient(session, stops, sources, level, step=TIME_STEP):
+def opening_shift(stop, window, opening=STEP_OPENING, frequency=FIF):
+    """Phase advance in degrees that gives a window before `stop` the IF phase of one opening at `opening`."""
+    if not 0 < window <= stop:
+        raise MeasureError(f"a window of {window:g} s does not fit before {stop:g} s")
+    return float((360 * frequency * (opening - (stop - window))) % 360)
+
+
+def stepped_transient(session, stops, sources, level, step=TIME_STEP, shifts=None):
     """One transient through every stop, each step's drive altered in place before it resumes.
 
-    sources maps a source to its phase in degrees, and level(power) gives the
-    peak of each source for a step.
+    sources maps a source to its frequency and phase in degrees, level(power)
+    gives the peak of each source for a step, and shifts, one for each step,
+    add to the phase of every source from that step on.
     """
+    shifts = shifts or [0.0] * len(stops)
+    if len(shifts) != len(stops):
+        raise MeasureError(f"{len(shifts)} phase shifts for {len(stops)} steps")
     for index, (prf_dbm, stop, _) in enumerate(stops):
         if index:
             for source, (frequency, phase) in sources.items():
-                session.command(f"alter @{source}[sin] = [ 0 {level(prf_dbm):.6g} {frequency:g} 0 0 {phase:g} ]")
+                shifted = (phase + shifts[index]) % 360
+                session.command(f"alter @{source}[sin] = [ 0 {level(prf_dbm):.6g} {frequency:g} 0 0 {shifted:g} ]")
             # delete all also clears the save list, so it is given only once the transient runs
             session.command("delete all")
         session.command(f"stop when time > {stop:g}")
@@ -521,13 +603,18 @@ def stepped_transient(session, stops, sources, level, step=TIME_STEP):
 
 
 def quad_runs(runs, netlist):
-    """Quad IF currents into the TIA inputs at -30 dBm and each power of STEP_DBM, from the quads deck."""
+    """Quad IF currents into the TIA inputs at -30 dBm and each power of STEP_DBM, from the quads deck.
+
+    Each power step's RF phase is advanced so that its window opens at
+    STEP_OPENING in the IF cycle.
+    """
     session = runs.session
     saves, lets = current_lines(core_devices.switches(netlist), "xcore")
     session.command(saves)
     stops = schedule((PRF_DBM, *STEP_DBM))
     sources = {"vrfp": (FRF, 0), "vrfn": (FRF, 180)}
-    stepped_transient(session, stops, sources, lambda prf_dbm: 0.5 * model.drive(prf_dbm))
+    shifts = [0.0] + [opening_shift(stop, window) for _, stop, window in stops[1:]]
+    stepped_transient(session, stops, sources, lambda prf_dbm: 0.5 * model.drive(prf_dbm), shifts=shifts)
     runs.part("quads")
     for line in lets:
         session.command(line)
@@ -571,7 +658,22 @@ def baseband_runs(runs, currents):
     session.command("let vq = v(if_qp) - v(if_qn)")
     session.command("set wr_singlescale")
     data = runs.columns("model_baseband", "vi vq", 3)
-    return fit_outputs(data, stops, harmonics=True)
+    return fit_outputs(data, stops, lo_idle=True)
+
+
+def baseband_peaks(quads, powers=BASEBAND_DBM):
+    """Test currents of the baseband run, the quads' mean IF current at each power from their cubic.
+
+    The quads' own steps fix the cubic exactly, so at those powers the peak is
+    the current that the quads carried.
+    """
+    drives = [model.drive(step.prf_dbm) for step in quads]
+    means = [float(np.mean([abs(value) for value in step.currents.values()])) for step in quads]
+    gain, k3 = compression_fit(drives, means)
+    peaks = [gain * model.drive(power) * (1 - k3 * model.drive(power) ** 2) for power in powers]
+    if min(peaks) <= 0:
+        raise MeasureError(f"the quads' cubic gives no current at {min(powers):g} to {max(powers):g} dBm")
+    return peaks
 
 
 def checked_end(time, stops):
@@ -579,17 +681,23 @@ def checked_end(time, stops):
         raise MeasureError(f"the transient ends at {time[-1]:g} s, before its last step ends at {stops[-1][1]:g} s")
 
 
-def fit_outputs(data, stops, harmonics=False):
+def fit_outputs(data, stops, lo_idle=False):
     """Output tones and levels at the IF over the window before each step's stop, from (time, v_i, v_q).
 
-    Steps after the first, or every step with harmonics set, are fitted with
-    the odd IF harmonics as well.
+    With the LO on, steps after the first are fitted with the odd IF
+    harmonics as well. With the LO idle every step is fitted with DC, the IF
+    and its odd harmonics alone, since no LO tone is present and on the
+    baseband's 10 ps grid each would alias to 19 to 41 GHz.
     """
     time = data[:, 0]
     checked_end(time, stops)
+    harmonics = tuple(order * FIF for order in IF_HARMONICS)
     steps = []
     for index, (level, stop, window) in enumerate(stops):
-        tones = if_tones(FIF, FLO) + (tuple(order * FIF for order in IF_HARMONICS) if index or harmonics else ())
+        if lo_idle:
+            tones = (FIF, *harmonics)
+        else:
+            tones = if_tones(FIF, FLO) + (harmonics if index else ())
         outputs, levels = {}, {}
         for column, channel in enumerate(CHANNELS):
             fit = measure.fit_tones(time, data[:, 1 + column], tones, stop - window, stop)
@@ -727,16 +835,19 @@ def dac_step(offsets):
 def dac_only():
     """The model's offset table from its block run, and its DAC step, with nothing else run."""
     folder, header, netlist, _, _ = environment()
-    blocks = Runs(folder, "model_blocks", BLOCK_DECK.format(header=header, netlist=netlist, root=Path.cwd(),
-                                                             nodesets=core_nodesets(netlist)))
+    opened = []
     try:
+        blocks = block_runs(folder, header, netlist, Path.cwd(), core_nodesets(netlist), opened)
         offsets = offset_runs(blocks)
     except (SpiceError, MeasureError) as failure:
         sys.exit(f"model DAC bench failed: {failure}")
     finally:
-        blocks.close()
+        for runs in opened:
+            runs.close()
     worst, step = dac_step(offsets)
     print(f"dac_lsb_mv = {step:.4f}    # model, larger is {worst.upper()}")
+    children = resource.getrusage(resource.RUSAGE_CHILDREN)
+    print(f"# ngspice CPU {children.ru_utime + children.ru_stime:.1f} s in all (rusage)")
 
 
 def main():
@@ -757,13 +868,10 @@ def main():
         quads = quad_runs(front, netlist)
         front.close()
 
-        blocks = Runs(folder, "model_blocks", BLOCK_DECK.format(header=header, netlist=netlist, root=root,
-                                                                 nodesets=nodesets))
-        opened.append(blocks)
+        blocks = block_runs(folder, header, netlist, root, nodesets, opened)
         sweeps, codes = transimpedance_runs(blocks, vdd)
         offsets = offset_runs(blocks)
-        peaks = [float(np.mean([abs(value) for value in step.currents.values()])) for step in quads]
-        baseband = baseband_runs(blocks, peaks)
+        baseband = baseband_runs(blocks, baseband_peaks(quads))
         blocks.close()
         fits = {channel: fit_transimpedance(*sweeps[channel]) for channel in CHANNELS}
 

@@ -485,13 +485,13 @@ that corner on the extracted layouts. The runs are listed below.
      - .noise at 1 GHz, RF source resistors taken out
      - the same, each quad parked in one switching state
    * - g, φ
-     - transient, RF at −30 dBm: 1 GHz tone of the quads' differential collector current, fitted over 0.25 ns after 0.4 ns
+     - transient, RF at −30 dBm: 1 GHz tone of the quads' differential collector current, fitted over 0.25 ns after 0.3 ns
      - front end, quads, TIAs and DACs without the buffers, LO at +3 dBm
    * - k3 of the quads, k3q
-     - the same transient, resumed at −15 and −9 dBm, each collector current fitted over 0.4 ns; one k3q from the sum of the I and Q amplitudes
+     - the same transient, resumed at −9 dBm, the collector current fitted over 0.4 ns at a fixed point of the IF cycle; one k3q from the sum of the I and Q amplitudes
      - the same
    * - k3 of the TIA and buffer, k3b
-     - transient with 1 GHz test currents at the TIA inputs of the quads' three peak currents, each read over one IF period with the 3rd and 5th IF harmonics
+     - transient with 1 GHz test currents at the TIA inputs of the quads' peak currents at −30, −15 and −9 dBm (−15 dBm from their cubic), each read over one IF period with the 3rd and 5th IF harmonics
      - every block, LO and RF ports idle through 50 ohm
 
 The quads' conversion is read from the collector currents of their switches
@@ -499,7 +499,7 @@ in a transient of the front end, the quads and the real TIA inputs, without
 the buffers. The model's k3 is k3q + k3b·g², which is the third-order term of
 the quads' compression followed by the baseband's, with g the mean of I and
 Q. At typical the quads give 0.138 and the TIA and buffer 0.738 per V². The
-whole macro runs once more at −30 dBm (0.65 ns) to give the transistors'
+whole macro runs once more at −30 dBm (0.55 ns) to give the transistors'
 conversion gain, and nothing of it enters the model, so model_agreement tests
 a prediction (design note "Model parameters from block runs of their own").
 

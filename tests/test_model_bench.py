@@ -179,9 +179,9 @@ def test_steps_give_known_tones_and_short_data_fails():
 def test_schedule_settles_the_first_step_longer():
     stops = model_bench.schedule((-30.0, -15.0, -9.0))
     assert [power for power, _, _ in stops] == [-30.0, -15.0, -9.0]
-    assert stops[0][1] == pytest.approx(0.65e-9)
-    assert stops[1][1] == pytest.approx(1.15e-9)
-    assert stops[2][1] == pytest.approx(1.65e-9)
+    assert stops[0][1] == pytest.approx(0.55e-9)
+    assert stops[1][1] == pytest.approx(1.05e-9)
+    assert stops[2][1] == pytest.approx(1.55e-9)
     assert stops[0][2] == pytest.approx(0.25e-9) and stops[2][2] == pytest.approx(0.4e-9)
 
 
@@ -203,6 +203,32 @@ def test_stepped_transient_alters_each_source_with_its_phase():
     assert session.lines[2] == "alter @itip[sin] = [ 0 0.0002 1e+09 0 0 0 ]"
     assert session.lines[3] == "alter @itin[sin] = [ 0 0.0002 1e+09 0 0 180 ]"
     assert session.lines[4:] == ["delete all", "stop when time > 2e-09", "resume"]
+
+
+def test_stepped_transient_adds_each_step_shift_to_the_phase():
+    session = Recorder()
+    stops = [(-30.0, 0.55e-9, 0.25e-9), (-9.0, 1.05e-9, 0.4e-9)]
+    model_bench.stepped_transient(session, stops, {"vrfp": (241e9, 0), "vrfn": (241e9, 180)}, lambda power: 0.1,
+                                  shifts=[0.0, 216.0])
+    assert session.lines[2] == "alter @vrfp[sin] = [ 0 0.1 2.41e+11 0 0 216 ]"
+    assert session.lines[3] == "alter @vrfn[sin] = [ 0 0.1 2.41e+11 0 0 36 ]"
+    with pytest.raises(MeasureError, match="2 phase shifts for 3 steps"):
+        model_bench.stepped_transient(Recorder(), stops + [(-5.0, 2e-9, 0.4e-9)], {}, None, shifts=[0.0, 1.0])
+
+
+def test_opening_shift_moves_the_window_to_the_reference_phase():
+    # a window opening 0.4 ns before the reference point needs the IF 144 degrees ahead
+    assert model_bench.opening_shift(1.05e-9, 0.4e-9) == pytest.approx(216.0)
+    assert model_bench.opening_shift(1.65e-9, 0.4e-9) == pytest.approx(0.0, abs=1e-9)
+    assert model_bench.opening_shift(0.75e-9, 0.4e-9) == pytest.approx(324.0)
+    # the shifted IF at the window's opening has the phase that it has at 0.25 ns unshifted
+    shift = math.radians(model_bench.opening_shift(1.05e-9, 0.4e-9))
+    assert math.cos(2 * math.pi * 1e9 * 0.65e-9 + shift) == pytest.approx(math.cos(2 * math.pi * 1e9 * 0.25e-9))
+    assert math.sin(2 * math.pi * 1e9 * 0.65e-9 + shift) == pytest.approx(math.sin(2 * math.pi * 1e9 * 0.25e-9))
+    with pytest.raises(MeasureError, match="does not fit"):
+        model_bench.opening_shift(0.3e-9, 0.4e-9)
+    with pytest.raises(MeasureError, match="does not fit"):
+        model_bench.opening_shift(1e-9, 0.0)
 
 
 # ------------------------------------------------------------------------------
@@ -451,6 +477,112 @@ def test_power_steps_fit_the_odd_if_harmonics():
     first, second = model_bench.fit_outputs(data, [(-30.0, 0.65e-9, 0.25e-9), (-15.0, 1.05e-9, 0.4e-9)])
     assert abs(second.outputs["i"]) == pytest.approx(0.2, rel=1e-6)
     assert abs(abs(first.outputs["i"]) / 0.2 - 1) > 1e-3
+
+
+def test_idle_lo_fit_reads_a_coarse_grid():
+    # the baseband run's 10 ps grid
+    time = np.arange(0, 1.3e-9 + 5e-12, 10e-12)
+    wave = 1.5e-3 + 0.2 * np.cos(2 * np.pi * 1e9 * time + 0.7) + 0.008 * np.cos(2 * np.pi * 3e9 * time + 0.2)
+    data = np.column_stack((time, wave, -wave))
+    step, = model_bench.fit_outputs(data, [(1e-3, 1.3e-9, 1e-9)], lo_idle=True)
+    assert abs(step.outputs["i"]) == pytest.approx(0.2, rel=1e-9)
+    assert np.angle(step.outputs["i"]) == pytest.approx(0.7, abs=1e-9)
+    assert np.angle(step.outputs["q"]) == pytest.approx(0.7 - math.pi, abs=1e-9)
+    assert step.levels["i"] == pytest.approx(1.5e-3, rel=1e-9) and step.levels["q"] == pytest.approx(-1.5e-3, rel=1e-9)
+    with pytest.raises(MeasureError, match="before its last step"):
+        model_bench.fit_outputs(data[:-20], [(1e-3, 1.3e-9, 1e-9)], lo_idle=True)
+
+
+def quad_steps(powers, gain=5.5e-3, k3=0.14):
+    steps = []
+    for power in powers:
+        a = model.drive(power)
+        current = gain * a * (1 - k3 * a ** 2)
+        steps.append(model_bench.Step(power, 0.0, {}, {"i": current * 1.01 * 1j, "q": -current * 0.99}, {}))
+    return steps
+
+
+def test_baseband_peaks_follow_the_quads_cubic():
+    peaks = model_bench.baseband_peaks(quad_steps((-30.0, -9.0)))
+    expected = [5.5e-3 * model.drive(power) * (1 - 0.14 * model.drive(power) ** 2) for power in (-30.0, -15.0, -9.0)]
+    assert peaks == pytest.approx(expected, rel=1e-9)
+    # the two measured steps come back exactly, the middle one lies on the cubic
+    assert peaks[0] == pytest.approx(abs(np.mean([1.01, 0.99])) * expected[0], rel=1e-12)
+    with pytest.raises(MeasureError, match="two or more distinct drives"):
+        model_bench.baseband_peaks(quad_steps((-30.0,)))
+    with pytest.raises(MeasureError, match="no current"):
+        model_bench.baseband_peaks(quad_steps((-30.0, -9.0), k3=5.0), powers=(-30.0, 0.0))
+
+
+# ------------------------------------------------------------------------------
+# Operating-point hints
+# ------------------------------------------------------------------------------
+
+OPERATING_POINT = """b_ip = 1.6110231971e+00
+c_ip = 1.9500000000e+00
+c_qp = 1.9400000000e+00
+if_ip = 9.7000000000e-01
+if_qp = -9.6000000000e-01
+vsup#branch = -2.3000000000e-02
+xcore.x76.t = 3.2000000000e+00
+"""
+
+
+def test_operating_levels_keep_nodes_and_drop_branches(tmp_path):
+    (tmp_path / "op.txt").write_text(OPERATING_POINT)
+    levels = model_bench.operating_levels(tmp_path / "op.txt")
+    assert levels == {"b_ip": 1.6110231971, "c_ip": 1.95, "c_qp": 1.94, "if_ip": 0.97, "if_qp": -0.96,
+                      "xcore.x76.t": 3.2}
+    lines = model_bench.hint_lines(levels).splitlines()
+    assert lines[1] == ".nodeset v(c_ip)=1.95" and lines[4] == ".nodeset v(if_qp)=-0.96"
+    assert len(lines) == 6
+
+
+@pytest.mark.parametrize("text, message", [
+    (OPERATING_POINT.replace("if_qp", "if_xx"), "lacks the levels of if_qp"),
+    (OPERATING_POINT.replace("9.7000000000e-01", "9.7?0e-01"), "not a number"),
+    (OPERATING_POINT.replace("9.7000000000e-01", "nan"), "not finite"),
+    (OPERATING_POINT + "c_ip = 1.9\n", "twice"),
+    ("", "lacks"),
+])
+def test_bad_operating_points_fail(tmp_path, text, message):
+    (tmp_path / "op.txt").write_text(text)
+    with pytest.raises(MeasureError, match=message):
+        model_bench.operating_levels(tmp_path / "op.txt")
+
+
+def test_missing_operating_point_fails(tmp_path):
+    with pytest.raises(MeasureError, match="missing"):
+        model_bench.operating_levels(tmp_path / "absent.txt")
+
+
+class Printer:
+    """Answers op and print with a fixed operating point."""
+
+    def __init__(self, text):
+        self.text, self.lines = text, []
+
+    def command(self, line):
+        self.lines.append(line)
+        if line.startswith("print all > "):
+            Path(line.split("> ", 1)[1]).write_text(self.text)
+        return []
+
+
+def test_operating_hints_come_from_the_sessions_own_point(tmp_path):
+    runs = Runs(tmp_path, Printer(OPERATING_POINT))
+    hints = model_bench.operating_hints(runs)
+    assert runs.session.lines == [f"print all > {tmp_path / 'standin_op.txt'}"]
+    assert ".nodeset v(if_ip)=0.97" in hints.splitlines()
+    with pytest.raises(MeasureError, match="lacks"):
+        model_bench.operating_hints(Runs(tmp_path, Printer("")))
+
+
+def test_stepping_is_read_from_the_analysis_output():
+    assert model_bench.stepped(["Using SPARSE 1.3 as Direct Linear Solver\n", "Note: Starting dynamic gmin stepping\n"])
+    assert model_bench.stepped(["Note: Starting source stepping\n"])
+    assert not model_bench.stepped(["Using SPARSE 1.3 as Direct Linear Solver\n", "No. of Data Rows : 1\n"])
+    assert not model_bench.stepped([])
 
 
 def test_nodesets_name_every_drawn_npn(tmp_path):
