@@ -58,7 +58,7 @@ The settle was chosen from runs held at −30 dBm, 1.25 ns of the quads and the 
 
 The reading at 0.3 ns is within 0.01 dB of that at 0.4 ns, and the reading later in the run wanders by up to 0.02 dB, so the 0.4 ns settle was no closer to a final value.
 
-The earlier bench (commit 20d027e) and this one were run with `signoff sim signoff/atavist_quad.toml model` at typical and slow_hot, on the capacitance extractions of aq_core, aq_tia and aq_buffer and the merged extraction of aq_offset_dac, with aq_match and aq_bias on their schematics. Both ran ngspice 45 with one thread on the shared 8-core machine, where the same run varies by about 10 % in CPU time. The printed figures are given below.
+The earlier bench (commit 20d027e) and this one were run with `signoff sim signoff/atavist_quad.toml model` at typical and slow_hot (slow_hot through a copy of the configuration under another name, so that both corners could run at once), on the capacitance extractions of aq_core, aq_tia and aq_buffer and the merged extraction of aq_offset_dac, with aq_match and aq_bias on their schematics. Both ran ngspice 45 with one thread on the shared 8-core machine, where the same run varies by about 10 % in CPU time. The printed figures are given below.
 
 | Figure | typical, earlier | typical, now | slow_hot, earlier | slow_hot, now |
 |---|---|---|---|---|
@@ -92,4 +92,21 @@ The ngspice CPU time of each part, as the bench prints it, is given in the follo
 | macro | 83.4 | 67.0 | 91.7 | 78.7 |
 | all (rusage) | 297.9 | 198.6 | 537.2 | 230.8 |
 
-The bench costs 33 % less at typical and 57 % less at slow_hot, 49 % over the two. The model_dac bench (`--dac`) took 3.1 s before and 3.6 s now at typical, and 30.2 s before and 10.3 s now at slow_hot, with the same DAC step.
+The bench costs 33 % less at typical and 57 % less at slow_hot. The model_dac bench (`--dac`), run on the same decks outside signoff, took 3.1 s before and 3.6 s now at typical, and 30.2 s before and 10.3 s now at slow_hot, with the same DAC step, and it still reads 7.34 mV at typical with tests/faults/dac_unit_doubled.patch applied.
+
+The other three corners were run in the same way, the earlier bench on the header and netlists that signoff wrote for the new one. Their figures and CPU times are given below, earlier / now.
+
+| Figure | slow_cold | fast_cold | fast_hot |
+|---|---|---|---|
+| gain_error_db | 0.0185 / 0.0233 | 0.0047 / 0.0116 | 0.0167 / 0.0253 |
+| model_gain_i_db | 9.3465 / 9.3465 | 10.9103 / 10.9159 | 8.7999 / 8.8034 |
+| model_gain_q_db | 9.3298 / 9.3234 | 10.8681 / 10.8645 | 8.7696 / 8.7694 |
+| transistor_gain_i_db | 9.3440 / 9.3468 | 10.9150 / 10.9263 | 8.7958 / 8.8023 |
+| transistor_gain_q_db | 9.3113 / 9.3001 | 10.8651 / 10.8529 | 8.7529 / 8.7442 |
+| model_bw_ghz | 14.071 / 14.071 | 18.422 / 18.422 | 15.976 / 15.976 |
+| model_p1db_dbm | −7.129 / −7.109 | −10.177 / −10.187 | −8.567 / −8.587 |
+| nf_ssb_db | 13.201 / 13.206 | 11.068 / 11.071 | 13.462 / 13.462 |
+| dac_lsb_mv | 3.6284 / 3.6284 | 3.8975 / 3.8975 | 3.8259 / 3.8259 |
+| ngspice CPU, s | 362.2 / 260.2 | 341.6 / 239.4 | 318.9 / 212.5 |
+
+P1dB moves by up to 0.02 dB at these corners. The quads' k3 rests on a compression of about 0.1 dB at −9 dBm, so a change of 0.005 dB in the −30 dBm reading after the shorter settle moves it by about 5 %. Over the five corners the bench took 1,857.8 s before and 1,141.5 s now, 39 % less.
