@@ -269,7 +269,7 @@ built design come from the runs named in each note.
      - On eight new mismatch draws the offset trim missed 10 mV in 5 of 24 runs (13.9 to 34.9 mV), because the DAC reached only 1.81 sigma (tt) and 1.32 sigma (ss) of the untrimmed offset.
      - blocking
      - The offset was taken apart by source (doc/notes/offset_sources.md). Quad tails from 4 to 2.5 mA, the LO networks retuned, the PTAT core at a current ratio of 8, and a DAC unit a third from iref and two thirds from the PTAT core over rppd and rsil, so that the step tracks Z_T over the corners (doc/notes/dac_reach.md, section 5).
-     - ``make offset-coverage``: reach over sigma 3.84 (tt), 3.23 (ss) and 3.84 (ff), and 3.33 on a second draw at ss (doc/notes/offset_coverage.md, section 6). ``trim`` on eight samples of a second draw at typical, slow_cold and slow_hot: at most 7.17 mV after trim, no code saturated (doc/notes/quad_offset.md, section 7). offset_after_trim at every corner in CI.
+     - ``make offset-coverage``: reach over sigma 3.84 (tt), 3.23 (ss) and 3.84 (ff), and 3.33 on a second draw at ss (doc/notes/offset_coverage.md, section 6), then 3.64, 3.11 and 3.51 on the design with all four extractions and power-down. ``trim`` on eight samples of a second draw at typical, slow_cold and slow_hot: at most 7.17 mV after trim, no code saturated (doc/notes/quad_offset.md, section 7). offset_after_trim at every corner in CI.
    * - W2
      - Z_T had been cut from 483 to 267 ohm for the offset, which left 8.22 dB at typical, 5.78 dB at slow_hot and 2.83 dB at slow_rc_bcs.
      - major

@@ -74,4 +74,14 @@ The gain is conv's gain_db at typical on the same netlist. The buffer of attempt
 
 The built design was also run on a second draw (`--seed 2`) at ss, the process with the least margin. Its 80 channels give a sigma of 16.30 mV about zero, a mean of +4.66 mV and a largest offset of +50.8 mV, all inside the 54.2 mV reach of the first draw, so the reach over sigma is 3.33 on that draw. The reach itself is read only on the first four samples of the first draw. The first draw's 3.23 is therefore not the luck of one set of seeds.
 
+The target was run again on the design as it now stands, with the TIA, DAC and buffer drawn (all four extractions, the DAC's reduced netlist) and with power-down, whose devices come first in the netlist, so every sample draws anew. The results are given below (offset_coverage of studies/offset.toml, 40 samples a process, the same seeds, run one process at a time).
+
+| Process | Sigma | Mean | Largest | Reach, least of 8 channels | Reach over sigma |
+|---|---|---|---|---|---|
+| tt | 14.73 mV | +3.96 mV | −39.48 mV | 53.56 mV | 3.64 |
+| ss | 16.91 mV | +3.43 mV | −43.13 mV | 52.65 mV | 3.11 |
+| ff | 15.55 mV | +4.49 mV | +40.84 mV | 54.64 mV | 3.51 |
+
+Every process keeps more than 3 sigma. The reach is 1 to 2 mV less than on the schematic baseband. tables/spreads.json and the EVM of the datasheet, section 8.2, still come from the run of the table above, which was not repeated.
+
 With a sigma of 16.8 mV and a reach of 54.2 mV on ss, a channel must lie 3.2 sigma out to pass the reach, about one in 700. The offset after trim over temperature with the codes held is judged by offset_after_trim at every corner and by the trim bench on a second draw (doc/notes/quad_offset.md, section 7).
