@@ -17,6 +17,8 @@ Every parameter now comes from a block run that is not the run against which the
 
 With the quads giving i = g a (1 − k3q a²) and the baseband giving v = Z i (1 − k3b i²), the output is v = Z g a (1 − (k3q + k3b g²) a²) to third order, so the model's single k3 is k3q + k3b g², with g the mean of I and Q. At typical the quads give 0.138 /V² and the TIA and buffer 0.738 /V², so the baseband sets most of the compression.
 
+The quads and blocks decks run their blocks from vdd, without aq_power. The header's drop (17 mV at typical, 24 mV at slow_hot) is therefore left out of the model's parameters and appears only in the macro run, where it moved the gain by 0.006 dB at typical and 0.011 dB at slow_hot (design note "Power-down and the safe wake", section 4), well inside model_agreement.
+
 ## 3 Results
 
 The model against the transistor benches of the same sign-off run (`make signoff`, extracted layouts) is given below. The gain is judged against the bench's own whole-macro run, and the bandwidth and P1dB against ifbw and p1db.
