@@ -4,11 +4,14 @@
 """Run by signoff as a command bench, once for each corner and sample.
 
 The codes are found at 27 C and 2.5 V on the corner's process and held for
-the measurement at the corner's own temperature and supply. One ngspice
-process serves the whole sample.
+the measurement at the corner's own temperature and supply. Corners that
+share a process find the same codes, so the first run of a sample to reach
+the trim stores it under build/trim_shared and the others take it from there.
 """
 
+import hashlib
 import os
+import subprocess
 import sys
 import time
 from pathlib import Path
@@ -17,6 +20,7 @@ from . import core_devices, measure, trim
 from .measure import MeasureError
 from .ngspice import Session, SpiceError
 from .post import if_tones, ssb_gain_db
+from .trim_shared import StoreError, TrimStore, trim_key
 
 TRIM_VDD, TRIM_TEMP = 2.5, 27.0
 FIF, FLO = 1e9, 240e9
@@ -44,6 +48,33 @@ BEFORE_SETTLE  = 0.2e-9
 BEFORE_WINDOW  = 0.25e-9
 AFTER_SETTLE   = 0.3e-9
 AFTER_WINDOW   = 0.2e-9
+
+# ------------------------------------------------------------------------------
+# Version of the trim procedure
+# ------------------------------------------------------------------------------
+# Raise REVISION when the steps change. The timings, the simulator release and
+# the source of every file that takes part in the trim are in the version too,
+# so a stored trim from an older bench is never reused.
+
+REVISION = 1
+TRIM_SOURCES = ("atavist/trim.py", "atavist/trim_bench.py", "atavist/measure.py", "atavist/post.py",
+                "atavist/ngspice.py", "atavist/core_devices.py", "benches/macro_fixture.sp")
+
+
+def trim_version(root=None):
+    root = Path(root or Path(__file__).resolve().parent.parent)
+    sources = hashlib.sha256()
+    for name in TRIM_SOURCES:
+        sources.update((root / name).read_bytes())
+    timings = (TRIM_VDD, TRIM_TEMP, FLO, PRF_DBM, OFFSET_SETTLE, OFFSET_WINDOW, RATIO_IF, RATIO_SETTLE,
+               RATIO_WINDOW)
+    simulator = subprocess.run(["ngspice", "-v"], capture_output=True, text=True).stdout
+    release = next((line.strip("* ") for line in simulator.splitlines() if "ngspice-" in line), None)
+    if release is None:
+        raise MeasureError("ngspice -v gives no release")
+    return (f"trim {REVISION}, timings {' '.join(f'{value:g}' for value in timings)}, "
+            f"sources {sources.hexdigest()[:16]}, {release}")
+
 
 # devices whose mismatch draw must stay the same through every step of a sample,
 # by their schematic names; an extracted core numbers them (mismatch_probes)
@@ -81,6 +112,7 @@ class Sample:
         self.probes = probes
         self.draw = None
         self.checks = 0
+        self.adopted_checks = None
         self.runs = 0
         self.simulated = 0.0
         self.known = {}
@@ -103,9 +135,15 @@ class Sample:
         draw = tuple(found[probe] for probe in self.probes)
         if self.draw is None:
             self.draw = draw
+        elif draw != self.draw and self.checks == self.adopted_checks:
+            raise MeasureError(f"the mismatch draw {draw} is not the draw {self.draw} of the shared trim")
         elif draw != self.draw:
             raise MeasureError(f"the mismatch draw changed within the sample: {self.draw} became {draw}")
         self.checks += 1
+
+    def adopt(self, draw, checks):
+        """Go on from a trim found by another run, whose draw this sample must have."""
+        self.draw, self.checks, self.adopted_checks = tuple(draw), checks, checks
 
     def transient(self, stop):
         self.session.command("save v(if_ip) v(if_in) v(if_qp) v(if_qn)")
@@ -157,37 +195,73 @@ class Sample:
         return dict(gains_db), dict(offsets_v)
 
 
-def run_sample(sample, corner_vdd, corner_temp):
+def find_trim(sample, corner):
+    """Offset codes with RF off and LO on, then gain codes from the I/Q ratio, all at 27 C and 2.5 V."""
     centre = {"i": trim.GAIN_CENTRE, "q": trim.GAIN_CENTRE}
-    zero = {"i": 0, "q": 0}
 
     def ratio(offsets, gains):
         gains_db, _ = sample.conversion(offsets, gains, TRIM_VDD, TRIM_TEMP, fif=RATIO_IF, settle=RATIO_SETTLE,
                                         window=RATIO_WINDOW)
         return gains_db["i"] - gains_db["q"]
 
-    # offset codes with RF off and LO on, then gain codes from the I/Q ratio
     trimmed = trim.trim_pair(lambda codes: sample.offsets(codes, TRIM_VDD, TRIM_TEMP, centre), ratio)
-    found, gains = trimmed.offset, trimmed.gain_codes
-    untrimmed = found.history[0][1]
+    found = trimmed.offset
+    return {
+        "corner": corner, "draw": list(sample.draw), "draw_checks": sample.checks, "runs": sample.runs,
+        "simulated_ns": sample.simulated * 1e9,
+        "untrimmed_mv": {channel: value * 1e3 for channel, value in found.history[0][1].items()},
+        "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": trimmed.ratio_db,
+        "checked_db": trimmed.checked_db, "gain_codes": trimmed.gain_codes,
+    }
 
-    # held codes at the corner
+
+TRIM_FIELDS = {"corner": str, "draw": list, "draw_checks": int, "runs": int, "simulated_ns": float,
+               "untrimmed_mv": float, "offset_codes": int, "saturated": bool, "ratio_db": float,
+               "checked_db": float, "gain_codes": int}
+PER_CHANNEL = ("untrimmed_mv", "offset_codes", "saturated", "gain_codes")
+
+
+def check_trim(stored):
+    """Refuse a stored trim that lacks a field or holds one of the wrong type."""
+
+    def fits(value, kind):
+        if kind is float:
+            return isinstance(value, (int, float)) and not isinstance(value, bool)
+        if kind is int:
+            return isinstance(value, int) and not isinstance(value, bool)
+        return isinstance(value, kind)
+
+    for name, kind in TRIM_FIELDS.items():
+        value = stored.get(name)
+        if name in PER_CHANNEL:
+            good = isinstance(value, dict) and set(value) == set(trim.CHANNELS) and all(
+                fits(item, kind) for item in value.values())
+        elif name == "draw":
+            good = isinstance(value, list) and len(value) == len(MISMATCH_PROBES) and all(
+                fits(item, float) for item in value)
+        else:
+            good = fits(value, kind)
+        if not good:
+            raise StoreError(f"the stored trim has no valid {name} ({value!r})")
+
+
+def judge(sample, trimmed, corner_vdd, corner_temp):
+    """Before-trim and after-trim runs at the corner, the codes held from the trim."""
+    centre = {"i": trim.GAIN_CENTRE, "q": trim.GAIN_CENTRE}
+    zero = {"i": 0, "q": 0}
     before_db, before_v = sample.conversion(zero, centre, corner_vdd, corner_temp, settle=BEFORE_SETTLE,
                                             window=BEFORE_WINDOW)
     phase_before = sample.phase_deg
-    after_db, after_v = sample.conversion(found.codes, gains, corner_vdd, corner_temp)
+    after_db, after_v = sample.conversion(trimmed["offset_codes"], trimmed["gain_codes"], corner_vdd, corner_temp)
     return {
-        "draw_checks": sample.checks, "simulated_ns": sample.simulated * 1e9, "runs": sample.runs,
-        "untrimmed_mv": {channel: value * 1e3 for channel, value in untrimmed.items()},
-        "offset_codes": found.codes, "saturated": found.saturated, "ratio_db": trimmed.ratio_db,
-        "checked_db": trimmed.checked_db,
-        "gain_codes": gains, "before_db": before_db, "before_mv": {c: v * 1e3 for c, v in before_v.items()},
+        **trimmed, "draw_checks": sample.checks, "runs": sample.runs, "simulated_ns": sample.simulated * 1e9,
+        "before_db": before_db, "before_mv": {c: v * 1e3 for c, v in before_v.items()},
         "after_db": after_db, "after_mv": {c: v * 1e3 for c, v in after_v.items()},
         "phase_before_deg": phase_before, "phase_after_deg": sample.phase_deg,
     }
 
 
-def report(result, seed):
+def report(result, seed, shared=None):
     codes, saturated = result["offset_codes"], result["saturated"]
     for channel in trim.CHANNELS:
         note = " (saturated)" if saturated[channel] else ""
@@ -205,11 +279,16 @@ def report(result, seed):
     print(f"offset_after_mv = {worst:.4f}    # larger is {channel.upper()}")
     print(f"gain_after_db = {min(after.values()):.4f}")
     print(f"draw_steady = 1    # the mismatch draw was the same at all {result['draw_checks']} steps")
-    print(f"# sample {seed}: {result['runs']} transients, {result['simulated_ns']:.3f} ns simulated")
+    count = f"# sample {seed}: {result['runs']} transients, {result['simulated_ns']:.3f} ns simulated in this run"
+    if shared is None:
+        print(f"{count}, trim found here and stored for the other corners")
+    else:
+        print(f"{count}, trim taken from the shared result of {shared['corner']} "
+              f"({shared['runs']} transients, {shared['simulated_ns']:.3f} ns)")
 
 
-def start_sample(bench, deck_name):
-    """The run folder and the sample in a new ngspice process, from signoff's environment."""
+def signoff_environment(bench):
+    """Run folder, header text, netlist path and seed that signoff gives a command bench."""
     try:
         folder = Path(os.environ["SIGNOFF_DIR"])
         header = Path(os.environ["SIGNOFF_HEADER"]).read_text()
@@ -217,6 +296,12 @@ def start_sample(bench, deck_name):
         seed = int(os.environ.get("SIGNOFF_SEED") or 1)
     except (KeyError, ValueError) as missing:
         sys.exit(f"{bench}: the signoff environment is incomplete ({missing})")
+    return folder, header, netlist, seed
+
+
+def start_sample(bench, deck_name):
+    """The run folder and the sample in a new ngspice process, from signoff's environment."""
+    folder, header, netlist, seed = signoff_environment(bench)
     deck = folder / deck_name
     deck.write_text(DECK.format(title="trim: whole macro with mismatch, offset and gain trim", header=header, netlist=netlist, root=Path.cwd(), prf=PRF_DBM, frf=FLO + FIF))
     try:
@@ -230,20 +315,36 @@ def start_sample(bench, deck_name):
 def main():
     try:
         corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])
+        corner = os.environ["SIGNOFF_CORNER"]
     except (KeyError, ValueError) as missing:
         sys.exit(f"trim bench: the signoff environment is incomplete ({missing})")
     started = time.process_time()
-    folder, sample = start_sample("trim bench", "trim.sp")
-    session = sample.session
+    folder, header, netlist, seed = signoff_environment("trim bench")
+    samples = []
+
+    def first_trim():
+        samples.append(start_sample("trim bench", "trim.sp")[1])
+        return find_trim(samples[0], corner)
+
     try:
-        result = run_sample(sample, corner_vdd, corner_temp)
-        analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
-    except (SpiceError, MeasureError) as failure:
+        key = trim_key(netlist.read_text(), header, seed, trim_version())
+        trimmed, found_here = TrimStore().fetch_or_compute(key, first_trim, check_trim)
+
+        # the draw is checked against the stored one at the first reset
+        if not samples:
+            samples.append(start_sample("trim bench", "trim.sp")[1])
+            samples[0].adopt(trimmed["draw"], trimmed["draw_checks"])
+        sample = samples[0]
+        result = judge(sample, trimmed, corner_vdd, corner_temp)
+        analysis = [line.strip() for line in sample.session.command("rusage totalcputime") if "elapsed time" in line]
+    except (OSError, SpiceError, MeasureError) as failure:
         sys.exit(f"trim bench failed: {failure}")
     finally:
-        session.close()
-        (folder / "trim_session.log").write_text("\n".join(session.log))
-    report(result, sample.seed)
+        for opened in samples:
+            opened.session.close()
+            (folder / "trim_session.log").write_text("\n".join(opened.session.log))
+    (folder / "trim_shared.txt").write_text(f"key {key}\n{'stored' if found_here else 'taken'}\n")
+    report(result, seed, None if found_here else trimmed)
     print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {analysis[0] if analysis else 'no analysis time reported'}")
 
 

@@ -194,3 +194,115 @@ def test_mismatch_probes_follow_the_netlist():
     assert trim_bench.mismatch_probes(root / "circuits" / "aq_core.sp") == trim_bench.MISMATCH_PROBES
     extracted = trim_bench.mismatch_probes(Path(__file__).parent / "cases" / "core_devices" / "extracted.spice")
     assert extracted == ("@q.xdut.xcore.x28.qnpn13g2[area]", "@q.xdut.xcore.x3.qnpn13g2[area]")
+
+
+# ------------------------------------------------------------------------------
+# Trim shared between corners of one process
+# ------------------------------------------------------------------------------
+
+HEADER = """* slow_cold sample 2
+.lib /opt/pdk/ihp-sg13g2/libs.tech/ngspice/models/cornerHBT.lib hbt_wcs_mismatch
+.option seed=2 method=gear reltol=1e-4 rshunt=1e12
+.temp -20
+.param vdd=2.375
+"""
+
+
+def stored_trim(**changes):
+    result = {"corner": "slow_cold", "draw": [0.93, 1.04], "draw_checks": 7, "runs": 7, "simulated_ns": 1.075,
+              "untrimmed_mv": {"i": 3.94, "q": -26.49}, "offset_codes": {"i": -1, "q": 7},
+              "saturated": {"i": False, "q": False}, "ratio_db": -0.019, "checked_db": -0.019,
+              "gain_codes": {"i": 8, "q": 8}}
+    return {**result, **changes}
+
+
+def test_key_ignores_temperature_supply_and_comments_only():
+    from atavist.trim_shared import trim_key
+    key = trim_key("netlist", HEADER, 2, "trim 3")
+    hot = HEADER.replace("slow_cold", "slow_hot").replace("-20", "85").replace("2.375", "2.625")
+    assert trim_key("netlist", hot + "* more words\n", 2, "trim 3") == key
+    others = [trim_key("netlist", HEADER, 3, "trim 3"),
+              trim_key("netlist", HEADER.replace("seed=2", "seed=3"), 2, "trim 3"),
+              trim_key("netlist", HEADER.replace("hbt_wcs", "hbt_bcs"), 2, "trim 3"),
+              trim_key("netlist", HEADER.replace("reltol=1e-4", "reltol=1e-3"), 2, "trim 3"),
+              trim_key("netlist ", HEADER, 2, "trim 3"),
+              trim_key("netlist", HEADER, 2, "trim 4")]
+    assert len({key, *others}) == 7
+
+
+def test_key_follows_the_text_of_included_files(tmp_path):
+    from atavist.trim_shared import trim_key
+    model = tmp_path / "inductor.lib"
+    model.write_text(".model l1 l\n")
+    header = HEADER + f'.include "{model}"\n'
+    key = trim_key("netlist", header, 2, "trim 3")
+    model.write_text(".model l1 l rs=1\n")
+    assert trim_key("netlist", header, 2, "trim 3") != key
+
+
+def test_stored_trim_round_trips(tmp_path):
+    from atavist.trim_shared import TrimStore
+    store = TrimStore(tmp_path / "shared")
+    result, computed = store.fetch_or_compute("k1", stored_trim, trim_bench.check_trim)
+    assert computed and result == stored_trim()
+    again, computed = store.fetch_or_compute("k1", lambda: pytest.fail("computed twice"), trim_bench.check_trim)
+    assert not computed and again == stored_trim()
+
+
+@pytest.mark.parametrize("text", ['{"key": "k1", "result": {"corner": "slow_c', "\x00\x01",
+                                  '{"key": "k2", "result": {}}', '[1, 2]'])
+def test_garbled_stored_trim_fails(tmp_path, text):
+    from atavist.trim_shared import StoreError, TrimStore
+    store = TrimStore(tmp_path)
+    store.path("k1").write_text(text)
+    with pytest.raises(StoreError):
+        store.fetch_or_compute("k1", lambda: pytest.fail("computed over a stored trim"), trim_bench.check_trim)
+
+
+@pytest.mark.parametrize("changes", [{"gain_codes": {"i": 8}}, {"ratio_db": "low"}, {"draw": [0.93]},
+                                     {"saturated": {"i": 0, "q": 0}}])
+def test_stored_trim_with_a_bad_field_fails(tmp_path, changes):
+    from atavist.trim_shared import StoreError, TrimStore
+    store = TrimStore(tmp_path)
+    store.write("k1", stored_trim(**changes))
+    with pytest.raises(StoreError):
+        store.fetch_or_compute("k1", stored_trim, trim_bench.check_trim)
+
+
+def test_adopted_trim_checks_the_stored_draw(tmp_path):
+    session = StandIn([draw(0.93, 1.04)] * 2)
+    sample = trim_bench.Sample(session, 2, tmp_path, trim_bench.MISMATCH_PROBES)
+    sample.adopt([0.93, 1.04], 7)
+    sample.apply(2.375, -20)
+    sample.apply(2.375, -20)
+    assert sample.checks == 9
+
+    other = trim_bench.Sample(StandIn([draw(0.93, 1.05)]), 2, tmp_path, trim_bench.MISMATCH_PROBES)
+    other.adopt([0.93, 1.04], 7)
+    with pytest.raises(MeasureError, match="shared trim"):
+        other.apply(2.375, -20)
+
+
+def test_two_users_of_one_key_compute_once(tmp_path):
+    import threading
+    import time
+    from atavist.trim_shared import TrimStore
+    calls, results = [], []
+
+    def compute():
+        calls.append(1)
+        time.sleep(0.3)
+        return stored_trim()
+
+    def user():
+        results.append(TrimStore(tmp_path).fetch_or_compute("k1", compute, trim_bench.check_trim))
+
+    users = [threading.Thread(target=user) for _ in range(2)]
+    for thread in users:
+        thread.start()
+    for thread in users:
+        thread.join()
+    assert len(calls) == 1
+    assert sorted(computed for _, computed in results) == [False, True]
+    assert all(result == stored_trim() for result, _ in results)
+    assert not list(tmp_path.glob("*.partial"))

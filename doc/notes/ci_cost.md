@@ -4,7 +4,7 @@
 
 A transient of the whole macro costs about the same CPU time for each nanosecond of simulated time whatever the step limit, so both long benches were cut by simulating less. The trim bench reads its offsets and tones over short windows, and the compression bench steps the RF power within one transient. The CPU time of a run was about 112 s for each simulated nanosecond on the shared 8-core machine (trim, schematic, sample 1 at typical, 776 s for 6.9 ns).
 
-The steps of one trim sample after this first cut are given in the following table, and section 6 gives the second cut. Every step is a transient from its own operating point, and the mismatch draw is checked after every reset.
+The steps of one trim sample after this first cut are given in the following table. Section 6 gives the second cut, and section 7 shares the trim between the two corners of each process. Every step is a transient from its own operating point, and the mismatch draw is checked after every reset.
 
 | Step | Runs | Conditions | Settle | Read over | Read by |
 |---|---|---|---|---|---|
@@ -128,3 +128,56 @@ The ngspice time of each sample is given in the following table, from the same r
 | fast_cold, 3 | 11, 2.405 | 300.6 | 8, 1.775 | 220.3 | 1.46 |
 
 A sample takes 17 to 27 % less CPU time, against the half that was aimed at, and simulates 1.78 to 2.03 ns. Most of that is the start of the LO, since every run starts it from an operating point and the kick decays over about 0.1 ns in the offset and 0.3 ns in the gain. Codes altered in a running transient are ruled out (section 5), and holding the emitter nodes at their LO-on level through the operating point made the offset settle more slowly (typical, sample 1). The step limit does not help either, since an offset run with a limit of 0.2 or 0.4 ps took 9 to 13 % longer than at 0.1 ps, with five times as many rejected steps (typical, sample 1).
+
+## 7 Trim shared between corners of one process
+
+### 7.1 Design
+
+The trim of a sample runs at 27 C and 2.5 V whatever the corner, and the header of a corner differs from that of its partner only in its title, `.temp` and `.param vdd=` lines. The corners slow_cold and slow_hot (ss, wcs passives), and fast_cold and fast_hot (ff, bcs passives), therefore find the same codes from the same transients for every sample. The first run of a sample to reach the trim now runs the offset search, the ratio run and the check of the gain codes, and stores the result in build/trim_shared. The run of the partner corner takes the codes, the untrimmed offsets, the two ratios and the mismatch draw from that file and simulates only its runs before and after trim. The typical corner has a process of its own and shares with no other corner.
+
+A stored trim is found by a key, the first 32 hex digits of a SHA-256 hash over the parts in the following table. Its file is build/trim_shared/KEY.json.
+
+| Part | Taken from |
+|---|---|
+| Netlist | text of the file in SIGNOFF_NETLIST |
+| Process | header lines other than comments, `.temp` and `.param vdd=`, including `.option seed=`, and the text of every file that they include, nested includes too |
+| Seed | SIGNOFF_SEED |
+| Version | REVISION in trim_bench.py, the trim timings, a hash of the trim's Python sources and benches/macro_fixture.sp, and the ngspice release |
+
+### 7.2 Lock and checks
+
+Signoff runs corners and samples in parallel. Every run takes an exclusive `flock` on build/trim_shared/KEY.lock before it looks for the result, and holds it until the result is written, so one run computes a key while the others wait. The result is written to a temporary file and renamed into place, so a reader never sees part of it. A waiting run starts its ngspice process only once it has the result, but it holds one of the job slots of signoff meanwhile.
+
+A stored file that cannot be read, names another key or lacks a field fails the run, and it is never computed over. Removing it runs the trim again. A run that takes a stored trim compares its draw after its first reset with the stored draw, and fails if the two differ. Every later reset is checked as before. The steps counted in the draw_steady line include those of the stored trim, so every figure and comment line is printed as without sharing, except the count of transients. That line gives the transients and nanoseconds simulated in the run itself, and names the corner whose trim was taken. The key and whether the trim was stored or taken are written to trim_shared.txt in the run folder.
+
+The store is not emptied by signoff, so a later run with the same key takes the trim from it as well. `make clean` removes it with the rest of build.
+
+### 7.3 Figures against the bench without sharing
+
+The bench of commit 830434a (without sharing) was run by signoff sim at slow_hot, samples 1 and 2, from a separate worktree with the same extracted netlists and model files. The new bench was run at slow_cold, samples 1 and 2, from an empty build/trim_shared, and then at slow_hot. Both slow_hot runs took the trim stored by slow_cold. Their printed output matches the earlier bench in every line except the count of transients and the CPU time, and the figures are given in the following table.
+
+| Sample | Offset codes I/Q | Gain codes I/Q | Imbalance before | Imbalance after | Offset after | Gain after | Draw checks |
+|---|---|---|---|---|---|---|---|
+| slow_hot, 1 | −1/0 | 7/9 | 0.2000 dB | 0.0076 dB | 0.4927 mV | 6.7323 dB | 9 |
+| slow_hot, 2 | −1/+5 | 8/6 | 0.1512 dB | 0.0862 dB | 2.2667 mV | 6.7361 dB | 9 |
+
+The two corners were also run at the same time by two signoff sim commands (slow_cold with two jobs, slow_hot with one, both from an empty store). slow_hot sample 2 and slow_cold sample 1 took the two locks first. slow_cold sample 2 waited about 2.5 min for the lock of its key without an ngspice process, and then took the trim of slow_hot. slow_hot sample 1 started after that, and took the trim stored by slow_cold sample 1 without waiting. All four runs printed the same figures as in the runs one after the other, and the stored results of the two orders differ only in the corner that wrote them.
+
+### 7.4 CPU time
+
+The ngspice time of each run (rusage totalcputime, as the bench prints it) is given in the following table. Other work shared the 8-core machine, with a load average of about 12, so the time for each simulated nanosecond varied from about 145 to 200 s.
+
+| Run | Order | Transients, ns | Trim | ngspice, s |
+|---|---|---|---|---|
+| slow_hot, 1 | without sharing | 9, 2.025 | own | 385.9 |
+| slow_hot, 2 | without sharing | 9, 2.025 | own | 397.3 |
+| slow_cold, 1 | first | 9, 2.025 | stored | 319.2 |
+| slow_cold, 2 | first | 9, 2.025 | stored | 316.0 |
+| slow_hot, 1 | second | 2, 0.950 | taken | 169.5 |
+| slow_hot, 2 | second | 2, 0.950 | taken | 162.4 |
+| slow_cold, 1 | at the same time | 9, 2.025 | stored | 292.5 |
+| slow_cold, 2 | at the same time | 2, 0.950 | taken | 141.4 |
+| slow_hot, 1 | at the same time | 2, 0.950 | taken | 192.1 |
+| slow_hot, 2 | at the same time | 9, 2.025 | stored | 327.3 |
+
+A run that takes its trim costs 141 to 192 s against 292 to 397 s for one that runs it, about half. In CI, 8 of the 20 trim runs take their trim, which saves about a fifth of the CPU time of the bench (8 × 1.075 ns of the 20 × 2.025 ns simulated, where a sample's trim runs seven transients).
