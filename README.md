@@ -68,6 +68,10 @@ The table gives every row of the specification with its limit and the worst figu
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
 | model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
 | rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.77 dB | slow_hot | met |
+| pd_current, current into vdd powered down (own row) | ≤ 10 µA | 1.70 µA | fast_cold | met |
+| pd_vce_max, highest V_CE in power-down, wake and late iref (own row) | ≤ 1.6 V | 1.46 V | slow_cold | met |
+| pd_mos_vmax, highest MOS voltage over the same runs (own row) | ≤ 3.3 V | 2.67 V | fast_cold | met |
+| wake_time, pd falling to settled tails and IF levels (own row) | ≤ 750 ns | 626 ns | fast_hot | met |
 
 The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, and a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.028 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.62 and 0.73 dB high) miss the aim of 5 % and 0.5 dB and are listed.
 
