@@ -7,7 +7,7 @@ import pytest
 
 from atavist import post
 from atavist.measure import MeasureError
-from test_post import figures
+from printed import figures, write_conditions
 
 FREQUENCY = np.logspace(7, 12, 251)
 
@@ -105,13 +105,9 @@ STARTUP = {"pe_op_v": 0.0554, "pe_end_v": 0.0277, "isup_op_ma": 46.8, "isup_end_
            "iref_end_ua": 99.0, "vce_max_v": 1.26, "mos_vmax_v": 2.5}
 
 
-def write_startup(folder, table):
-    (folder / "conditions.txt").write_text("".join(f"{key} {value}\n" for key, value in table.items()))
-
-
 @pytest.mark.parametrize("op, end, ratio", [(0.0554, 0.0277, 0.5), (0.0277, 0.0554, 2.0)])
 def test_startup_ratio_is_end_over_biased(tmp_path, capsys, op, end, ratio):
-    write_startup(tmp_path, {**STARTUP, "pe_op_v": op, "pe_end_v": end})
+    write_conditions(tmp_path, {**STARTUP, "pe_op_v": op, "pe_end_v": end})
     post.post_startup(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["ptat_ratio"] == pytest.approx(ratio)
@@ -119,12 +115,12 @@ def test_startup_ratio_is_end_over_biased(tmp_path, capsys, op, end, ratio):
 
 
 def test_startup_missing_or_unprobed_fails(tmp_path):
-    write_startup(tmp_path, {key: value for key, value in STARTUP.items() if key != "vce_max_v"})
+    write_conditions(tmp_path, {key: value for key, value in STARTUP.items() if key != "vce_max_v"})
     with pytest.raises(MeasureError):
         post.post_startup(tmp_path)
-    write_startup(tmp_path, {**STARTUP, "vce_max_v": -10})
+    write_conditions(tmp_path, {**STARTUP, "vce_max_v": -10})
     with pytest.raises(MeasureError):
         post.post_startup(tmp_path)
-    write_startup(tmp_path, {**STARTUP, "pe_op_v": 0})
+    write_conditions(tmp_path, {**STARTUP, "pe_op_v": 0})
     with pytest.raises(MeasureError):
         post.post_startup(tmp_path)

@@ -7,7 +7,7 @@ import pytest
 
 from atavist import measure, post
 from atavist.measure import MeasureError
-from printed import figures
+from printed import figures, write_conditions
 
 # ------------------------------------------------------------------------------
 # Settling and edges
@@ -99,10 +99,6 @@ def test_wake_run_garbled_fails():
 STATES = {"pd_iref_ua": 1.2, "pd_no_iref_ua": 0.001, "held_no_iref_ua": 0.002}
 STRESS = {"pd_tran_ua": 1.2, "lo_vce_max_v": 0.01, "lo_mos_vmax_v": 2.5, "wake_vce_max_v": 1.4,
           "wake_mos_vmax_v": 2.54}
-
-
-def write_conditions(folder, table):
-    (folder / "conditions.txt").write_text("".join(f"{key} {value}\n" for key, value in table.items()))
 
 
 @pytest.mark.parametrize("present, absent, worst", [(1.2, 3.4, 3.4), (3.4, 1.2, 3.4)])
