@@ -15,7 +15,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError
-from .post import component, conditions, if_tones, need, say, ssb_gain_db
+from .post import component, conditions, if_tones, need, say, ssb_gain_db, step_tones
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 GAIN_LIMIT_DB = 4.0
@@ -127,7 +127,7 @@ def compression(folder):
             prf_dbm, stop, window = need(table, f"prf_{step}", f"stop_{step}", f"window_{step}")
             powers.append(prf_dbm)
             for column in (1, 2):
-                _, tone = component(data, column, fif, if_tones(fif, flo), stop, window)
+                _, tone = component(data, column, fif, step_tones(fif, flo, step), stop, window)
                 gains[column].append(ssb_gain_db(tone, prf_dbm))
     if len(powers) < 2 or np.any(np.diff(powers) <= 0):
         raise MeasureError(f"{folder}: the RF powers must be at least two and rise")

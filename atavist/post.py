@@ -17,7 +17,12 @@ import numpy as np
 from . import measure
 from .measure import Bound, MeasureError
 
-LOAD_OHMS = 100.0
+LOAD_OHMS    = 100.0
+
+# Odd IF harmonics of a compressed output, through the 21st. At fast_cold and
+# -4.5 dBm the 13th to 21st are still -50 to -64 dBc, and a half-period fit
+# without them moved by up to 0.2 dB with the start of its window.
+IF_HARMONICS = tuple(range(3, 22, 2))
 
 
 def conditions(folder):
@@ -136,10 +141,21 @@ def post_ifbw(folder):
 # Compression and device stress
 # ------------------------------------------------------------------------------
 
-def if_tones(fif, flo):
-    """Components of an IF output with RF on: the IF tone, LO leakage and RF feedthrough."""
+def if_tones(fif, flo, harmonics=()):
+    """Components of an IF output with RF on: the IF tone, LO leakage, RF feedthrough and the given IF harmonics."""
     frf = flo + fif
-    return (fif, flo, 2 * flo, frf, 2 * flo - frf, 2 * flo + fif)
+    return (fif, flo, 2 * flo, frf, 2 * flo - frf, 2 * flo + fif) + tuple(order * fif for order in harmonics)
+
+
+def step_tones(fif, flo, step):
+    """Components of an IF output at one step of the p1db run.
+
+    The differential output of a compressed step carries the odd IF
+    harmonics. Over half an IF period these are orthogonal to one another, so
+    every step after the small-signal one is fitted with them and can be read
+    over half a period.
+    """
+    return if_tones(fif, flo, IF_HARMONICS if step else ())
 
 
 def emitter_tones(fif, flo, harmonics=4):
@@ -180,7 +196,7 @@ def post_p1db(folder):
         prf_dbm, stop, window = need(table, f"prf_{step}", f"stop_{step}", f"window_{step}")
         powers.append(prf_dbm)
         for column, channel in ((1, "i"), (2, "q")):
-            _, tone = component(data, column, fif, if_tones(fif, flo), stop, window)
+            _, tone = component(data, column, fif, step_tones(fif, flo, step), stop, window)
             outputs[channel].append(measure.dbm(abs(tone), LOAD_OHMS))
         sides = {}
         for column, side in enumerate(("e_ip", "e_in", "e_qp", "e_qn"), 1):

@@ -21,9 +21,9 @@ save all
 * One transient, with the RF power stepped at a stop and the run resumed. The
 * small-signal step settles for 0.35 ns from the operating point, since the
 * gain drifts for about 0.4 ns after the LO starts, and is read by a fit over
-* 0.3 ns. The compressed steps carry IF harmonics that a fit over part of a
-* period cannot separate, so each is read over one whole IF period after
-* 0.05 ns.
+* 0.3 ns. Each compressed step is read over half an IF period by a fit that
+* holds the odd IF harmonics. It settles for 0.15 ns, because the Q output
+* reads about 0.15 dB high 0.05 ns after a step and still 0.02 dB low at 0.1 ns.
 echo "fif_hz 1e9" > conditions.txt
 echo "flo_hz 240e9" >> conditions.txt
 echo "frf_hz 241e9" >> conditions.txt
@@ -35,8 +35,8 @@ foreach prf -30 -9.5 -4.5
     let settle = 0.35e-9
     let window = 0.3e-9
   else
-    let settle = 0.05e-9
-    let window = 1e-9
+    let settle = 0.15e-9
+    let window = 0.5e-9
   end
   let arf = 0.5*sqrt(8*100*1e-3*10^($prf/10))
   alter @vrfp[sin] = [ 0 $&arf 241e9 0 0 0 ]

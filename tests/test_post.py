@@ -89,10 +89,10 @@ def test_missing_and_garbled_conditions_fail(tmp_path):
         post.conditions(tmp_path)
 
 
-def p1db_run(folder, drops_i, drops_q, saved=True):
+def p1db_run(folder, drops_i, drops_q, saved=True, settle=0.05e-9, window=1e-9):
     """A stepped transient: gains that drop by the given dB at each power, 4 mA standing emitter current."""
-    powers, windows = [-30, -9.5, -4.5], [0.3e-9, 1e-9, 1e-9]
-    stops = list(np.cumsum([0.5e-9, 1.05e-9, 1.05e-9]))
+    powers, windows = [-30, -9.5, -4.5], [0.3e-9, window, window]
+    stops = list(np.cumsum([0.5e-9, settle + window, settle + window]))
     time = np.arange(0, stops[-1] + 0.05e-12, 0.1e-12)
     step = np.searchsorted(stops, time - 1e-18).clip(max=len(powers) - 1)
     prf = np.array(powers, float)[step]
@@ -101,9 +101,10 @@ def p1db_run(folder, drops_i, drops_q, saved=True):
     def output(drops, phase):
         gain = 10 ** ((6 - np.array(drops, float)[step]) / 20)
         fundamental = gain * peak_in * np.cos(2 * np.pi * 1e9 * time + phase)
-        third = np.where(step > 0, 0.1, 0) * gain * peak_in * np.cos(3 * (2 * np.pi * 1e9 * time + phase))
+        angle = 2 * np.pi * 1e9 * time + phase
+        odd = np.where(step > 0, 1, 0) * gain * peak_in * (0.1 * np.cos(3 * angle) - 0.02 * np.cos(5 * angle + 0.7))
         lo = 3e-3 * np.cos(2 * np.pi * 240e9 * time) + 1e-3 * np.cos(2 * np.pi * 241e9 * time)
-        return 2e-3 + fundamental + third + lo
+        return 2e-3 + fundamental + odd + lo
 
     def emitter(scale):
         rf = scale * 0.5e-3 * 10 ** ((prf + 12) / 20)
@@ -119,13 +120,14 @@ def p1db_run(folder, drops_i, drops_q, saved=True):
     (folder / "conditions.txt").write_text("".join(f"{key} {value}\n" for key, value in table.items()))
 
 
+@pytest.mark.parametrize("settle, window", [(0.05e-9, 1e-9), (0.1e-9, 0.5e-9)])
 @pytest.mark.parametrize("swapped", [False, True])
-def test_p1db_headroom_and_stress_at_the_compression_point(tmp_path, capsys, swapped):
+def test_p1db_headroom_and_stress_at_the_compression_point(tmp_path, capsys, swapped, settle, window):
     # I drops 1 dB at -7.142 dBm and Q at -5.887 dBm, interpolated in mW; the least headroom is on e_in
     drops_i, drops_q = [0, 0.6, 1.8], [0, 0.4, 1.4]
     if swapped:
         drops_i, drops_q = drops_q, drops_i
-    p1db_run(tmp_path, drops_i, drops_q)
+    p1db_run(tmp_path, drops_i, drops_q, settle=settle, window=window)
     post.post_p1db(tmp_path)
     text = capsys.readouterr().out
     found = figures(text)
@@ -150,4 +152,56 @@ def test_p1db_missing_step_or_unsaved_emitter_fails(tmp_path):
         post.post_p1db(tmp_path)
     p1db_run(tmp_path, [0, 0.6, 1.8], [0, 0.4, 1.4], saved=False)
     with pytest.raises(MeasureError, match="no RF"):
+        post.post_p1db(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Compressed step over half an IF period
+# ------------------------------------------------------------------------------
+
+def compressed_output(time, fundamental=0.4, phase=0.9):
+    """An IF output with odd harmonics from -20 dBc down to -66 dBc, LO leakage and RF feedthrough."""
+    angle = 2 * np.pi * 1e9 * time + phase
+    harmonics = {3: (-0.1, 0.0), 5: (0.02, 0.7), 7: (0.01, -1.1), 9: (0.005, 2.0), 11: (0.002, 0.3),
+                 13: (0.003, 1.2), 17: (0.001, -0.4), 21: (0.0005, 2.5)}
+    signal = 3e-3 + fundamental * np.cos(angle)
+    for order, (share, offset) in harmonics.items():
+        signal = signal + share * fundamental * np.cos(order * angle + offset)
+    return (signal + 3e-3 * np.cos(2 * np.pi * 240e9 * time) + 1e-3 * np.cos(2 * np.pi * 241e9 * time)
+            + 0.5e-3 * np.cos(2 * np.pi * 481e9 * time + 0.2))
+
+
+@pytest.mark.parametrize("start", [0.6e-9, 0.85e-9, 1.1e-9])
+def test_half_period_fit_reads_a_compressed_tone(start):
+    time = np.arange(0, 2e-9, 0.1e-12)
+    data = np.column_stack([time, compressed_output(time), -compressed_output(time, 0.2)])
+    stop = start + 0.5e-9
+    level, tone = post.component(data, 1, 1e9, post.step_tones(1e9, 240e9, 1), stop, 0.5e-9)
+    assert abs(tone) == pytest.approx(0.4, rel=1e-4)
+    assert np.angle(tone) == pytest.approx(0.9, abs=1e-3)
+    assert level == pytest.approx(3e-3, abs=2e-5)
+    _, inverted = post.component(data, 2, 1e9, post.step_tones(1e9, 240e9, 1), stop, 0.5e-9)
+    assert abs(inverted) == pytest.approx(0.2, rel=1e-4)
+    assert np.angle(-inverted) == pytest.approx(0.9, abs=1e-3)
+
+
+
+def test_half_period_fit_refuses_short_or_garbled_steps(tmp_path):
+    time = np.arange(0, 2e-9, 0.1e-12)
+    data = np.column_stack([time, compressed_output(time), compressed_output(time)])
+    with pytest.raises(MeasureError, match="cannot separate"):
+        post.component(data, 1, 1e9, post.step_tones(1e9, 240e9, 1), 1.0e-9, 0.2e-9)
+    with pytest.raises(MeasureError):
+        post.component(data, 1, 1e9, post.step_tones(1e9, 240e9, 1), 2.2e-9, 0.5e-9)
+
+    p1db_run(tmp_path, [0, 0.6, 1.8], [0, 0.4, 1.4], settle=0.1e-9, window=0.5e-9)
+    lines = (tmp_path / "p1db.txt").read_text().splitlines()
+    lines[len(lines) - 100] = lines[len(lines) - 100].rsplit(" ", 1)[0] + " nan"
+    (tmp_path / "p1db.txt").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError, match="not finite"):
+        post.post_p1db(tmp_path)
+    p1db_run(tmp_path, [0, 0.6, 1.8], [0, 0.4, 1.4], settle=0.1e-9, window=0.5e-9)
+    text = (tmp_path / "conditions.txt").read_text()
+    (tmp_path / "conditions.txt").write_text(text.replace("window_2 5e-10", "window_2 2e-10"))
+    with pytest.raises(MeasureError, match="cannot separate"):
         post.post_p1db(tmp_path)

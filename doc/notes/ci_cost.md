@@ -16,7 +16,7 @@ The steps of one trim sample after this first cut are given in the following tab
 
 The offset search repeats one of its earlier codes in about half of the samples, and that step is answered from the first run since the simulation is free of noise. A sample simulates 2.3 to 2.4 ns in all, against 6.9 ns before.
 
-The compression bench runs one transient. It settles for 0.35 ns at −30 dBm and fits the tone over 0.3 ns, then steps to −9.5 and −4.5 dBm and reads each step over one whole IF period after 0.05 ns, 2.75 ns in all against 9.6 ns before. The stress probes are evaluated after each step over the run so far. P1dB is interpolated linearly in input power in mW between the steps. On a family of soft to hard limiters (Rapp model, p from 1 to 3) this reads within 0.25 dB of the true P1dB for any P1dB from −9.5 to −5.5 dBm, where interpolation in dBm over the same steps would miss by up to 3 dB. Below the −9.5 dBm step it reads low by up to 0.8 dB at −10.5 dBm. At typical the gain falls by 0.66 dB at −9.5 dBm and 3.0 dB at −4.5 dBm, which lies between p = 1 and p = 2. The emitter headroom is still the ratio of the standing current to the 241 GHz component at the interpolated P1dB.
+The compression bench runs one transient. It settles for 0.35 ns at −30 dBm and fits the tone over 0.3 ns, then steps to −9.5 and −4.5 dBm and reads each step over one whole IF period after 0.05 ns, 2.75 ns in all against 9.6 ns before. Section 7 gives the second cut, to 1.85 ns. The stress probes are evaluated after each step over the run so far. P1dB is interpolated linearly in input power in mW between the steps. On a family of soft to hard limiters (Rapp model, p from 1 to 3) this reads within 0.25 dB of the true P1dB for any P1dB from −9.5 to −5.5 dBm, where interpolation in dBm over the same steps would miss by up to 3 dB. Below the −9.5 dBm step it reads low by up to 0.8 dB at −10.5 dBm. At typical the gain falls by 0.66 dB at −9.5 dBm and 3.0 dB at −4.5 dBm, which lies between p = 1 and p = 2. The emitter headroom is still the ratio of the standing current to the 241 GHz component at the interpolated P1dB.
 
 ## 2 Least-squares fit
 
@@ -24,7 +24,7 @@ The simulation is free of noise, so a tone and the DC level can be fitted over p
 
 Two limits of the fit were found on the macro:
 
-- A compressed output carries IF harmonics that no fit over part of a period can separate from the fundamental, so the compressed steps of the compression bench are read over whole periods.
+- A compressed output carries odd IF harmonics, the third at −13 to −38 dBc at −9.5 and −4.5 dBm over the five corners, and the 13th to 21st still at −50 to −64 dBc at fast_cold and −4.5 dBm. Over half an IF period the odd harmonics are orthogonal to one another, so a fit over 0.5 ns that holds them through the 21st separates them from the fundamental (section 7). Over 0.4 or 0.45 ns they are not orthogonal, and the P1dB of a channel moved from its whole-period figure by up to 1.6 dB and 0.9 dB with the harmonics through the 7th, 9th or 11th fitted.
 - The gain of a channel drifts by up to 0.08 dB for about 0.4 ns after the LO starts at the operating point. A DFT over a whole period averages this out and a fit over part of one does not, so the run after trim settles for 0.4 ns.
 
 The fit was checked against the whole-period DFT (0.2 ns settle, then 1 ns) on one sample of each process, from the same transient, with the fit over 0.25 ns from 0.2 ns (the run before trim) and from 0.45 ns (about the run after trim). The I/Q ratio at 4 GHz comes from a separate run on the same sample, read as the trim bench reads it.
@@ -128,3 +128,63 @@ The ngspice time of each sample is given in the following table, from the same r
 | fast_cold, 3 | 11, 2.405 | 300.6 | 8, 1.775 | 220.3 | 1.46 |
 
 A sample takes 17 to 27 % less CPU time, against the half that was aimed at, and simulates 1.78 to 2.03 ns. Most of that is the start of the LO, since every run starts it from an operating point and the kick decays over about 0.1 ns in the offset and 0.3 ns in the gain. Codes altered in a running transient are ruled out (section 5), and holding the emitter nodes at their LO-on level through the operating point made the offset settle more slowly (typical, sample 1). The step limit does not help either, since an offset run with a limit of 0.2 or 0.4 ps took 9 to 13 % longer than at 0.1 ps, with five times as many rejected steps (typical, sample 1).
+
+## 7 Second cut of the compression bench
+
+### 7.1 Steps
+
+The compressed steps are read over half an IF period in place of a whole one. The transient is 1.95 ns long against 2.75 ns, and the stress probes are still evaluated after each step over the run so far. The steps are given in the following table.
+
+| Step | RF power | Settle | Read over | Components fitted to each IF output |
+|---|---|---|---|---|
+| Small-signal | −30 dBm | 0.35 ns from the operating point | 0.3 ns | DC, IF, LO leakage and RF products (section 2) |
+| Compressed | −9.5 dBm | 0.15 ns | 0.5 ns | as above, with the odd IF harmonics from the 3rd to the 21st |
+| Compressed | −4.5 dBm | 0.15 ns | 0.5 ns | as above, with the odd IF harmonics from the 3rd to the 21st |
+
+The emitter currents are fitted with the components of section 2 at every step. Every fit keeps the refusal at a condition number of 10^4.
+
+The settle of the compressed steps is longer than the 0.05 ns of the whole-period reading. Over a window that opens 0.05 ns after the step, the Q output reads 0.10 to 0.18 dB high at −9.5 dBm and 0.05 to 0.08 dB high at −4.5 dBm, and at 0.1 ns it still reads up to 0.02 dB low, at every corner. The I output is within 0.02 dB of its whole-period reading from 0.05 ns. A whole period dilutes this transient and half a period does not. With a 0.1 ns settle (1.85 ns in all) the Q channel's P1dB moved by up to 0.088 dB, so the settle is 0.15 ns.
+
+### 7.2 Check on the earlier runs
+
+The new reading was first applied to the data of the earlier sign-off run (extracted layouts, before the power-down header, p1db at all five corners), with each compressed step read over 0.15 to 0.65 ns after its power step, so over the start of that run's whole-period window. The following table compares the figures of the earlier run with this reading of the same data.
+
+| Corner | P1dB I, whole period (dBm) | P1dB I, half period (dBm) | P1dB Q, whole period (dBm) | P1dB Q, half period (dBm) | p1db_dbm change | emitter_ratio, whole period | emitter_ratio, half period | Change |
+|---|---|---|---|---|---|---|---|---|
+| typical | −8.305 | −8.323 | −8.234 | −8.261 | −0.018 dB | 1.645 (e_in) | 1.647 (e_ip) | +0.15 % |
+| slow_hot | −6.253 | −6.256 | −6.186 | −6.215 | −0.003 dB | 1.350 (e_in) | 1.350 (e_in) | +0.05 % |
+| slow_cold | −7.864 | −7.890 | −7.810 | −7.846 | −0.025 dB | 1.558 (e_in) | 1.563 (e_in) | +0.31 % |
+| fast_hot | −8.571 | −8.583 | −8.490 | −8.506 | −0.012 dB | 1.743 (e_in) | 1.742 (e_ip) | −0.03 % |
+| fast_cold | −9.717 | −9.723 | −9.545 | −9.544 | −0.006 dB | 1.891 (e_in) | 1.888 (e_ip) | −0.16 % |
+
+Every P1dB moves by 0.036 dB or less, and emitter_ratio by 0.31 % or less. The least side is e_ip in place of e_in at three corners, because the two sides lie within 0.3 % of each other. On the same data a 0.5 ns fit read each compressed step within 0.046 dB of the whole-period DFT for any start from 0.1 to 0.55 ns after the step, and without the 13th to 21st harmonics it varied by up to 0.20 dB with the start at fast_cold.
+
+### 7.3 Runs of the new bench
+
+The new bench was run by signoff sim at typical and fast_cold, on the extracted layouts with the power-down header, two ngspice processes at a time with other work on the machine. To separate the bench from the header, the run decks that signoff wrote were also run with the earlier timing restored (0.05 ns settle and one IF period for each compressed step), on the same netlists. A first version of the deck with a 0.1 ns settle (1.85 ns) was run in the same way. Every figure is read from the run's data by the post of this version, and is given in the following table.
+
+| Corner | Run | Simulated | p1db_i_dbm (dBm) | p1db_q_dbm (dBm) | p1db_dbm (dBm) | emitter_ratio (least side) | vce_max_v | mos_vmax_v |
+|---|---|---|---|---|---|---|---|---|
+| typical | earlier sign-off run | 2.75 ns | −8.305 | −8.234 | −8.305 | 1.645 (e_in) | 1.176 V | 2.500 V |
+| typical | earlier timing, same netlists | 2.75 ns | −8.311 | −8.238 | −8.311 | 1.645 (e_in) | 1.176 V | 2.501 V |
+| typical | 0.1 ns settle | 1.85 ns | −8.332 | −8.306 | −8.332 | 1.647 (e_in) | 1.176 V | 2.501 V |
+| typical | new bench | 1.95 ns | −8.356 | −8.269 | −8.356 | 1.653 (e_ip) | 1.175 V | 2.501 V |
+| fast_cold | earlier sign-off run | 2.75 ns | −9.717 | −9.545 | −9.717 | 1.891 (e_in) | 1.317 V | 2.625 V |
+| fast_cold | earlier timing, same netlists | 2.75 ns | −9.717 | −9.590 | −9.717 | 1.890 (e_in) | 1.304 V | 2.626 V |
+| fast_cold | 0.1 ns settle | 1.85 ns | −9.727 | −9.678 | −9.727 | 1.888 (e_ip) | 1.304 V | 2.626 V |
+| fast_cold | new bench | 1.95 ns | −9.722 | −9.597 | −9.722 | 1.887 (e_ip) | 1.304 V | 2.626 V |
+
+The ngspice time of each run is given in the following table. The elapsed time is the figure in the run's log, and the CPU time was sampled from the process once a second, so it may be short by up to 1 s. The earlier sign-off run recorded no CPU time and ran under another load, so the runs with the earlier timing on the same netlists are the ones to compare with.
+
+| Corner | Run | Simulated | ngspice elapsed | CPU (user and system) |
+|---|---|---|---|---|
+| typical | earlier sign-off run | 2.75 ns | 353.4 s | not recorded |
+| typical | earlier timing, same netlists | 2.75 ns | 377.2 s | 377.0 s |
+| typical | 0.1 ns settle | 1.85 ns | 222.3 s | 222.2 s |
+| typical | new bench | 1.95 ns | 267.3 s | 266.6 s |
+| fast_cold | earlier sign-off run | 2.75 ns | 387.1 s | not recorded |
+| fast_cold | earlier timing, same netlists | 2.75 ns | 427.3 s | 427.0 s |
+| fast_cold | 0.1 ns settle | 1.85 ns | 264.2 s | 263.5 s |
+| fast_cold | new bench | 1.95 ns | 298.0 s | 296.9 s |
+
+The new bench takes 29 and 30 % less CPU time than the earlier timing on the same netlists, close to its 29 % less simulated time. At that ratio the five corners of the earlier sign-off run (1,866 s of ngspice in all) would take about 1,310 s, about 9 conv runs against 12 at the 150 s of conv at typical (README.md, section 6). Only typical and fast_cold were run with the new bench.
