@@ -16,7 +16,7 @@ The steps of one trim sample after this first cut are given in the following tab
 
 The offset search repeats one of its earlier codes in about half of the samples, and that step is answered from the first run since the simulation is free of noise. A sample simulates 2.3 to 2.4 ns in all, against 6.9 ns before.
 
-The compression bench runs one transient. It settles for 0.35 ns at −30 dBm and fits the tone over 0.3 ns, then steps to −9.5 and −4.5 dBm and reads each step over one whole IF period after 0.05 ns, 2.75 ns in all against 9.6 ns before. Section 7 gives the second cut, to 1.85 ns. The stress probes are evaluated after each step over the run so far. P1dB is interpolated linearly in input power in mW between the steps. On a family of soft to hard limiters (Rapp model, p from 1 to 3) this reads within 0.25 dB of the true P1dB for any P1dB from −9.5 to −5.5 dBm, where interpolation in dBm over the same steps would miss by up to 3 dB. Below the −9.5 dBm step it reads low by up to 0.8 dB at −10.5 dBm. At typical the gain falls by 0.66 dB at −9.5 dBm and 3.0 dB at −4.5 dBm, which lies between p = 1 and p = 2. The emitter headroom is still the ratio of the standing current to the 241 GHz component at the interpolated P1dB.
+The compression bench runs one transient. It settles for 0.35 ns at −30 dBm and fits the tone over 0.3 ns, then steps to −9.5 and −4.5 dBm and reads each step over one whole IF period after 0.05 ns, 2.75 ns in all against 9.6 ns before. Section 7 gives the second cut, to 1.95 ns. The stress probes are evaluated after each step over the run so far. P1dB is interpolated linearly in input power in mW between the steps. On a family of soft to hard limiters (Rapp model, p from 1 to 3) this reads within 0.25 dB of the true P1dB for any P1dB from −9.5 to −5.5 dBm, where interpolation in dBm over the same steps would miss by up to 3 dB. Below the −9.5 dBm step it reads low by up to 0.8 dB at −10.5 dBm. At typical the gain falls by 0.66 dB at −9.5 dBm and 3.0 dB at −4.5 dBm, which lies between p = 1 and p = 2. The emitter headroom is still the ratio of the standing current to the 241 GHz component at the interpolated P1dB.
 
 ## 2 Least-squares fit
 
@@ -24,7 +24,7 @@ The simulation is free of noise, so a tone and the DC level can be fitted over p
 
 Two limits of the fit were found on the macro:
 
-- A compressed output carries odd IF harmonics, the third at −13 to −38 dBc at −9.5 and −4.5 dBm over the five corners, and the 13th to 21st still at −50 to −64 dBc at fast_cold and −4.5 dBm. Over half an IF period the odd harmonics are orthogonal to one another, so a fit over 0.5 ns that holds them through the 21st separates them from the fundamental (section 7). Over 0.4 or 0.45 ns they are not orthogonal, and the P1dB of a channel moved from its whole-period figure by up to 1.6 dB and 0.9 dB with the harmonics through the 7th, 9th or 11th fitted.
+- A compressed output carries odd IF harmonics, the third at −13 to −38 dBc at −9.5 and −4.5 dBm over the five corners, and the 13th to 21st still at −50 to −64 dBc at fast_cold and −4.5 dBm. Over half an IF period the odd harmonics are orthogonal to one another, so a fit over 0.5 ns that holds them through the 21st separates them from the fundamental (section 7). Over 0.4 or 0.45 ns the odd harmonics are not orthogonal, and the P1dB of a channel moved from its whole-period figure by up to 1.6 dB and 0.9 dB with the harmonics through the 7th, 9th or 11th fitted. The even harmonics (the 2nd at −50 to −54 dBc at −4.5 dBm) cannot be fitted together with the odd ones over half a period, and leave an error that depends on the part of the IF cycle that the window spans, up to 0.09 dB in the gain at −4.5 dBm (section 7.3).
 - The gain of a channel drifts by up to 0.08 dB for about 0.4 ns after the LO starts at the operating point. A DFT over a whole period averages this out and a fit over part of one does not, so the run after trim settles for 0.4 ns.
 
 The fit was checked against the whole-period DFT (0.2 ns settle, then 1 ns) on one sample of each process, from the same transient, with the fit over 0.25 ns from 0.2 ns (the run before trim) and from 0.45 ns (about the run after trim). The I/Q ratio at 4 GHz comes from a separate run on the same sample, read as the trim bench reads it.
@@ -173,6 +173,8 @@ The new bench was run by signoff sim at typical and fast_cold, on the extracted 
 | fast_cold | earlier timing, same netlists | 2.75 ns | −9.717 | −9.590 | −9.717 | 1.890 (e_in) | 1.304 V | 2.626 V |
 | fast_cold | 0.1 ns settle | 1.85 ns | −9.727 | −9.678 | −9.727 | 1.888 (e_ip) | 1.304 V | 2.626 V |
 | fast_cold | new bench | 1.95 ns | −9.722 | −9.597 | −9.722 | 1.887 (e_ip) | 1.304 V | 2.626 V |
+
+The new bench moves p1db_dbm by −0.045 dB at typical and −0.005 dB at fast_cold from the earlier timing on the same netlists, and emitter_ratio by +0.51 % and −0.15 %, more at typical than the reading of the earlier data in section 7.2. In each shortened run one channel reads 0.04 to 0.06 dB low at −4.5 dBm (Q in the run with a 0.1 ns settle, I in the new bench), and the other channel and every −9.5 dBm reading agree within 0.02 dB. To find the cause, the new run deck at each of the two corners was run again with the −4.5 dBm step held for 1.65 ns (2.95 ns in all). Whole-period readings of that step, over 1.45 to 2.45 ns and over 1.95 to 2.95 ns, agree with the earlier timing within 0.009 dB, so the shorter run does not change the circuit's response. Half-period readings that open 0.15 to 1.15 ns after the step swing with the part of the IF cycle that the window spans, by up to 0.064 dB at typical and 0.087 dB at fast_cold. The output also carries the even IF harmonics (the 2nd at −51 to −54 dBc at typical), which over half a period cannot be fitted together with the odd ones, since a fit that adds the 2nd, 4th and 6th is refused by its condition number. The reading of a compressed step is therefore good to about 0.09 dB in one channel's gain, and p1db_dbm moved by at most 0.045 dB in these runs. Opening each compressed window at a fixed point of the IF cycle, as the model bench does, was not tried.
 
 The ngspice time of each run is given in the following table. The elapsed time is the figure in the run's log, and the CPU time was sampled from the process once a second, so it may be short by up to 1 s. The earlier sign-off run recorded no CPU time and ran under another load, so the runs with the earlier timing on the same netlists are the ones to compare with.
 
