@@ -398,7 +398,7 @@ belong to the LO path are not yet made.
    * - T1
      - A fresh clone took 198 CPU-minutes on a slower machine, 68 conv runs, near the limit.
      - major
-     - The cost is counted in conv runs as well as in CPU-minutes. The drawn baseband was held to within about 14 % of the schematics' time by the DAC's reduced netlist (B1). The model fault reruns the short bench model_dac in place of the whole model, and the swapped-LO fault reruns conv at typical alone (function_typical). With power-down, four cuts were made with the same figures (doc/notes/ci_cost.md, sections 6 to 8, and doc/notes/model_blocks.md, section 4): the trim sample's offset search reads its last two codes from its trials and its run after trim is shorter (17 to 27 % a sample, not the half aimed for), each sample's trim is shared between the two corners of a process, the model bench's quads run two power steps and its blocks deck is hinted at its own operating point (39 %), and the compression bench reads its compressed steps over part of an IF period.
+     - The cost is counted in conv runs as well as in CPU-minutes. The drawn baseband was held to within about 14 % of the schematics' time by the DAC's reduced netlist (B1). The model fault reruns the short bench model_dac in place of the whole model, and the swapped-LO fault reruns conv at typical alone (function_typical). With power-down, four cuts were made, each checked against the earlier bench on the same samples or runs (doc/notes/ci_cost.md, sections 6 to 8, and doc/notes/model_blocks.md, section 4): the trim sample's offset search reads its last two codes from its trials and its run after trim is shorter (17 to 27 % a sample, not the half aimed for), each sample's trim is shared between the two corners of a process, the model bench's quads run two power steps and its blocks deck is hinted at its own operating point (39 %), and the compression bench reads its compressed steps over half an IF period with the odd IF harmonics fitted (P1dB moved by at most 0.045 dB).
      - Three fresh clones on the same 8-core machine: 173.8, 222.8 and 189.4 CPU-minutes, 75, 89 and 76 conv runs, with the same figures (README.md, section 6). The second is over 200 CPU-minutes and both are over the 50 conv runs aimed for after power-down, so the item stays listed in signoff/pending as ci_cost.
    * - T2
      - The macro turns LO errors into I/Q errors, and the I/Q rows pass because the bench LO is ideal quadrature.

@@ -24,7 +24,7 @@ The simulation is free of noise, so a tone and the DC level can be fitted over p
 
 Two limits of the fit were found on the macro:
 
-- A compressed output carries odd IF harmonics, the third at −13 to −38 dBc at −9.5 and −4.5 dBm over the five corners, and the 13th to 21st still at −50 to −64 dBc at fast_cold and −4.5 dBm. Over half an IF period the odd harmonics are orthogonal to one another, so a fit over 0.5 ns that holds them through the 21st separates them from the fundamental (section 7). Over 0.4 or 0.45 ns the odd harmonics are not orthogonal, and the P1dB of a channel moved from its whole-period figure by up to 1.6 dB and 0.9 dB with the harmonics through the 7th, 9th or 11th fitted. The even harmonics (the 2nd at −50 to −54 dBc at −4.5 dBm) cannot be fitted together with the odd ones over half a period, and leave an error that depends on the part of the IF cycle that the window spans, up to 0.09 dB in the gain at −4.5 dBm (section 7.3).
+- A compressed output carries odd IF harmonics, the third at −13 to −38 dBc at −9.5 and −4.5 dBm over the five corners, and the 13th to 21st still at −50 to −64 dBc at fast_cold and −4.5 dBm. Over half an IF period the odd harmonics are orthogonal to one another, so a fit over 0.5 ns that holds them through the 21st separates them from the fundamental (section 8). Over 0.4 or 0.45 ns the odd harmonics are not orthogonal, and the P1dB of a channel moved from its whole-period figure by up to 1.6 dB and 0.9 dB with the harmonics through the 7th, 9th or 11th fitted. The even harmonics (the 2nd at −50 to −54 dBc at −4.5 dBm) cannot be fitted together with the odd ones over half a period, and leave an error that depends on the part of the IF cycle that the window spans, up to 0.09 dB in the gain at −4.5 dBm (section 8.3).
 - The gain of a channel drifts by up to 0.08 dB for about 0.4 ns after the LO starts at the operating point. A DFT over a whole period averages this out and a fit over part of one does not, so the run after trim settles for 0.4 ns.
 
 The fit was checked against the whole-period DFT (0.2 ns settle, then 1 ns) on one sample of each process, from the same transient, with the fit over 0.25 ns from 0.2 ns (the run before trim) and from 0.45 ns (about the run after trim). The I/Q ratio at 4 GHz comes from a separate run on the same sample, read as the trim bench reads it.
