@@ -191,19 +191,16 @@ with vdd on a 10 µs ramp, every npn13G2 stays under 1.43 V (startup bench).
 The table below gives every row of the specification and the project's own
 rows, with the worst figure over the five corners (and, for the trim rows,
 over four fixed-seed mismatch samples at each corner) and its margin to the
-limit. The figures come from one whole sign-off run (``make signoff``, the
-same ``signoff run`` that ``.ci/run`` calls) on the macro with the extracted
-core, TIA, offset DAC and buffer and with the bias block and RF and LO
-networks on their schematics, except the model rows, which come from the
-model benches of the same run. signoff's own report calls this netlist
-"schematic", since its configuration is of kind models. Its verdict for the
-macro was SIGNOFF PASS, with all 22 rows that gate met. That run was made
-before the power-down header was added. The header's drop moved the gain by
-0.006 dB at typical and 0.011 dB at slow_hot and P1dB at fast_cold by less
-than 0.001 dB (conv and p1db runs, design note "Power-down and the safe
-wake", section 4), and the power-down rows come from the first runs of
-their benches in the same note. The CI run of README.md, section 6, judged
-every row on the design with power-down. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
+limit. The figures come from one whole sign-off run (the fresh-clone CI run
+of README.md, section 6, the same ``signoff run`` that ``make signoff``
+calls) on the macro with the extracted core, TIA, offset DAC and buffer and
+with the bias, power-down and RF and LO networks on their schematics, except
+the model rows, which come from the model benches of the same run. signoff's
+own report calls this netlist "schematic", since its configuration is of
+kind models. Its verdict for the macro was SIGNOFF PASS, with all 26 rows
+that gate met and all four planted faults caught. aq_power's devices come
+first in the netlist, so every mismatch sample draws anew and the trim rows'
+samples are not the chips of the runs before power-down. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
 (−30 dBm) and 1 GHz IF into 100 ohm, with gain codes 8 and offset codes 0
 unless trimmed.
 
@@ -231,15 +228,15 @@ unless trimmed.
      - transistors
    * - gain_typical, SSB conversion gain
      - ≥ 7 dB
-     - 9.30 dB
+     - 9.29 dB
      - typical
-     - 2.30 dB
+     - 2.29 dB
      - transistors
    * - gain, SSB conversion gain
      - ≥ 4 dB
-     - 7.10 dB
+     - 7.08 dB
      - slow_hot
-     - 3.10 dB
+     - 3.08 dB
      - transistors
    * - if_bandwidth, IF 3-dB bandwidth
      - ≥ 8 GHz
@@ -255,33 +252,33 @@ unless trimmed.
      - transistors
    * - imbalance_after_trim
      - ≤ 0.3 dB
-     - 0.167 dB
-     - fast_cold, sample 1
-     - 0.133 dB
+     - 0.108 dB
+     - slow_cold, sample 4
+     - 0.192 dB
      - transistors
    * - offset_after_trim, larger of I and Q
      - ≤ 10 mV
-     - 7.44 mV
-     - fast_hot, sample 3
-     - 2.56 mV
+     - 6.13 mV
+     - slow_cold, sample 3
+     - 3.87 mV
      - transistors
    * - power, supply power with the LO on
      - ≤ 200 mW
-     - 103.9 mW
+     - 103.8 mW
      - typical
-     - 96.1 mW
+     - 96.2 mW
      - transistors
    * - emitter_headroom, standing over peak RF emitter current at P1dB
      - ≥ 1
-     - 1.35
+     - 1.36
      - slow_hot
-     - 0.35
+     - 0.36
      - transistors
    * - vce_max, highest V_CE of any npn13G2
      - ≤ 1.6 V
-     - 1.38 V
+     - 1.36 V
      - fast_hot
-     - 0.22 V
+     - 0.24 V
      - transistors
    * - mos_rating, highest voltage across any sg13_hv MOS
      - ≤ 3.3 V
@@ -327,13 +324,13 @@ unless trimmed.
      - transistors
    * - model_agreement, model gain against the transistors
      - ≤ 0.5 dB
-     - 0.028 dB
+     - 0.047 dB
      - slow_hot
-     - 0.472 dB
+     - 0.453 dB
      - model and transistors
    * - imbalance_before_trim (printed)
      - none
-     - 0.005 to 0.223 dB
+     - 0.046 to 0.292 dB
      - all samples
      -
      - transistors
@@ -363,9 +360,9 @@ unless trimmed.
      - model
    * - rf_return, RF port reflection at 241 GHz (own row)
      - ≤ −10 dB
-     - −10.77 dB
+     - −10.76 dB
      - slow_hot
-     - 0.77 dB
+     - 0.76 dB
      - transistors
    * - collector_wiring, largest collector net of aq_core (own row)
      - ≤ 15 fF
@@ -398,8 +395,8 @@ unless trimmed.
      - 124 ns
      - transistors
 
-The best figures over the corners are 10.87 dB of gain (fast_cold), 17.38 GHz
-of IF bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The I/Q phase
+The best figures over the corners are 10.87 dB of gain (fast_cold), 17.39 GHz
+of IF bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The I/Q phase
 comes from ideal quadrature LO sources at the bench, so it shows the macro's
 own quadrature, and its error is 0.25 to 0.44° over the corners (conv bench).
 The noise figure is missed at slow_hot alone (11.07 to 13.46 dB at the other
@@ -456,7 +453,12 @@ were not run again at the crossings.
 ============================
 
 The curves below are made by ``make datasheet-plots`` from the run folders of
-the sign-off run (extracted core, TIA, offset DAC and buffer), study_lo_power
+the sign-off run before power-down (commit 20d027e, extracted core, TIA,
+offset DAC and buffer) and were not made again on the design with
+power-down. On that design the sign-off run's gains moved by 0.012 dB at
+most, its IF bandwidths by 0.005 GHz and its P1dB by up to 0.074 dB
+(slow_hot), which includes the shorter reading of the compression bench.
+study_lo_power
 run by the same target at the five corners on the same extractions, and
 ``make evm`` (model). Solid lines are the I channel and dashed lines the Q
 channel where both are drawn.
@@ -579,7 +581,7 @@ a prediction (design note "Model parameters from block runs of their own").
 -------------
 
 The model and the transistors compare as below (model bench of the sign-off
-run, extracted layouts). The transistors' P1dB and IF bandwidth are those of
+run of section 5, extracted layouts). The transistors' P1dB and IF bandwidth are those of
 the p1db and ifbw benches of the same run, lesser of I and Q.
 
 .. list-table::
@@ -595,59 +597,61 @@ the p1db and ifbw benches of the same run, lesser of I and Q.
      - NF, model
      - Bench CPU
    * - typical
-     - 9.33 / 9.31 dB
-     - 9.33 / 9.29 dB
-     - 0.023 dB
-     - −8.10 / −8.31 dBm
-     - 15.10 / 14.17 GHz
+     - 9.33 / 9.30 dB
+     - 9.32 / 9.27 dB
+     - 0.034 dB
+     - −8.10 / −8.36 dBm
+     - 15.10 / 14.18 GHz
      - 13.2 dB
-     - 251 s
+     - 183 s
    * - slow_cold
-     - 9.35 / 9.33 dB
-     - 9.34 / 9.31 dB
-     - 0.018 dB
-     - −7.13 / −7.86 dBm
+     - 9.35 / 9.32 dB
+     - 9.34 / 9.30 dB
+     - 0.028 dB
+     - −7.11 / −7.93 dBm
      - 14.07 / 13.24 GHz
      - 13.2 dB
-     - 300 s
+     - 252 s
    * - slow_hot
      - 7.12 / 7.11 dB
-     - 7.10 / 7.09 dB
-     - 0.028 dB
-     - −5.63 / −6.25 dBm
+     - 7.09 / 7.07 dB
+     - 0.047 dB
+     - −5.63 / −6.33 dBm
      - 12.53 / 11.73 GHz
      - 15.9 dB
-     - 461 s
+     - 203 s
    * - fast_cold
-     - 10.91 / 10.87 dB
-     - 10.91 / 10.87 dB
-     - 0.005 dB
-     - −10.18 / −9.72 dBm
-     - 18.42 / 17.38 GHz
+     - 10.92 / 10.86 dB
+     - 10.92 / 10.85 dB
+     - 0.013 dB
+     - −10.19 / −9.72 dBm
+     - 18.42 / 17.39 GHz
      - 11.1 dB
-     - 291 s
+     - 226 s
    * - fast_hot
      - 8.80 / 8.77 dB
-     - 8.80 / 8.75 dB
-     - 0.017 dB
-     - −8.57 / −8.57 dBm
+     - 8.80 / 8.74 dB
+     - 0.031 dB
+     - −8.59 / −8.61 dBm
      - 15.98 / 15.03 GHz
      - 13.5 dB
-     - 251 s
+     - 192 s
 
-The gain agrees within 0.028 dB at every corner, against the 0.5 dB of
-model_agreement, and the model's I/Q phase is within 0.11° of the
+The gain agrees within 0.047 dB at every corner, against the 0.5 dB of
+model_agreement, and the model's I/Q phase is within 0.08° of the
 transistors'. The aim of 5 % on the bandwidth and 0.5 dB on P1dB is missed
 and listed in section 10. The model's bandwidth is 6.0 to 6.8 % above that of
 the ifbw bench, because its Z(f) is the baseband's alone while ifbw moves the
 RF tone from 241 to 288 GHz, through the front end's own response. Its P1dB
-lies between 0.46 dB below (fast_cold) and 0.73 dB above (slow_cold) that of
+lies between 0.47 dB below (fast_cold) and 0.82 dB above (slow_cold) that of
 the p1db bench, because the cubic is fitted to drives up to −9 dBm and the
-slow corners compress near −6 to −8 dBm. The model's offsets are read with the
-LO idle, 0.22 to 0.89 mV below the output with the LO on, which the bench
-reads in its whole-macro run at every corner. The bench costs 251 to 461 s of
-ngspice a corner, of which the quads' transient is 152 to 181 s and, at
-slow_hot, the AC runs of the 16 gain codes 151 s.
+slow corners compress near −6 to −8 dBm. The model's blocks run from vdd
+without the power-down header, whose drop the macro run alone includes. The
+model's offsets are read with the LO idle, 0.22 to 0.89 mV below the output
+with the LO on, which the bench reads in its whole-macro run at every corner
+(that comparison is from the sign-off run before power-down). The bench costs
+183 to 252 s of ngspice a corner, of which the quads' transient is 100 to
+124 s.
 
 7.3 Noise estimate
 ------------------
@@ -706,8 +710,8 @@ The spreads below were measured on the transistors. The offsets come from
 LO on, RF off, both channels), which was run on the extracted core with the
 TIA, DAC and buffer on their schematics and was not repeated on their
 extractions. The imbalance and I/Q phase come from the trim bench's samples
-of the sign-off run on the four extractions (four seeds a process, before
-trim, at each corner). ``make spreads`` and the offset-coverage target write
+of the sign-off run on the four extractions before power-down (four seeds a
+process, before trim, at each corner). ``make spreads`` and the offset-coverage target write
 them to tables/spreads.json.
 
 .. list-table::
@@ -1005,11 +1009,11 @@ with their reasons. Every other row of section 5 is met.
    * - noise_figure
      - stretch row, missed at slow_hot alone: 11.07 dB (fast_cold) to 15.95 dB (slow_hot) against 14 dB (model estimate, section 7.3)
    * - model_prediction
-     - the model's IF bandwidth is 6.0 to 6.8 % above ifbw against an aim of 5 %, and its P1dB is 0.62 and 0.73 dB above p1db at slow_hot and slow_cold against an aim of 0.5 dB (section 7.2)
+     - the model's IF bandwidth is 6.0 to 6.8 % above ifbw against an aim of 5 %, and its P1dB is 0.70 and 0.82 dB above p1db at slow_hot and slow_cold against an aim of 0.5 dB (section 7.2)
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
    * - ci_cost
-     - the CPU time of the whole CI run against 200 CPU-minutes and 50 conv runs (README.md, section 6)
+     - the whole CI run took 186.7 CPU-minutes, under the 200 limit, and 60.9 conv runs against the 50 of the plan (README.md, section 6)
 
 The late-iref stress that stood here is closed by power-down (section 4.1).
 The LO swing aim of 0.25 to 0.30 V at each base has been withdrawn, because

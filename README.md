@@ -39,21 +39,21 @@ Each ladder's input side (lad_*), the far end of each Rf (fb_p, fb_n of aq_tia) 
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the margins, the curves, the behavioural model, the trim over mismatch with its QPSK EVM, and the layout.
 
-The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (`make signoff`, the same `signoff run` on every configuration that `.ci/run` calls), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias and aq_match on their schematics, and the model rows come from the model bench of the same run. signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS.
+The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (the fresh-clone `.ci/run` of section 6, which calls `signoff run` on every configuration), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias, aq_power and aq_match on their schematics, and the model rows come from the model bench of the same run. aq_power's devices come first in the netlist, so every mismatch sample draws anew, and the trim rows' samples are not the chips of the runs before power-down. signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical, Q phase relative to I | 85 to 95° | 89.71° | typical | met |
 | function, Q phase relative to I | 80 to 100° | 89.56° | fast_hot | met |
-| gain_typical, SSB conversion gain | ≥ 7 dB | 9.30 dB | typical | met |
-| gain, SSB conversion gain | ≥ 4 dB | 7.10 dB | slow_hot | met |
+| gain_typical, SSB conversion gain | ≥ 7 dB | 9.29 dB | typical | met |
+| gain, SSB conversion gain | ≥ 4 dB | 7.08 dB | slow_hot | met |
 | if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 11.7 GHz | slow_hot | met |
 | p1db, input 1 dB compression | ≥ −12 dBm | −9.72 dBm | fast_cold | met |
-| imbalance_after_trim | ≤ 0.3 dB | 0.167 dB | fast_cold, sample 1 | met |
-| offset_after_trim | ≤ 10 mV | 7.44 mV | fast_hot, sample 3 | met |
-| power, supply power with LO on | ≤ 200 mW | 103.9 mW | typical | met |
-| emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.35 | slow_hot | met |
-| vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.38 V | fast_hot | met |
+| imbalance_after_trim | ≤ 0.3 dB | 0.108 dB | slow_cold, sample 4 | met |
+| offset_after_trim | ≤ 10 mV | 6.13 mV | slow_cold, sample 3 | met |
+| power, supply power with LO on | ≤ 200 mW | 103.8 mW | typical | met |
+| emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.36 | slow_hot | met |
+| vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.36 V | fast_hot | met |
 | mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_cold | met |
 | tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 86.4° | fast_cold | met |
 | bias_stability, beta-helper loop phase margin | ≥ 45° | 89.5° | fast_hot | met |
@@ -61,19 +61,19 @@ The table gives every row of the specification with its limit and the worst figu
 | startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.43 V | slow_cold | met |
 | dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.90 mV | fast_cold | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.145 dB | fast_cold | met |
-| model_agreement, model against transistors | ≤ 0.5 dB | 0.028 dB | slow_hot | met (model bench) |
-| imbalance_before_trim (printed) | none | 0.005 to 0.223 dB | all corners and samples | printed |
+| model_agreement, model against transistors | ≤ 0.5 dB | 0.047 dB | slow_hot | met (model bench) |
+| imbalance_before_trim (printed) | none | 0.046 to 0.292 dB | all corners and samples | printed |
 | noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 15.9 dB | slow_hot | missed at slow_hot, 11.1 to 13.5 dB elsewhere, listed |
 | phase_error (stretch) | ≤ 3° | 0.44° | fast_hot | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
 | model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
-| rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.77 dB | slow_hot | met |
+| rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.76 dB | slow_hot | met |
 | pd_current, current into vdd powered down (own row) | ≤ 10 µA | 1.70 µA | fast_cold | met |
 | pd_vce_max, highest V_CE in power-down, wake and late iref (own row) | ≤ 1.6 V | 1.46 V | slow_cold | met |
 | pd_mos_vmax, highest MOS voltage over the same runs (own row) | ≤ 3.3 V | 2.67 V | fast_cold | met |
 | wake_time, pd falling to settled tails and IF levels (own row) | ≤ 750 ns | 626 ns | fast_hot | met |
 
-The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.25 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, and a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.028 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.62 and 0.73 dB high) miss the aim of 5 % and 0.5 dB and are listed.
+The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model, and the bias block joined to the ungated supply, which fails pd_current) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.047 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.70 and 0.82 dB high) miss the aim of 5 % and 0.5 dB and are listed.
 
 The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
 
@@ -151,19 +151,24 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The whole `.ci/run` on a fresh clone with an empty HOME, including the installs, the 269 tests and the five sign-off configurations, was run twice on the same design on a machine with 8 cores, with nothing else running (`time bash .ci/run`). The first took 29.0 minutes of wall time and 173.8 CPU-minutes of user time, with conv at typical at 138.8 s of ngspice, so 75 conv runs. The second took 37.2 minutes and 222.8 CPU-minutes, with conv at typical at 150.2 s, so 89 conv runs. Every figure of the two runs was the same, and every bench of the second ran 10 to 50 % slower (the trim samples 311 to 390 s against 243 to 282 s), so the machine's own speed moved between them. A third run, on the commit that only added these figures to the docs, took 31.2 minutes and 189.4 CPU-minutes, with conv at typical at 148.6 s, so 76 conv runs. The second run is over the limit of 200 CPU-minutes, which is listed in signoff/pending as ci_cost. A machine with 2 cores would take about 87 to 111 minutes for the same CPU time, against CI's 120. conv with the TIA, DAC and buffer on their schematics took 110 to 124 s at typical on this machine, against 66 to 99 s on the machine of the earlier 94 CPU-minutes, so much of the rise is the machine, and the conv-run count is the figure to compare across machines.
+The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit 8e48f20 with an empty HOME, including the installs, the 320 tests and the five sign-off configurations, took 30.8 minutes of wall time and 186.7 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`time bash .ci/run`). conv at typical took 184.0 s of ngspice in that run, so the whole run cost 60.9 conv runs. It ended with exit 0, atavist_quad at SIGNOFF PASS (26 of 26 rows, 4 of 4 faults caught), aq_tia, aq_offset_dac and aq_buffer at SIGNOFF PASS, and aq_core at SIGNOFF OPEN on collector_wiring alone. A machine with 2 cores would need about 94 minutes for the same CPU time, against CI's 120.
 
-The CPU time of each bench in the first run is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy. One ngspice thread serves each run, on the extractions of the four drawn cells.
+Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in this run, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs, which is missed by about 11, so ci_cost stays listed in signoff/pending.
 
-| Bench | Runs | s each, in the run | Total, min in the run |
-|---|---|---|---|
-| trim, 4 samples | 20 | 213 to 308 | 85.7 |
-| p1db, 3 power steps in one transient | 5 | 296 to 344 | 26.7 |
-| model, block runs, the quads' transient and the whole-macro check | 5 | 237 to 428 | 24.5 |
-| conv | 5 | 119 to 146 | 11.5 |
-| ifbw | 5 | 126 to 153 | 11.8 |
-| tia_loop, dac, gain_step, bias_loop | 20 | 1 to 50 | 4.2 |
-| startup | 5 | 8 to 10 | 0.7 |
-| faults (conv at typical, dac and model_dac at every corner) | 11 | | 144 s of wall time |
+The CPU time of each bench in the run is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy, on the extractions of the four drawn cells.
 
-The model bench costs about twice its earlier time, because its conversion now comes from a transient of its own (doc/notes/model_blocks.md), while its planted fault reruns the short model_dac bench in place of the whole model. Drawing the DAC first doubled the time of every macro transient, and the reduced netlist of doc/notes/aq_offset_dac_layout.md, section 7, brought it back to within about 14 % of the schematics'. The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five) and a few seconds for `spreads` and `evm`. `make offset-coverage` was not run on the drawn baseband.
+| Bench | Runs | s each, in the run | Total, min | Conv runs |
+|---|---|---|---|---|
+| trim, 4 samples, each sample's trim found at one corner of its process | 12 | 279 to 354 | 66.5 | 21.7 |
+| trim, the other corner of ss and ff, trim shared | 8 | 130 to 207 | 21.5 | 7.0 |
+| p1db, 3 power steps in one transient | 5 | 303 to 391 | 28.0 | 9.1 |
+| model, block runs, the quads' transient and the whole-macro check | 5 | 183 to 252 | 17.6 | 5.7 |
+| conv | 5 | 184 to 222 | 16.8 | 5.5 |
+| ifbw | 5 | 193 to 227 | 16.9 | 5.5 |
+| tia_loop, dac, gain_step, bias_loop | 20 | 1.5 to 67 | 4.7 | 1.5 |
+| powerdown | 5 | 22 to 27 | 2.0 | 0.7 |
+| startup | 5 | 8 to 16 | 0.9 | 0.3 |
+| pd_states, model_dac | 10 | 1.6 to 9.9 | 1.0 | 0.3 |
+| faults (conv at typical, dac, model_dac and pd_states at every corner) | 16 | | 143 s of wall time | |
+
+Four cuts were made with power-down, each checked against the earlier bench on the same samples or runs. The trim sample's offset search reads its last two codes from its own trials, and its run after trim settles for 0.3 ns (doc/notes/ci_cost.md, section 6). Each sample's trim at 27 C and 2.5 V is found once for the two corners of its process and shared through build/trim_shared (section 7). The model bench steps the quads through two powers and hints its blocks deck at its own operating point (doc/notes/model_blocks.md, section 4). The compression bench reads its compressed steps over half an IF period (doc/notes/ci_cost.md, section 8). The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five), a few seconds for `spreads` and `evm`, and about 12 CPU-minutes a process for `make offset-coverage`.

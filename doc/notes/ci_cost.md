@@ -243,3 +243,5 @@ The ngspice time of each run is given in the following table. The elapsed time i
 | fast_cold | new bench | 1.95 ns | 298.0 s | 296.9 s |
 
 The new bench takes 29 and 30 % less CPU time than the earlier timing on the same netlists, close to its 29 % less simulated time. At that ratio the five corners of the earlier sign-off run (1,866 s of ngspice in all) would take about 1,310 s, about 9 conv runs against 12 at the 150 s of conv at typical (README.md, section 6). Only typical and fast_cold were run with the new bench.
+
+In the fresh-clone CI run on the design with power-down (README.md, section 6), p1db_dbm read −8.356, −7.928, −6.327, −9.722 and −8.609 dBm at typical, slow_cold, slow_hot, fast_cold and fast_hot, against −8.305, −7.864, −6.253, −9.717 and −8.571 dBm in the sign-off run before power-down with the whole-period reading. The moves of 0.005 to 0.074 dB hold both the header's drop and the shorter reading, which that run cannot separate.
