@@ -53,8 +53,8 @@ give the runs on the drawn core.
    * - R6
      - With iref late, tails see about 2.1 V V_CE with an open base during power-up.
      - major
-     - Every npn base line is tied to vss through a resistor, vb_lo comes from an rppd divider that needs no iref, each quad emitter node has a 20 kohm bleed. The datasheet requires iref before vdd passes 1.6 V.
-     - ``study_power_up`` (studies/bias.toml) at fast_hot and slow_cold with iref 200 ns after vdd: once iref is present every npn13G2 stays under 1.6 V. Before iref the beta helper and the TIA and buffer tails reach 2.25 to 2.36 V with their bases resistor-tied (doc/notes/bias_power_up.md). Open: listed in signoff/pending as power_up_stress. The bench ``startup`` (V3) shows every npn13G2 under 1.35 V at every corner while iref rises with vdd.
+     - Every npn base line is tied to vss through a resistor, vb_lo comes from an rppd divider that needs no iref, each quad emitter node has a 20 kohm bleed. The datasheet required iref before vdd passes 1.6 V, until power-down's iref-good detector took that rule out (P1, H1).
+     - ``study_power_up`` (studies/bias.toml) at fast_hot and slow_cold with iref 200 ns after vdd: once iref is present every npn13G2 stays under 1.6 V. Before iref the beta helper and the TIA and buffer tails reach 2.25 to 2.36 V with their bases resistor-tied (doc/notes/bias_power_up.md). This case is now closed by the iref-good detector, and ``powerdown`` with iref 200 ns late keeps every npn13G2 under 1.47 V (row pd_vce_max); power_up_stress has left signoff/pending. The bench ``startup`` (V3) shows every npn13G2 under 1.35 V at every corner while iref rises with vdd.
    * - R7
      - Headroom judged at -12 dBm, or from the raw emitter peak, reads wrongly.
      - major

@@ -22,7 +22,7 @@ The figures below are peaks over 0 to 600 ns, from the runs at fast_hot (2.625 V
 | Supply current before iref | 2.38 mA | 1.62 mA |
 | Supply current, settled | 48.2 mA | 46.0 mA |
 
-The PTAT core starts at both corners and vb_dac settles at its operating-point value (0.704 V and 0.807 V). Every device whose collector hangs on vdd through a resistor sees nearly the full supply until iref arrives: the beta helper, the TIA tails and the buffer tails. Their bases are then held at vss through a resistor (vb_tail through 4 kohm, the helper base through 100 kohm), so this is the resistor-terminated case and not the open-base case. The datasheet requires iref before vdd passes 1.6 V, and with that order none of these peaks occurs. Once iref is present, every npn13G2 in the macro stays under 1.6 V.
+The PTAT core starts at both corners and vb_dac settles at its operating-point value (0.704 V and 0.807 V). Every device whose collector hangs on vdd through a resistor sees nearly the full supply until iref arrives: the beta helper, the TIA tails and the buffer tails. Their bases are then held at vss through a resistor (vb_tail through 4 kohm, the helper base through 100 kohm), so this is the resistor-terminated case and not the open-base case. The datasheet then required iref before vdd passes 1.6 V, and with that order none of these peaks occurs. Power-down later took that rule out (design note "Power-down and the safe wake"). Once iref is present, every npn13G2 in the macro stays under 1.6 V.
 
 The runs took 43 s of CPU at fast_hot and 30 s at slow_cold.
 

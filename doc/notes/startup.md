@@ -22,7 +22,7 @@ At typical the PTAT core starts as vdd passes about 1.3 V and settles by 1.9 V, 
 
 ## 3 Late iref
 
-With iref applied 200 ns after vdd is up (study_power_up, fast_hot, schematic), the beta helper reaches 2.25 V of V_CE, the TIA tails 2.29 V and the buffer tails 2.29 V before iref, with 2.6 mA of supply current, as in the power-up note. No fix was made. The datasheet's requirement that iref be present before vdd passes 1.6 V stands, and the case stays open as power_up_stress.
+With iref applied 200 ns after vdd is up (study_power_up, fast_hot, schematic), the beta helper reaches 2.25 V of V_CE, the TIA tails 2.29 V and the buffer tails 2.29 V before iref, with 2.6 mA of supply current, as in the power-up note. No fix was made here. The case was later closed by the power-down block's iref-good detector, which holds the internal supply at vss until iref is present (design note "Power-down and the safe wake"), and the datasheet's requirement that iref lead vdd was dropped.
 
 ## 4 CPU time
 
