@@ -15,7 +15,7 @@ import numpy as np
 
 from . import measure
 from .measure import MeasureError
-from .post import component, conditions, if_tones, need, say, ssb_gain_db, step_tones
+from .post import WAKE_SIGNALS, component, conditions, if_tones, need, say, ssb_gain_db, step_tones, wake_reference, wake_time
 
 CORNERS = ("typical", "slow_cold", "slow_hot", "fast_cold", "fast_hot")
 GAIN_LIMIT_DB = 4.0
@@ -482,6 +482,53 @@ def plot_rf_reflection(run, output):
     finish(plt, figure, output, folders.values())
 
 
+WAKE_SPAN_NS = 1000.0
+
+
+def wake_curves(folder):
+    """Time after pd falls (ns), the least tail in % of its settled level, each IF common mode's
+    distance from its settled level (mV), and the wake time (ns), from a powerdown run."""
+    path = Path(folder) / "wake.txt"
+    with reading(path):
+        data = measure.read_columns(path, 2 + len(WAKE_SIGNALS))
+        time, fall, signals, finals = wake_reference(data)
+        seconds, _ = wake_time(data)
+    shown = (time >= fall) & (time <= fall + WAKE_SPAN_NS * 1e-9)
+    tails = len(WAKE_SIGNALS) - 2
+    least = 100 * np.min(signals[:tails, shown] / finals[:tails, None], axis=0)
+    common = 1e3 * (signals[tails:, shown] - finals[tails:, None])
+    return (time[shown] - fall) * 1e9, least, common, seconds * 1e9
+
+
+def plot_wake(run, output):
+    folders = corner_folders(run, "powerdown")
+    curves = {corner: wake_curves(folder) for corner, folder in folders.items()}
+    import matplotlib
+
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=(5.2, 3.2), dpi=100, sharex=True)
+    for corner, (time, least, common, wake) in curves.items():
+        top.plot(time, least, color=COLOURS[corner], lw=1, label=f"{corner}, {wake:.0f} ns")
+        bottom.plot(time, common[0], color=COLOURS[corner], lw=1)
+        bottom.plot(time, common[1], color=COLOURS[corner], lw=1, ls="--")
+    top.axhline(99, color="grey", lw=1, ls=":")
+    bottom.axhline(-10, color="grey", lw=1, ls=":")
+    bottom.axhline(10, color="grey", lw=1, ls=":")
+    top.set_ylim(0, 105)
+    bottom.set_ylim(-100, 30)
+    top.set_ylabel("least tail (%)", fontsize=8)
+    bottom.set_ylabel("IF CM (mV)", fontsize=8)
+    bottom.set_xlabel("time after pd falls (ns)")
+    top.set_title(f"Wake, powerdown bench, LO off, {SIGNOFF_NETLIST}", fontsize=9)
+    top.legend(fontsize=6, title="wake time", title_fontsize=6, loc="lower right")
+    for axes in (top, bottom):
+        axes.grid(alpha=0.3)
+        axes.tick_params(labelsize=7)
+    finish(plt, figure, output, folders.values())
+
+
 def plot_evm(path, output):
     before, after = evm_samples(path)
     plt, figure, axes = new_figure()
@@ -530,7 +577,7 @@ def main(arguments):
              ("gain_trim.png", plot_gain_trim, run), ("dac.png", plot_dac, run),
              ("spreads.png", plot_spreads, run),
              ("lo_power.png", plot_lo_power, options.lo),
-             ("rf_reflection.png", plot_rf_reflection, run)]
+             ("rf_reflection.png", plot_rf_reflection, run), ("wake.png", plot_wake, run)]
     if options.evm:
         plots.append(("evm.png", plot_evm, Path(options.evm)))
 

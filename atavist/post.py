@@ -348,9 +348,8 @@ CM_TOLERANCE_V = 0.01
 SETTLED_WINDOW = 0.2e-6
 
 
-def wake_time(data, window=SETTLED_WINDOW):
-    """Seconds from the last fall of pd until every tail is within 1 % and each IF
-    common mode within 10 mV of its level over the last `window`, and the last to settle.
+def wake_reference(data, window=SETTLED_WINDOW):
+    """Time, the last fall of pd, the signals and their levels over the last `window` of a wake run.
 
     Columns: time, pd, the tails by their emitter levels, then the IF common modes.
     """
@@ -360,12 +359,20 @@ def wake_time(data, window=SETTLED_WINDOW):
     fall = measure.last_falling_edge(time, pd, pd.max() / 2)
     signals = data[:, 2:].T
     finals = np.array([measure.average(time, signal, window) for signal in signals])
-    tails = len(WAKE_SIGNALS) - 2
-    if np.any(finals[:tails] <= 0):
+    if np.any(finals[:len(WAKE_SIGNALS) - 2] <= 0):
         raise MeasureError("a tail carries no current at the end of the wake run")
-    tolerances = np.concatenate((TAIL_TOLERANCE * finals[:tails], [CM_TOLERANCE_V] * 2))
     if time[-1] - window <= fall:
         raise MeasureError("the settled window starts before pd falls")
+    return time, fall, signals, finals
+
+
+def wake_time(data, window=SETTLED_WINDOW):
+    """Seconds from the last fall of pd until every tail is within 1 % and each IF
+    common mode within 10 mV of its settled level, and the last to settle.
+    """
+    time, fall, signals, finals = wake_reference(data, window)
+    tails = len(WAKE_SIGNALS) - 2
+    tolerances = np.concatenate((TAIL_TOLERANCE * finals[:tails], [CM_TOLERANCE_V] * 2))
     seconds, worst = measure.settling_time(time, signals, finals, tolerances, fall)
     return seconds, (WAKE_SIGNALS[worst] if worst is not None else "none")
 

@@ -177,7 +177,8 @@ current off. The detector releases the macro once iref passes about 11.5 µA
 (typical), so no supply sequencing is needed. After pd falls, or after a late
 iref is released, vddi rises at about 10 mV/ns, so that the bias follows the
 supply, and every tail is within 1 % and each IF common mode within 10 mV of
-its settled level 540 to 626 ns after pd falls (wake_time row, 750 ns). Over
+its settled level 540 to 626 ns after pd falls (wake_time row, 750 ns,
+figure 6.9). Over
 a 100 ns supply ramp with iref 200 ns late, both pd transitions, and six LO
 periods at +3 dBm with the macro powered down, no npn13G2 exceeds 1.46 V of
 V_CE and no MOS 2.67 V between two terminals. The figures come from the
@@ -455,7 +456,7 @@ were not run again at the crossings.
 The curves below are made by ``make datasheet-plots`` from the run folders of
 the sign-off run before power-down (commit 20d027e, extracted core, TIA,
 offset DAC and buffer) and were not made again on the design with
-power-down. On that design the sign-off run's gains moved by 0.012 dB at
+power-down, except figure 6.9, which comes from the fresh-clone CI run. On that design the sign-off run's gains moved by 0.012 dB at
 most, its IF bandwidths by 0.005 GHz and its P1dB by up to 0.074 dB
 (slow_hot), which includes the shorter reading of the compression bench.
 study_lo_power
@@ -508,6 +509,14 @@ channel where both are drawn.
 
    Figure 6.8. QPSK EVM of 40 model instances at typical, before and after
    trim (``make evm``, model).
+
+.. figure:: curves/wake.png
+
+   Figure 6.9. Wake after pd falls at the five corners, LO off (powerdown
+   bench of the fresh-clone CI run of README.md, section 6, extracted
+   layouts): the least of the ten tails as a share of its settled level, and
+   each IF common mode's distance from its settled level (solid I, dashed
+   Q). The common modes follow vddi and set the wake time, 540 to 626 ns.
 
 7 Behavioural model
 ===================

@@ -6,6 +6,7 @@ import shutil
 import struct
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 from atavist import datasheet_plots as plots
@@ -247,6 +248,40 @@ def test_evm_known_answer_and_garbled(tmp_path):
 # Whole command
 # ------------------------------------------------------------------------------
 
+WAKE_TAU = (60e-9, 100e-9)
+
+
+def write_wake(folder, tail_tau=WAKE_TAU[0], cm_tau=WAKE_TAU[1]):
+    """A powerdown run whose pd falls at 0.2 us: ten tails rise to 0.15 V and two IF common modes to 1 V."""
+    folder.mkdir(parents=True, exist_ok=True)
+    time = np.arange(0, 1.6e-6 + 1e-12, 5e-9)
+    rise = lambda tau: np.where(time < 0.2e-6, 0.0, 1 - np.exp(-(time - 0.2e-6) / tau))
+    pd = np.where(time < 0.2e-6, 2.5, 0.0)
+    np.savetxt(folder / "wake.txt", np.column_stack([time, pd, *[0.15 * rise(tail_tau)] * 10, *[rise(cm_tau)] * 2]),
+               fmt="%.6g")
+
+
+def test_wake_curves_known_answer(tmp_path):
+    write_wake(tmp_path)
+    time, least, common, wake = plots.wake_curves(tmp_path)
+    # the common mode's 10 mV of 1 V is 1 %, so it sets the wake at tau ln 100, to the 5 ns grid
+    # and the edge halfway between two samples
+    assert wake == pytest.approx(WAKE_TAU[1] * np.log(100) * 1e9, abs=10)
+    assert 0 <= time[0] <= 5 and time[-1] <= plots.WAKE_SPAN_NS
+    assert least[0] == pytest.approx(0, abs=1e-6) and least[-1] == pytest.approx(100, abs=0.1)
+    assert common[:, 0] == pytest.approx(-1000, abs=1) and abs(common[:, -1]).max() < 1
+
+
+def test_wake_curves_garbled_fail(tmp_path):
+    with pytest.raises(MeasureError, match="wake.txt is missing"):
+        plots.wake_curves(tmp_path)
+    write_wake(tmp_path)
+    path = tmp_path / "wake.txt"
+    path.write_text(path.read_text().replace("2.5 ", "2.5 x ", 1))
+    with pytest.raises(MeasureError, match="wake.txt"):
+        plots.wake_curves(tmp_path)
+
+
 def signoff_tree(root):
     """A sign-off run with every case at every corner, two trim samples a corner."""
     run = root / "spec"
@@ -256,6 +291,7 @@ def signoff_tree(root):
         copy_case("gain_step.txt", run / "gain_step" / corner)
         copy_case("dac.txt", run / "dac" / corner)
         copy_case("conv", run / "conv" / corner)
+        write_wake(run / "powerdown" / corner)
         for sample in (1, 2):
             folder = run / "trim" / f"{corner}_sample_{sample}"
             folder.mkdir(parents=True)
@@ -279,7 +315,7 @@ def test_every_plot_is_made_small(tmp_path, capsys):
     out = tmp_path / "plots"
     plots.main([str(run), str(out), "--lo", *map(str, studies), "--evm", str(CASES / "evm.csv")])
     text = capsys.readouterr().out
-    names = ("if_response", "compression", "gain_trim", "dac", "spreads", "lo_power", "rf_reflection", "evm")
+    names = ("if_response", "compression", "gain_trim", "dac", "spreads", "lo_power", "rf_reflection", "wake", "evm")
     for name in names:
         path = out / f"{name}.png"
         assert path.stat().st_size < 60e3
@@ -305,6 +341,7 @@ def test_studies_left_out_are_said(tmp_path, capsys):
     (lambda run, studies: shutil.rmtree(run / "ifbw" / "fast_cold"), "fast_cold is missing"),
     (lambda run, studies: (run / "p1db" / "extra").mkdir(), "extra is not a corner"),
     (lambda run, studies: shutil.rmtree(run / "conv" / "slow_hot"), "slow_hot is missing"),
+    (lambda run, studies: (run / "powerdown" / "typical" / "wake.txt").unlink(), "wake.txt is missing"),
     (lambda run, studies: shutil.rmtree(studies[1]), "lo_slow_cold/spec/study_lo_power is missing"),
     (lambda run, studies: shutil.rmtree(studies[4] / "spec" / "study_lo_power" / "fast_hot"),
      "no study_lo_power run at fast_hot"),
