@@ -491,8 +491,9 @@ def wake_curves(folder):
     path = Path(folder) / "wake.txt"
     with reading(path):
         data = measure.read_columns(path, 2 + len(WAKE_SIGNALS))
-        time, fall, signals, finals = wake_reference(data)
-        seconds, _ = wake_time(data)
+        reference = wake_reference(data)
+        seconds, _ = wake_time(data, reference=reference)
+    time, fall, signals, finals = reference
     shown = (time >= fall) & (time <= fall + WAKE_SPAN_NS * 1e-9)
     tails = len(WAKE_SIGNALS) - 2
     least = 100 * np.min(signals[:tails, shown] / finals[:tails, None], axis=0)

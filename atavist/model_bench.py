@@ -697,7 +697,7 @@ def fit_outputs(data, stops, lo_idle=False):
         if lo_idle:
             tones = (FIF, *harmonics)
         else:
-            tones = if_tones(FIF, FLO) + (harmonics if index else ())
+            tones = if_tones(FIF, FLO, IF_HARMONICS if index else ())
         outputs, levels = {}, {}
         for column, channel in enumerate(CHANNELS):
             fit = measure.fit_tones(time, data[:, 1 + column], tones, stop - window, stop)

@@ -366,11 +366,13 @@ def wake_reference(data, window=SETTLED_WINDOW):
     return time, fall, signals, finals
 
 
-def wake_time(data, window=SETTLED_WINDOW):
+def wake_time(data, window=SETTLED_WINDOW, reference=None):
     """Seconds from the last fall of pd until every tail is within 1 % and each IF
     common mode within 10 mV of its settled level, and the last to settle.
+
+    reference is wake_reference's result for the same data, where the caller has it.
     """
-    time, fall, signals, finals = wake_reference(data, window)
+    time, fall, signals, finals = reference or wake_reference(data, window)
     tails = len(WAKE_SIGNALS) - 2
     tolerances = np.concatenate((TAIL_TOLERANCE * finals[:tails], [CM_TOLERANCE_V] * 2))
     seconds, worst = measure.settling_time(time, signals, finals, tolerances, fall)
