@@ -1022,7 +1022,7 @@ with their reasons. Every other row of section 5 is met.
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
    * - ci_cost
-     - three whole CI runs took 154.0 to 186.7 CPU-minutes, under the 200 limit, and 58.9 to 67.1 conv runs against the 50 of the plan (README.md, section 6)
+     - four whole CI runs took 154.0 to 186.7 CPU-minutes, under the 200 limit, and 58.9 to 69.6 conv runs against the 50 of the plan (README.md, section 6)
 
 The late-iref stress that stood here is closed by power-down (section 4.1).
 The LO swing aim of 0.25 to 0.30 V at each base has been withdrawn, because

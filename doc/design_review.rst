@@ -399,7 +399,7 @@ belong to the LO path are not yet made.
      - A fresh clone took 198 CPU-minutes on a slower machine, 68 conv runs, near the limit.
      - major
      - The cost is counted in conv runs as well as in CPU-minutes. The drawn baseband was held to within about 14 % of the schematics' time by the DAC's reduced netlist (B1). The model fault reruns the short bench model_dac in place of the whole model, and the swapped-LO fault reruns conv at typical alone (function_typical). With power-down, four cuts were made, each checked against the earlier bench on the same samples or runs (doc/notes/ci_cost.md, sections 6 to 8, and doc/notes/model_blocks.md, section 4): the trim sample's offset search reads its last two codes from its trials and its run after trim is shorter (17 to 27 % a sample, not the half aimed for), each sample's trim is shared between the two corners of a process, the model bench's quads run two power steps and its blocks deck is hinted at its own operating point (39 %), and the compression bench reads its compressed steps over half an IF period with the odd IF harmonics fitted (P1dB moved by at most 0.045 dB).
-     - Before power-down, four fresh clones on the same 8-core machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs. With power-down and the four cuts, three fresh clones took 154.0 to 186.7 CPU-minutes, 58.9 to 67.1 conv runs (README.md, section 6), under 200 CPU-minutes but over the 50 conv runs aimed for after power-down, so ci_cost stays listed in signoff/pending with the four attempts.
+     - Before power-down, four fresh clones on the same 8-core machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs. With power-down and the four cuts, four fresh clones took 154.0 to 186.7 CPU-minutes, 58.9 to 69.6 conv runs (README.md, section 6), under 200 CPU-minutes but over the 50 conv runs aimed for after power-down, so ci_cost stays listed in signoff/pending with the four attempts.
    * - T2
      - The macro turns LO errors into I/Q errors, and the I/Q rows pass because the bench LO is ideal quadrature.
      - major
@@ -438,5 +438,5 @@ belong to the LO path are not yet made.
    * - H4
      - The hybrid would push CI over 200 CPU-minutes on the slower machine.
      - major
-     - Merged with T1. The hybrid is not built yet, and its 10 conv runs would take the count to about 69 to 77 on today's figures.
+     - Merged with T1. The hybrid is not built yet, and its 10 conv runs would take the count to about 69 to 80 on today's figures.
      - As for T1.

@@ -151,9 +151,9 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit 8e48f20 with an empty HOME, including the installs, the 320 tests and the five sign-off configurations, took 30.8 minutes of wall time and 186.7 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`time bash .ci/run`). conv at typical took 184.0 s of ngspice in that run, so the whole run cost 60.9 conv runs. It ended with exit 0, atavist_quad at SIGNOFF PASS (26 of 26 rows, 4 of 4 faults caught), aq_tia, aq_offset_dac and aq_buffer at SIGNOFF PASS, and aq_core at SIGNOFF OPEN on collector_wiring alone. Two more fresh-clone runs gave the same figures and verdicts. The run on commit 5377649, which added the datasheet's wake curve and its reader, took 25.4 minutes and 154.0 CPU-minutes, with conv at typical at 157.0 s, so 58.9 conv runs. The run on commit 7c17ddb, which tidied two helpers with behaviour unchanged, took 26.6 minutes and 162.8 CPU-minutes, with conv at typical at 145.7 s, so 67.1 conv runs. The count moves with conv's own time as much as with the total. A machine with 2 cores would need about 77 to 94 minutes for the CPU time of these runs, against CI's 120.
+The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit 8e48f20 with an empty HOME, including the installs, the 320 tests and the five sign-off configurations, took 30.8 minutes of wall time and 186.7 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`time bash .ci/run`). conv at typical took 184.0 s of ngspice in that run, so the whole run cost 60.9 conv runs. It ended with exit 0, atavist_quad at SIGNOFF PASS (26 of 26 rows, 4 of 4 faults caught), aq_tia, aq_offset_dac and aq_buffer at SIGNOFF PASS, and aq_core at SIGNOFF OPEN on collector_wiring alone. Three more fresh-clone runs gave the same figures and verdicts. The run on commit 5377649, which added the datasheet's wake curve and its reader, took 25.4 minutes and 154.0 CPU-minutes, with conv at typical at 157.0 s, so 58.9 conv runs. The run on commit 7c17ddb, which tidied two helpers with behaviour unchanged, took 26.6 minutes and 162.8 CPU-minutes, with conv at typical at 145.7 s, so 67.1 conv runs. The run on commit 7299fad, which only added those figures to the docs, took 26.0 minutes and 154.9 CPU-minutes, with conv at typical at 133.7 s, so 69.6 conv runs. The count moves with conv's own time as much as with the total. A machine with 2 cores would need about 77 to 94 minutes for the CPU time of these runs, against CI's 120.
 
-Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in this run, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs, which all three runs miss, by 9 to 17, so ci_cost stays listed in signoff/pending.
+Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in this run, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs, which all four runs miss, by 9 to 20, so ci_cost stays listed in signoff/pending.
 
 The CPU time of each bench in the first of the two runs is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy, on the extractions of the four drawn cells.
 
