@@ -316,6 +316,18 @@ def last_falling_edge(time, signal, level):
     return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
 
 
+def first_rising_edge(scale, signal, level):
+    """Scale value of the first rise of a waveform through `level`, interpolated."""
+    scale, signal = np.asarray(scale, float), np.asarray(signal, float)
+    if scale.ndim != 1 or scale.shape != signal.shape or len(scale) < 2:
+        raise MeasureError("an edge needs matching scale and signal arrays")
+    crossings = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    if not len(crossings):
+        raise MeasureError(f"the waveform never rises through {level:g}")
+    k = crossings[0]
+    return float(scale[k] + (level - signal[k]) * (scale[k + 1] - scale[k]) / (signal[k + 1] - signal[k]))
+
+
 def settling_time(time, signals, finals, tolerances, start):
     """Seconds after `start` from which every signal stays within its tolerance of its final value.
 

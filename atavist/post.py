@@ -405,9 +405,46 @@ def post_powerdown(folder):
         f"{table['wake_mos_vmax_v']:.4f} V over ramp, late iref and pd, {table['lo_mos_vmax_v']:.4f} V powered down with the LO on")
     say("wake_time_ns", seconds * 1e9, f"last to settle: {last}")
 
+# ------------------------------------------------------------------------------
+# Slow iref with vdd up
+# ------------------------------------------------------------------------------
+
+IREF_RUNS = {"sweep": "held, 0.5 uA steps", "rise": "rising over 10 us", "fall": "falling over 10 us"}
+
+
+def release_current(data):
+    """iref at which vddi first rises through half its level at the end of a held sweep.
+
+    Columns: iref, vddi.
+    """
+    if data.shape[1] != 2:
+        raise MeasureError(f"the sweep has {data.shape[1]} columns where 2 are expected")
+    iref, vddi = data[:, 0], data[:, 1]
+    if np.any(np.diff(iref) <= 0):
+        raise MeasureError("the sweep's iref does not rise at every step")
+    if vddi[-1] <= 4 * vddi[0]:
+        raise MeasureError("vddi never came up over the sweep")
+    return measure.first_rising_edge(iref, vddi, vddi[-1] / 2)
+
+
+def post_iref_sweep(folder):
+    """Device stress over a held sweep and two ramps of iref, and the iref that releases vddi."""
+    names = [f"{run}_{stress}" for run in IREF_RUNS for stress in ("vce_max_v", "mos_vmax_v")]
+    table = dict(zip(names, need(conditions(folder), *names)))
+    if min(table.values()) <= 0:
+        raise MeasureError("the stress probes found no device voltage")
+    release = release_current(measure.read_columns(Path(folder) / "release.txt", 2))
+    for stress in ("vce_max_v", "mos_vmax_v"):
+        run, value = measure.greatest({run: table[f"{run}_{stress}"] for run in IREF_RUNS})
+        others = ", ".join(f"{table[f'{name}_{stress}']:.4f} V {IREF_RUNS[name]}" for name in IREF_RUNS if name != run)
+        say(stress, value, f"iref {IREF_RUNS[run]}; {others}")
+    say("release_ua", release * 1e6, "held sweep, vddi through half its final level")
+
+
 BENCHES = {"conv": post_conv, "ifbw": post_ifbw, "p1db": post_p1db, "tia_loop": post_tia_loop,
            "gain_step": post_gain_step, "dac": post_dac, "bias_loop": post_bias_loop,
-           "startup": post_startup, "pd_states": post_pd_states, "powerdown": post_powerdown}
+           "startup": post_startup, "pd_states": post_pd_states, "powerdown": post_powerdown,
+           "iref_sweep": post_iref_sweep}
 
 
 def main(arguments):

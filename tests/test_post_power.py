@@ -133,3 +133,68 @@ def test_powerdown_without_wake_run_fails(tmp_path):
     write_conditions(tmp_path, {**STRESS, "wake_vce_max_v": -10})
     with pytest.raises(MeasureError):
         post.post_powerdown(tmp_path)
+
+
+# ------------------------------------------------------------------------------
+# Slow iref with vdd up
+# ------------------------------------------------------------------------------
+
+SWEEP = np.arange(0, 100.25e-6, 0.5e-6)
+IREF_STRESS = {"sweep_vce_max_v": 1.62, "sweep_mos_vmax_v": 2.50, "rise_vce_max_v": 1.44,
+               "rise_mos_vmax_v": 2.51, "fall_vce_max_v": 1.67, "fall_mos_vmax_v": 2.49}
+
+
+def release_sweep(threshold=12e-6, level=2.5):
+    """vddi held at vss below the threshold and at `level` above it, with a slight droop."""
+    vddi = np.where(SWEEP > threshold, level - 0.02 * SWEEP / 100e-6, 1e-7)
+    return np.column_stack([SWEEP, vddi])
+
+
+def test_first_rising_edge_is_the_first_one_interpolated():
+    scale = np.linspace(0, 10, 101)
+    signal = np.where((scale > 2) & (scale < 4), 1.0, 0.0) + np.where(scale > 6, 1.0, 0.0)
+    assert measure.first_rising_edge(scale, signal, 0.5) == pytest.approx(2.05, abs=1e-9)
+    with pytest.raises(MeasureError):
+        measure.first_rising_edge(scale, 1 - np.where(scale > 6, 1.0, 0.0), 0.5)
+    with pytest.raises(MeasureError):
+        measure.first_rising_edge(scale, signal[:-1], 0.5)
+
+
+@pytest.mark.parametrize("threshold", [12e-6, 24e-6])
+def test_release_current_known_answer(threshold):
+    # the step lies between the grid point at the threshold and the next one
+    assert post.release_current(release_sweep(threshold)) == pytest.approx(threshold + 0.25e-6, abs=0.01e-6)
+
+
+def test_release_current_garbled_fails():
+    data = release_sweep()
+    with pytest.raises(MeasureError):
+        post.release_current(np.column_stack([data, data[:, 1]]))
+    with pytest.raises(MeasureError):
+        post.release_current(data[::-1])
+    with pytest.raises(MeasureError):
+        post.release_current(np.column_stack([SWEEP, np.full_like(SWEEP, 1e-7)]))
+
+
+@pytest.mark.parametrize("sweep, fall, worst", [(1.62, 1.67, 1.67), (1.67, 1.62, 1.67)])
+def test_iref_sweep_stress_is_the_worst_run(tmp_path, capsys, sweep, fall, worst):
+    write_conditions(tmp_path, {**IREF_STRESS, "sweep_vce_max_v": sweep, "fall_vce_max_v": fall})
+    np.savetxt(tmp_path / "release.txt", release_sweep())
+    post.post_iref_sweep(tmp_path)
+    found = figures(capsys.readouterr().out)
+    assert found["vce_max_v"] == pytest.approx(worst)
+    assert found["mos_vmax_v"] == pytest.approx(2.51)
+    assert found["release_ua"] == pytest.approx(12.25, abs=0.01)
+
+
+def test_iref_sweep_missing_or_dead_fails(tmp_path):
+    write_conditions(tmp_path, IREF_STRESS)
+    with pytest.raises(MeasureError):
+        post.post_iref_sweep(tmp_path)
+    np.savetxt(tmp_path / "release.txt", release_sweep())
+    write_conditions(tmp_path, {key: value for key, value in IREF_STRESS.items() if key != "rise_vce_max_v"})
+    with pytest.raises(MeasureError):
+        post.post_iref_sweep(tmp_path)
+    write_conditions(tmp_path, {**IREF_STRESS, "fall_vce_max_v": -10})
+    with pytest.raises(MeasureError):
+        post.post_iref_sweep(tmp_path)
