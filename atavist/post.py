@@ -409,7 +409,7 @@ def post_powerdown(folder):
 # Slow iref with vdd up
 # ------------------------------------------------------------------------------
 
-IREF_RUNS = {"sweep": "held, 0.5 uA steps", "rise": "rising over 10 us", "fall": "falling over 10 us"}
+IREF_RUNS = {"sweep": "held, 0.5 uA steps", "ramps": "ramped up and down over 10 us each"}
 
 
 def release_current(data):
@@ -427,18 +427,35 @@ def release_current(data):
     return measure.first_rising_edge(iref, vddi, vddi[-1] / 2)
 
 
+def drop_current(data):
+    """iref at which vddi last falls through half its highest level in a run of rising and falling iref.
+
+    Columns: time, iref, vddi.
+    """
+    if data.shape[1] != 3:
+        raise MeasureError(f"the ramp run has {data.shape[1]} columns where 3 are expected")
+    time, iref, vddi = data.T
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("the ramp run's time does not rise at every step")
+    if vddi.max() <= 4 * max(vddi[0], vddi[-1]):
+        raise MeasureError("vddi never came up and went down again over the ramp run")
+    return float(np.interp(measure.last_falling_edge(time, vddi, vddi.max() / 2), time, iref))
+
+
 def post_iref_sweep(folder):
-    """Device stress over a held sweep and two ramps of iref, and the iref that releases vddi."""
+    """Device stress over a held sweep and two ramps of iref, and the iref levels that release and drop vddi."""
     names = [f"{run}_{stress}" for run in IREF_RUNS for stress in ("vce_max_v", "mos_vmax_v")]
     table = dict(zip(names, need(conditions(folder), *names)))
     if min(table.values()) <= 0:
         raise MeasureError("the stress probes found no device voltage")
     release = release_current(measure.read_columns(Path(folder) / "release.txt", 2))
+    drop = drop_current(measure.read_columns(Path(folder) / "drop.txt", 3))
     for stress in ("vce_max_v", "mos_vmax_v"):
         run, value = measure.greatest({run: table[f"{run}_{stress}"] for run in IREF_RUNS})
         others = ", ".join(f"{table[f'{name}_{stress}']:.4f} V {IREF_RUNS[name]}" for name in IREF_RUNS if name != run)
         say(stress, value, f"iref {IREF_RUNS[run]}; {others}")
     say("release_ua", release * 1e6, "held sweep, vddi through half its final level")
+    say("drop_ua", drop * 1e6, "falling ramp, vddi through half its highest level")
 
 
 BENCHES = {"conv": post_conv, "ifbw": post_ifbw, "p1db": post_p1db, "tia_loop": post_tia_loop,

@@ -58,7 +58,8 @@ AFTER_WINDOW   = 0.2e-9
 
 REVISION = 1
 TRIM_SOURCES = ("atavist/trim.py", "atavist/trim_bench.py", "atavist/measure.py", "atavist/post.py",
-                "atavist/ngspice.py", "atavist/core_devices.py", "benches/macro_fixture.sp")
+                "atavist/ngspice.py", "atavist/core_devices.py", "benches/macro_fixture.sp",
+                "benches/macro_nodesets.inc")
 
 
 def trim_version(root=None):
@@ -91,6 +92,7 @@ DECK = """{title}
 {header}
 .include {netlist}
 .include {root}/benches/macro_fixture.sp
+.include {root}/benches/macro_nodesets.inc
 
 .param prf_dbm = {prf}
 .param frf     = {frf}

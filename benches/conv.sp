@@ -4,6 +4,7 @@ conv: whole macro, SSB conversion at 241 GHz RF and 240 GHz LO
 * ------------------------------------------------------------------------------
 
 .include benches/macro_fixture.sp
+.include benches/macro_nodesets.inc
 
 .param prf_dbm = -30
 .param frf     = 241e9

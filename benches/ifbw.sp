@@ -6,6 +6,7 @@ ifbw: whole macro, RF tones on the 1 GHz grid from 241 to 288 GHz
 * down, and each IF product is read over one whole 1 ns IF period.
 
 .include benches/macro_fixture.sp
+.include benches/macro_nodesets.inc
 
 .param prf_dbm = -40
 .param at      = {0.5*sqrt(8*100*1e-3*pwr(10, prf_dbm/10))}

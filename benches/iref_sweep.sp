@@ -5,22 +5,26 @@ iref_sweep: slow iref with vdd up and pd low, device stress
 .include benches/macro_fixture.sp
 
 * ------------------------------------------------------------------------------
-* Timing of the ramps
+* Ramps
 * ------------------------------------------------------------------------------
-* iref passes from 0 to 100 uA, and back, in 10 us, with vdd held and pd low.
-* Each run holds its last state for 0.5 us.
-.param tramp = 10u
-
-* the fixture's iref carries the held part, this one the ramp
-iramp vdd iref_pin pwl(0 0 {tramp} 100u)
+* The fixture's iref carries the held sweep. This source ramps iref from 0 to
+* 100 uA in 10 us, holds it for 0.5 us, ramps it back to 0 in 10 us and holds
+* it again, with vdd held and pd low.
+iramp vdd iref_pin pwl(0 0 10u 100u 10.5u 100u 20.5u 0)
 
 * RF idle behind the fixture's source resistors
 vrfp rfp_s 0 0
 vrfn rfn_s 0 0
 
+* Both analyses start with iref at 0, where every bias current is off and
+* aq_power holds the header open. The full-bias hints of the signal benches
+* are therefore left out, and these are given instead.
+.nodeset v(xdut.xpower.det)={vdd} v(xdut.xpower.good)=0 v(xdut.xpower.bad)={vdd} v(xdut.xpower.on)=0
++ v(xdut.xpower.off)={vdd} v(xdut.xpower.g)={vdd} v(xdut.vddi)=0
+
 .control
 save all
-shell rm -f conditions.txt release.txt
+shell rm -f conditions.txt release.txt drop.txt
 
 * LO idle behind its source resistors
 alter @vloip[sin] = [ 0 0 240e9 0 0 90 ]
@@ -37,21 +41,15 @@ set wr_singlescale
 wrdata release.txt v(xdut.vddi)
 destroy
 
-* rising iref
+* iref ramped up and down
 alter iref dc = 0
-tran 5n 10.5u 0 5n
+tran 5n 21u 0 5n
 .include benches/stress_probes.inc
-echo "rise_vce_max_v $&vce_max" >> conditions.txt
-echo "rise_mos_vmax_v $&mos_vmax" >> conditions.txt
-destroy
-
-* falling iref
-alter iref dc = 100u
-alter @iramp[pwl] = [ 0 0 10u -100u ]
-tran 5n 10.5u 0 5n
-.include benches/stress_probes.inc
-echo "fall_vce_max_v $&vce_max" >> conditions.txt
-echo "fall_mos_vmax_v $&mos_vmax" >> conditions.txt
+echo "ramps_vce_max_v $&vce_max" >> conditions.txt
+echo "ramps_mos_vmax_v $&mos_vmax" >> conditions.txt
+let fall = (time ge 10.5u)*(time lt 20.5u)
+let iref_ramp = 100u*(time/10u)*(time lt 10u) + 100u*(time ge 10u)*(time lt 10.5u) + 100u*(1 - (time - 10.5u)/10u)*fall
+wrdata drop.txt iref_ramp v(xdut.vddi)
 rusage totalcputime
 .endc
 .end

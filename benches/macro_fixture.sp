@@ -81,5 +81,3 @@ xdut vdd 0 rfp rfn lo_ip lo_in lo_qp lo_qn if_ip if_in if_qp if_qn iref_pin
 
 rload_i  if_ip  if_in  100
 rload_q  if_qp  if_qn  100
-
-.include benches/macro_nodesets.inc

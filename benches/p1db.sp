@@ -4,6 +4,7 @@ p1db: whole macro, RF power stepped through 1 dB of compression
 * ------------------------------------------------------------------------------
 
 .include benches/macro_fixture.sp
+.include benches/macro_nodesets.inc
 
 .param prf_dbm = -30
 .param frf     = 241e9

@@ -78,7 +78,10 @@ echo "isup_op_ma $&isup_op" >> conditions.txt
 destroy
 
 * power-on ramp
-tran 20n 12u
+* The detector releases the header part way up the ramp, and vddi then rises
+* at about 10 mV/ns. Steps of 12 ns or more across that edge stopped the run
+* with "timestep too small" at some corners, so the step is held to 5 ns.
+tran 5n 12u 0 5n
 let isup = -i(vsup)*1e3
 let iref = (v(vdd) - v(iref_pin))/@riref[resistance]*1e6
 meas tran pe_end avg v(xdut.xbias.pe) from=11.5u to=12u

@@ -4,6 +4,7 @@ study_lo_power: whole macro, SSB conversion gain at four LO powers
 * ------------------------------------------------------------------------------
 
 .include benches/macro_fixture.sp
+.include benches/macro_nodesets.inc
 
 .param prf_dbm = -30
 .param frf     = 241e9

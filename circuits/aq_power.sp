@@ -2,11 +2,11 @@
 * aq_power.sp    supply header, iref-good detector and slow wake
 * ------------------------------------------------------------------------------
 * Every other block runs from vddi. The header closes only while pd is low and
-* iref is present, and the collapsed vddi is held at vss, so that no collector
-* sits at vdd with its current off. The header gate falls on a copy of iref
-* against a Miller capacitor to vddi, so vddi rises at about 10 mV/ns, slowly
-* enough for the mirrors' gate line to follow it. A late iref is released the
-* same way.
+* iref is near its working value, and the collapsed vddi is held at vss, so
+* that no collector sits near vdd while its tail current is off or low. The
+* header gate falls on a copy of iref against a Miller capacitor to vddi, so
+* vddi rises at about 10 mV/ns, slowly enough for the mirrors' gate line to
+* follow it. A late iref is released the same way.
 
 .subckt aq_power pd iref vddi vdd vss
 
@@ -37,22 +37,47 @@ xmgs  gs iref vss vss sg13_hv_nmos w=80u l=2u ng=8 as=21.6p ad=21.6p ps=161u pd=
 * ------------------------------------------------------------------------------
 * iref-good detector
 * ------------------------------------------------------------------------------
-* a tenth of iref against a long-channel pull-up of 1 to 2 uA, so det falls
-* once iref passes about 11 uA. The capacitor to vdd holds det high on a
-* fast supply ramp without iref.
-xmdi  det iref vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.16p ad=2.16p ps=16.5u pd=16.5u
-xmdu  det vss vdd vdd sg13_hv_pmos w=0.5u l=20u ng=1 as=0.135p ad=0.135p ps=1.54u pd=1.54u
-xcdu  det vdd cap_cmim w=8u l=8u
+* A tenth of iref against an rppd pull-up, the material of the TIA loads and
+* bleeds, so the release level follows vdd and the loads' corner and the
+* macro only comes up once its tails drop enough across them. 260 kohm
+* releases at 42 to 59 uA and drops at 37 to 51 uA over the corners.
+xmdi  dsk  iref vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.16p ad=2.16p ps=16.5u pd=16.5u
+xrdu  vdd  det  vss rppd w=0.5u l=50u b=9
+xcdu  det  vdd  cap_cmim w=8u l=8u
+
+* pd opens the sink, so that no current flows powered down and det waits
+* at "absent"
+xmde  det  pdb  dsk vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+
+* hysteresis: another eightieth of iref while the header is on
+xmdh  dhs  iref vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.27p ad=0.27p ps=2.54u pd=2.54u
+xmdhe det  on   dhs vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
 
 * ------------------------------------------------------------------------------
-* on = not (det or pd), off = not on
+* Logic
 * ------------------------------------------------------------------------------
-xmnp1 nor1 det vdd  vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
-xmnp2 on   pd  nor1 vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
-xmnn1 on   det vss  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
-xmnn2 on   pd  vss  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+* det buffer: det moves about 25 mV per uA of iref, so a long-channel
+* inverter near vdd/2 restores the edge
+xmb1p good det  vdd vdd sg13_hv_pmos w=3u l=2u ng=1 as=0.81p ad=0.81p ps=7.54u pd=7.54u
+xmb1n good det  vss vss sg13_hv_nmos w=1u l=2u ng=1 as=0.27p ad=0.27p ps=2.54u pd=2.54u
+xmb2p bad  good vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
+xmb2n bad  good vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
 
-xmip  off  on  vdd  vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
-xmin  off  on  vss  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+* pdb = not pd
+xmpp  pdb  pd   vdd vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
+xmpn  pdb  pd   vss vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+
+* on = not (bad or pd), off = not on
+xmnp1 nor1 bad  vdd  vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
+xmnp2 on   pd   nor1 vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
+xmnn1 on   bad  vss  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+xmnn2 on   pd   vss  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
+
+* nor1 keeper: powered down both series PMOS are off, and the pd edge would
+* lift the floating node about 0.3 V over vdd
+xmnk  nor1 pdb  vdd  vdd sg13_hv_pmos w=1u l=0.45u ng=1 as=0.27p ad=0.27p ps=2.54u pd=2.54u
+
+xmip  off  on   vdd  vdd sg13_hv_pmos w=4u l=0.45u ng=1 as=1.08p ad=1.08p ps=8.54u pd=8.54u
+xmin  off  on   vss  vss sg13_hv_nmos w=2u l=0.45u ng=1 as=0.54p ad=0.54p ps=4.54u pd=4.54u
 
 .ends aq_power

@@ -20,7 +20,9 @@ buffer drives each IF pair into 100 ohm. Each channel has a 4-bit gain trim
 DAC at the TIA input. All bias currents are ratios of one reference current.
 A pd input powers the macro down by opening a header switch to its internal
 supply, and an iref-good detector holds it down until the reference current
-is present, so vdd and iref may come up in either order.
+is near its working value, so vdd and iref may come up in either order and
+at any rate. While pd is low, iref must not fall to zero in less than 1 µs
+(section 4.1).
 
 Four blocks are drawn cells: the core (both quads, both TIA input pairs and
 both gain ladders, aq_core), the TIA's resistors and tail (aq_tia), the
@@ -90,7 +92,7 @@ The macro's ports are listed below.
      - IF, dc-coupled, each pair into 100 ohm differential
    * - iref
      - input
-     - reference current, 100 µA into the macro, in any order against vdd
+     - reference current, 100 µA into the macro, before or after vdd; removed over 1 µs or more, or after pd (section 4.1)
    * - offs_i4..0, offs_q4..0
      - input
      - offset codes, two's complement, 0 V or vdd; a positive code raises if_p − if_n
@@ -127,7 +129,7 @@ The figures of section 5 were simulated over the conditions below.
      - gain row also run from −3 to +6 dBm at every corner, see below
    * - Reference current
      - 100 µA
-     - in either order against vdd (section 4.1)
+     - before or after vdd, and the detector releases at 42 to 59 µA (section 4.1)
    * - IF load
      - 100 ohm differential per pair
      -
@@ -149,7 +151,7 @@ header, and the currents leave out the 100 µA of iref itself.
 
 .. list-table::
    :header-rows: 1
-   :widths: 12 14 18 56
+   :widths: 12 18 18 52
 
    * - pd
      - iref
@@ -160,31 +162,72 @@ header, and the currents leave out the 100 µA of iref itself.
      - operating
      - 41.5 mA at typical (power row, section 5)
    * - 0 V
-     - absent
+     - under the release level
      - held down by the detector
-     - 0.1 to 189 nA of leakage
+     - up to a tenth of iref through the detector, leakage alone without iref
    * - vdd
-     - present
+     - either
      - powered down
-     - 0.84 to 1.70 µA, the detector's pull-up
-   * - vdd
-     - absent
-     - powered down
-     - 0.1 to 189 nA of leakage
+     - 0.1 to 189 nA of the header's leakage
+
+The detector compares a tenth of iref with the drop across an rppd, the
+material of the TIA loads, so the macro is held down until its tails can
+drop enough across their loads. The table below gives its levels and the
+largest V_CE of any npn13G2 with vdd up and pd low, over a sweep of iref
+held from 0 to 100 µA in 0.5 µA steps and over ramps of iref up and down of
+10 µs each (iref_sweep, one corner at a time, extracted layouts).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 24 24 36
+
+   * - Corner
+     - Release, rising iref
+     - Drop, falling iref
+     - Largest V_CE, sweep and ramps
+   * - typical
+     - 49.7 µA
+     - 42.3 µA
+     - 1.35 V
+   * - slow_cold
+     - 43.7 µA
+     - 36.8 µA
+     - 1.41 V
+   * - slow_hot
+     - 42.2 µA
+     - 35.8 µA
+     - 1.30 V
+   * - fast_cold
+     - 58.2 µA
+     - 49.9 µA
+     - 1.42 V
+   * - fast_hot
+     - 56.7 µA
+     - 48.6 µA
+     - 1.51 V
+
+Eight mismatch samples moved the release to 54.7 to 58.7 µA at fast_hot and
+56.2 to 60.8 µA at fast_cold, and kept V_CE under 1.55 V (the same bench with
+``--samples 8``). Rising iref may arrive at any rate. A step of iref 200 ns
+after vdd (powerdown, every corner) and rises over 100 ns and 1 µs (four
+corners, design note "iref-good detector", section 6) kept every npn13G2
+under 1.47 V. A falling iref must take 1 µs or more from 100 µA to zero
+while pd is low, or pd must be asserted first. A fall in 300 ns took the
+tails to 1.61 V at fast_hot, and in 10 ns to 1.84 V, because the tails lose
+their current before the header opens and vddi collapses (design note
+"iref-good detector", section 6). This case is listed in section 10.
 
 Powered down, vddi is held at vss, so no collector sits at vdd with its
-current off. The detector releases the macro once iref passes about 11.5 µA
-(typical), so no supply sequencing is needed. After pd falls, or after a late
-iref is released, vddi rises at about 10 mV/ns, so that the bias follows the
-supply, and every tail is within 1 % and each IF common mode within 10 mV of
-its settled level 540 to 626 ns after pd falls (wake_time row, 750 ns,
-figure 6.9). Over
-a 100 ns supply ramp with iref 200 ns late, both pd transitions, and six LO
-periods at +3 dBm with the macro powered down, no npn13G2 exceeds 1.46 V of
-V_CE and no MOS 2.67 V between two terminals. The figures come from the
-powerdown and pd_states benches at every corner on the extracted layouts
-(design note "Power-down and the safe wake", section 3). With iref rising
-with vdd on a 10 µs ramp, every npn13G2 stays under 1.43 V (startup bench).
+current off. After pd falls, or after a late iref is released, vddi rises at
+about 10 mV/ns, so that the bias follows the supply, and every tail is
+within 1 % and each IF common mode within 10 mV of its settled level 571 to
+657 ns after pd falls (wake_time row, 750 ns, figure 6.9). Over a 100 ns
+supply ramp with iref 200 ns late, both pd transitions, and six LO periods at
++3 dBm with the macro powered down, no npn13G2 exceeds 1.46 V of V_CE and no
+MOS 2.68 V between two terminals. The figures come from the powerdown and
+pd_states benches at every corner on the extracted layouts (design note
+"Power-down and the safe wake", section 3). With iref rising with vdd on a
+10 µs ramp, every npn13G2 stays under 1.43 V (startup bench).
 
 5 Electrical characteristics
 ============================

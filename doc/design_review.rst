@@ -440,3 +440,8 @@ belong to the LO path are not yet made.
      - major
      - Merged with T1. The hybrid is not built yet, and its 10 conv runs would take the count to about 69 to 80 on today's figures.
      - As for T1.
+   * - I1
+     - iref passing slowly through 12 to 40 µA with vdd up and pd low took the TIA tails to 1.86 V.
+     - blocking
+     - rppd-referenced detector releasing at 42 to 59 µA, with hysteresis.
+     - ``iref_sweep``, row iref_vce_max: 1.51 V (fast_hot).

@@ -140,8 +140,8 @@ def test_powerdown_without_wake_run_fails(tmp_path):
 # ------------------------------------------------------------------------------
 
 SWEEP = np.arange(0, 100.25e-6, 0.5e-6)
-IREF_STRESS = {"sweep_vce_max_v": 1.62, "sweep_mos_vmax_v": 2.50, "rise_vce_max_v": 1.44,
-               "rise_mos_vmax_v": 2.51, "fall_vce_max_v": 1.67, "fall_mos_vmax_v": 2.49}
+IREF_STRESS = {"sweep_vce_max_v": 1.62, "sweep_mos_vmax_v": 2.51, "ramps_vce_max_v": 1.67,
+               "ramps_mos_vmax_v": 2.49}
 
 
 def release_sweep(threshold=12e-6, level=2.5):
@@ -176,15 +176,51 @@ def test_release_current_garbled_fails():
         post.release_current(np.column_stack([SWEEP, np.full_like(SWEEP, 1e-7)]))
 
 
-@pytest.mark.parametrize("sweep, fall, worst", [(1.62, 1.67, 1.67), (1.67, 1.62, 1.67)])
-def test_iref_sweep_stress_is_the_worst_run(tmp_path, capsys, sweep, fall, worst):
-    write_conditions(tmp_path, {**IREF_STRESS, "sweep_vce_max_v": sweep, "fall_vce_max_v": fall})
+def drop_ramp(threshold=50.1e-6, level=2.5):
+    """iref rises from 0 to 100 uA over 10 us, holds 0.5 us and falls back over 10 us, in 0.5 uA steps.
+
+    vddi comes up at 60 uA on the rise and goes down below the threshold on the fall.
+    """
+    time = np.linspace(0, 21e-6, 421)
+    rise = time < 10e-6
+    fall = (time >= 10.5e-6) & (time < 20.5e-6)
+    iref = np.where(rise, 100e-6 * time / 10e-6, 100e-6)
+    iref = np.where(fall, 100e-6 * (1 - (time - 10.5e-6) / 10e-6), iref)
+    iref = np.where(time >= 20.5e-6, 0.0, iref)
+    up = np.where(rise, iref > 60e-6, True)
+    vddi = np.where(up & (iref > threshold), level, 1e-6)
+    return np.column_stack([time, iref, vddi])
+
+
+@pytest.mark.parametrize("threshold", [50.1e-6, 25.1e-6])
+def test_drop_current_known_answer(threshold):
+    # vddi steps between the samples at threshold + 0.4 uA and threshold - 0.1 uA, read at their middle
+    assert post.drop_current(drop_ramp(threshold)) == pytest.approx(threshold + 0.15e-6, abs=0.01e-6)
+
+
+def test_drop_current_garbled_fails():
+    data = drop_ramp()
+    with pytest.raises(MeasureError):
+        post.drop_current(data[:, :2])
+    with pytest.raises(MeasureError):
+        post.drop_current(data[::-1])
+    with pytest.raises(MeasureError):
+        post.drop_current(np.column_stack([data[:, :2], np.full(len(data), 2.5)]))
+    with pytest.raises(MeasureError):
+        post.drop_current(np.column_stack([data[:, :2], np.full(len(data), 1e-6)]))
+
+
+@pytest.mark.parametrize("sweep, ramps, worst", [(1.62, 1.67, 1.67), (1.67, 1.62, 1.67)])
+def test_iref_sweep_stress_is_the_worst_run(tmp_path, capsys, sweep, ramps, worst):
+    write_conditions(tmp_path, {**IREF_STRESS, "sweep_vce_max_v": sweep, "ramps_vce_max_v": ramps})
     np.savetxt(tmp_path / "release.txt", release_sweep())
+    np.savetxt(tmp_path / "drop.txt", drop_ramp())
     post.post_iref_sweep(tmp_path)
     found = figures(capsys.readouterr().out)
     assert found["vce_max_v"] == pytest.approx(worst)
     assert found["mos_vmax_v"] == pytest.approx(2.51)
     assert found["release_ua"] == pytest.approx(12.25, abs=0.01)
+    assert found["drop_ua"] == pytest.approx(50.25, abs=0.01)
 
 
 def test_iref_sweep_missing_or_dead_fails(tmp_path):
@@ -192,9 +228,12 @@ def test_iref_sweep_missing_or_dead_fails(tmp_path):
     with pytest.raises(MeasureError):
         post.post_iref_sweep(tmp_path)
     np.savetxt(tmp_path / "release.txt", release_sweep())
-    write_conditions(tmp_path, {key: value for key, value in IREF_STRESS.items() if key != "rise_vce_max_v"})
     with pytest.raises(MeasureError):
         post.post_iref_sweep(tmp_path)
-    write_conditions(tmp_path, {**IREF_STRESS, "fall_vce_max_v": -10})
+    np.savetxt(tmp_path / "drop.txt", drop_ramp())
+    write_conditions(tmp_path, {key: value for key, value in IREF_STRESS.items() if key != "ramps_vce_max_v"})
+    with pytest.raises(MeasureError):
+        post.post_iref_sweep(tmp_path)
+    write_conditions(tmp_path, {**IREF_STRESS, "ramps_vce_max_v": -10})
     with pytest.raises(MeasureError):
         post.post_iref_sweep(tmp_path)

@@ -2,7 +2,7 @@
 
 atavist-quad is a 240 GHz mixer-first quadrature downconversion macro on IHP SG13G2 for the receive baseband of a sub-THz point-to-point radio. The RF port feeds the emitters of two double-balanced npn13G2 switching quads, one for I and one for Q, with no transconductance stage. The quadrature LO hard-switches the quads, and each quad's collector current goes straight into a differential shunt-feedback TIA that holds all the gain. An emitter-follower buffer drives each IF pair into 100 ohm. A signed 5-bit current-steering DAC at each TIA input trims the output offset, and a 4-bit conductance ladder across each TIA's feedback resistor trims the I/Q gain. Every current is a ratio of one bench reference current.
 
-A pd input powers the macro down. A header switch then opens the internal supply, which is held at ground, and an iref-good detector holds the macro down while the reference current is absent, so the supply and the reference may come up in either order.
+A pd input powers the macro down. A header switch then opens the internal supply, which is held at ground, and an iref-good detector holds the macro down until the reference current is near its working value, so the supply and the reference may come up in either order. While pd is low, the reference must not fall to zero in less than 1 µs (doc/datasheet.rst, section 4.1).
 
 The whole macro is hand-written SPICE on the kit's devices. Four of its blocks are drawn, each by its own gdstk script: the core (both quads, both TIA input pairs and both gain ladders, cell aq_core), the TIA's resistors and tail (aq_tia), the offset DAC (aq_offset_dac) and the buffer (aq_buffer). Each passes the kit's KLayout DRC and netgen LVS, and every bench simulates their Magic capacitance extractions. The bias block (aq_bias) and the power-down block (aq_power) carry DC alone and the RF and LO networks (aq_match) hold the project's inductor model, so these stay schematic, and the routes between blocks carry estimated wire loads.
 
@@ -100,7 +100,7 @@ The macro has the following ports (circuits/atavist_quad.sp).
 | rfp, rfn | input | RF, 100 ohm differential, ac-coupled inside |
 | lo_ip, lo_in, lo_qp, lo_qn | input | quadrature LO, +3 dBm per pair, each pair 100 ohm differential, ac-coupled inside, LO_Q lagging LO_I by 90° |
 | if_ip, if_in, if_qp, if_qn | output | IF, dc-coupled, each pair into 100 ohm differential |
-| iref | input | reference current, 100 µA into the macro, in either order against vdd |
+| iref | input | reference current, 100 µA into the macro, before or after vdd; removed over 1 µs or more, or after pd |
 | offs_i4..0, offs_q4..0 | input | offset codes, two's complement, 0 V or vdd; a positive code raises if_p − if_n |
 | gain_i3..0, gain_q3..0 | input | gain codes, binary, code 8 at the centre; a higher code gives higher gain |
 | pd | input | power-down, vdd to power down and 0 V in operation; it must be driven |
@@ -141,7 +141,7 @@ The folders hold the following.
 | circuits/ | one subcircuit a file: aq_match, aq_core (drawn), aq_tia (drawn), aq_offset_dac (drawn), aq_buffer (drawn), aq_bias, aq_power, atavist_quad (top, with the route estimates between blocks) |
 | layout/ | one gdstk script a drawn cell, the kit PCells each places (NAME.pcells), the shared layers and drawing frame, the picture script and the wiring bench |
 | models/ | the lumped inductor with a Q of 15 at 240 GHz, since the kit has none |
-| benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, powerdown, pd_states, the drawn cells' own benches (dac_cell, buffer_cell), the shared macro fixture, the model's block decks, the block and macro nodesets, the generated stress probes, and the studies |
+| benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, powerdown, pd_states, iref_sweep, the drawn cells' own benches (dac_cell, buffer_cell), the shared macro fixture, the model's block decks, the block and macro nodesets, the generated stress probes, and the studies |
 | atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage and offset-source benches, the stress and switch probe generators, the DAC's extraction reduction, the plot |
 | tables/ | npn13G2 and sg13_hv device tables and their generator, and the measured mismatch spreads (tables/spreads.json, written by atavist/spreads.py) |
 | studies/ | configurations of the sizing studies, the crossed corners and the offset coverage |
