@@ -241,10 +241,12 @@ calls) on the macro with the extracted core, TIA, offset DAC and buffer and
 with the bias, power-down and RF and LO networks on their schematics, except
 the model rows, which come from the model benches of the same run. signoff's
 own report calls this netlist "schematic", since its configuration is of
-kind models. Its verdict for the macro was SIGNOFF PASS, with all 26 rows
-that gate met and all four planted faults caught. aq_power's devices come
-first in the netlist, so every mismatch sample draws anew and the trim rows'
-samples are not the chips of the runs before power-down. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
+kind models. Its verdict for the macro was SIGNOFF OPEN, with 26 of the 27
+rows that gate met, offset_after_trim missed on one of its twenty samples and
+listed in section 10, and all four planted faults caught. aq_power's devices
+come first in the netlist, so every change to aq_power draws every mismatch
+sample anew, and the trim rows' samples are not the chips of the runs before
+the present iref-good detector. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
 (−30 dBm) and 1 GHz IF into 100 ohm, with gain codes 8 and offset codes 0
 unless trimmed.
 
@@ -296,15 +298,15 @@ unless trimmed.
      - transistors
    * - imbalance_after_trim
      - ≤ 0.3 dB
-     - 0.108 dB
-     - slow_cold, sample 4
-     - 0.192 dB
+     - 0.093 dB
+     - fast_hot, sample 1
+     - 0.207 dB
      - transistors
    * - offset_after_trim, larger of I and Q
      - ≤ 10 mV
-     - 6.13 mV
-     - slow_cold, sample 3
-     - 3.87 mV
+     - 11.89 mV
+     - fast_cold, sample 4
+     - missed by 1.89 mV on one sample, listed
      - transistors
    * - power, supply power with the LO on
      - ≤ 200 mW
@@ -374,7 +376,7 @@ unless trimmed.
      - model and transistors
    * - imbalance_before_trim (printed)
      - none
-     - 0.046 to 0.292 dB
+     - 0.007 to 0.249 dB
      - all samples
      -
      - transistors
@@ -416,9 +418,9 @@ unless trimmed.
      - extracted layout
    * - pd_current, current into vdd powered down (own row)
      - ≤ 10 µA
-     - 1.70 µA
-     - fast_cold
-     - 8.30 µA
+     - 0.19 µA
+     - fast_hot
+     - 9.81 µA
      - transistors
    * - pd_vce_max, highest V_CE in power-down, wake and late iref (own row)
      - ≤ 1.6 V
@@ -428,15 +430,21 @@ unless trimmed.
      - transistors
    * - pd_mos_vmax, highest MOS voltage over the same runs (own row)
      - ≤ 3.3 V
-     - 2.67 V
+     - 2.68 V
      - fast_cold
-     - 0.63 V
+     - 0.62 V
      - transistors
    * - wake_time, pd falling to settled tails and IF levels (own row)
      - ≤ 750 ns
-     - 626 ns
+     - 657 ns
      - fast_hot
-     - 124 ns
+     - 93 ns
+     - transistors
+   * - iref_vce_max, highest V_CE with vdd up and pd low, iref held from 0 to 100 µA and ramped up and down (own row)
+     - ≤ 1.6 V
+     - 1.51 V
+     - fast_hot
+     - 0.09 V
      - transistors
 
 The best figures over the corners are 10.87 dB of gain (fast_cold), 17.39 GHz
@@ -444,8 +452,10 @@ of IF bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The I/Q phase
 comes from ideal quadrature LO sources at the bench, so it shows the macro's
 own quadrature, and its error is 0.25 to 0.44° over the corners (conv bench).
 The noise figure is missed at slow_hot alone (11.07 to 13.46 dB at the other
-corners), and collector_wiring is missed on the drawn core. Both are listed
-in section 10. The own rows of the other drawn cells are given in section 9.
+corners), collector_wiring is missed on the drawn core, and offset_after_trim
+is missed on the Q channel of fast_cold sample 4, whose untrimmed offset
+drifts from +9.74 mV at 27 °C to +19.96 mV at −20 °C after the code is held
+(section 8.1). All three are listed in section 10. The own rows of the other drawn cells are given in section 9.
 
 The corners are listed below. Each block's shortest bench was also run at the
 crossings of these ranges on an earlier design (design note "Crossed
@@ -559,7 +569,7 @@ channel where both are drawn.
    bench of the fresh-clone CI run of README.md, section 6, extracted
    layouts): the least of the ten tails as a share of its settled level, and
    each IF common mode's distance from its settled level (solid I, dashed
-   Q). The common modes follow vddi and set the wake time, 540 to 626 ns.
+   Q). The common modes follow vddi and set the wake time, 571 to 657 ns.
 
 7 Behavioural model
 ===================
@@ -819,8 +829,18 @@ offset code saturated, the offset after trim was at most 7.17 mV and the
 imbalance after trim at most 0.082 dB (design note "Quad offset against the
 DAC range", section 7).
 
-Figure 6.7 shows the untrimmed offsets and imbalance of the sign-off run's
-trim samples.
+On the draw of the present netlist (the trim bench of the fresh-clone CI run
+of README.md, section 6), nineteen of the twenty samples keep at most 9.27 mV
+of offset after trim, and the Q channel of fast_cold sample 4 keeps 11.89 mV.
+Its code was found on ff at 27 °C and 2.5 V, where its untrimmed offset is
++9.74 mV, and its untrimmed offset is +19.96 mV at fast_cold and +0.08 mV at
+fast_hot. Bench offset_sources on the same seed puts that drift in quad Q's
+own part (+11.4, +3.6 and −5.0 mV at −20, 27 and 85 °C), which the held
+code cannot follow (design note "iref-good detector", section 5). The case
+is listed in section 10.
+
+Figure 6.7 shows the untrimmed offsets and imbalance of the trim samples of
+the sign-off run before power-down (section 6).
 
 8.2 QPSK EVM over 40 trimmed instances
 --------------------------------------
@@ -1065,7 +1085,11 @@ with their reasons. Every other row of section 5 is met.
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
    * - ci_cost
-     - four whole CI runs took 154.0 to 186.7 CPU-minutes, under the 200 limit, and 58.9 to 69.6 conv runs against the 50 of the plan (README.md, section 6)
+     - the latest whole CI run took 100.3 CPU-minutes and 49.8 conv runs, at the 50 of the plan, and the four before it 154.0 to 186.7 CPU-minutes and 58.9 to 69.6 conv runs (README.md, section 6)
+   * - offset_after_trim
+     - binding row, missed on one of twenty samples: 11.89 mV on Q at fast_cold, sample 4, against 10 mV, from a drift of the untrimmed offset over temperature after the code is held (section 8.1)
+   * - iref_fast_removal
+     - with vdd up and pd low, iref removed in 300 ns or less takes the tails to 1.61 to 1.84 V of V_CE at fast_hot, so pd must come first (section 4.1)
 
 The late-iref stress that stood here is closed by power-down (section 4.1).
 The LO swing aim of 0.25 to 0.30 V at each base has been withdrawn, because

@@ -308,13 +308,13 @@ built design come from the runs named in each note.
    * - P1
      - Stopping the bias currents leaves the collectors at vdd, so a power-down by current alone breaks the V_CE rating.
      - blocking
-     - aq_power opens a 16 mm header to the internal supply vddi and holds vddi at vss, and an iref-good detector holds the macro down while iref is absent (design note "Power-down and the safe wake").
-     - ``pd_states`` at every corner, row pd_current: 1.70 µA at most (fast_cold, pd high with iref present). ``powerdown`` at every corner, rows pd_vce_max and pd_mos_vmax: 1.46 V (slow_cold) and 2.67 V (fast_cold) over a late iref, both pd transitions and the LO on while powered down. The planted fault bias_on_in_pd (aq_bias on the ungated vdd) fails pd_current with 5352 µA at typical. power_up_stress has left signoff/pending.
+     - aq_power opens a 16 mm header to the internal supply vddi and holds vddi at vss, and an iref-good detector holds the macro down until iref is near its working value (design notes "Power-down and the safe wake" and "iref-good detector").
+     - ``pd_states`` at every corner, row pd_current: 0.19 µA at most (fast_hot, the header's leakage). ``powerdown`` at every corner, rows pd_vce_max and pd_mos_vmax: 1.46 V (slow_cold) and 2.68 V (fast_cold) over a late iref, both pd transitions and the LO on while powered down. The planted fault bias_on_in_pd (aq_bias on the ungated vdd) fails pd_current with 5351 µA at typical. power_up_stress has left signoff/pending.
    * - P2
      - The bias block alone takes about 58 ns to wake up.
      - major
      - The wake_time limit was set from the first measured run of the whole macro (626 ns at fast_hot, limit 750 ns), because the wake is slowed on purpose (H1).
-     - ``powerdown`` at every corner, LO off, row wake_time: 540 to 626 ns.
+     - ``powerdown`` at every corner, LO off, row wake_time: 571 to 657 ns.
    * - P3
      - The offset levers of the plan do not close at ss without eight instances a switch, and the TIA loop gain is no lever.
      - major

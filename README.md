@@ -39,7 +39,7 @@ Each ladder's input side (lad_*), the far end of each Rf (fb_p, fb_n of aq_tia) 
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the margins, the curves, the behavioural model, the trim over mismatch with its QPSK EVM, and the layout.
 
-The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (the fresh-clone `.ci/run` of section 6, which calls `signoff run` on every configuration), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias, aq_power and aq_match on their schematics, and the model rows come from the model bench of the same run. aq_power's devices come first in the netlist, so every mismatch sample draws anew, and the trim rows' samples are not the chips of the runs before power-down. signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS.
+The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (the fresh-clone `.ci/run` of section 6, which calls `signoff run` on every configuration), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias, aq_power and aq_match on their schematics, and the model rows come from the model bench of the same run. aq_power's devices come first in the netlist, so every change to aq_power draws every mismatch sample anew, and the trim rows' samples are not the chips of the runs before the present iref-good detector. On this draw offset_after_trim is missed on one sample, which is kept and listed in `signoff/pending` (doc/notes/iref_detector.md, section 5). signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF OPEN on offset_after_trim alone.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
@@ -49,8 +49,8 @@ The table gives every row of the specification with its limit and the worst figu
 | gain, SSB conversion gain | ≥ 4 dB | 7.08 dB | slow_hot | met |
 | if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 11.7 GHz | slow_hot | met |
 | p1db, input 1 dB compression | ≥ −12 dBm | −9.72 dBm | fast_cold | met |
-| imbalance_after_trim | ≤ 0.3 dB | 0.108 dB | slow_cold, sample 4 | met |
-| offset_after_trim | ≤ 10 mV | 6.13 mV | slow_cold, sample 3 | met |
+| imbalance_after_trim | ≤ 0.3 dB | 0.093 dB | fast_hot, sample 1 | met |
+| offset_after_trim | ≤ 10 mV | 11.89 mV | fast_cold, sample 4 | missed on one sample of twenty (Q), listed; 9.27 mV and less elsewhere |
 | power, supply power with LO on | ≤ 200 mW | 103.8 mW | typical | met |
 | emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.36 | slow_hot | met |
 | vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.36 V | fast_hot | met |
@@ -62,16 +62,17 @@ The table gives every row of the specification with its limit and the worst figu
 | dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.90 mV | fast_cold | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.145 dB | fast_cold | met |
 | model_agreement, model against transistors | ≤ 0.5 dB | 0.047 dB | slow_hot | met (model bench) |
-| imbalance_before_trim (printed) | none | 0.046 to 0.292 dB | all corners and samples | printed |
+| imbalance_before_trim (printed) | none | 0.007 to 0.249 dB | all corners and samples | printed |
 | noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 15.9 dB | slow_hot | missed at slow_hot, 11.1 to 13.5 dB elsewhere, listed |
 | phase_error (stretch) | ≤ 3° | 0.44° | fast_hot | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
 | model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
 | rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.76 dB | slow_hot | met |
-| pd_current, current into vdd powered down (own row) | ≤ 10 µA | 1.70 µA | fast_cold | met |
+| pd_current, current into vdd powered down (own row) | ≤ 10 µA | 0.19 µA | fast_hot | met |
 | pd_vce_max, highest V_CE in power-down, wake and late iref (own row) | ≤ 1.6 V | 1.46 V | slow_cold | met |
-| pd_mos_vmax, highest MOS voltage over the same runs (own row) | ≤ 3.3 V | 2.67 V | fast_cold | met |
-| wake_time, pd falling to settled tails and IF levels (own row) | ≤ 750 ns | 626 ns | fast_hot | met |
+| pd_mos_vmax, highest MOS voltage over the same runs (own row) | ≤ 3.3 V | 2.68 V | fast_cold | met |
+| wake_time, pd falling to settled tails and IF levels (own row) | ≤ 750 ns | 657 ns | fast_hot | met |
+| iref_vce_max, highest V_CE with vdd up and pd low while iref is swept and ramped (own row) | ≤ 1.6 V | 1.51 V | fast_hot | met |
 
 The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model, and the bias block joined to the ungated supply, which fails pd_current) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.047 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.70 and 0.82 dB high) miss the aim of 5 % and 0.5 dB and are listed.
 
@@ -151,11 +152,13 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit 8e48f20 with an empty HOME, including the installs, the 320 tests and the five sign-off configurations, took 30.8 minutes of wall time and 186.7 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`time bash .ci/run`). conv at typical took 184.0 s of ngspice in that run, so the whole run cost 60.9 conv runs. It ended with exit 0, atavist_quad at SIGNOFF PASS (26 of 26 rows, 4 of 4 faults caught), aq_tia, aq_offset_dac and aq_buffer at SIGNOFF PASS, and aq_core at SIGNOFF OPEN on collector_wiring alone. Three more fresh-clone runs gave the same figures and verdicts. The run on commit 5377649, which added the datasheet's wake curve and its reader, took 25.4 minutes and 154.0 CPU-minutes, with conv at typical at 157.0 s, so 58.9 conv runs. The run on commit 7c17ddb, which tidied two helpers with behaviour unchanged, took 26.6 minutes and 162.8 CPU-minutes, with conv at typical at 145.7 s, so 67.1 conv runs. The run on commit 7299fad, which only added those figures to the docs, took 26.0 minutes and 154.9 CPU-minutes, with conv at typical at 133.7 s, so 69.6 conv runs. The count moves with conv's own time as much as with the total. A machine with 2 cores would need about 77 to 94 minutes for the CPU time of these runs, against CI's 120.
+The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit d1b8d61 (the present iref-good detector and bench iref_sweep) with an empty HOME, including the installs, the 333 tests and the five sign-off configurations, took 16.5 minutes of wall time and 100.3 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`/usr/bin/time -v bash .ci/run`). conv at typical took 120.8 s of ngspice in that run, so the whole run cost 49.8 conv runs. Every bench ran to its end. The run exited with 2, because offset_after_trim was missed on one sample of the new mismatch draw and was not yet listed (section 2), and its other figures and verdicts are those of section 2. iref_sweep took 20 to 47 s a corner of that.
 
-Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in this run, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs, which all four runs miss, by 9 to 20, so ci_cost stays listed in signoff/pending.
+On the design before the present detector, four fresh-clone runs on commits 8e48f20, 5377649, 7c17ddb and 7299fad took 154.0 to 186.7 CPU-minutes and 58.9 to 69.6 conv runs, with conv at typical at 133.7 to 184.0 s, on the same machine. The count moves with conv's own time as much as with the total. A machine with 2 cores would need about 50 to 94 minutes for the CPU time of these five runs, against CI's 120.
 
-The CPU time of each bench in the first of the two runs is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy, on the extractions of the four drawn cells.
+Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in those runs, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs. The four runs before the present detector missed it by 9 to 20, and the run on d1b8d61 met it by 0.2 with conv at its fastest yet, so one run does not show the budget held, and ci_cost stays listed in signoff/pending.
+
+The CPU time of each bench in the run on commit 8e48f20 is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy, on the extractions of the four drawn cells.
 
 | Bench | Runs | s each, in the run | Total, min | Conv runs |
 |---|---|---|---|---|

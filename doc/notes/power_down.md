@@ -61,4 +61,4 @@ The header's drop moves the locked rows very little. The table below compares th
 | rf_return | slow_hot | −10.77 dB | −10.76 dB |
 | power | typical | 103.9 mW | 103.8 mW |
 
-The planted fault bias_on_in_pd joins aq_bias to vdd in place of vddi. pd_states then reads 5352 µA at typical with iref present and 2659 µA without it, and pd_current fails.
+The planted fault bias_on_in_pd joins aq_bias to vdd in place of vddi. pd_states then reads 5351 µA at typical with iref present and 2659 µA without it, and pd_current fails (signoff sim on a patched copy, with the present detector).
