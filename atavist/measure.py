@@ -304,28 +304,28 @@ def average(time, signal, window):
 # Settling
 # ------------------------------------------------------------------------------
 
+def crossings(scale, signal, level, rising):
+    """Scale values at which a waveform rises (or falls) through `level`, interpolated."""
+    scale, signal = np.asarray(scale, float), np.asarray(signal, float)
+    if scale.ndim != 1 or scale.shape != signal.shape or len(scale) < 2:
+        raise MeasureError("an edge needs matching scale and signal arrays")
+    if rising:
+        found = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
+    else:
+        found = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
+    if not len(found):
+        raise MeasureError(f"the waveform never {'rises' if rising else 'falls'} through {level:g}")
+    return scale[found] + (level - signal[found]) * (scale[found + 1] - scale[found]) / (signal[found + 1] - signal[found])
+
+
 def last_falling_edge(time, signal, level):
     """Time of the last fall of a waveform through `level`, interpolated."""
-    time, signal = np.asarray(time, float), np.asarray(signal, float)
-    if time.ndim != 1 or time.shape != signal.shape or len(time) < 2:
-        raise MeasureError("an edge needs matching time and signal arrays")
-    crossings = np.nonzero((signal[:-1] > level) & (signal[1:] <= level))[0]
-    if not len(crossings):
-        raise MeasureError(f"the waveform never falls through {level:g}")
-    k = crossings[-1]
-    return float(time[k] + (level - signal[k]) * (time[k + 1] - time[k]) / (signal[k + 1] - signal[k]))
+    return float(crossings(time, signal, level, rising=False)[-1])
 
 
 def first_rising_edge(scale, signal, level):
     """Scale value of the first rise of a waveform through `level`, interpolated."""
-    scale, signal = np.asarray(scale, float), np.asarray(signal, float)
-    if scale.ndim != 1 or scale.shape != signal.shape or len(scale) < 2:
-        raise MeasureError("an edge needs matching scale and signal arrays")
-    crossings = np.nonzero((signal[:-1] < level) & (signal[1:] >= level))[0]
-    if not len(crossings):
-        raise MeasureError(f"the waveform never rises through {level:g}")
-    k = crossings[0]
-    return float(scale[k] + (level - signal[k]) * (scale[k + 1] - scale[k]) / (signal[k + 1] - signal[k]))
+    return float(crossings(scale, signal, level, rising=True)[0])
 
 
 def settling_time(time, signals, finals, tolerances, start):

@@ -16,11 +16,9 @@ iramp vdd iref_pin pwl(0 0 10u 100u 10.5u 100u 20.5u 0)
 vrfp rfp_s 0 0
 vrfn rfn_s 0 0
 
-* Both analyses start with iref at 0, where every bias current is off and
-* aq_power holds the header open. The full-bias hints of the signal benches
-* are therefore left out, and these are given instead.
-.nodeset v(xdut.xpower.det)={vdd} v(xdut.xpower.good)=0 v(xdut.xpower.bad)={vdd} v(xdut.xpower.on)=0
-+ v(xdut.xpower.off)={vdd} v(xdut.xpower.g)={vdd} v(xdut.vddi)=0
+* Both analyses start with iref at 0, where the macro is held down, so the
+* full-bias hints of the signal benches are left out.
+.include benches/power_absent_nodesets.inc
 
 .control
 save all

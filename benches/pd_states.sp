@@ -21,11 +21,8 @@ rpd   pds   pd_pin   1k
 
 .include benches/power_ports.inc
 
-* aq_power's levels in all three states: without them the last operating
-* point, with every bias current off, failed at fast_hot even with gmin and
-* source stepping
-.nodeset v(xdut.xpower.det)={vdd} v(xdut.xpower.good)=0 v(xdut.xpower.bad)={vdd} v(xdut.xpower.on)=0
-+ v(xdut.xpower.off)={vdd} v(xdut.xpower.g)={vdd} v(xdut.vddi)=0
+* the macro is held down in all three states
+.include benches/power_absent_nodesets.inc
 
 .control
 shell rm -f conditions.txt

@@ -40,7 +40,7 @@ xmgs  gs iref vss vss sg13_hv_nmos w=80u l=2u ng=8 as=21.6p ad=21.6p ps=161u pd=
 * A tenth of iref against an rppd pull-up, the material of the TIA loads and
 * bleeds, so the release level follows vdd and the loads' corner and the
 * macro only comes up once its tails drop enough across them. 260 kohm
-* releases at 42 to 59 uA and drops at 37 to 51 uA over the corners.
+* releases at 42 to 59 uA and drops at 36 to 50 uA over the corners.
 xmdi  dsk  iref vss vss sg13_hv_nmos w=8u l=2u ng=1 as=2.16p ad=2.16p ps=16.5u pd=16.5u
 xrdu  vdd  det  vss rppd w=0.5u l=50u b=9
 xcdu  det  vdd  cap_cmim w=8u l=8u

@@ -142,7 +142,7 @@ The folders hold the following.
 | circuits/ | one subcircuit a file: aq_match, aq_core (drawn), aq_tia (drawn), aq_offset_dac (drawn), aq_buffer (drawn), aq_bias, aq_power, atavist_quad (top, with the route estimates between blocks) |
 | layout/ | one gdstk script a drawn cell, the kit PCells each places (NAME.pcells), the shared layers and drawing frame, the picture script and the wiring bench |
 | models/ | the lumped inductor with a Q of 15 at 240 GHz, since the kit has none |
-| benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, powerdown, pd_states, iref_sweep, the drawn cells' own benches (dac_cell, buffer_cell), the shared macro fixture, the model's block decks, the block and macro nodesets, the generated stress probes, and the studies |
+| benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, powerdown, pd_states, iref_sweep, the drawn cells' own benches (dac_cell, buffer_cell), the shared macro fixture, the model's block decks, the block, macro and power-down nodesets, the generated stress probes, and the studies |
 | atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage and offset-source benches, the stress and switch probe generators, the DAC's extraction reduction, the plot |
 | tables/ | npn13G2 and sg13_hv device tables and their generator, and the measured mismatch spreads (tables/spreads.json, written by atavist/spreads.py) |
 | studies/ | configurations of the sizing studies, the crossed corners and the offset coverage |
