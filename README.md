@@ -76,7 +76,7 @@ The table gives every row of the specification with its limit and the worst figu
 
 The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model, and the bias block joined to the ungated supply, which fails pd_current) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.047 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.70 and 0.82 dB high) miss the aim of 5 % and 0.5 dB and are listed.
 
-The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
+The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). Run again on the netlist with the present iref-good detector, which draws every sample anew, it gives 14.83, 17.28 and 15.03 mV against a reach of at least 54.1, 53.1 and 55.4 mV, so 3.65, 3.07 and 3.68 sigma, and every channel lies inside the reach at 27 C (the same note and section). A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
 
 Each drawn cell has its own configuration of kind analog, with the results below from the same run. Every DRC was clean and every LVS matched. The layouts are shown in doc/NAME_layout.png.
 

@@ -84,4 +84,14 @@ The target was run again on the design as it now stands, with the TIA, DAC and b
 
 Every process keeps more than 3 sigma. The reach is 1 to 2 mV less than on the schematic baseband. tables/spreads.json and the EVM of the datasheet, section 8.2, still come from the run of the table above, which was not repeated.
 
+The rppd-referenced iref-good detector added devices to aq_power, so every sample drew anew once more. The target's bench was run again on that netlist (the same bench, seeds and extractions, the three processes run side by side), with the results below. tables/spreads.json was not rewritten from it.
+
+| Process | Sigma | Mean | Largest | Reach, least of 8 channels | Reach over sigma |
+|---|---|---|---|---|---|
+| tt | 14.83 mV | +4.14 mV | +39.29 mV | 54.12 mV | 3.65 |
+| ss | 17.28 mV | +3.91 mV | +39.85 mV | 53.05 mV | 3.07 |
+| ff | 15.03 mV | +4.37 mV | +39.21 mV | 55.37 mV | 3.68 |
+
+Every channel of that draw lies inside the reach at 27 C and 2.5 V. The sample that misses offset_after_trim in the sign-off run (seed 4, Q, 11.89 mV at fast_cold) reads +9.74 mV here on ff, and misses through its drift over temperature after the code is held (doc/notes/iref_detector.md, section 5).
+
 With a sigma of 16.8 mV and a reach of 54.2 mV on ss, a channel must lie 3.2 sigma out to pass the reach, about one in 700. The offset after trim over temperature with the codes held is judged by offset_after_trim at every corner and by the trim bench on a second draw (doc/notes/quad_offset.md, section 7).
