@@ -7,7 +7,7 @@ SIGNOFF ?= signoff
 CONFIG  := signoff/atavist_quad.toml
 SIM     := build/signoff/atavist_quad.sim
 
-.PHONY: setup tools typical test signoff check tables stress studies offset-coverage clean
+.PHONY: setup tools typical test signoff check tables stress studies offset-coverage offset-drift clean
 
 # ------------------------------------------------------------------------------
 # Set-up
@@ -62,6 +62,14 @@ offset-coverage: tools probes
 	  $(SIGNOFF) sim studies/offset.toml offset_coverage --corner $$corner --samples 40 || exit 1; \
 	  $(PYTHON) -m atavist.offset_coverage --summary build/signoff/offset.sim.offset_coverage/spec/offset_coverage $$corner || exit 1; \
 	  $(PYTHON) -m atavist.spreads offsets build/signoff/offset.sim.offset_coverage/spec/offset_coverage $$corner || exit 1; \
+	done
+
+# the same 40 samples a process: the codes found at 27 C and 2.5 V, then the
+# untrimmed offset and the offset with the codes held at -20 C and 85 C
+offset-drift: tools probes
+	@for corner in typical slow_cold fast_cold; do \
+	  $(SIGNOFF) sim studies/offset.toml offset_drift --corner $$corner --samples 40 || exit 1; \
+	  $(PYTHON) -m atavist.offset_drift --summary build/signoff/offset.sim.offset_drift/spec/offset_drift $$corner || exit 1; \
 	done
 
 studies: tools probes

@@ -263,6 +263,14 @@ def judge(sample, trimmed, corner_vdd, corner_temp):
     }
 
 
+def largest_move(untrimmed_mv, corner_mv):
+    """(channel, magnitude in mV) of the larger move of the untrimmed offset from 27 C to the corner."""
+    missing = [channel for channel in trim.CHANNELS if channel not in untrimmed_mv or channel not in corner_mv]
+    if missing:
+        raise MeasureError(f"no offset of channel {missing[0].upper()} to take a move from")
+    return measure.greatest({channel: abs(corner_mv[channel] - untrimmed_mv[channel]) for channel in trim.CHANNELS})
+
+
 def report(result, seed, shared=None):
     codes, saturated = result["offset_codes"], result["saturated"]
     for channel in trim.CHANNELS:
@@ -280,6 +288,8 @@ def report(result, seed, shared=None):
     channel, worst = measure.greatest({channel: abs(value) for channel, value in result["after_mv"].items()})
     print(f"offset_after_mv = {worst:.4f}    # larger is {channel.upper()}")
     print(f"gain_after_db = {min(after.values()):.4f}")
+    channel, move = largest_move(result["untrimmed_mv"], result["before_mv"])
+    print(f"offset_move_mv = {move:.4f}    # larger is {channel.upper()}, codes 0 at the corner against 27 C and 2.5 V")
     print(f"draw_steady = 1    # the mismatch draw was the same at all {result['draw_checks']} steps")
     count = f"# sample {seed}: {result['runs']} transients, {result['simulated_ns']:.3f} ns simulated in this run"
     if shared is None:
