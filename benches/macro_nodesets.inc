@@ -12,6 +12,15 @@
 + v(xdut.xbias.pg)={vdd-0.9} v(xdut.xbias.pg2)={vdd-0.85} v(iref_pin)=0.8
 + v(xdut.xbias.pc)=0.75 v(xdut.xbias.pe)=0.11
 
+* Quad tail emitters and aq_power in its powered state. Without the first, two
+* of 40 mismatch samples on ff found no operating point at 85 C and 2.625 V
+* with the rsil emitter resistors; without the second, five of 40 on ss found
+* none at 85 C and 2.375 V, on rppd emitter resistors too (make offset-drift,
+* doc/notes/offset_drift.md).
+.nodeset v(xdut.xbias.etip)=0.16 v(xdut.xbias.etin)=0.16 v(xdut.xbias.etqp)=0.16 v(xdut.xbias.etqn)=0.16
+.nodeset v(xdut.xpower.det)=0.11 v(xdut.xpower.good)={vdd} v(xdut.xpower.bad)=0 v(xdut.xpower.on)={vdd}
++ v(xdut.xpower.off)=0 v(xdut.xpower.g)=0 v(xdut.vddi)={vdd-0.02} v(xdut.xpower.nor1)={vdd} v(xdut.xpower.pdb)={vdd}
+
 * ------------------------------------------------------------------------------
 * TIA inputs and outputs, buffer outputs
 * ------------------------------------------------------------------------------

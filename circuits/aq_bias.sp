@@ -58,20 +58,25 @@ xccomp col_ref vss cap_cmim w=36.5u l=36.5u
 xrst  col_ref vss vss rppd w=0.5u l=193u b=0
 
 * ------------------------------------------------------------------------------
-* Quad emitter tails, 2.5 mA each
+* Quad emitter tails, 2.5 mA each at 27 C
 * ------------------------------------------------------------------------------
 * The quads' offset per unit of switch mismatch falls with the tail current
 * while the gain holds (doc/notes/offset_sources.md). 2.5 mA keeps the
 * standing emitter current above the RF peak at P1dB at slow_hot. 65 ohm under
-* Nx = 3 keeps the tails' 0.15 V.
+* Nx = 3 keeps the tails' 0.15 V. The 65 ohm are rsil (+3100 ppm/K) against
+* the reference branch's rppd, so the tails fall by about 0.23 % per K (2.92,
+* 2.58 and 2.30 mA at -20, 27 and 85 C on ff). The switches' cje mismatch
+* weakens with temperature against their V_BE mismatch, and the falling
+* current holds the own quad's part of the offset while the codes are held
+* from 27 C (doc/notes/offset_drift.md).
 xqtip tail_ip vb_tail etip vss npn13G2 Nx=3
-xrtip etip vss vss rppd w=5.8u l=1.18u b=0
+xrtip etip vss vss rsil w=5.8u l=52.7u b=0
 xqtin tail_in vb_tail etin vss npn13G2 Nx=3
-xrtin etin vss vss rppd w=5.8u l=1.18u b=0
+xrtin etin vss vss rsil w=5.8u l=52.7u b=0
 xqtqp tail_qp vb_tail etqp vss npn13G2 Nx=3
-xrtqp etqp vss vss rppd w=5.8u l=1.18u b=0
+xrtqp etqp vss vss rsil w=5.8u l=52.7u b=0
 xqtqn tail_qn vb_tail etqn vss npn13G2 Nx=3
-xrtqn etqn vss vss rppd w=5.8u l=1.18u b=0
+xrtqn etqn vss vss rsil w=5.8u l=52.7u b=0
 
 * 20 k bleeds hold each emitter node one V_BE under vb_lo while the tails are
 * off, which keeps the tails under 1.6 V V_CE before iref. They add 47 uA.

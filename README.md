@@ -129,6 +129,7 @@ The other targets are listed below.
 | `make tables` | the device tables of tables/, swept in ngspice at typical |
 | `make studies` | the sizing studies of studies/, at typical |
 | `make offset-coverage` | 40 mismatch samples a process at 27 C and 2.5 V, untrimmed offset against the DAC reach (doc/notes/offset_coverage.md) |
+| `make offset-drift` | the same 40 samples a process: offset codes found at 27 C and 2.5 V, then the untrimmed offset's move and the offset with the codes held at −20 C and 85 C on the process's supply (doc/notes/offset_drift.md) |
 | `make spreads` | the untrimmed imbalance and I/Q phase of the last sign-off run's trim samples into tables/spreads.json (offset-coverage adds the offsets) |
 | `make evm` | trims 40 mismatch instances of the typical model and records their QPSK EVM in build/evm |
 | `make datasheet-plots` | the datasheet's curves and the IF output picture in build/datasheet/plots, from the last sign-off run, the EVM and study_lo_power at the five corners |
@@ -143,7 +144,7 @@ The folders hold the following.
 | layout/ | one gdstk script a drawn cell, the kit PCells each places (NAME.pcells), the shared layers and drawing frame, the picture script and the wiring bench |
 | models/ | the lumped inductor with a Q of 15 at 240 GHz, since the kit has none |
 | benches/ | ngspice decks: conv, ifbw, p1db, tia_loop, dac, gain_step, bias_loop, startup, powerdown, pd_states, iref_sweep, the drawn cells' own benches (dac_cell, buffer_cell), the shared macro fixture, the model's block decks, the block, macro and power-down nodesets, the generated stress probes, and the studies |
-| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage and offset-source benches, the stress and switch probe generators, the DAC's extraction reduction, the plot |
+| atavist/ | measurements (`measure.py`, `post.py`), the trim module and its bench, the behavioural model and its bench, the spreads and EVM of trimmed model instances, the datasheet curves, the offset-coverage, offset-drift and offset-source benches, the stress and switch probe generators, the DAC's extraction reduction, the plot |
 | tables/ | npn13G2 and sg13_hv device tables and their generator, and the measured mismatch spreads (tables/spreads.json, written by atavist/spreads.py) |
 | studies/ | configurations of the sizing studies, the crossed corners and the offset coverage |
 | signoff/ | the sign-off configurations of the macro (models) and of each drawn cell (analog: aq_core, aq_tia, aq_offset_dac, aq_buffer), the locked limits and the pending list |
