@@ -54,7 +54,7 @@ The macro contains the blocks below (one SPICE subcircuit each, in circuits/).
    * - aq_buffer (drawn)
      - emitter-follower pair into the 100 ohm load, one a channel
    * - aq_bias
-     - x10 mirror of iref, 2.5 mA quad tails, vb_tail with its beta helper, vb_lo (a divider at 0.684 of vdd) and vb_dac, whose DAC unit is two thirds from a PTAT core and one third from iref
+     - x10 mirror of iref, 2.5 mA quad tails at 27 °C over rsil emitter resistors, so that they fall by about 0.23 % per K and the held offset codes keep their trim over temperature, vb_tail with its beta helper, vb_lo (a divider at 0.684 of vdd) and vb_dac, whose DAC unit is two thirds from a PTAT core and one third from iref
    * - aq_power
      - 16 mm sg13_hv_pmos header from vdd to the internal supply vddi, which every other block uses, with a pull-down on vddi, the iref-good detector and the header's slow gate drive
 
@@ -137,9 +137,9 @@ The figures of section 5 were simulated over the conditions below.
 Every row of section 5 that drives the LO was run at +3 dBm. The conversion
 gain against LO power was run at all five corners (study_lo_power, extracted
 layouts, −3, 0, +3 and +6 dBm, figure 6.3). slow_hot has the least gain at
-every LO power. Its gain falls 0.78 dB from +3 to 0 dBm, to 6.30 dB, and is
-4.64 dB at −3 dBm and 7.28 dB at +6 dBm. The other corners keep at least
-8.07 dB over the sweep. The gain row therefore holds from −3 to +6 dBm of LO
+every LO power. Its gain falls 0.62 dB from +3 to 0 dBm, to 5.96 dB, and is
+4.54 dB at −3 dBm and 6.70 dB at +6 dBm. The other corners keep at least
+7.90 dB over the sweep. The gain row therefore holds from −3 to +6 dBm of LO
 power a pair at every corner, the whole range that was run. No other row was
 run away from +3 dBm.
 
@@ -175,7 +175,8 @@ material of the TIA loads, so the macro is held down until its tails can
 drop enough across their loads. The table below gives its levels and the
 largest V_CE of any npn13G2 with vdd up and pd low, over a sweep of iref
 held from 0 to 100 µA in 0.5 µA steps and over ramps of iref up and down of
-10 µs each (iref_sweep, one corner at a time, extracted layouts).
+10 µs each (iref_sweep of the fresh-clone CI run of README.md, section 6,
+extracted layouts).
 
 .. list-table::
    :header-rows: 1
@@ -196,15 +197,15 @@ held from 0 to 100 µA in 0.5 µA steps and over ramps of iref up and down of
    * - slow_hot
      - 42.2 µA
      - 35.8 µA
-     - 1.30 V
+     - 1.32 V
    * - fast_cold
      - 58.2 µA
      - 49.9 µA
-     - 1.42 V
+     - 1.39 V
    * - fast_hot
      - 56.7 µA
      - 48.6 µA
-     - 1.51 V
+     - 1.52 V
 
 Eight mismatch samples moved the release to 54.7 to 58.7 µA at fast_hot and
 56.2 to 60.8 µA at fast_cold, and kept V_CE under 1.55 V (the same bench with
@@ -221,7 +222,7 @@ Powered down, vddi is held at vss, so no collector sits at vdd with its
 current off. After pd falls, or after a late iref is released, vddi rises at
 about 10 mV/ns, so that the bias follows the supply, and every tail is
 within 1 % and each IF common mode within 10 mV of its settled level 571 to
-657 ns after pd falls (wake_time row, 750 ns, figure 6.9). Over a 100 ns
+652 ns after pd falls (wake_time row, 750 ns, figure 6.9). Over a 100 ns
 supply ramp with iref 200 ns late, both pd transitions, and six LO periods at
 +3 dBm with the macro powered down, no npn13G2 exceeds 1.46 V of V_CE and no
 MOS 2.68 V between two terminals. The figures come from the powerdown and
@@ -241,12 +242,11 @@ calls) on the macro with the extracted core, TIA, offset DAC and buffer and
 with the bias, power-down and RF and LO networks on their schematics, except
 the model rows, which come from the model benches of the same run. signoff's
 own report calls this netlist "schematic", since its configuration is of
-kind models. Its verdict for the macro was SIGNOFF OPEN, with 26 of the 27
-rows that gate met, offset_after_trim missed on one of its twenty samples and
-listed in section 10, and all four planted faults caught. aq_power's devices
-come first in the netlist, so every change to aq_power draws every mismatch
-sample anew, and the trim rows' samples are not the chips of the runs before
-the present iref-good detector. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
+kind models. Its verdict for the macro was SIGNOFF PASS, with all 28 rows
+that gate met and all four planted faults caught. aq_power's devices come
+first in the netlist, so every change to aq_power draws every mismatch sample
+anew, and the trim rows' samples are not the chips of the runs before the
+present iref-good detector. The quad tails over rsil kept that draw. SSB conversion is at 240 GHz LO (+3 dBm), 241 GHz RF
 (−30 dBm) and 1 GHz IF into 100 ohm, with gain codes 8 and offset codes 0
 unless trimmed.
 
@@ -268,45 +268,45 @@ unless trimmed.
      - transistors
    * - function, Q output phase relative to I
      - 80 to 100°
-     - 89.56°
-     - fast_hot
-     - 9.56°
+     - 89.53°
+     - fast_cold
+     - 9.53°
      - transistors
    * - gain_typical, SSB conversion gain
      - ≥ 7 dB
-     - 9.29 dB
+     - 9.27 dB
      - typical
-     - 2.29 dB
+     - 2.27 dB
      - transistors
    * - gain, SSB conversion gain
      - ≥ 4 dB
-     - 7.08 dB
+     - 6.59 dB
      - slow_hot
-     - 3.08 dB
+     - 2.59 dB
      - transistors
    * - if_bandwidth, IF 3-dB bandwidth
      - ≥ 8 GHz
-     - 11.73 GHz
+     - 11.67 GHz
      - slow_hot
-     - 3.73 GHz
+     - 3.67 GHz
      - transistors
    * - p1db, input 1 dB compression point
      - ≥ −12 dBm
-     - −9.72 dBm
+     - −10.29 dBm
      - fast_cold
-     - 2.28 dB
+     - 1.71 dB
      - transistors
    * - imbalance_after_trim
      - ≤ 0.3 dB
-     - 0.093 dB
-     - fast_hot, sample 1
-     - 0.207 dB
+     - 0.115 dB
+     - slow_cold, sample 2
+     - 0.185 dB
      - transistors
    * - offset_after_trim, larger of I and Q
      - ≤ 10 mV
-     - 11.89 mV
+     - 6.65 mV
      - fast_cold, sample 4
-     - missed by 1.89 mV on one sample, listed
+     - 3.35 mV
      - transistors
    * - power, supply power with the LO on
      - ≤ 200 mW
@@ -316,9 +316,9 @@ unless trimmed.
      - transistors
    * - emitter_headroom, standing over peak RF emitter current at P1dB
      - ≥ 1
-     - 1.36
+     - 1.14
      - slow_hot
-     - 0.36
+     - 0.14
      - transistors
    * - vce_max, highest V_CE of any npn13G2
      - ≤ 1.6 V
@@ -329,20 +329,20 @@ unless trimmed.
    * - mos_rating, highest voltage across any sg13_hv MOS
      - ≤ 3.3 V
      - 2.63 V
-     - fast_cold
-     - 0.68 V
+     - fast_hot
+     - 0.67 V
      - transistors
    * - tia_stability, TIA loop phase margin, codes 0, 8 and 15
      - ≥ 45°
-     - 86.4°
+     - 86.6°
      - fast_cold
-     - 41.4°
+     - 41.6°
      - transistors
    * - bias_stability, beta-helper loop phase margin
      - ≥ 45°
-     - 89.5°
+     - 89.6°
      - fast_hot
-     - 44.5°
+     - 44.6°
      - transistors
    * - startup, PTAT current after the power-on ramp over its biased value
      - 0.95 to 1.05
@@ -358,9 +358,9 @@ unless trimmed.
      - transistors
    * - dac_lsb, offset DAC step at the output
      - ≤ 4 mV
-     - 3.90 mV
+     - 3.89 mV
      - fast_cold
-     - 0.10 mV
+     - 0.11 mV
      - transistors
    * - gain_trim_step, largest step of the gain trim
      - ≤ 0.15 dB
@@ -370,27 +370,27 @@ unless trimmed.
      - transistors
    * - model_agreement, model gain against the transistors
      - ≤ 0.5 dB
-     - 0.047 dB
+     - 0.057 dB
      - slow_hot
-     - 0.453 dB
+     - 0.443 dB
      - model and transistors
    * - imbalance_before_trim (printed)
      - none
-     - 0.007 to 0.249 dB
+     - 0.001 to 0.220 dB
      - all samples
      -
      - transistors
    * - noise_figure, SSB (stretch)
      - ≤ 14 dB
-     - 15.95 dB
+     - 15.87 dB
      - slow_hot
-     - missed by 1.95 dB
+     - missed by 1.87 dB
      - model
    * - phase_error (stretch)
      - ≤ 3°
-     - 0.44°
-     - fast_hot
-     - 2.56°
+     - 0.47°
+     - fast_cold
+     - 2.53°
      - transistors
    * - trim_draw_steady (own row)
      - = 1
@@ -398,17 +398,23 @@ unless trimmed.
      - every sample
      -
      - transistors
+   * - offset_move, move of the untrimmed offset from 27 °C and 2.5 V to the corner, codes 0 (own row)
+     - ≤ 8 mV
+     - 6.50 mV
+     - fast_cold, sample 4
+     - 1.50 mV
+     - transistors
    * - model_dac_lsb, DAC step in the model (own row)
      - ≤ 4 mV
-     - 3.90 mV
+     - 3.89 mV
      - fast_cold
-     - 0.10 mV
+     - 0.11 mV
      - model
    * - rf_return, RF port reflection at 241 GHz (own row)
      - ≤ −10 dB
-     - −10.76 dB
+     - −10.56 dB
      - slow_hot
-     - 0.76 dB
+     - 0.56 dB
      - transistors
    * - collector_wiring, largest collector net of aq_core (own row)
      - ≤ 15 fF
@@ -436,34 +442,36 @@ unless trimmed.
      - transistors
    * - wake_time, pd falling to settled tails and IF levels (own row)
      - ≤ 750 ns
-     - 657 ns
+     - 652 ns
      - fast_hot
-     - 93 ns
+     - 98 ns
      - transistors
    * - iref_vce_max, highest V_CE with vdd up and pd low, iref held from 0 to 100 µA and ramped up and down (own row)
      - ≤ 1.6 V
-     - 1.51 V
+     - 1.52 V
      - fast_hot
-     - 0.09 V
+     - 0.08 V
      - transistors
 
-The best figures over the corners are 10.87 dB of gain (fast_cold), 17.39 GHz
-of IF bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The I/Q phase
+The best figures over the corners are 11.28 dB of gain (fast_cold), 17.35 GHz
+of IF bandwidth (fast_cold) and −5.89 dBm of P1dB (slow_hot). The I/Q phase
 comes from ideal quadrature LO sources at the bench, so it shows the macro's
-own quadrature, and its error is 0.25 to 0.44° over the corners (conv bench).
-The noise figure is missed at slow_hot alone (11.07 to 13.46 dB at the other
-corners), collector_wiring is missed on the drawn core, and offset_after_trim
-is missed on the Q channel of fast_cold sample 4, whose untrimmed offset
-drifts from +9.74 mV at 27 °C to +19.96 mV at −20 °C after the code is held
-(section 8.1). All three are listed in section 10. The own rows of the other drawn cells are given in section 9.
+own quadrature, and its error is 0.25 to 0.47° over the corners (conv bench).
+The noise figure is missed at slow_hot alone (11.25 to 13.45 dB at the other
+corners), and collector_wiring is missed on the drawn core. Both are listed
+in section 10. The own rows of the other drawn cells are given in section 9.
 
 The corners are listed below. Each block's shortest bench was also run at the
 crossings of these ranges on an earlier design (design note "Crossed
 corners", sections 2 and 3). On the built design only conv was run again at
 every crossing, on the extracted core (the same note, section 4). Its least
-gain is 4.92 dB, with ss devices and bcs resistors and capacitors at 85 °C and
-2.375 V, which is 0.92 dB over the 4 dB of the gain row, and its I/Q phase
-lies between 89.57 and 89.71°. These crossings were run with the TIA, DAC and
+gain was 4.92 dB, with ss devices and bcs resistors and capacitors at 85 °C and
+2.375 V, and its I/Q phase lay between 89.57 and 89.71°. With the quad tails
+over rsil, conv was run again at the three crossings at 85 °C (slow_rc_bcs,
+slow_rc_typical and fast_hot_low, signoff sim one corner at a time, extracted
+layouts): 4.65, 5.71 and 8.41 dB, so slow_rc_bcs keeps 0.65 dB over the 4 dB
+of the gain row, with the phase at 89.60 to 89.74°. The other crossings were
+not run again on this design. These crossings were run with the TIA, DAC and
 buffer on their schematics and were not repeated on their extractions, whose
 conv figures at the five corners moved by 0.01 dB at most. The other benches
 were not run again at the crossings.
@@ -507,20 +515,17 @@ were not run again at the crossings.
 ============================
 
 The curves below are made by ``make datasheet-plots`` from the run folders of
-the sign-off run before power-down (commit 20d027e, extracted core, TIA,
-offset DAC and buffer) and were not made again on the design with
-power-down, except figure 6.9, which comes from the fresh-clone CI run. On that design the sign-off run's gains moved by 0.012 dB at
-most, its IF bandwidths by 0.005 GHz and its P1dB by up to 0.074 dB
-(slow_hot), which includes the shorter reading of the compression bench.
-study_lo_power
-run by the same target at the five corners on the same extractions, and
-``make evm`` (model). Solid lines are the I channel and dashed lines the Q
+the fresh-clone CI run of README.md, section 6 (commit 79d6032, extracted
+core, TIA, offset DAC and buffer), with study_lo_power run by the same target
+at the five corners on the same design. Figure 6.8 comes from ``make evm`` on
+the typical model of the drawn baseband's sign-off run before power-down and
+was not made again (section 8.2). Solid lines are the I channel and dashed lines the Q
 channel where both are drawn.
 
 .. figure:: curves/if_response.png
 
    Figure 6.1. IF response of I and Q at the five corners (ifbw bench of the
-   sign-off run, extracted layouts). The least 3 dB bandwidth is 11.73 GHz at
+   sign-off run, extracted layouts). The least 3 dB bandwidth is 11.67 GHz at
    slow_hot.
 
 .. figure:: curves/compression.png
@@ -532,7 +537,7 @@ channel where both are drawn.
 
    Figure 6.3. Conversion gain against LO available power at the five corners
    (study_lo_power, whole macro, extracted layouts), with the 4 dB of the gain
-   row. slow_hot has the least gain, 6.30 dB (I) at 0 dBm and 4.64 dB (I) at
+   row. slow_hot has the least gain, 5.96 dB (I) at 0 dBm and 4.54 dB (I) at
    −3 dBm.
 
 .. figure:: curves/rf_reflection.png
@@ -540,7 +545,7 @@ channel where both are drawn.
    Figure 6.4. RF input reflection at 241 GHz against 100 ohm differential,
    with the LO on, at the five corners, from the RF port's voltage and current
    in the conv bench of the sign-off run (whole macro, extracted layouts). The
-   magnitude of S11 is −10.77 dB (slow_hot) to −16.19 dB (fast_cold), and the
+   magnitude of S11 is −10.56 dB (slow_hot) to −15.76 dB (fast_cold), and the
    own row rf_return holds it to −10 dB.
 
 .. figure:: curves/gain_trim.png
@@ -569,7 +574,7 @@ channel where both are drawn.
    bench of the fresh-clone CI run of README.md, section 6, extracted
    layouts): the least of the ten tails as a share of its settled level, and
    each IF common mode's distance from its settled level (solid I, dashed
-   Q). The common modes follow vddi and set the wake time, 571 to 657 ns.
+   Q). The common modes follow vddi and set the wake time, 571 to 652 ns.
 
 7 Behavioural model
 ===================
@@ -659,61 +664,60 @@ the p1db and ifbw benches of the same run, lesser of I and Q.
      - NF, model
      - Bench CPU
    * - typical
-     - 9.33 / 9.30 dB
-     - 9.32 / 9.27 dB
+     - 9.30 / 9.28 dB
+     - 9.30 / 9.25 dB
      - 0.034 dB
-     - −8.10 / −8.36 dBm
-     - 15.10 / 14.18 GHz
+     - −8.07 / −8.34 dBm
+     - 15.10 / 14.16 GHz
      - 13.2 dB
-     - 183 s
+     - 77 s
    * - slow_cold
-     - 9.35 / 9.32 dB
-     - 9.34 / 9.30 dB
+     - 9.48 / 9.45 dB
+     - 9.47 / 9.43 dB
      - 0.028 dB
-     - −7.11 / −7.93 dBm
-     - 14.07 / 13.24 GHz
-     - 13.2 dB
-     - 252 s
+     - −7.20 / −8.01 dBm
+     - 14.08 / 13.25 GHz
+     - 13.4 dB
+     - 95 s
    * - slow_hot
-     - 7.12 / 7.11 dB
-     - 7.09 / 7.07 dB
-     - 0.047 dB
-     - −5.63 / −6.33 dBm
-     - 12.53 / 11.73 GHz
+     - 6.64 / 6.63 dB
+     - 6.60 / 6.57 dB
+     - 0.057 dB
+     - −5.37 / −5.89 dBm
+     - 12.48 / 11.67 GHz
      - 15.9 dB
-     - 203 s
+     - 90 s
    * - fast_cold
-     - 10.92 / 10.86 dB
-     - 10.92 / 10.85 dB
-     - 0.013 dB
-     - −10.19 / −9.72 dBm
-     - 18.42 / 17.39 GHz
-     - 11.1 dB
-     - 226 s
+     - 11.33 / 11.28 dB
+     - 11.33 / 11.27 dB
+     - 0.015 dB
+     - −10.71 / −10.29 dBm
+     - 18.42 / 17.35 GHz
+     - 11.2 dB
+     - 92 s
    * - fast_hot
-     - 8.80 / 8.77 dB
-     - 8.80 / 8.74 dB
-     - 0.031 dB
-     - −8.59 / −8.61 dBm
-     - 15.98 / 15.03 GHz
+     - 8.55 / 8.51 dB
+     - 8.54 / 8.48 dB
+     - 0.030 dB
+     - −8.37 / −8.43 dBm
+     - 15.97 / 15.02 GHz
      - 13.5 dB
-     - 192 s
+     - 79 s
 
-The gain agrees within 0.047 dB at every corner, against the 0.5 dB of
-model_agreement, and the model's I/Q phase is within 0.08° of the
+The gain agrees within 0.057 dB at every corner, against the 0.5 dB of
+model_agreement, and the model's I/Q phase is within 0.06° of the
 transistors'. The aim of 5 % on the bandwidth and 0.5 dB on P1dB is missed
-and listed in section 10. The model's bandwidth is 6.0 to 6.8 % above that of
+and listed in section 10. The model's bandwidth is 6.2 to 6.9 % above that of
 the ifbw bench, because its Z(f) is the baseband's alone while ifbw moves the
 RF tone from 241 to 288 GHz, through the front end's own response. Its P1dB
-lies between 0.47 dB below (fast_cold) and 0.82 dB above (slow_cold) that of
+lies between 0.42 dB below (fast_cold) and 0.81 dB above (slow_cold) that of
 the p1db bench, because the cubic is fitted to drives up to −9 dBm and the
 slow corners compress near −6 to −8 dBm. The model's blocks run from vdd
 without the power-down header, whose drop the macro run alone includes. The
-model's offsets are read with the LO idle, 0.22 to 0.89 mV below the output
-with the LO on, which the bench reads in its whole-macro run at every corner
-(that comparison is from the sign-off run before power-down). The bench costs
-183 to 252 s of ngspice a corner, of which the quads' transient is 100 to
-124 s.
+model's offsets are read with the LO idle, 0.23 to 1.08 mV below the output
+with the LO on, which the bench reads in its whole-macro run at every corner.
+The bench costs 77 to 95 s of ngspice a corner, of which the quads' transient
+is 42 to 49 s.
 
 7.3 Noise estimate
 ------------------
@@ -739,7 +743,7 @@ emitter resistors, 16 % to the TIA bleeds, 11 % to the TIA input pairs and 7 %
 to the feedback resistors. In the sign-off run the I TIA's feedback resistor
 (two rppd halves) alone gives 4.4 to 5.3 % of the I output noise at every
 corner (model bench), which shows that the kit's poly resistors make noise in
-.noise. The estimate is 11.07 to 15.95 dB against the 14 dB of the stretch row
+.noise. The estimate is 11.25 to 15.87 dB against the 14 dB of the stretch row
 noise_figure, which is missed at slow_hot alone.
 
 7.4 Planted fault
@@ -831,18 +835,49 @@ offset code saturated, the offset after trim was at most 7.17 mV and the
 imbalance after trim at most 0.082 dB (design note "Quad offset against the
 DAC range", section 7).
 
-On the draw of the present netlist (the trim bench of the fresh-clone CI run
-of README.md, section 6), nineteen of the twenty samples keep at most 9.27 mV
-of offset after trim, and the Q channel of fast_cold sample 4 keeps 11.89 mV.
-Its code was found on ff at 27 °C and 2.5 V, where its untrimmed offset is
-+9.74 mV, and its untrimmed offset is +19.96 mV at fast_cold and +0.08 mV at
-fast_hot. Bench offset_sources on the same seed puts that drift in quad Q's
-own part (+11.4, +3.6 and −5.0 mV at −20, 27 and 85 °C), which the held
-code cannot follow (design note "iref-good detector", section 5). The case
-is listed in section 10.
+The codes are found at 27 °C and 2.5 V and held, so the offset after trim
+at a corner is the trim's residual plus the untrimmed offset's own move from
+27 °C. The quad switches' base-emitter capacitance mismatch weakens with
+temperature against their V_BE mismatch, so the quad tails run over rsil
+emitter resistors and fall by about 0.23 % per K, which holds the own quad's
+part (design note "Offset drift", sections 2 to 4). ``make offset-drift``
+finds the codes of the same 40 samples a process at 27 °C and 2.5 V and holds
+them at −20 and 85 °C on the process's supply. The move of the untrimmed
+offset is given below, with the largest offset after trim over both channels
+and both ends (offset_drift, extracted layouts, gain codes 8, RF off).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - Process
+     - Move to −20 °C, rms and largest
+     - Move to 85 °C, rms and largest
+     - Largest after trim
+     - Reads past 10 mV
+   * - tt, 2.5 V
+     - 2.27 mV, +7.21 mV
+     - 2.50 mV, −7.15 mV
+     - +8.84 mV
+     - 0 of 160
+   * - ss, 2.375 V
+     - 1.88 mV, +6.33 mV
+     - 2.08 mV, −7.08 mV
+     - +6.90 mV
+     - 0 of 160
+   * - ff, 2.625 V
+     - 2.90 mV, +7.47 mV
+     - 3.13 mV, −7.83 mV
+     - −8.35 mV
+     - 0 of 160
+
+In the trim bench of the sign-off run, the twenty samples keep at most
+6.65 mV after trim (fast_cold, sample 4, Q), and their untrimmed offset moves
+by at most 6.50 mV from 27 °C and 2.5 V to the corner (own row offset_move,
+8 mV, which leaves half of a 4 mV LSB for the trim's residual).
 
 Figure 6.7 shows the untrimmed offsets and imbalance of the trim samples of
-the sign-off run before power-down (section 6).
+the sign-off run (section 6).
 
 8.2 QPSK EVM over 40 trimmed instances
 --------------------------------------
@@ -1081,15 +1116,13 @@ with their reasons. Every other row of section 5 is met.
    * - Item
      - State
    * - noise_figure
-     - stretch row, missed at slow_hot alone: 11.07 dB (fast_cold) to 15.95 dB (slow_hot) against 14 dB (model estimate, section 7.3)
+     - stretch row, missed at slow_hot alone: 11.25 dB (fast_cold) to 15.87 dB (slow_hot) against 14 dB (model estimate, section 7.3)
    * - model_prediction
-     - the model's IF bandwidth is 6.0 to 6.8 % above ifbw against an aim of 5 %, and its P1dB is 0.70 and 0.82 dB above p1db at slow_hot and slow_cold against an aim of 0.5 dB (section 7.2)
+     - the model's IF bandwidth is 6.2 to 6.9 % above ifbw against an aim of 5 %, and its P1dB is 0.53 and 0.81 dB above p1db at slow_hot and slow_cold against an aim of 0.5 dB (section 7.2)
    * - collector_wiring
      - own row of the drawn core, missed: 15.14 fF against 15 fF after three drawings
    * - ci_cost
-     - the latest whole CI run took 100.3 CPU-minutes and 49.8 conv runs, at the 50 of the plan, and the four before it 154.0 to 186.7 CPU-minutes and 58.9 to 69.6 conv runs (README.md, section 6)
-   * - offset_after_trim
-     - binding row, missed on one of twenty samples: 11.89 mV on Q at fast_cold, sample 4, against 10 mV, from a drift of the untrimmed offset over temperature after the code is held (section 8.1)
+     - the latest whole CI run took 74.0 CPU-minutes and 63.7 conv runs against the 50 of the plan, the three before it 87.7 to 100.3 CPU-minutes and 49.8 to 64.3 conv runs, and the four before the present detector 154.0 to 186.7 CPU-minutes and 58.9 to 69.6 conv runs (README.md, section 6)
    * - iref_fast_removal
      - with vdd up and pd low, iref removed in 300 ns or less takes the tails to 1.61 to 1.84 V of V_CE at fast_hot, so pd must come first (section 4.1)
 

@@ -445,3 +445,8 @@ belong to the LO path are not yet made.
      - blocking
      - rppd-referenced detector releasing at 42 to 59 µA, with hysteresis.
      - ``iref_sweep``, row iref_vce_max: 1.51 V (fast_hot).
+   * - O1
+     - Codes held from 27 C: the untrimmed offset moved up to 12 mV.
+     - blocking
+     - Quad tails over rsil fall with temperature against the switches' cje mismatch (doc/notes/offset_drift.md).
+     - ``make offset-drift``: at most 8.84 mV after trim; row offset_move.

@@ -26,7 +26,7 @@ The Q channel is the same as the I channel and shares the RF network. aq_core, a
   c_qp, c_qn, t_qp, t_qn --> [aq_tia Q: bleeds, loads, tail, Rf] --> [aq_buffer Q] --> if_qp, if_qn
   [aq_offset_dac I, Q]   unit currents (two thirds PTAT, a third iref) steered into c_ip/c_in, c_qp/c_qn
 
-  [aq_bias]  iref --> 2.5 mA tails at e_ip, e_in, e_qp, e_qn; vb_tail (beta helper on vb_tail_drive)
+  [aq_bias]  iref --> 2.5 mA tails (at 27 C, falling with T) at e_ip, e_in, e_qp, e_qn; vb_tail (beta helper on vb_tail_drive)
                       for the TIA and buffer tails; vb_dac for the DAC units; vb_lo for the switch bases
 
   [aq_power] vdd --> 16 mm header --> vddi, the supply of every other block
@@ -39,44 +39,45 @@ Each ladder's input side (lad_*), the far end of each Rf (fb_p, fb_n of aq_tia) 
 
 The datasheet, doc/datasheet.rst, gives the operating conditions, the margins, the curves, the behavioural model, the trim over mismatch with its QPSK EVM, and the layout.
 
-The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (the fresh-clone `.ci/run` of section 6, which calls `signoff run` on every configuration), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias, aq_power and aq_match on their schematics, and the model rows come from the model bench of the same run. aq_power's devices come first in the netlist, so every change to aq_power draws every mismatch sample anew, and the trim rows' samples are not the chips of the runs before the present iref-good detector. On this draw offset_after_trim is missed on one sample, which is kept and listed in `signoff/pending` (doc/notes/iref_detector.md, section 5). signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF OPEN on offset_after_trim alone.
+The table gives every row of the specification with its limit and the worst figure of one whole sign-off run (the fresh-clone `.ci/run` of section 6, which calls `signoff run` on every configuration), over the five corners and, for the trim rows, four fixed-seed mismatch samples at each corner. Every figure is from the macro on the Magic capacitance extractions of aq_core, aq_tia, aq_offset_dac and aq_buffer, with aq_bias, aq_power and aq_match on their schematics, and the model rows come from the model bench of the same run. aq_power's devices come first in the netlist, so every change to aq_power draws every mismatch sample anew, and the trim rows' samples are not the chips of the runs before the present iref-good detector. The quad tails over rsil kept that draw. signoff's own report calls this netlist "schematic", since its configuration is of kind models. SSB conversion is at 240 GHz LO, 241 GHz RF and 1 GHz IF into 100 ohm. atavist_quad ended SIGNOFF PASS, with all 28 rows that gate met and all four planted faults caught.
 
 | Row | Limit | Worst figure | Where | Status |
 |---|---|---|---|---|
 | function_typical, Q phase relative to I | 85 to 95° | 89.71° | typical | met |
-| function, Q phase relative to I | 80 to 100° | 89.56° | fast_hot | met |
-| gain_typical, SSB conversion gain | ≥ 7 dB | 9.29 dB | typical | met |
-| gain, SSB conversion gain | ≥ 4 dB | 7.08 dB | slow_hot | met |
+| function, Q phase relative to I | 80 to 100° | 89.53° | fast_cold | met |
+| gain_typical, SSB conversion gain | ≥ 7 dB | 9.27 dB | typical | met |
+| gain, SSB conversion gain | ≥ 4 dB | 6.59 dB | slow_hot | met |
 | if_bandwidth, IF 3-dB bandwidth | ≥ 8 GHz | 11.7 GHz | slow_hot | met |
-| p1db, input 1 dB compression | ≥ −12 dBm | −9.72 dBm | fast_cold | met |
-| imbalance_after_trim | ≤ 0.3 dB | 0.093 dB | fast_hot, sample 1 | met |
-| offset_after_trim | ≤ 10 mV | 11.89 mV | fast_cold, sample 4 | missed on one sample of twenty (Q), listed; 9.27 mV and less elsewhere |
+| p1db, input 1 dB compression | ≥ −12 dBm | −10.29 dBm | fast_cold | met |
+| imbalance_after_trim | ≤ 0.3 dB | 0.115 dB | slow_cold, sample 2 | met |
+| offset_after_trim | ≤ 10 mV | 6.65 mV | fast_cold, sample 4 | met |
 | power, supply power with LO on | ≤ 200 mW | 103.8 mW | typical | met |
-| emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.36 | slow_hot | met |
+| emitter_headroom, standing over RF emitter current at P1dB | ≥ 1 | 1.14 | slow_hot | met |
 | vce_max, highest V_CE of any npn13G2 | ≤ 1.6 V | 1.36 V | fast_hot | met |
-| mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_cold | met |
-| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 86.4° | fast_cold | met |
-| bias_stability, beta-helper loop phase margin | ≥ 45° | 89.5° | fast_hot | met |
+| mos_rating, highest voltage across any sg13_hv MOS | ≤ 3.3 V | 2.63 V | fast_hot | met |
+| tia_stability, TIA loop phase margin (codes 0, 8, 15) | ≥ 45° | 86.6° | fast_cold | met |
+| bias_stability, beta-helper loop phase margin | ≥ 45° | 89.6° | fast_hot | met |
 | startup, PTAT current after the power-on ramp over its biased value | 0.95 to 1.05 | 1.000 | every corner | met |
 | startup_vce, highest V_CE during the ramp | ≤ 1.6 V | 1.43 V | slow_cold | met |
-| dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.90 mV | fast_cold | met |
+| dac_lsb, offset DAC step at the output | ≤ 4 mV | 3.89 mV | fast_cold | met |
 | gain_trim_step, largest gain-trim step | ≤ 0.15 dB | 0.145 dB | fast_cold | met |
-| model_agreement, model against transistors | ≤ 0.5 dB | 0.047 dB | slow_hot | met (model bench) |
-| imbalance_before_trim (printed) | none | 0.007 to 0.249 dB | all corners and samples | printed |
-| noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 15.9 dB | slow_hot | missed at slow_hot, 11.1 to 13.5 dB elsewhere, listed |
-| phase_error (stretch) | ≤ 3° | 0.44° | fast_hot | met |
+| model_agreement, model against transistors | ≤ 0.5 dB | 0.057 dB | slow_hot | met (model bench) |
+| imbalance_before_trim (printed) | none | 0.001 to 0.220 dB | all corners and samples | printed |
+| noise_figure (stretch, model estimate from .noise) | ≤ 14 dB | 15.9 dB | slow_hot | missed at slow_hot, 11.2 to 13.5 dB elsewhere, listed |
+| phase_error (stretch) | ≤ 3° | 0.47° | fast_cold | met |
 | trim_draw_steady (own row) | = 1 | 1 | every corner and sample | met |
-| model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.90 mV | fast_cold | met (model bench) |
-| rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.76 dB | slow_hot | met |
+| model_dac_lsb, DAC step in the model (own row) | ≤ 4 mV | 3.89 mV | fast_cold | met (model bench) |
+| offset_move, move of the untrimmed offset from 27 C and 2.5 V to the corner (own row) | ≤ 8 mV | 6.50 mV | fast_cold, sample 4 | met |
+| rf_return, RF port reflection at 241 GHz (own row) | ≤ −10 dB | −10.56 dB | slow_hot | met |
 | pd_current, current into vdd powered down (own row) | ≤ 10 µA | 0.19 µA | fast_hot | met |
 | pd_vce_max, highest V_CE in power-down, wake and late iref (own row) | ≤ 1.6 V | 1.46 V | slow_cold | met |
 | pd_mos_vmax, highest MOS voltage over the same runs (own row) | ≤ 3.3 V | 2.68 V | fast_cold | met |
-| wake_time, pd falling to settled tails and IF levels (own row) | ≤ 750 ns | 657 ns | fast_hot | met |
-| iref_vce_max, highest V_CE with vdd up and pd low while iref is swept and ramped (own row) | ≤ 1.6 V | 1.51 V | fast_hot | met |
+| wake_time, pd falling to settled tails and IF levels (own row) | ≤ 750 ns | 652 ns | fast_hot | met |
+| iref_vce_max, highest V_CE with vdd up and pd low while iref is swept and ramped (own row) | ≤ 1.6 V | 1.52 V | fast_hot | met |
 
-The best figures over the corners are 10.87 dB of gain (fast_cold), 17.4 GHz of bandwidth (fast_cold) and −6.33 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.44° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model, and the bias block joined to the ungated supply, which fails pd_current) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.047 dB, while its bandwidth (6.0 to 6.8 % high) and its P1dB at the slow corners (0.70 and 0.82 dB high) miss the aim of 5 % and 0.5 dB and are listed.
+The best figures over the corners are 11.28 dB of gain (fast_cold), 17.3 GHz of bandwidth (fast_cold) and −5.89 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.47° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model, and the bias block joined to the ungated supply, which fails pd_current) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.057 dB, while its bandwidth (6.2 to 6.9 % high) and its P1dB at the slow corners (0.53 dB high at slow_hot, 0.81 dB at slow_cold) miss the aim of 5 % and 0.5 dB and are listed.
 
-The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). Run again on the netlist with the present iref-good detector, which draws every sample anew, it gives 14.83, 17.28 and 15.03 mV against a reach of at least 54.1, 53.1 and 55.4 mV, so 3.65, 3.07 and 3.68 sigma, and every channel lies inside the reach at 27 C (the same note and section). A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
+The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). Run again on the netlist with the present iref-good detector, which draws every sample anew, it gives 14.83, 17.28 and 15.03 mV against a reach of at least 54.1, 53.1 and 55.4 mV, so 3.65, 3.07 and 3.68 sigma, and every channel lies inside the reach at 27 C (the same note and section). A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The codes are found at 27 C and 2.5 V and held, so the offset's own move over temperature counts too. `make offset-drift` runs the same 40 samples a process, finds the codes as the trim module does and holds them at −20 C and 85 C on the process's supply. It gives 2.27 and 2.50 mV rms of move to −20 and 85 C on tt, 1.88 and 2.08 mV on ss and 2.90 and 3.13 mV on ff, and the offset after trim stays within 8.84 mV in all 480 reads. The own row offset_move holds the move of CI's samples at 8 mV (doc/notes/offset_drift.md). The quad switches' base-emitter capacitance mismatch weakens with temperature against their V_BE mismatch, so the quad tails run over rsil emitter resistors and fall by about 0.23 % per K, which holds the own quad's part. The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
 
 Each drawn cell has its own configuration of kind analog, with the results below from the same run. Every DRC was clean and every LVS matched. The layouts are shown in doc/NAME_layout.png.
 
@@ -153,11 +154,11 @@ The folders hold the following.
 
 ## 6 CPU time
 
-The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit d1b8d61 (the present iref-good detector and bench iref_sweep) with an empty HOME, including the installs, the 333 tests and the five sign-off configurations, took 16.5 minutes of wall time and 100.3 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`/usr/bin/time -v bash .ci/run`). conv at typical took 120.8 s of ngspice in that run, so the whole run cost 49.8 conv runs. Every bench ran to its end. The run exited with 2, because offset_after_trim was missed on one sample of the new mismatch draw and was not yet listed (section 2), and its other figures and verdicts are those of section 2. iref_sweep took 20 to 47 s a corner of that.
+The cost of CI is counted in CPU-minutes and in conv runs, the user CPU time of the whole `.ci/run` over the ngspice time of conv at typical in the same run, which compares across machines. The whole `.ci/run` on a fresh clone of commit 79d6032 (the quad tails over rsil) with an empty HOME, including the installs, the 340 tests and the five sign-off configurations, took 12.3 minutes of wall time and 74.0 CPU-minutes of user time on a machine with 8 cores, with nothing else running (`/usr/bin/time -v bash .ci/run`). conv at typical took 69.7 s of ngspice in that run, so the whole run cost 63.7 conv runs. It exited with 0, and its figures and verdicts are those of section 2. The run before it, on commit d1b8d61 (the present iref-good detector and bench iref_sweep), took 16.5 minutes, 100.3 CPU-minutes and 49.8 conv runs, with conv at typical at 120.8 s, and two later runs on the same design took 87.7 and 88.3 CPU-minutes and 64.3 and 59.3 conv runs. iref_sweep took 20 to 47 s a corner of the run on d1b8d61.
 
-On the design before the present detector, four fresh-clone runs on commits 8e48f20, 5377649, 7c17ddb and 7299fad took 154.0 to 186.7 CPU-minutes and 58.9 to 69.6 conv runs, with conv at typical at 133.7 to 184.0 s, on the same machine. The count moves with conv's own time as much as with the total. A machine with 2 cores would need about 50 to 94 minutes for the CPU time of these five runs, against CI's 120.
+On the design before the present detector, four fresh-clone runs on commits 8e48f20, 5377649, 7c17ddb and 7299fad took 154.0 to 186.7 CPU-minutes and 58.9 to 69.6 conv runs, with conv at typical at 133.7 to 184.0 s, on the same machine. The count moves with conv's own time as much as with the total. A machine with 2 cores would need about 37 to 94 minutes for the CPU time of these runs, against CI's 120.
 
-Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in those runs, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs. The four runs before the present detector missed it by 9 to 20, and the run on d1b8d61 met it by 0.2 with conv at its fastest yet, so one run does not show the budget held, and ci_cost stays listed in signoff/pending.
+Before power-down and the cuts below, four fresh-clone runs of the drawn baseband on the same machine took 173.8 to 222.8 CPU-minutes, 75 to 89 conv runs, with conv at typical at 138.8 to 157.8 s. The machine ran conv 17 to 33 % slower in those runs, which is why the CPU-minutes fell less than the conv runs. The plan's budget after power-down is 50 conv runs. The four runs before the present detector missed it by 9 to 20, the run on d1b8d61 met it by 0.2, and the runs since missed it by 9 to 14 with fewer CPU-minutes, because conv itself ran faster, so ci_cost stays listed in signoff/pending.
 
 The CPU time of each bench in the run on commit 8e48f20 is given below. The figures are the ngspice time in each run's log, taken while the run kept all 8 cores busy, on the extractions of the four drawn cells.
 
@@ -175,4 +176,4 @@ The CPU time of each bench in the run on commit 8e48f20 is given below. The figu
 | pd_states, model_dac | 10 | 1.6 to 9.9 | 1.0 | 0.3 |
 | faults (conv at typical, dac, model_dac and pd_states at every corner) | 16 | | 143 s of wall time | |
 
-Four cuts were made with power-down, each checked against the earlier bench on the same samples or runs. The trim sample's offset search reads its last two codes from its own trials, and its run after trim settles for 0.3 ns (doc/notes/ci_cost.md, section 6). Each sample's trim at 27 C and 2.5 V is found once for the two corners of its process and shared through build/trim_shared (section 7). The model bench steps the quads through two powers and hints its blocks deck at its own operating point (doc/notes/model_blocks.md, section 4). The compression bench reads its compressed steps over half an IF period (doc/notes/ci_cost.md, section 8). The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five), a few seconds for `spreads` and `evm`, and about 12 CPU-minutes a process for `make offset-coverage`.
+Four cuts were made with power-down, each checked against the earlier bench on the same samples or runs. The trim sample's offset search reads its last two codes from its own trials, and its run after trim settles for 0.3 ns (doc/notes/ci_cost.md, section 6). Each sample's trim at 27 C and 2.5 V is found once for the two corners of its process and shared through build/trim_shared (section 7). The model bench steps the quads through two powers and hints its blocks deck at its own operating point (doc/notes/model_blocks.md, section 4). The compression bench reads its compressed steps over half an IF period (doc/notes/ci_cost.md, section 8). The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five), a few seconds for `spreads` and `evm`, about 12 CPU-minutes a process for `make offset-coverage`, and 71 to 86 CPU-minutes a process for `make offset-drift`.

@@ -49,7 +49,7 @@ The worst iref_vce_max is the 10 µs fall at fast_hot, as the header opens at 48
 
 Eight mismatch samples of iref_sweep (signoff sim --samples 8, extracted layouts) gave a release of 56.2 to 60.8 µA and a drop of 48.5 to 51.8 µA at fast_cold, with V_CE at most 1.445 V. At fast_hot they gave a release of 54.7 to 58.7 µA and a drop of 47.4 to 50.2 µA, with V_CE at most 1.545 V.
 
-aq_power's devices come first in the netlist, so the detector's new devices drew every mismatch sample of the macro anew. On the new draw the fresh-clone CI run missed offset_after_trim on one sample: fast_cold sample 4 keeps 11.89 mV on Q after trim, against 10 mV. Its Q code (−2) was found at 27 C and 2.5 V on ff, where the untrimmed offset is +9.74 mV, and the untrimmed offset then moves to +19.96 mV at fast_cold and +0.08 mV at fast_hot. Bench offset_sources on seed 4 at ff (studies/offset.toml, codes 0) puts the drift in quad Q's own part, which is +11.4, +3.6 and −5.0 mV at −20, 27 and 85 C, while quad I's part through the RF nodes stays at +8.4 to +11.0 mV. The same seed keeps 9.27 mV at slow_hot and 7.99 mV at fast_hot, and the other seventeen samples at most 6.92 mV (0.093 dB of imbalance after trim at most). The detector carries no current into the signal path, and conv at typical is unchanged to four digits, so the miss belongs to the draw, not to the repair. On the draw before, the worst sample kept 6.13 mV. The 40-sample offset-coverage bench on the new draw gave a sigma of 14.83, 17.28 and 15.03 mV at tt, ss and ff, 3.07 to 3.68 sigma of DAC reach, with every channel inside the reach at 27 C (doc/notes/offset_coverage.md, section 6), so the miss is the drift over temperature and not the reach. The failing sample is kept and the row is listed in signoff/pending. No attempt at the drift was made with this repair.
+aq_power's devices come first in the netlist, so the detector's new devices drew every mismatch sample of the macro anew. On the new draw the fresh-clone CI run missed offset_after_trim on one sample: fast_cold sample 4 keeps 11.89 mV on Q after trim, against 10 mV. Its Q code (−2) was found at 27 C and 2.5 V on ff, where the untrimmed offset is +9.74 mV, and the untrimmed offset then moves to +19.96 mV at fast_cold and +0.08 mV at fast_hot. Bench offset_sources on seed 4 at ff (studies/offset.toml, codes 0) puts the drift in quad Q's own part, which is +11.4, +3.6 and −5.0 mV at −20, 27 and 85 C, while quad I's part through the RF nodes stays at +8.4 to +11.0 mV. The same seed keeps 9.27 mV at slow_hot and 7.99 mV at fast_hot, and the other seventeen samples at most 6.92 mV (0.093 dB of imbalance after trim at most). The detector carries no current into the signal path, and conv at typical is unchanged to four digits, so the miss belongs to the draw, not to the repair. On the draw before, the worst sample kept 6.13 mV. The 40-sample offset-coverage bench on the new draw gave a sigma of 14.83, 17.28 and 15.03 mV at tt, ss and ff, 3.07 to 3.68 sigma of DAC reach, with every channel inside the reach at 27 C (doc/notes/offset_coverage.md, section 6), so the miss is the drift over temperature and not the reach. The failing sample was kept and the row listed in signoff/pending. No attempt at the drift was made with this repair. The drift was mended afterwards with quad tails that fall with temperature (doc/notes/offset_drift.md).
 
 ## 6 Removal of iref with vdd up
 

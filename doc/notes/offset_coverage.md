@@ -92,6 +92,6 @@ The rppd-referenced iref-good detector added devices to aq_power, so every sampl
 | ss | 17.28 mV | +3.91 mV | +39.85 mV | 53.05 mV | 3.07 |
 | ff | 15.03 mV | +4.37 mV | +39.21 mV | 55.37 mV | 3.68 |
 
-Every channel of that draw lies inside the reach at 27 C and 2.5 V. The sample that misses offset_after_trim in the sign-off run (seed 4, Q, 11.89 mV at fast_cold) reads +9.74 mV here on ff, and misses through its drift over temperature after the code is held (doc/notes/iref_detector.md, section 5).
+Every channel of that draw lies inside the reach at 27 C and 2.5 V. The sample that missed offset_after_trim in the sign-off run on that netlist (seed 4, Q, 11.89 mV at fast_cold) reads +9.74 mV here on ff. It missed through its drift over temperature after the code is held (doc/notes/iref_detector.md, section 5), which the quad tails over rsil now hold (doc/notes/offset_drift.md). That change keeps this draw. `make offset-drift` on it gives an untrimmed sigma at 27 C and 2.5 V of 14.77, 16.61 and 15.12 mV with no code saturated. The reach was not read again.
 
-With a sigma of 16.8 mV and a reach of 54.2 mV on ss, a channel must lie 3.2 sigma out to pass the reach, about one in 700. The offset after trim over temperature with the codes held is judged by offset_after_trim at every corner and by the trim bench on a second draw (doc/notes/quad_offset.md, section 7).
+With a sigma of 16.8 mV and a reach of 54.2 mV on ss, a channel must lie 3.2 sigma out to pass the reach, about one in 700. The offset after trim over temperature with the codes held is judged in three places: by offset_after_trim and offset_move at every corner, by the trim bench on a second draw (doc/notes/quad_offset.md, section 7), and over 40 samples a process by `make offset-drift` (doc/notes/offset_drift.md).

@@ -2,7 +2,7 @@
 
 ## 1 Failing case
 
-The specification trims the offset at 27 C and nominal supply on each process and holds the codes. In the sign-off run on the draw of the present iref-good detector, sample 4 kept 11.89 mV on Q after trim at fast_cold against offset_after_trim's 10 mV. Its code was found on the ff process at 27 C and 2.5 V, where the untrimmed Q offset is +9.74 mV. The untrimmed offset then moved to +19.96 mV at fast_cold and +0.08 mV at fast_hot.
+The specification trims the offset at 27 C and nominal supply on each process and holds the codes. In the fresh-clone CI run on the draw of the present iref-good detector (commit b24e0eb), sample 4 kept 11.89 mV on Q after trim at fast_cold against offset_after_trim's 10 mV. Its code was found on the ff process at 27 C and 2.5 V, where the untrimmed Q offset is +9.74 mV. The untrimmed offset then moved to +19.96 mV at fast_cold and +0.08 mV at fast_hot.
 
 Two benches now show the fault.
 
@@ -33,7 +33,7 @@ All runs in this section used exploration decks outside the repository. They wer
 | Part at +10 % | I (own), −20 / 27 / 85 C | Q (other), −20 / 27 / 85 C |
 |---|---|---|
 | whole area | −5.88 / −2.67 / +0.84 mV | +13.61 / +11.94 / +10.30 mV |
-| saturation and base currents | +13.18 / +14.00 / +15.00 mV | +0.17 / +0.19 / +0.22 mV |
+| saturation, base and knee currents | +13.18 / +14.00 / +15.00 mV | +0.17 / +0.19 / +0.22 mV |
 | base-emitter junction capacitance cje | −31.00 / −27.44 / −23.70 mV | +7.27 / +6.19 / +5.08 mV |
 | other capacitances (cjc, cjep, cjcp, cbeo, cbco) | −4.29 / −3.97 / −3.59 mV | +0.33 / +0.19 / +0.06 mV |
 | base resistances | +7.66 / +7.54 / +7.26 mV | +3.92 / +3.74 / +3.55 mV |
@@ -94,6 +94,25 @@ The population on this design gave the following (offset_drift, 40 samples a pro
 - **Same draw.** The swap from rppd to rsil draws the same number of random parameters, so the samples are the same chips as before; sample 4's first switch has area 1.14724 on both designs.
 - **The trim at 27 C holds.** The untrimmed offset at 27 C and 2.5 V has a sigma of 14.77, 16.61 and 15.12 mV on tt, ss and ff, against 14.83, 17.28 and 15.03 mV of offset-coverage on the design before. No code saturated, and the residual at 27 C is at most 2.12 mV.
 - **CI's samples are well inside.** Samples 1 to 4 of each process, the seeds of CI, move by at most 6.84 mV (ff, sample 4, Q at 85 C) and keep at most 6.96 mV after trim.
+
+The fresh-clone CI run on this design (commit 79d6032, README.md, section 6) met every row that gates. The trim rows and the rows that moved are given below, with the run before it.
+
+| Row | Before (b24e0eb) | Now (79d6032) |
+|---|---|---|
+| offset_after_trim | 11.89 mV (fast_cold, sample 4) | 6.65 mV (fast_cold, sample 4) |
+| offset_move | not yet a row | 6.50 mV (fast_cold, sample 4) |
+| gain | 7.08 dB (slow_hot) | 6.59 dB (slow_hot) |
+| p1db | −9.72 dBm (fast_cold) | −10.29 dBm (fast_cold) |
+| emitter_headroom | 1.36 (slow_hot) | 1.14 (slow_hot) |
+| rf_return | −10.76 dB (slow_hot) | −10.56 dB (slow_hot) |
+| imbalance_after_trim | 0.093 dB | 0.115 dB |
+
+The changes have these causes:
+
+- **P1dB at fast_cold.** The tails carry more current at −20 C, which raises the conversion gain (11.28 dB), so the output compresses at a lower input.
+- **Gain and headroom at slow_hot.** Both fall with the tails at 85 C.
+
+conv at the crossings at 85 C gave 4.65 dB at slow_rc_bcs (4.92 dB on the design before), 5.71 dB at slow_rc_typical and 8.41 dB at fast_hot_low. study_lo_power at the five corners keeps at least 4.54 dB (slow_hot, −3 dBm) from −3 to +6 dBm.
 
 This is the first recorded attempt on the drift, and it meets the population. The move on ff still has the largest spread, because the tails fall by less than the 0.6 % per K that cancels the own part there (section 3). A larger fall would take more from the gain and the emitter headroom at slow_hot.
 
