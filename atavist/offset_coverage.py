@@ -17,9 +17,8 @@ import numpy as np
 
 from . import trim
 from .measure import MeasureError
-from .ngspice import SpiceError
 from .post import read_pairs
-from .trim_bench import TRIM_TEMP, TRIM_VDD, start_sample
+from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_sample, publish
 
 RANGE_SAMPLES = 4
 RESULT = "offset.txt"
@@ -52,31 +51,22 @@ def coverage(offsets_mv, reaches_mv):
 # One sample
 # ------------------------------------------------------------------------------
 
-def run():
+def untrimmed_and_reach(sample):
+    """Result lines of one sample: its untrimmed offsets, and the DAC's reach on the first samples."""
     zero = {channel: 0 for channel in trim.CHANNELS}
     centre = {channel: trim.GAIN_CENTRE for channel in trim.CHANNELS}
+    untrimmed = sample.offsets(zero, TRIM_VDD, TRIM_TEMP, centre)
+    lines = [f"offset_{channel}_mv {untrimmed[channel] * 1e3:.4f}" for channel in trim.CHANNELS]
+    if sample.seed <= RANGE_SAMPLES:
+        for channel, (up, down) in reach(sample, untrimmed, centre).items():
+            lines += [f"up_{channel}_mv {up * 1e3:.4f}", f"down_{channel}_mv {down * 1e3:.4f}"]
+    return lines
+
+
+def run():
     started = time.process_time()
-    folder, sample = start_sample("offset coverage", "offset.sp")
-    session, seed = sample.session, sample.seed
-    lines = []
-    try:
-        untrimmed = sample.offsets(zero, TRIM_VDD, TRIM_TEMP, centre)
-        for channel in trim.CHANNELS:
-            lines.append(f"offset_{channel}_mv {untrimmed[channel] * 1e3:.4f}")
-        if seed <= RANGE_SAMPLES:
-            for channel, (up, down) in reach(sample, untrimmed, centre).items():
-                lines += [f"up_{channel}_mv {up * 1e3:.4f}", f"down_{channel}_mv {down * 1e3:.4f}"]
-        analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
-    except (SpiceError, MeasureError) as failure:
-        sys.exit(f"offset coverage failed: {failure}")
-    finally:
-        session.close()
-        (folder / "offset_session.log").write_text("\n".join(session.log))
-    (folder / RESULT).write_text("".join(line + "\n" for line in lines))
-    for line in lines:
-        name, value = line.split()
-        print(f"{name} = {value}")
-    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {analysis[0] if analysis else 'no analysis time reported'}")
+    folder, lines, analysis = measure_sample("offset coverage", "offset", untrimmed_and_reach)
+    publish(folder, RESULT, lines, started, analysis)
 
 
 # ------------------------------------------------------------------------------

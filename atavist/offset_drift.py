@@ -23,9 +23,8 @@ import numpy as np
 
 from . import trim
 from .measure import MeasureError
-from .ngspice import SpiceError
 from .post import read_pairs
-from .trim_bench import TRIM_TEMP, TRIM_VDD, start_sample
+from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_sample, publish
 
 RESULT = "drift.txt"
 ENDS = (-20.0, 85.0)
@@ -70,21 +69,8 @@ def run():
         vdd = float(os.environ["SIGNOFF_VDD"])
     except (KeyError, ValueError) as missing:
         sys.exit(f"offset drift: the signoff environment is incomplete ({missing})")
-    folder, sample = start_sample("offset drift", "drift.sp")
-    session = sample.session
-    try:
-        lines = drift(sample, vdd)
-        analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
-    except (SpiceError, MeasureError) as failure:
-        sys.exit(f"offset drift failed: {failure}")
-    finally:
-        session.close()
-        (folder / "drift_session.log").write_text("\n".join(session.log))
-    (folder / RESULT).write_text("".join(line + "\n" for line in lines))
-    for line in lines:
-        name, value = line.split()
-        print(f"{name} = {value}")
-    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {analysis[0] if analysis else 'no analysis time reported'}")
+    folder, lines, analysis = measure_sample("offset drift", "drift", lambda sample: drift(sample, vdd))
+    publish(folder, RESULT, lines, started, analysis)
 
 
 # ------------------------------------------------------------------------------

@@ -21,7 +21,7 @@ from . import core_devices, measure, trim
 from .measure import MeasureError
 from .ngspice import SpiceError
 from .post import read_pairs
-from .trim_bench import OFFSET_WINDOW, TRIM_TEMP, TRIM_VDD, Sample, start_sample
+from .trim_bench import OFFSET_WINDOW, TRIM_TEMP, TRIM_VDD, Sample, publish, start_sample
 
 RESULT = "sources.txt"
 
@@ -405,11 +405,7 @@ def run():
         folder, lines, analysis = sample_run()
     else:
         folder, lines, analysis = nominal_run()
-    (folder / RESULT).write_text("".join(line + "\n" for line in lines))
-    for line in lines:
-        name, value = line.split()
-        print(f"{name} = {value}")
-    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {'; '.join(analysis) or 'no analysis time reported'}")
+    publish(folder, RESULT, lines, started, analysis)
 
 
 # ------------------------------------------------------------------------------

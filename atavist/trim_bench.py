@@ -324,6 +324,34 @@ def start_sample(bench, deck_name):
     return folder, Sample(session, seed, folder, probes)
 
 
+def measure_sample(bench, name, measure):
+    """Run `measure(sample)` on this run's sample; (folder, result lines, ngspice time lines).
+
+    The deck is NAME.sp and the session log NAME_session.log in the run
+    folder. A failure of ngspice or of a measurement ends the bench.
+    """
+    folder, sample = start_sample(bench, f"{name}.sp")
+    session = sample.session
+    try:
+        lines = measure(sample)
+        analysis = [line.strip() for line in session.command("rusage totalcputime") if "elapsed time" in line]
+    except (SpiceError, MeasureError) as failure:
+        sys.exit(f"{bench} failed: {failure}")
+    finally:
+        session.close()
+        (folder / f"{name}_session.log").write_text("\n".join(session.log))
+    return folder, lines, analysis
+
+
+def publish(folder, result, lines, started, analysis):
+    """Write the NAME VALUE lines to the result file and print them for signoff, with the CPU time."""
+    (Path(folder) / result).write_text("".join(line + "\n" for line in lines))
+    for line in lines:
+        name, value = line.split()
+        print(f"{name} = {value}")
+    print(f"# python CPU {time.process_time() - started:.1f} s; ngspice: {'; '.join(analysis) or 'no analysis time reported'}")
+
+
 def main():
     try:
         corner_vdd, corner_temp = float(os.environ["SIGNOFF_VDD"]), float(os.environ["SIGNOFF_TEMP"])

@@ -108,3 +108,43 @@ def test_largest_move_of_the_trim_bench_in_both_orders():
     assert trim_bench.largest_move({"i": 2.0, "q": 14.42}, {"i": -1.0, "q": 4.14}) == ("q", pytest.approx(10.28))
     with pytest.raises(MeasureError):
         trim_bench.largest_move({"i": 1.0}, {"i": 2.0, "q": 3.0})
+
+
+def test_publish_writes_and_prints_every_line(tmp_path, capsys):
+    import time
+    trim_bench.publish(tmp_path, "result.txt", ["a_mv 1.5000", "b 2"], time.process_time(), ["elapsed time 3 s"])
+    assert (tmp_path / "result.txt").read_text() == "a_mv 1.5000\nb 2\n"
+    text = capsys.readouterr().out
+    assert "a_mv = 1.5000\nb = 2\n" in text and "ngspice: elapsed time 3 s" in text
+    with pytest.raises(ValueError):
+        trim_bench.publish(tmp_path, "result.txt", ["a garbled line"], time.process_time(), [])
+
+
+class Session:
+    def __init__(self):
+        self.log, self.closed = ["> tran"], False
+
+    def command(self, line):
+        return ["Total elapsed time (seconds) = 4.2"]
+
+    def close(self):
+        self.closed = True
+
+
+class Stand:
+    def __init__(self):
+        self.session = Session()
+
+
+def test_measure_sample_keeps_the_log_and_ends_on_a_failed_measurement(tmp_path, monkeypatch):
+    sample = Stand()
+    monkeypatch.setattr(trim_bench, "start_sample", lambda bench, deck: (tmp_path, sample))
+    folder, lines, analysis = trim_bench.measure_sample("drift", "drift", lambda s: ["x 1"])
+    assert (folder, lines, analysis) == (tmp_path, ["x 1"], ["Total elapsed time (seconds) = 4.2"])
+    assert sample.session.closed and (tmp_path / "drift_session.log").read_text() == "> tran"
+
+    def broken(s):
+        raise MeasureError("no offset")
+
+    with pytest.raises(SystemExit, match="drift failed: no offset"):
+        trim_bench.measure_sample("drift", "drift", broken)
