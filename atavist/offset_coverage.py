@@ -11,13 +11,12 @@ offsets. The DAC's reach at codes -16 and +15 is read on the first samples.
 
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from . import trim
 from .measure import MeasureError
-from .post import read_pairs
+from .post import read_samples
 from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_sample, publish
 
 RANGE_SAMPLES = 4
@@ -74,12 +73,7 @@ def run():
 # ------------------------------------------------------------------------------
 
 def summary(folder, corner, count):
-    samples = {}
-    for seed in range(1, count + 1):
-        path = Path(folder) / f"{corner}_sample_{seed}" / RESULT
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-        samples[seed] = read_pairs(path)
+    samples = read_samples(folder, corner, count, RESULT)
     offsets, reaches = [], []
     print(f"{corner}: untrimmed output offset at 27 C and 2.5 V, LO on, RF off, code 0")
     print("sample    I, mV    Q, mV")

@@ -17,13 +17,12 @@ and a gain code scales only what the offset trim leaves.
 import os
 import sys
 import time
-from pathlib import Path
 
 import numpy as np
 
 from . import trim
 from .measure import MeasureError
-from .post import read_pairs
+from .post import read_samples
 from .trim_bench import TRIM_TEMP, TRIM_VDD, measure_sample, publish
 
 RESULT = "drift.txt"
@@ -95,11 +94,7 @@ def worst(entries):
     """The (where, value) entry of largest magnitude; the first of equals is kept."""
     if not entries:
         raise MeasureError("no values to pick from")
-    best = entries[0]
-    for entry in entries[1:]:
-        if abs(entry[1]) > abs(best[1]):
-            best = entry
-    return best
+    return max(entries, key=lambda entry: abs(entry[1]))
 
 
 def spread(values):
@@ -113,11 +108,8 @@ def spread(values):
 def summary(folder, corner, count):
     moves = {celsius: [] for celsius in ENDS}
     afters = []
-    for seed in range(1, count + 1):
-        path = Path(folder) / f"{corner}_sample_{seed}" / RESULT
-        if not path.is_file():
-            raise MeasureError(f"{path} is missing")
-        for channel, read in channel_reads(read_pairs(path), f"sample {seed}"):
+    for seed, found in read_samples(folder, corner, count, RESULT).items():
+        for channel, read in channel_reads(found, f"sample {seed}"):
             for celsius in ENDS:
                 where = f"sample {seed} {channel.upper()} at {celsius:g} C"
                 moves[celsius].append((where, read[f"move_{channel}_mv_{label(celsius)}"]))

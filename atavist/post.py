@@ -49,6 +49,11 @@ def read_pairs(path):
     return found
 
 
+def read_samples(folder, corner, count, result):
+    """{seed: {name: number}} of the result file of samples 1 to count of one corner's runs."""
+    return {seed: read_pairs(Path(folder) / f"{corner}_sample_{seed}" / result) for seed in range(1, count + 1)}
+
+
 def need(table, *names):
     missing = [name for name in names if name not in table]
     if missing:
