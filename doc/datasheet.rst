@@ -816,7 +816,9 @@ a sigma of 14.73, 16.91 and 15.55 mV and a reach over sigma of 3.64, 3.11 and
 3.51 at tt, ss and ff (the same note and section). On the netlist with the
 present iref-good detector, which draws every sample anew, it gave 14.83,
 17.28 and 15.03 mV and 3.65, 3.07 and 3.68, with every channel inside the
-reach. The table above and the EVM of section 8.2 keep the earlier run. The imbalance is
+reach. With the quad tails over rsil, which keep that draw, it gave 14.77,
+16.61 and 15.12 mV and 3.66, 3.19 and 3.66, with every channel inside the
+reach again (the same note and section). The table above and the EVM of section 8.2 keep the earlier run. The imbalance is
 a magnitude in the trim bench's output, so its sigma is taken about zero. The
 phase error is the magnitude of the I/Q phase less 90°, so a negative mean
 lies below 90°. With mismatch, the untrimmed I/Q phase departs from 90° by

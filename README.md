@@ -77,7 +77,7 @@ The table gives every row of the specification with its limit and the worst figu
 
 The best figures over the corners are 11.28 dB of gain (fast_cold), 17.3 GHz of bandwidth (fast_cold) and −5.89 dBm of P1dB (slow_hot). The phase comes from ideal quadrature LO sources at the bench, so it shows the macro's own quadrature, and its 0.25 to 0.47° of error comes from the drawn cells and the front end. The planted faults of the macro (a swapped Q LO pair, a vb_dac diode that lost half its fingers, which doubles the DAC unit current and fails dac_lsb on the transistors and model_dac_lsb in the model, and the bias block joined to the ungated supply, which fails pd_current) were caught in the same run. The model now takes every parameter from block runs of its own and is judged against a separate whole-macro run (doc/notes/model_blocks.md). Its gain agrees within 0.057 dB, while its bandwidth (6.2 to 6.9 % high) and its P1dB at the slow corners (0.53 dB high at slow_hot, 0.81 dB at slow_cold) miss the aim of 5 % and 0.5 dB and are listed.
 
-The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). Run again on the netlist with the present iref-good detector, which draws every sample anew, it gives 14.83, 17.28 and 15.03 mV against a reach of at least 54.1, 53.1 and 55.4 mV, so 3.65, 3.07 and 3.68 sigma, and every channel lies inside the reach at 27 C (the same note and section). A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The codes are found at 27 C and 2.5 V and held, so the offset's own move over temperature counts too. `make offset-drift` runs the same 40 samples a process, finds the codes as the trim module does and holds them at −20 C and 85 C on the process's supply. It gives 2.27 and 2.50 mV rms of move to −20 and 85 C on tt, 1.88 and 2.08 mV on ss and 2.90 and 3.13 mV on ff, and the offset after trim stays within 8.84 mV in all 480 reads. The own row offset_move holds the move of CI's samples at 8 mV (doc/notes/offset_drift.md). The quad switches' base-emitter capacitance mismatch weakens with temperature against their V_BE mismatch, so the quad tails run over rsil emitter resistors and fall by about 0.23 % per K, which holds the own quad's part. The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
+The offset trim is judged over mismatch as well as on CI's four seeds. `make offset-coverage` (40 samples a process at 27 C and 2.5 V, extracted core with the TIA, DAC and buffer on their schematics, not repeated on their extractions) gives an untrimmed offset sigma of 14.40 mV (tt), 16.78 mV (ss) and 14.78 mV (ff) against a DAC reach of at least 55.4, 54.2 and 56.7 mV, so the reach is 3.84, 3.23 and 3.84 sigma. Run again on the design with all four extractions and power-down, it gives 14.73, 16.91 and 15.55 mV, so 3.64, 3.11 and 3.51 sigma (doc/notes/offset_coverage.md, section 6). Run again on the netlist with the present iref-good detector, which draws every sample anew, it gives 14.83, 17.28 and 15.03 mV against a reach of at least 54.1, 53.1 and 55.4 mV, so 3.65, 3.07 and 3.68 sigma, and every channel lies inside the reach at 27 C (the same note and section). With the quad tails over rsil, which keep that draw, it gives 14.77, 16.61 and 15.12 mV against 54.1, 53.1 and 55.4 mV, so 3.66, 3.19 and 3.66 sigma, again with every channel inside the reach. A second draw at ss gave 16.30 mV, and the trim bench on eight samples of that draw at typical, slow_cold and slow_hot kept at most 7.17 mV after trim (doc/notes/offset_coverage.md, section 6, and doc/notes/quad_offset.md, section 7). The codes are found at 27 C and 2.5 V and held, so the offset's own move over temperature counts too. `make offset-drift` runs the same 40 samples a process, finds the codes as the trim module does and holds them at −20 C and 85 C on the process's supply. It gives 2.27 and 2.50 mV rms of move to −20 and 85 C on tt, 1.88 and 2.08 mV on ss and 2.90 and 3.13 mV on ff, and the offset after trim stays within 8.84 mV in all 480 reads. The own row offset_move holds the move of CI's samples at 8 mV (doc/notes/offset_drift.md). The quad switches' base-emitter capacitance mismatch weakens with temperature against their V_BE mismatch, so the quad tails run over rsil emitter resistors and fall by about 0.23 % per K, which holds the own quad's part. The design that got there is recorded in doc/notes/offset_sources.md: the untrimmed offset comes from the switches of both quads (the other quad's part through the shared RF nodes), so the quad tails went from 4 to 2.5 mA, the LO networks moved toward a match, and the DAC unit was made to track Z_T over the corners (doc/notes/dac_reach.md, section 5). Rf then rose from 478 to 514 ohm for the gain.
 
 Each drawn cell has its own configuration of kind analog, with the results below from the same run. Every DRC was clean and every LVS matched. The layouts are shown in doc/NAME_layout.png.
 
@@ -176,4 +176,4 @@ The CPU time of each bench in the run on commit 8e48f20 is given below. The figu
 | pd_states, model_dac | 10 | 1.6 to 9.9 | 1.0 | 0.3 |
 | faults (conv at typical, dac, model_dac and pd_states at every corner) | 16 | | 143 s of wall time | |
 
-Four cuts were made with power-down, each checked against the earlier bench on the same samples or runs. The trim sample's offset search reads its last two codes from its own trials, and its run after trim settles for 0.3 ns (doc/notes/ci_cost.md, section 6). Each sample's trim at 27 C and 2.5 V is found once for the two corners of its process and shared through build/trim_shared (section 7). The model bench steps the quads through two powers and hints its blocks deck at its own operating point (doc/notes/model_blocks.md, section 4). The compression bench reads its compressed steps over half an IF period (doc/notes/ci_cost.md, section 8). The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five), a few seconds for `spreads` and `evm`, about 12 CPU-minutes a process for `make offset-coverage`, and 71 to 86 CPU-minutes a process for `make offset-drift`.
+Four cuts were made with power-down, each checked against the earlier bench on the same samples or runs. The trim sample's offset search reads its last two codes from its own trials, and its run after trim settles for 0.3 ns (doc/notes/ci_cost.md, section 6). Each sample's trim at 27 C and 2.5 V is found once for the two corners of its process and shared through build/trim_shared (section 7). The model bench steps the quads through two powers and hints its blocks deck at its own operating point (doc/notes/model_blocks.md, section 4). The compression bench reads its compressed steps over half an IF period (doc/notes/ci_cost.md, section 8). The make targets outside CI took about 5 CPU-minutes each for study_lo_power at a corner (`datasheet-plots` runs five), a few seconds for `spreads` and `evm`, about 5 to 12 CPU-minutes a process for `make offset-coverage`, and 71 to 86 CPU-minutes a process for `make offset-drift`.

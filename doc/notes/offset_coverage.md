@@ -92,6 +92,14 @@ The rppd-referenced iref-good detector added devices to aq_power, so every sampl
 | ss | 17.28 mV | +3.91 mV | +39.85 mV | 53.05 mV | 3.07 |
 | ff | 15.03 mV | +4.37 mV | +39.21 mV | 55.37 mV | 3.68 |
 
-Every channel of that draw lies inside the reach at 27 C and 2.5 V. The sample that missed offset_after_trim in the sign-off run on that netlist (seed 4, Q, 11.89 mV at fast_cold) reads +9.74 mV here on ff. It missed through its drift over temperature after the code is held (doc/notes/iref_detector.md, section 5), which the quad tails over rsil now hold (doc/notes/offset_drift.md). That change keeps this draw. `make offset-drift` on it gives an untrimmed sigma at 27 C and 2.5 V of 14.77, 16.61 and 15.12 mV with no code saturated. The reach was not read again.
+Every channel of that draw lies inside the reach at 27 C and 2.5 V. The sample that missed offset_after_trim in the sign-off run on that netlist (seed 4, Q, 11.89 mV at fast_cold) reads +9.74 mV here on ff. It missed through its drift over temperature after the code is held (doc/notes/iref_detector.md, section 5), which the quad tails over rsil now hold (doc/notes/offset_drift.md). That change keeps this draw. The target's bench was run again on it (the same bench, seeds and extractions, one process after another, 16.6 CPU-minutes in all on 8 cores), with the results below. tables/spreads.json was not rewritten from it.
+
+| Process | Sigma | Mean | Largest | Reach, least of 8 channels | Reach over sigma |
+|---|---|---|---|---|---|
+| tt | 14.77 mV | +4.14 mV | +38.94 mV | 54.12 mV | 3.66 |
+| ss | 16.61 mV | +3.86 mV | +37.77 mV | 53.06 mV | 3.19 |
+| ff | 15.12 mV | +4.42 mV | +39.82 mV | 55.36 mV | 3.66 |
+
+Every channel lies inside the reach at 27 C and 2.5 V.
 
 With a sigma of 16.8 mV and a reach of 54.2 mV on ss, a channel must lie 3.2 sigma out to pass the reach, about one in 700. The offset after trim over temperature with the codes held is judged in three places: by offset_after_trim and offset_move at every corner, by the trim bench on a second draw (doc/notes/quad_offset.md, section 7), and over 40 samples a process by `make offset-drift` (doc/notes/offset_drift.md).

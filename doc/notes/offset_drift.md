@@ -92,7 +92,7 @@ The population on this design gave the following (offset_drift, 40 samples a pro
 
 - **Every read met.** All 480 reads after trim (two channels, two ends, 40 samples, three processes) lie within 10 mV.
 - **Same draw.** The swap from rppd to rsil draws the same number of random parameters, so the samples are the same chips as before; sample 4's first switch has area 1.14724 on both designs.
-- **The trim at 27 C holds.** The untrimmed offset at 27 C and 2.5 V has a sigma of 14.77, 16.61 and 15.12 mV on tt, ss and ff, against 14.83, 17.28 and 15.03 mV of offset-coverage on the design before. No code saturated, and the residual at 27 C is at most 2.12 mV.
+- **The trim at 27 C holds.** No code saturated, and the residual at 27 C is at most 2.12 mV. `make offset-coverage`'s bench, run again on this design, gives a sigma of 14.77, 16.61 and 15.12 mV on tt, ss and ff (14.83, 17.28 and 15.03 mV before) against a reach of at least 54.12, 53.06 and 55.36 mV. That is 3.66, 3.19 and 3.66 sigma, with every channel inside the reach (doc/notes/offset_coverage.md, section 6).
 - **CI's samples are well inside.** Samples 1 to 4 of each process, the seeds of CI, move by at most 6.84 mV (ff, sample 4, Q at 85 C) and keep at most 6.96 mV after trim.
 
 The fresh-clone CI run on this design (commit 79d6032, README.md, section 6) met every row that gates. The trim rows and the rows that moved are given below, with the run before it.
